@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# ============================================================================
+# run.sh  every project test, then signoff on each configuration
+# ============================================================================
+set -u
+cd "$(dirname "$0")/.."
+passed=0
+failed=0
+
+stage() {
+  local name=$1
+  shift
+  echo "== $name"
+  if "$@"; then
+    passed=$((passed + 1))
+  else
+    echo "== $name failed"
+    failed=$((failed + 1))
+  fi
+}
+
+stage build make build
+stage unit ctest --test-dir build/model --output-on-failure
+stage netlist_check_cases python3 tests/test_check_netlist.py
+stage netlist_check python3 tests/check_netlist.py spice
+stage channel make channel
+for config in signoff/*.toml; do
+  case $config in *.limits.toml) continue ;; esac
+  stage "signoff $config" signoff run "$config"
+done
+
+echo "tests: $passed passed, $failed failed"
+[ "$failed" -eq 0 ]
