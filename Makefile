@@ -6,9 +6,9 @@ BUILD  := build
 JOBS   := $(shell nproc)
 
 APT_PACKAGES := cmake g++ make pkg-config libfftw3-dev catch2 nlohmann-json3-dev \
-                python3-matplotlib
+                python3-matplotlib python3-numpy python3-scipy
 
-.PHONY: deps build unit lane channel plots test clean
+.PHONY: deps build unit lane channel channel-fit plots test clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -32,6 +32,9 @@ lane: build
 
 channel: build
 	DATCOR_BIN=$(CURDIR)/$(BUILD)/model bash benches/channel.sh $(BUILD)/channel
+
+channel-fit:
+	/usr/bin/python3 benches/channel_fit.py
 
 plots: channel
 	/usr/bin/python3 benches/plot_channel.py $(BUILD)/channel doc/channel_loss.png

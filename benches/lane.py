@@ -30,22 +30,23 @@ PRBS_SEED = 1
 FIRST_BIT_S = 2e-9
 
 FINE_SEARCH = 10
+FINE_REFINE = 2
 INTEG_MID = 32
 MONITOR_MID = 32
 
 SETTLE_BITS = 64
 COMPARED_BITS = 127
 LANE_BITS = SETTLE_BITS + COMPARED_BITS + 28
-CHECK_BITS = 56
+CHECK_BITS = 54
 
-TABLE_STOP_S = 24e-9
+TABLE_STOP_S = 18e-9
 TABLE_FROM_S = 8e-9
-CHECK_SETTLE_S = 12e-9
-EYE_SKIP_BITS = 12
+TABLE_PERIODS = 6
+CHECK_SETTLE_S = 10e-9
+EYE_SKIP_BITS = 10
 
 # Ring nodes whose voltages at the capture instant start the lane's ring.
-RING_STATE_NODES = [f"xlane.xring.{name}" for name in (
-    "ph0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6", "ph7")]
+RING_STATE_NODES = [f"xlane.ph{index}" for index in range(8)]
 
 
 class BenchError(Exception):
@@ -138,11 +139,15 @@ def ring_start_lines(prefix):
 # ----------------------------------------------------------------------------
 # Ring tables
 # ----------------------------------------------------------------------------
-def ring_table(corner, name, kind, first, count, band_fixed, fine_fixed):
+def ring_table(corner, name, kind, codes, band_fixed, fine_fixed):
+    first, step, count = codes[0], (codes[1] - codes[0] if len(codes) > 1 else 1), len(codes)
+    if list(codes) != list(range(first, first + step * count, step)):
+        raise BenchError(f"ring codes {codes} are not evenly spaced")
     folder = corner.folder_for(name)
     setup = corner.includes() + [
         f".csparam sweep_kind = {kind}",
         f".csparam sweep_first = {first}",
+        f".csparam sweep_step = {step}",
         f".csparam sweep_count = {count}",
         f".csparam band_fixed = {band_fixed}",
         f".csparam fine_fixed = {fine_fixed}",
@@ -154,21 +159,24 @@ def ring_table(corner, name, kind, first, count, band_fixed, fine_fixed):
     deck.write_text((DECKS / "ring_table.spice").read_text())
     ngspice(deck, folder)
     points = []
-    for code in range(first, first + count):
+    for code in codes:
         figures = measure("ring_freq", wave=folder / f"table_{code}", name="v(ph0)",
-                          vth=corner.vdd / 2, **{"from": TABLE_FROM_S})
+                          vth=corner.vdd / 2, min_periods=TABLE_PERIODS, **{"from": TABLE_FROM_S})
         band, fine = (code, fine_fixed) if kind == 0 else (band_fixed, code)
         points.append({"band": band, "fine": fine, "freq_hz": figures["frequency_mhz"] * 1e6})
     return points
 
 
-def choose_band(points):
-    # The band search keeps a bit only while the count is below target, so it
-    # ends on the highest band that runs slow.
-    below = [point for point in points if point["freq_hz"] < TARGET_HZ]
-    if not below:
-        return 0
-    return max(point["band"] for point in below)
+def crossing_code(points):
+    # Fine code where the coarse table crosses the target, by linear
+    # interpolation; an end code when the target lies outside the table.
+    ordered = sorted(points, key=lambda point: point["fine"])
+    for below, above in zip(ordered, ordered[1:]):
+        if below["freq_hz"] <= TARGET_HZ <= above["freq_hz"]:
+            share = (TARGET_HZ - below["freq_hz"]) / (above["freq_hz"] - below["freq_hz"])
+            return round(below["fine"] + share * (above["fine"] - below["fine"]))
+    nearest = min(ordered, key=lambda point: abs(point["freq_hz"] - TARGET_HZ))
+    return nearest["fine"]
 
 
 # ----------------------------------------------------------------------------
@@ -200,12 +208,24 @@ def main():
     corner = Corner()
     half = corner.vdd / 2
 
-    # Band table at the search's fine code, then fine table at the band found
-    bands = ring_table(corner, "ring_band", 0, 0, 32, 0, FINE_SEARCH)
-    band = choose_band(bands)
-    fines = ring_table(corner, "ring_fine", 1, 0, 64, band, 0)
+    # Band table along a binary search at the search's fine code, as the
+    # logic's band state walks it, then the fine table at the band found:
+    # every ninth code, and every code around the crossing of 750 MHz.
+    points = []
+    band = 0
+    for bit in reversed(range(5)):
+        trial = band | (1 << bit)
+        point = ring_table(corner, f"ring_band_{trial}", 0, [trial], 0, FINE_SEARCH)[0]
+        points.append(point)
+        if point["freq_hz"] < TARGET_HZ:
+            band = trial
+    coarse = ring_table(corner, "ring_fine", 1, range(0, 64, 9), band, 0)
+    points += coarse
+    guess = crossing_code(coarse)
+    low = min(max(guess - FINE_REFINE, 0), 63 - 2 * FINE_REFINE)
+    points += ring_table(corner, "ring_refine", 1, range(low, low + 2 * FINE_REFINE + 1), band, 0)
     table = corner.folder / "ring_table.json"
-    table.write_text(json.dumps({"points": bands + fines}, indent=1))
+    table.write_text(json.dumps({"points": points}, indent=1))
     chosen = measure("pick_code", table=table, target=TARGET_HZ)
     band, fine = int(chosen["band"]), int(chosen["fine"])
     table_hz = chosen["freq_hz"]

@@ -3,7 +3,8 @@
 * ============================================================================
 * setup.spice (written by lane.py) holds the header, the cells, the code
 * levels and the sweep: kind 0 steps band with fine fixed, kind 1 steps fine
-* with band fixed. Each code writes ph0 and ck0 to table_N.
+* with band fixed, from sweep_first in steps of sweep_step. Each code writes
+* ph0 and ck0 to table_N.
 
 .include setup.spice
 
@@ -17,16 +18,13 @@ Xring  band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5
 +      integ0 integ1 integ2 integ3 integ4 integ5 up dn nbias_ring
 +      ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
 Xckbuf ph0 ph2 ph4 ph6 ck0 ck90 ck180 ck270 vdd 0 clock_buffer
-Xd0    in_p in_n ck0   d0 d0_b vdd 0 sampler
-Xe0    in_p in_n ck90  e0 e0_b vdd 0 sampler
-Xd1    in_p in_n ck180 d1 d1_b vdd 0 sampler
-Xe1    in_p in_n ck270 e1 e1_b vdd 0 sampler
-Vin_p  in_p 0 1.52
-Vin_n  in_n 0 1.48
-Cw_ck0   ck0   0 40f
-Cw_ck90  ck90  0 30f
-Cw_ck180 ck180 0 40f
-Cw_ck270 ck270 0 30f
+
+* Clock loads of the lane (sampler clock gates, flip-flop clocks and wire),
+* as capacitance, because the buffer keeps the ring from seeing them.
+Cl_ck0   ck0   0 60f
+Cl_ck90  ck90  0 45f
+Cl_ck180 ck180 0 60f
+Cl_ck270 ck270 0 45f
 
 * ----------------------------------------------------------------------------
 * Codes
@@ -58,6 +56,7 @@ set wr_vecnames
 set numdgt=12
 let kind_vector = sweep_kind
 let count_vector = sweep_count
+let step_vector = sweep_step
 let high = code_high
 let fixed_band = band_fixed
 let fixed_fine = fine_fixed
@@ -95,12 +94,12 @@ repeat $&count_vector
   let level = (floor(fine / 32) % 2) * high
   alter vfine5 dc = $&level
 
-  tran 2p $&table_stop 0 5p
+  tran 10p $&table_stop
   wrdata table_$code v(ph0) v(ck0)
   set run_plot = $curplot
   setplot const
   destroy $run_plot
-  let next = $code + 1
+  let next = $code + step_vector
   set code = $&next
 end
 quit

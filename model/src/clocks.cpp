@@ -87,11 +87,14 @@ Clocks measure_clocks(const Waveform& wave, const std::vector<std::string>& name
 // ----------------------------------------------------------------------------
 // Free-running ring
 // ----------------------------------------------------------------------------
-Ring measure_ring(const Waveform& wave, const std::string& name, double vth, double from) {
+Ring measure_ring(const Waveform& wave, const std::string& name, double vth, double from,
+                  std::size_t min_periods) {
   check_window(wave, from, wave.scale.back());
+  if (min_periods < 1) throw std::runtime_error("at least one whole period is needed");
   const auto rises = crossings(wave, name, vth, Direction::rising, from, wave.scale.back());
-  if (rises.size() < 11)
-    throw std::runtime_error("fewer than 10 whole periods of " + name + " after the start");
+  if (rises.size() < min_periods + 1)
+    throw std::runtime_error("fewer than " + std::to_string(min_periods) + " whole periods of " + name +
+                             " after the start");
 
   Ring ring;
   ring.periods = rises.size() - 1;

@@ -27,7 +27,8 @@ struct Ring {
   std::size_t periods  = 0;
 };
 
-Ring measure_ring(const Waveform& wave, const std::string& name, double vth, double from);
+Ring measure_ring(const Waveform& wave, const std::string& name, double vth, double from,
+                  std::size_t min_periods = 10);
 
 // Rising crossing of any listed clock nearest to centre, as (edge - centre) / ui.
 double phase_error(const Waveform& wave, const std::vector<std::string>& clocks, double vth,

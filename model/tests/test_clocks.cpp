@@ -122,6 +122,17 @@ TEST_CASE("ring frequency over whole periods", "[clocks]") {
   REQUIRE_THROWS_AS(datcor::measure_ring(wave, "v(ph1)", 0.9, 2e-9), std::runtime_error);
 }
 
+TEST_CASE("ring frequency over a short window with a lower period count", "[clocks]") {
+  const auto wave = clocks({{"v(ph0)", 0.1e-9}});
+  const double from = 20e-9 - 6.5 * period;
+  const auto ring = datcor::measure_ring(wave, "v(ph0)", 0.9, from, 5);
+
+  REQUIRE_THAT(ring.frequency_mhz, WithinAbs(750.0, 0.01));
+  REQUIRE(ring.periods == 5);
+  REQUIRE_THROWS_AS(datcor::measure_ring(wave, "v(ph0)", 0.9, from, 6), std::runtime_error);
+  REQUIRE_THROWS_AS(datcor::measure_ring(wave, "v(ph0)", 0.9, from, 0), std::runtime_error);
+}
+
 TEST_CASE("phase error takes the nearest edge of either clock", "[clocks]") {
   const std::vector<Clock> list = {{"v(ck0)", 1e-9}, {"v(ck180)", 1e-9 + ui}};
   const auto wave = clocks(list);
