@@ -145,13 +145,21 @@ Xinteg5  isw5   fb     vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    n
 Xisw5    ctlp   integ5 isw5   vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * proportional segments of 51 units, 1% each
-* The dn segment conducts while dn is low, so asserting dn removes 1%.
+* The dn segment conducts while dn is low, so asserting dn removes 1%. Each
+* segment is steered between ctlp and a dump to vdd, never switched off: a
+* sink that only opens and closes discharges its drain while open and takes
+* the same charge back from ctlp at the next closing, so pulses of a few ns
+* moved the frequency by almost nothing.
 Xup      usw    fb     vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=51  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xusw     ctlp   up     usw    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xusd     vdd    upb    usw    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdn      dsw    fb     vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=51  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdsw     ctlp   dnb    dsw    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdsd     vdd    dn     dsw    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* dn inverter
+* up and dn inverters
+Xuinvn   upb    up     vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xuinvp   upb    up     vdd    vdd  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15 nf=1       ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xdinvn   dnb    dn     vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdinvp   dnb    dn     vdd    vdd  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15 nf=1       ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
