@@ -34,6 +34,7 @@ FINE_REFINE = 2
 INTEG_MID = 32
 MONITOR_MID = 32
 
+START_BIT = 2
 SETTLE_BITS = 64
 COMPARED_BITS = 127
 LANE_BITS = SETTLE_BITS + COMPARED_BITS + 28
@@ -45,7 +46,8 @@ TABLE_PERIODS = 6
 CHECK_SETTLE_S = 10e-9
 EYE_SKIP_BITS = 10
 
-# Ring nodes whose voltages at the capture instant start the lane's ring.
+# Ring nodes whose voltages at the capture instant start the lane's ring
+# (benches/lane/lane.spice writes them to lane_state).
 RING_STATE_NODES = [f"xlane.ph{index}" for index in range(8)]
 
 
@@ -196,10 +198,8 @@ def lane_run(corner, name, band, fine, pd_en, bits, vppd, initial):
         f"Vpd_en pd_en 0 {pd_en * corner.vdd:.4f}",
     ] + corner.code_sources(band, fine, INTEG_MID) + initial
     (folder / "setup.spice").write_text("\n".join(setup) + "\n")
-    deck_text = (DECKS / "lane.spice").read_text().replace(
-        "RING_STATE_NODES", " ".join(f"v({node})" for node in RING_STATE_NODES))
     deck = folder / "lane.spice"
-    deck.write_text(deck_text)
+    deck.write_text((DECKS / "lane.spice").read_text())
     ngspice(deck, folder)
     return folder, sent, source["first_bit_s"], stop
 
@@ -239,7 +239,7 @@ def main():
         folder, sent, first_bit, stop = check
         wave = folder / "lane_wave"
         plate = measure("swing", wave=wave, pos="v(plate_p)", neg="v(plate_n)",
-                        **{"from": first_bit + EYE_SKIP_BITS * UI, "to": stop})
+                        **{"from": first_bit + EYE_SKIP_BITS * UI, "to": stop - UI})
         if corner.plate_pulse_mvppd is None:
             break
         if attempt == 0:
@@ -251,9 +251,9 @@ def main():
     ring_hz = ring["frequency_mhz"] * 1e6
     predicted = measure("eye", wave=wave, pos="v(xlane.sum_p)", neg="v(xlane.sum_n)",
                         ui=UI, bits=sent, first_bit=first_bit,
-                        **{"from": first_bit + EYE_SKIP_BITS * UI, "to": stop})
+                        **{"from": first_bit + EYE_SKIP_BITS * UI, "to": stop - UI})
     edges = measure("clocks", wave=wave, names="v(xlane.ck0),v(xlane.ck90),v(xlane.ck180),v(xlane.ck270)",
-                    vth=half, **{"from": CHECK_SETTLE_S, "to": stop})
+                    vth=half, **{"from": CHECK_SETTLE_S, "to": stop - UI})
 
     # Capture instant: a ck0 edge of the check run lands on an eye centre of
     # the lane run, so the lane's ring starts from the check's state there.
@@ -279,7 +279,7 @@ def main():
     streams = {}
     for stream in ("d0", "d1"):
         streams[stream] = folder / f"{stream}_bits"
-        measure("sample_bits", wave=wave, clock="v(div4)", vth=half, delay=4 * UI,
+        measure("sample_bits", wave=wave, clock="v(div4)", vth=half, delay=2 * UI,
                 signals=",".join(f"v({stream}q{index})" for index in range(4)),
                 out=streams[stream], **{"from": 0})
     result = measure("compare", d0=streams["d0"], d1=streams["d1"], sent=sent,
@@ -288,9 +288,10 @@ def main():
                      bits=COMPARED_BITS, **{"from": start + 0.5 * UI, "to": end - 0.5 * UI})
     clocks = measure("clocks", wave=wave, names="v(xlane.ck0),v(xlane.ck90),v(xlane.ck180),v(xlane.ck270)",
                      vth=half, **{"from": start, "to": end})
-    first_centre = first_bit + (SETTLE_BITS + eye["latency_ui"]) * UI
-    phase = measure("phase_error", wave=wave, clocks="v(xlane.ck0),v(xlane.ck180)",
-                    vth=half, centre=first_centre, ui=UI)
+    phase = measure("phase_error", wave=wave, clocks="v(xlane.ck0),v(xlane.ck180)", vth=half,
+                    centre=first_bit + (SETTLE_BITS + eye["latency_ui"]) * UI, ui=UI)
+    start_phase = measure("phase_error", wave=wave, clocks="v(xlane.ck0),v(xlane.ck180)", vth=half,
+                          centre=first_bit + (START_BIT + eye["latency_ui"]) * UI, ui=UI)
     plate = measure("swing", wave=wave, pos="v(plate_p)", neg="v(plate_n)",
                     **{"from": start, "to": end})
 
@@ -302,6 +303,7 @@ def main():
         ("energy_pj_per_bit", energy["energy_pj_per_bit"]),
         ("supply_ma", energy["supply_ma"]),
         ("phase_error_ui", phase["phase_error_ui"]),
+        ("start_phase_error_ui", start_phase["phase_error_ui"]),
         ("ring_error_pct", 100 * (ring_hz - table_hz) / table_hz),
         ("ring_table_mhz", table_hz / 1e6),
         ("ring_lane_mhz", ring_hz / 1e6),

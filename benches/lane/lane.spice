@@ -56,7 +56,8 @@ wrdata lane_wave v(plate_p) v(plate_n) v(xlane.sum_p) v(xlane.sum_n)
 + v(xlane.ck0) v(xlane.ck90) v(xlane.ck180) v(xlane.ck270) v(div4)
 + v(d0q0) v(d0q1) v(d0q2) v(d0q3) v(d1q0) v(d1q1) v(d1q2) v(d1q3)
 + v(xlane.up) v(xlane.dn) i(vvdd)
-wrdata lane_state RING_STATE_NODES
+wrdata lane_state v(xlane.ph0) v(xlane.ph1) v(xlane.ph2) v(xlane.ph3)
++ v(xlane.ph4) v(xlane.ph5) v(xlane.ph6) v(xlane.ph7)
 quit
 .endc
 .end
