@@ -36,8 +36,11 @@ channel: build
 channel-fit:
 	/usr/bin/python3 benches/channel_fit.py
 
+LANE_RUN ?= $(BUILD)/signoff/datcor/spec/lane/tt/lane
+
 plots: channel
 	/usr/bin/python3 benches/plot_channel.py $(BUILD)/channel doc/channel_loss.png
+	/usr/bin/python3 benches/plot_lane.py $(LANE_RUN) doc/lane_eye_tt.png
 
 # ----------------------------------------------------------------------------
 # Everything CI runs

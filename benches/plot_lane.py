@@ -3,10 +3,13 @@
 # plot_lane.py  summer eye and detector trace of a lane run
 # ============================================================================
 # Generates doc/lane_eye_tt.png from the folder of one lane run (the lane/
-# folder that benches/lane.py leaves under $SIGNOFF_DIR). Run with
-# /usr/bin/python3, which has Matplotlib.
+# folder that benches/lane.py leaves under $SIGNOFF_DIR), with the eye's
+# latency from the built eye tool. Run with /usr/bin/python3, which has
+# Matplotlib.
 
+import os
 import pathlib
+import subprocess
 import sys
 
 import matplotlib
@@ -20,11 +23,23 @@ SETTLE_BITS = 64
 COMPARED_BITS = 127
 
 
+def eye_latency(folder):
+    tool = pathlib.Path(os.environ.get("DATCOR_BIN", "build/model")) / "eye"
+    window = (FIRST_BIT_S + SETTLE_BITS * UI, FIRST_BIT_S + (SETTLE_BITS + COMPARED_BITS) * UI)
+    result = subprocess.run([str(tool), "--wave", str(folder / "lane_wave"), "--pos", "v(xlane.sum_p)",
+                             "--neg", "v(xlane.sum_n)", "--ui", repr(UI), "--bits", str(folder / "sent_bits"),
+                             "--first-bit", repr(FIRST_BIT_S), "--from", repr(window[0]),
+                             "--to", repr(window[1])], capture_output=True, text=True, check=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    return float(figures["latency_ui"])
+
+
 def main(argv):
-    if len(argv) != 4:
-        print("usage: plot_lane.py LANE_RUN_FOLDER LATENCY_UI OUTPUT.png", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: plot_lane.py LANE_RUN_FOLDER OUTPUT.png", file=sys.stderr)
         return 2
-    folder, latency, output = pathlib.Path(argv[1]), float(argv[2]), argv[3]
+    folder, output = pathlib.Path(argv[1]), argv[2]
+    latency = eye_latency(folder)
     wave = np.genfromtxt(folder / "lane_wave", names=True)
     time = wave["time"]
     summer = (wave["vxlanesum_p"] - wave["vxlanesum_n"]) * 1e3
@@ -37,7 +52,7 @@ def main(argv):
     for bit in range(0, COMPARED_BITS - 1):
         begin = start + bit * UI
         keep = (time >= begin) & (time <= begin + 2 * UI)
-        eye.plot((time[keep] - begin) / UI, summer[keep], color="tab:blue", linewidth=0.5, alpha=0.6)
+        eye.plot((time[keep] - begin) / UI, summer[keep], color="tab:blue", linewidth=0.5)
     eye.set_xlim(0, 2)
     eye.set_xlabel("time (UI)")
     eye.set_ylabel("summer output (mV, differential)")
@@ -55,7 +70,7 @@ def main(argv):
     trace.grid(True, alpha=0.3)
 
     figure.tight_layout()
-    figure.savefig(output, dpi=80)
+    figure.savefig(output, dpi=64)
     return 0
 
 
