@@ -62,7 +62,7 @@ make test             # every test, then signoff run on each configuration in si
 
 The project needs these tools on the PATH: ngspice, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` judges what the project builds. Only its last line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
 
-CI (`.ci/run`) installs the packages, prints signoff/pending and runs `make test`. A whole CI run took 28 minutes on 8 cores (146 CPU minutes), almost all of it in the six lane runs, which signoff runs side by side. Each lane run costs about 15 CPU minutes: the ring search (about 18 short ring runs), a 54-bit check run and the 219-bit lane run of 1099 transistors. This is more than the 10 minutes a corner that the plan budgeted, and a machine with 2 cores will take about 75 minutes.
+CI (`.ci/run`) installs the packages, prints signoff/pending and runs `make test`. A whole CI run took 28 minutes on 8 cores (146 CPU minutes), almost all of it in the six lane runs, which signoff runs side by side. Each lane run costs about 15 CPU minutes: the ring search (about 18 short ring runs), a 54-bit check run and the 219-bit lane run of 1099 transistors. This is more than the 10 CPU minutes a corner budgeted for the lane bench, and a machine with 2 cores will take about 75 minutes.
 
 ## 4. Files
 
