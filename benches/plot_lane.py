@@ -17,10 +17,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-UI = 1.0 / 1.5e9
-FIRST_BIT_S = 2e-9
-SETTLE_BITS = 64
-COMPARED_BITS = 127
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from lane import COMPARED_BITS, FIRST_BIT_S, SETTLE_BITS, UI  # noqa: E402
 
 
 def eye_latency(folder):

@@ -165,7 +165,8 @@ its test exists and passes.
      - The ring's DAC current is temperature-compensated, and fine is sized
        so that the drift from -40 to 105 C at fixed codes fits on both sides
        of any search result.
-     - Confirmed at tt by a run of the ring with the bias block at band 16,
+     - Confirmed at tt on the schematic, by a run of the ring with the bias
+       block outside CI at band 16,
        fine 36 and integ 32: 637 MHz at -40 C, 750 MHz at 27 C and 844 MHz
        at 105 C (+0.19%/C), following the bias current (+0.18%/C). Still
        open. The ring bench's drift case comes *later*, with the

@@ -8,9 +8,11 @@
 
 import pathlib
 import sys
+import tomllib
 
-BLOCKS = ["bias", "plate_bias", "preamp", "hysteresis", "linear", "summer", "sampler",
-          "monitor", "ring", "clock_buffer", "bbpd", "divider", "demux"]
+# The blocks are the cells that signoff lists, so the two cannot drift apart.
+CONFIGURATION = pathlib.Path(__file__).resolve().parents[1] / "signoff" / "datcor.toml"
+BLOCKS = tomllib.loads(CONFIGURATION.read_text())["library"]["cells"]
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
 

@@ -13,3 +13,6 @@ Cause
 Fix
   The votes are registered on the next rising edge. Latency from the capturing
   edge is 1.24 to 1.42 cycles.
+
+Source
+  Schematic figures from bbpd_truth at ss (benches/sizing).

@@ -12,3 +12,6 @@ Cause
 Fix
   The delay is two minimum inverters, and the div2 and div4 buffers inside the
   demultiplexer were upsized.
+
+Source
+  Schematic figures from demux_function at ss (benches/sizing).

@@ -10,3 +10,6 @@ Cause
 
 Fix
   The plate uses the kit's _esd variants of pw2nd and pd2nw, drawn at 25 um2.
+
+Source
+  Schematic figures from plate_bias_tau at tt (benches/sizing).

@@ -15,3 +15,6 @@ Cause
 Fix
   The check run now sends 54 bits and measures the eye from bit 10, so every
   phase bin sees more than 40 slots.
+
+Source
+  Schematic figures from the lane bench's check run at tt, outside CI.

@@ -12,3 +12,6 @@ Cause
 Fix
   Those devices use one finger of W 6 um or two fingers of W 8 um, which
   simulate normally.
+
+Source
+  Schematic figures from hysteresis sizing runs at ff (benches/sizing).

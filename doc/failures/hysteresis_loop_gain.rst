@@ -12,3 +12,6 @@ Cause
 Fix
   The feedback pair takes its gates from the isolated outputs and its drains
   on the latch node, so the positive loop runs through two stages.
+
+Source
+  Schematic figures from hysteresis_window at tt (benches/sizing).

@@ -21,3 +21,7 @@ Fix
   the selection reads (14 instead of 112, with the same tap voltages at tt
   within 0.01 mV). The lane decks let the step control run with a 10 ps print
   step and no 5 ps cap.
+
+Source
+  Schematic figures from lane bench runs and ngspice expansion timings at tt,
+  outside CI.

@@ -12,3 +12,6 @@ Cause
 
 Fix
   3 um precharge pfets bring both x nodes within 10 mV of the supply.
+
+Source
+  Schematic figures from monitor_threshold at ss (benches/sizing).

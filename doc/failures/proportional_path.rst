@@ -22,3 +22,8 @@ Fix
   the complementary signal, so the sink always conducts and its drain stays
   put. The same toggling bench then gave 729.0 MHz (-0.56%), and the static
   steps were unchanged (+1.04% for up, -1.02% for dn).
+
+Source
+  Schematic figures from the first whole lane run of the lane bench at tt, and
+  a ring run with the bias block and a pulsed dn source at tt, both outside
+  CI.

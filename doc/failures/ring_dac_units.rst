@@ -14,3 +14,6 @@ Cause
 Fix
   nbias feeds one 4 um device into a diode built from four DAC units, and
   every weight mirrors that diode, so each weight is an exact count of units.
+
+Source
+  Schematic figures from ring sizing runs at tt, ss and ff (benches/sizing).

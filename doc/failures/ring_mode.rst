@@ -12,3 +12,6 @@ Cause
 
 Fix
   The pair has its own starvers and always takes 40% of the stage current.
+
+Source
+  Schematic figures from ring_bands at ff (benches/sizing).

@@ -18,3 +18,8 @@ Fix
   Not made yet. The ring needs a temperature-compensated starving current,
   and the ring bench a drift case at fixed codes over -40 to 105 C. The case
   stays on the pending list.
+
+Source
+  Schematic figures from a ring run with the bias block and clock buffer at tt
+  and three temperatures, and an operating point of the bias block, both
+  outside CI.

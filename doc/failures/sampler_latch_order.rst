@@ -12,3 +12,7 @@ Cause
 Fix
   The nfets driven by the StrongARM outputs sit at the bottom of each stack.
   Hysteresis fell to about 4 mV at tt.
+
+Source
+  Schematic figures from a slow-ramp sampler run at tt in the sizing work,
+  outside CI.
