@@ -125,7 +125,7 @@ class Corner:
 
     def code_sources(self, band, fine, integ):
         lines = []
-        for prefix, value, width in (("band", band, 5), ("fine", fine, 6),
+        for prefix, value, width in (("band", band, 5), ("fine", fine, 8),
                                      ("integ", integ, 6), ("mon", MONITOR_MID, 6)):
             for index, bit in enumerate(bits_of(value, width)):
                 lines.append(f"V{prefix}{index} {prefix}{index} 0 {bit * self.vdd:.4f}")

@@ -6,7 +6,7 @@
 
 .subckt lane plate_p plate_n
 + band0 band1 band2 band3 band4
-+ fine0 fine1 fine2 fine3 fine4 fine5
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + integ0 integ1 integ2 integ3 integ4 integ5
 + mon0 mon1 mon2 mon3 mon4 mon5 pd_en
 + d0q0 d0q1 d0q2 d0q3 d1q0 d1q1 d1q2 d1q3
@@ -35,7 +35,7 @@ Xmon  sum_p sum_n ck0 mon0 mon1 mon2 mon3 mon4 mon5 m m_b vdd vss monitor
 * ----------------------------------------------------------------------------
 * Clock recovery
 * ----------------------------------------------------------------------------
-Xring  band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5
+Xring  band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 +      integ0 integ1 integ2 integ3 integ4 integ5 up dn nbias_ring
 +      ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss                 ring
 Xckbuf ph0 ph2 ph4 ph6 ck0 ck90 ck180 ck270 vdd vss            clock_buffer

@@ -2,7 +2,7 @@
 * ring.spice  four-stage current-starved differential ring
 * ============================================================================
 
-.subckt ring band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5
+.subckt ring band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + integ0 integ1 integ2 integ3 integ4 integ5 up dn nbias
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 

@@ -14,7 +14,7 @@ Vvdd vdd 0 {vdd}
 * ----------------------------------------------------------------------------
 Xchannel src_p src_n plate_p plate_n channel
 Xlane plate_p plate_n band0 band1 band2 band3 band4
-+     fine0 fine1 fine2 fine3 fine4 fine5
++     fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 +     integ0 integ1 integ2 integ3 integ4 integ5
 +     mon0 mon1 mon2 mon3 mon4 mon5 pd_en
 +     d0q0 d0q1 d0q2 d0q3 d1q0 d1q1 d1q2 d1q3

@@ -14,7 +14,7 @@ Vvdd vdd 0 {vdd}
 * Ring with its lane loads
 * ----------------------------------------------------------------------------
 Xbias  vdd 0 nbias_cml nbias_hys nbias_ring bias
-Xring  band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5
+Xring  band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 +      integ0 integ1 integ2 integ3 integ4 integ5 up dn nbias_ring
 +      ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
 Xckbuf ph0 ph2 ph4 ph6 ck0 ck90 ck180 ck270 vdd 0 clock_buffer
@@ -40,6 +40,8 @@ Vfine2  fine2  0 0
 Vfine3  fine3  0 0
 Vfine4  fine4  0 0
 Vfine5  fine5  0 0
+Vfine6  fine6  0 0
+Vfine7  fine7  0 0
 Vinteg0 integ0 0 0
 Vinteg1 integ1 0 0
 Vinteg2 integ2 0 0
@@ -93,6 +95,10 @@ repeat $&count_vector
   alter vfine4 dc = $&level
   let level = (floor(fine / 32) % 2) * high
   alter vfine5 dc = $&level
+  let level = (floor(fine / 64) % 2) * high
+  alter vfine6 dc = $&level
+  let level = (floor(fine / 128) % 2) * high
+  alter vfine7 dc = $&level
 
   tran 10p $&table_stop
   wrdata table_$code v(ph0) v(ck0)
