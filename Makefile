@@ -4,11 +4,18 @@
 CORNER ?= tt
 BUILD  := build
 JOBS   := $(shell nproc)
+CONFIG := signoff/datcor.toml
 
-APT_PACKAGES := cmake g++ make pkg-config libfftw3-dev catch2 nlohmann-json3-dev \
+BITS ?= 10000000
+PPM  ?= 300
+SJ   ?= 0.3,1e6
+SCAN ?=
+
+APT_PACKAGES := cmake g++ make pkg-config libfftw3-dev catch2 nlohmann-json3-dev verilator iverilog \
                 python3-matplotlib python3-numpy python3-scipy
 
-.PHONY: deps build unit lane channel channel-fit plots test clean
+.PHONY: deps build unit lint logic_test logic_reset logic_bench blocks ring monitor bbpd demux \
+        model model-nominal nominal-params lane channel channel-fit plots test clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -22,13 +29,44 @@ build:
 	cmake --build $(BUILD)/model -j $(JOBS)
 
 # ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+lint:
+	verilator --lint-only -Wall -Irtl rtl/*.sv --top-module datcor_logic
+
+logic_test:
+	bash tb/test_logic.sh $(BUILD)/logic/test
+
+logic_reset:
+	bash benches/logic_reset.sh $(BUILD)/logic/reset
+
+logic_bench:
+	bash benches/logic_bench.sh $(BUILD)/logic/bench
+
+# ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 unit: build
 	ctest --test-dir $(BUILD)/model --output-on-failure
 
+blocks: ring monitor bbpd demux
+
+ring monitor bbpd demux:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+model: build
+	DATCOR_MODEL_ARGS="--bits $(BITS) --ppm $(PPM) --sj $(SJ) $(if $(SCAN),--scan $(SCAN))" \
+	  signoff sim $(CONFIG) model --corner $(CORNER)
+
+model-nominal: build
+	$(BUILD)/model/datcor_model --params tests/cases/model_nominal.json --mode all \
+	  --bits $(BITS) --ppm $(PPM) --sj $(SJ) $(if $(SCAN),--scan $(SCAN))
+
+nominal-params: build
+	$(BUILD)/model/model_nominal tests/cases/model_nominal.json
+
 lane: build
-	signoff sim signoff/datcor.toml lane --corner $(CORNER)
+	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 channel: build
 	DATCOR_BIN=$(CURDIR)/$(BUILD)/model bash benches/channel.sh $(BUILD)/channel

@@ -3,9 +3,9 @@
 # plot_lane.py  summer eye and detector trace of a lane run
 # ============================================================================
 # Generates doc/lane_eye_tt.png from the folder of one lane run (the lane/
-# folder that benches/lane.py leaves under $SIGNOFF_DIR), with the eye's
-# latency from the built eye tool. Run with /usr/bin/python3, which has
-# Matplotlib.
+# folder that the lane stage of benches/model.py leaves under $SIGNOFF_DIR),
+# with the eye's latency from the built eye tool. Run with /usr/bin/python3,
+# which has Matplotlib.
 
 import os
 import pathlib
@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from lane import COMPARED_BITS, FIRST_BIT_S, SETTLE_BITS, UI  # noqa: E402
+from model import COMPARED_BITS, FIRST_BIT_S, SETTLE_BITS, UI  # noqa: E402
 
 
 def eye_latency(folder):

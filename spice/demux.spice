@@ -1,5 +1,5 @@
 * ============================================================================
-* demux.spice  1:4 TSPC demultiplexer
+* demux.spice  1:4 demultiplexer with static outputs
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -13,16 +13,27 @@ Xm d g s vss sky130_fd_pr__nfet_01v8 W={w} L={l} nf=1 ad={0.29*w} as={0.29*w} pd
 Xm d g s vdd sky130_fd_pr__pfet_01v8 W={w} L={l} nf=1 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
 .ends demux_p
 
-.subckt demux_inv a y vdd vss l=0.15
-* minimum n, p twice as wide for even edges
-Xn  y a vss vss demux_n w=0.42 l={l}
-Xp  y a vdd vdd demux_p w=0.84 l={l}
+.subckt demux_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
+* p twice as wide as n for even edges
+Xn  y a vss vss demux_n w={wn} l={l}
+Xp  y a vdd vdd demux_p w={wp} l={l}
 .ends demux_inv
+
+.subckt demux_tg a b on on_b vdd vss wn=0.42 wp=0.84
+Xn  a on   b vss demux_n w={wn}
+Xp  a on_b b vdd demux_p w={wp}
+.ends demux_tg
+
+.subckt demux_tap a y vdd vss
+Xn  y a vss vss demux_n w=0.84  $ twice minimum, charges the word register's master fast
+Xp  y a vdd vdd demux_p w=1.68
+.ends demux_tap
 
 * ----------------------------------------------------------------------------
 * Flip-flop, positive-edge TSPC
 * ----------------------------------------------------------------------------
-* qb is the complement of d at the rising ck. It floats while ck is low.
+* qb is the complement of d at the rising ck. It floats while ck is low, so
+* only an inverter input sits on it.
 .subckt demux_tspc d ck qb vdd vss
 
 * input latch, open while ck is low
@@ -48,40 +59,87 @@ Cwy  y   vss 0.3f
 .ends demux_tspc
 
 * ----------------------------------------------------------------------------
+* Flip-flop, positive-edge static master-slave
+* ----------------------------------------------------------------------------
+* Every node is driven or held by a keeper at all times, so q is static.
+.subckt demux_dff d ck ck_b q vdd vss
+
+* master, open while ck is low
+Xt1  d   m   ck_b ck   vdd vss demux_tg wn=0.84 wp=1.68  $ the nfet must pass a falling d before ck_b closes it
+Xm1  m   mb  vdd vss demux_inv
+Xm2  mb  mf  vdd vss demux_inv
+Xt2  mf  m   ck   ck_b vdd vss demux_tg
+
+* slave, open while ck is high
+Xt3  mb  s   ck   ck_b vdd vss demux_tg
+Xs1  s   q   vdd vss demux_inv wn=0.84 wp=1.68  $ 5 fF of logic input and wire
+Xs2  q   sf  vdd vss demux_inv
+Xt4  sf  s   ck_b ck   vdd vss demux_tg
+
+Cwm  m   vss 0.3f
+Cws  s   vss 0.3f
+.ends demux_dff
+
+* ----------------------------------------------------------------------------
+* Word register
+* ----------------------------------------------------------------------------
+.subckt demux_word d0 d1 d2 d3 div4 q0 q1 q2 q3 vdd vss
+Xk1   div4  w_b    vdd vss demux_inv wn=1.26 wp=2.52  $ minimum buffers cost 40 ps of setup at ss
+Xk2   w_b   w      vdd vss demux_inv wn=2.52 wp=5.04  $ keeps w close behind w_b
+Xo0   d0    w      w_b   q0    vdd vss demux_dff
+Xo1   d1    w      w_b   q1    vdd vss demux_dff
+Xo2   d2    w      w_b   q2    vdd vss demux_dff
+Xo3   d3    w      w_b   q3    vdd vss demux_dff
+
+* word clocks across four flops, about 30 um
+Cww   w     vss 3f
+Cwwb  w_b   vss 3f
+.ends demux_word
+
+* ----------------------------------------------------------------------------
 * Demultiplexer
 * ----------------------------------------------------------------------------
 .subckt demux d clk div2 div4 q0 q1 q2 q3 vdd vss
 
-* shift register on clk, the first stage retimes d
-* Every flop inverts, so an inverter follows each of the first three taps.
-* All four taps then carry the complement of the data, and the output flops
-* restore it without a buffer. div2 is not used.
-Xs1   d     clk   t1    vdd vss demux_tspc
-Xi1   t1    t1b   vdd vss demux_inv
-Xs2   t1b   clk   t2    vdd vss demux_tspc
-Xi2   t2    t2b   vdd vss demux_inv
-Xs3   t2b   clk   t3    vdd vss demux_tspc
-Xi3   t3    t3b   vdd vss demux_inv
-Xs4   t3b   clk   t4    vdd vss demux_tspc
+* retiming on clk, half a period after the sampler
+Xr    d     clk    rb    vdd vss demux_tspc
+Xri   rb    r      vdd vss demux_inv
 
-* output register on the rising div4, q0 the earliest bit
-* The outputs are the dynamic output nodes of the flops. They float while
-* div4 is low (2.7 ns) and only drive the logic inputs.
-Xo0   t4    div4  q0    vdd vss demux_tspc
-Xo1   t3    div4  q1    vdd vss demux_tspc
-Xo2   t2    div4  q2    vdd vss demux_tspc
-Xo3   t1    div4  q3    vdd vss demux_tspc
+* shift clock, clk inverted and delayed
+* The word register takes the taps of five demuxes whose clocks lie a
+* quarter period apart, on one div4 edge. The delay puts that edge after the
+* change of the ck90 taps and before the change of the ck180 taps, so every
+* word starts at a D0 bit with setup and hold on both sides (at tt the ck180
+* taps change 55 ps after the register's clock, the ck90 taps 256 ps before
+* it). The delay moves by about 80 ps for 0.1 um of length at tt.
+Xc1   clk   c1     vdd vss demux_inv l=0.35  $ set by the setup and hold balance at ss and ff
+Xc2   c1    c2     vdd vss demux_inv l=0.35
+Xc3   c2    clks   vdd vss demux_inv wn=0.84 wp=1.68
+
+* shift register, s1 the newest bit
+Xs1   r     clks   s1b   vdd vss demux_tspc
+Xi1   s1b   s1     vdd vss demux_tap
+Xs2   s1    clks   s2b   vdd vss demux_tspc
+Xi2   s2b   s2     vdd vss demux_tap
+Xs3   s2    clks   s3b   vdd vss demux_tspc
+Xi3   s3b   s3     vdd vss demux_tap
+Xs4   s3    clks   s4b   vdd vss demux_tspc
+Xi4   s4b   s4     vdd vss demux_tap
+
+* word register on the rising div4, q0 the earliest bit, div2 unused
+Xword s4    s3     s2    s1    div4  q0    q1    q2    q3    vdd vss demux_word
 
 * wire loads
-* shift taps, about 10 um each
-Cwt1  t1    vss 1f
-Cwt2  t2    vss 1f
-Cwt3  t3    vss 1f
-Cwt4  t4    vss 1f
-Cwt1b t1b   vss 0.5f
-Cwt2b t2b   vss 0.5f
-Cwt3b t3b   vss 0.5f
-* clk and div4 across four flops each, about 30 um
-Cwclk clk   vss 3f
-Cwdv4 div4  vss 3f
+* taps and delay chain, about 10 um each
+Cwr   r     vss 0.5f
+Cws1  s1    vss 1f
+Cws2  s2    vss 1f
+Cws3  s3    vss 1f
+Cws4  s4    vss 1f
+Cwc1  c1    vss 0.5f
+Cwc2  c2    vss 0.5f
+* shift clock across four flops, about 30 um
+Cwcs  clks  vss 3f
+Cwclk clk   vss 1f
+Cwdv4 div4  vss 1f
 .ends demux

@@ -47,7 +47,7 @@ Xdiv   ck0 div2 div4 word_clk vdd vss                          divider
 * ----------------------------------------------------------------------------
 * Each stream is retimed by the clock half a period from its own sampler.
 Xdmx_d0  d0 ck180 div2 div4 d0q0 d0q1 d0q2 d0q3 vdd vss demux
-Xdmx_d1  d1 ck180 div2 div4 d1q0 d1q1 d1q2 d1q3 vdd vss demux
+Xdmx_d1  d1 ck0   div2 div4 d1q0 d1q1 d1q2 d1q3 vdd vss demux
 Xdmx_e0  e0 ck270 div2 div4 e0q0 e0q1 e0q2 e0q3 vdd vss demux
 Xdmx_e1  e1 ck90  div2 div4 e1q0 e1q1 e1q2 e1q3 vdd vss demux
 Xdmx_m   m  ck180 div2 div4 mq0 mq1 mq2 mq3 vdd vss     demux

@@ -24,7 +24,7 @@ Xdummy3  ph3 ph7 vdd vss ring_dummy
 * starving bias
 * ============================================================================
 
-* summing diode, 28 units of 1/0.35, about 105 uA at band 16
+* summing diode, 28 units of 1/0.35, about 85 uA at band 16 and fine 100
 Xctlp    ctlp   ctlp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  W=1     L=0.35 nf=1 m=28  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * copy for the nfet starvers
@@ -35,7 +35,7 @@ Xctln    ctln   ctln   vss    vss  sky130_fd_pr__nfet_01v8      W=1     L=0.35 n
 * unit reference
 * ============================================================================
 
-* 20 uA from nbias, 12 uA into a diode of four DAC units
+* 18 uA from nbias, 9 uA into a diode of four DAC units
 * A 0.42 um unit mirrored straight from nbias moves by -24% to +33% over the
 * corners against the wide bias diode. Mirroring from a diode built of the
 * same unit keeps every weight an exact count of units.
@@ -48,11 +48,12 @@ Xnunit   nunit  nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  n
 * band DAC
 * ============================================================================
 
-* base of 18 units, 3 uA each at tt
-* The base sets the step from band 0 to band 1 near 3%, under the 3.5% limit.
+* base of 19 units, 2 uA each at tt
+* The base sets the step from band 0 to band 1, 3.4% at ss and -40 C. A
+* smaller base would reach lower at ff and 105 C but break the step limit.
 * Its always-on switch matches the drain voltage of the bits.
-Xbase    bswb   nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1 m=18  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xbswb    ctlp   vdd    bswb   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=18  ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xbase    bswb   nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1 m=19  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbswb    ctlp   vdd    bswb   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=19  ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bits, 2^k units
 Xband0   bsw0   nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -68,7 +69,7 @@ Xbsw4    ctlp   band4  bsw4   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 n
 
 * upper-half bits, 2^k more units while band4 is set
 * The two switches in series form an AND, so bands 16 to 31 step by two
-* units. The relative step there stays under 3.2% and the span grows by a
+* units. The relative step there stays under 3.3% and the span grows by a
 * third, which the slow and fast corners need.
 Xbandu0  bswu0  nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbswu0   bswv0  band4  bswu0  vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1       ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -84,53 +85,62 @@ Xbswu3   bswv3  band4  bswu3  vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 n
 Xbswv3   ctlp   band3  bswv3  vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=8   ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ============================================================================
-* fine DAC
+* fine, integ and proportional DACs
 * ============================================================================
 
-* bits, 2^k units into fsum
-Xfine0   fsw0   nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfsw0    fsum   fine0  fsw0   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1       ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xfine1   fsw1   nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1 m=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfsw1    fsum   fine1  fsw1   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=2   ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xfine2   fsw2   nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1 m=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfsw2    fsum   fine2  fsw2   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=4   ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xfine3   fsw3   nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1 m=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfsw3    fsum   fine3  fsw3   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=8   ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xfine4   fsw4   nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1 m=16  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfsw4    fsum   fine4  fsw4   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=16  ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xfine5   fsw5   nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1 m=32  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfsw5    fsum   fine5  fsw5   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=32  ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* standing units
-* Four units are always on. The 1/32 mirror runs in weak inversion with
-* unequal drain voltages, and near zero current its first steps came out
-* 0.10 to 0.12% of the frequency at band 16.
-Xfinek   fswk   nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1 m=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfswk    fsum   vdd    fswk   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=4   ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* 1/32 scaling
-* A fine unit reaches ctlp as 1/32 of a band unit, so fine spans 2 band steps.
-Xfsum    fsum   fsum   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  W=0.5   L=1    nf=1 m=32  ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xftap    fmir   fsum   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  W=0.5   L=1    nf=1       ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xfmir    fmir   fmir   vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfout    ctlp   fmir   vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* fine weight doubled with the band step from band 16 up
-Xfoutu   fswu   fmir   vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfswu    ctlp   band4  fswu   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1       ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* ============================================================================
-* integ and proportional DAC
-* ============================================================================
-
-* feedback tap, one of the 28 diode units
+* feedback taps, one of the 28 diode units each
 * These sinks return a fixed fraction of the ctlp current to ctlp, so their
-* steps are fractions of the frequency at any band. fb is slow to charge from
-* a cold start, so decks must solve the operating point (no uic).
+* steps are fractions of the frequency at any band. fb and ffb are slow to
+* charge from a cold start, so decks must solve the operating point (no uic).
 Xfbtap   fb     ctlp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  W=1     L=0.35 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xfb      fb     fb     vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=143 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfftap   ffb    ctlp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  W=1     L=0.35 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* integ bits, a unit of fb is 0.02% of the frequency
+* integ and proportional diode, 108 units and more in the lower bands
+* The lock sits at band 15 at tt and band 30 at ss, where a fraction of the
+* current moves the frequency 1.5 times less, so band3 and band4 switch units
+* out as for fine, with their own counts (166 units at band 15, 108 at 30).
+Xfb      fb     fb     vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=108 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfb3     fbs3   fb     vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=33  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfbsw3   fb     band3b fbs3   vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfb4     fbs4   fb     vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=58  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfbsw4   fb     band4b fbs4   vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* fine diode, 109 units and more in the lower bands
+* The ring's frequency follows its current less closely at high current, so a
+* fixed fraction of the current moved the frequency by 0.084% at band 0 and
+* 0.035% at band 31 (tt). Band3 and band4 leave units out, which raises the
+* fine weight by 1.2, 1.5 and 2 times.
+Xff      ffb    ffb    vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=109 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xff3     ffs3   ffb    vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=37  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xffsw3   ffb    band3b ffs3   vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xff4     ffs4   ffb    vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=72  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xffsw4   ffb    band4b ffs4   vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* band3 and band4 inverters
+Xb3invn  band3b band3  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xb3invp  band3b band3  vdd    vdd  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15 nf=1       ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xb4invn  band4b band4  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xb4invp  band4b band4  vdd    vdd  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15 nf=1       ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* fine bits, four units of ffb a code
+Xfine0   fsw0   ffb    vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfsw0    ctlp   fine0  fsw0   vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfine1   fsw1   ffb    vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfsw1    ctlp   fine1  fsw1   vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfine2   fsw2   ffb    vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=16  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfsw2    ctlp   fine2  fsw2   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1       ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfine3   fsw3   ffb    vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=32  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfsw3    ctlp   fine3  fsw3   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=2   ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfine4   fsw4   ffb    vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=64  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfsw4    ctlp   fine4  fsw4   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=4   ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfine5   fsw5   ffb    vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfsw5    ctlp   fine5  fsw5   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=8   ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfine6   fsw6   ffb    vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfsw6    ctlp   fine6  fsw6   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=16  ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfine7   fsw7   ffb    vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=512 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfsw7    ctlp   fine7  fsw7   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=32  ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* integ bits, a unit of fb is 0.02% of the frequency near 750 MHz
 Xinteg0  isw0   fb     vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xisw0    ctlp   integ0 isw0   vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xinteg1  isw1   fb     vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -172,8 +182,8 @@ Cwctlp  ctlp  vss 10f
 Cwctln  ctln  vss 10f
 
 * 20 um inside the DAC
-Cwfsum  fsum  vss 2f
 Cwfb    fb    vss 2f
+Cwffb   ffb   vss 2f
 
 * 30 um phase routes
 Cwph0   ph0   vss 3f
@@ -194,7 +204,7 @@ Cwph7   ph7   vss 3f
 
 .subckt ring_stage inp inn outp outn ctlp ctln vdd vss
 
-* starvers 30 units (about 115 uA at band 16), latch starvers 12 units
+* starvers 30 units (about 90 uA at band 16), latch starvers 12 units
 * The cross-coupled pair has its own starvers and always gets 40% of the stage
 * current. On the stage rails it won at ff and low bands, and the ring fell
 * into a mode where ph0 and ph4 were not complementary.

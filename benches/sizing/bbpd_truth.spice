@@ -118,14 +118,14 @@ compose in_b values 0 0 0 1 0 0 0 1 1 0 1 1 0 1 1 1 1 0 1 0 0 1 0 1 0 0 1 1 0 0 
 compose in_ap values 0 0 0 0 1 0 0 0 1 1 0 1 1 0 1 1 1 1 0 1 0 0 1 0 1 0 0 1 1 0 0 1 1 1 1 0 1 1 1 0 0 0 0 0 1 0 0 0 1 0 1 0 1 1 1 0 0 0 1 0 1 0 1 1 1 0 1 0 0 1 1 1
 compose in_tp values 0 0 0 1 1 0 1 1 1 0 1 0 1 1 0 1 1 1 1 0 0 1 0 1 1 0 1 0 1 0 0 1 0 0 1 0 1 1 0 0 0 1 1 0 0 1 1 0 1 0 1 0 1 0 0 0 0 1 0 1 0 0 1 1 0 0 0 0 1 0 0 0
 
-* sample each cycle 1 ns after the rising clk that registers its votes,
-* which is the clk that captures e0 and d1
+* sample each cycle 1 ns after the falling clk that registers its votes,
+* half a period after the rising clk that aligns e0 and d1
 echo "cycle  A T B A' T'  up_exp dn_exp  up_v dn_v"
 let errors = 0
 let checked = 0
 let j = 3
 repeat 69
-  let ts = 1e-9 + j*1.333333e-9 + 1e-9
+  let ts = 1e-9 + j*1.333333e-9 + 1.666667e-9
   meas tran vu find v(up) at=$&ts
   meas tran vd find v(dn) at=$&ts
   let eu = exp_up[j]
@@ -150,9 +150,9 @@ meas tran overlap integ both from=5n to=96n
 let overlap_ps = overlap*1e12
 echo "up_dn_overlap_ps $&overlap_ps"
 
-* latency from the capturing ck0 edge
-meas tran lat_up trig v(clk) val=$vhalf rise=15 targ v(up) val=$vhalf td=19.6n rise=1
-meas tran lat_dn trig v(clk) val=$vhalf rise=5 targ v(dn) val=$vhalf td=6.3n rise=1
+* latency from the ck0 edge that opens the cycle of the vote's last sample
+meas tran lat_up trig v(clk) val=$vhalf rise=14 targ v(up) val=$vhalf td=19.6n rise=1
+meas tran lat_dn trig v(clk) val=$vhalf rise=4 targ v(dn) val=$vhalf td=6.3n rise=1
 let lat_up_ps = lat_up*1e12
 let lat_dn_ps = lat_dn*1e12
 echo "latency_up_ps $&lat_up_ps latency_dn_ps $&lat_dn_ps"

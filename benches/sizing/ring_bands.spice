@@ -1,7 +1,7 @@
 * ============================================================================
 * ring_bands.spice  ring frequency over the 32 band codes
 * ============================================================================
-* Run in a folder holding header.spice. Prints one line a band at fine 10 and
+* Run in a folder holding header.spice. Prints one line a band at fine 96 and
 * integ 32, with the ring current (clock buffer excluded).
 
 .include ring_bench.spice

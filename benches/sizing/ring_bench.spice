@@ -28,7 +28,7 @@ Xbias    nbias     nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1
 * codes
 * ----------------------------------------------------------------------------
 * CMOS levels through 1 kohm
-.param band=16 fine=10 integ=32 up=0 dn=0
+.param band=16 fine=96 integ=32 up=0 dn=0
 .func bit(code, k) {vdd*(floor(code/2**k) - 2*floor(code/2**(k+1)))}
 Vband0   band0_s   0 {bit(band, 0)}
 Vband1   band1_s   0 {bit(band, 1)}
@@ -41,6 +41,8 @@ Vfine2   fine2_s   0 {bit(fine, 2)}
 Vfine3   fine3_s   0 {bit(fine, 3)}
 Vfine4   fine4_s   0 {bit(fine, 4)}
 Vfine5   fine5_s   0 {bit(fine, 5)}
+Vfine6   fine6_s   0 {bit(fine, 6)}
+Vfine7   fine7_s   0 {bit(fine, 7)}
 Vinteg0  integ0_s  0 {bit(integ, 0)}
 Vinteg1  integ1_s  0 {bit(integ, 1)}
 Vinteg2  integ2_s  0 {bit(integ, 2)}
@@ -60,6 +62,8 @@ Rfine2   fine2_s   fine2   1k
 Rfine3   fine3_s   fine3   1k
 Rfine4   fine4_s   fine4   1k
 Rfine5   fine5_s   fine5   1k
+Rfine6   fine6_s   fine6   1k
+Rfine7   fine7_s   fine7   1k
 Rinteg0  integ0_s  integ0  1k
 Rinteg1  integ1_s  integ1  1k
 Rinteg2  integ2_s  integ2  1k
@@ -73,7 +77,7 @@ Rdn      dn_s      dn      1k
 * ----------------------------------------------------------------------------
 * ring, clock buffer and loads
 * ----------------------------------------------------------------------------
-Xring band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5
+Xring band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + integ0 integ1 integ2 integ3 integ4 integ5 up dn nbias
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
 Xbuf ph0 ph2 ph4 ph6 ck0 ck90 ck180 ck270 vddb 0 clock_buffer

@@ -1,9 +1,9 @@
 * ============================================================================
-* ring_fine.spice  ring frequency over the 64 fine codes
+* ring_fine.spice  ring frequency over the 256 fine codes
 * ============================================================================
 * Run in a folder holding header.spice. fine_band is set near 750 MHz for the
-* corner. Band 16 is the first band of the upper half, where the fine weight is
-* doubled.
+* corner. Every eighth code is run, because the fine weight is a fixed
+* fraction of the ring's current and its curve is smooth.
 
 .include ring_bench.spice
 
@@ -12,7 +12,7 @@ set num_threads=1
 set fine_band = 16
 alterparam band = $fine_band
 set code = 0
-repeat 64
+repeat 32
   alterparam fine = $code
   reset
   tran 10p 36n
@@ -24,7 +24,7 @@ repeat 64
   echo band $fine_band fine $code freq_mhz $&fmhz
 
   destroy all
-  let next = $code + 1
+  let next = $code + 8
   set code = $&next
 end
 .endc

@@ -75,38 +75,34 @@ Comparison compare_bits(const std::vector<int>& d0, const std::vector<int>& d1,
   if (sent.size() < skip + count) throw std::runtime_error("sent list is shorter than skip plus count");
   if (d0.empty() || d1.empty()) throw std::runtime_error("a received stream is empty");
 
-  const long length = 2 * static_cast<long>(std::max(d0.size(), d1.size())) + 8;
-  auto received = [&](long i, int shift) {
+  const long length = 2 * static_cast<long>(std::max(d0.size(), d1.size()));
+  auto received = [&](long i) {
     const long m = i / 2;
-    const long source = (i % 2) ? m + shift : m;
     const std::vector<int>& stream = (i % 2) ? d1 : d0;
-    return (source >= 0 && source < static_cast<long>(stream.size())) ? stream[source] : -1;
+    return m < static_cast<long>(stream.size()) ? stream[m] : -1;
   };
 
   // Uncovered bits are ranked as errors so that a short overlap never wins.
   Comparison best;
   std::size_t best_score = count + 1;
-  for (int shift : {0, -1, 1, -2, 2, -3, 3}) {
-    for (long latency = -static_cast<long>(skip + count); latency < length; ++latency) {
-      Comparison trial;
-      trial.shift = shift;
-      trial.latency = latency;
-      trial.first_index = -1;
-      for (std::size_t j = skip; j < skip + count; ++j) {
-        const long i = static_cast<long>(j) + latency;
-        if (i < 0) continue;
-        const int bit = received(i, shift);
-        if (bit < 0) continue;
-        if (trial.first_index < 0) trial.first_index = i;
-        ++trial.compared;
-        if (bit != sent[j]) ++trial.errors;
-      }
-      if (trial.compared == 0) continue;
-      const std::size_t score = trial.errors + (count - trial.compared);
-      if (score < best_score) {
-        best = trial;
-        best_score = score;
-      }
+  for (long latency = -static_cast<long>(skip + count); latency < length; ++latency) {
+    Comparison trial;
+    trial.latency = latency;
+    trial.first_index = -1;
+    for (std::size_t j = skip; j < skip + count; ++j) {
+      const long i = static_cast<long>(j) + latency;
+      if (i < 0) continue;
+      const int bit = received(i);
+      if (bit < 0) continue;
+      if (trial.first_index < 0) trial.first_index = i;
+      ++trial.compared;
+      if (bit != sent[j]) ++trial.errors;
+    }
+    if (trial.compared == 0) continue;
+    const std::size_t score = trial.errors + (count - trial.compared);
+    if (score < best_score) {
+      best = trial;
+      best_score = score;
     }
   }
   if (best_score > count) throw std::runtime_error("received streams do not overlap the compared bits");

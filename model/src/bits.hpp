@@ -27,15 +27,14 @@ Samples sample_bits(const Waveform& wave, const std::string& clock, double vth, 
 struct Comparison {
   std::size_t errors   = 0;
   std::size_t compared = 0;
-  int shift            = 0;
   long latency         = 0;  // received index minus sent index
   long first_index     = 0;  // received index of the first compared bit
 };
 
-// Received stream r[2m] = d0[m], r[2m+1] = d1[m + shift], shift in -3..3.
-// Sent bit j (skip <= j < skip + count) is compared with r[j + latency].
-// The pair with the fewest errors wins, a bit that r does not reach counting
-// as an error. Ties go to the smallest |shift| (negative first), then the
+// Received stream r[2m] = d0[m], r[2m+1] = d1[m], the architecture's bit
+// order, with no other interleave tried. Sent bit j (skip <= j < skip + count)
+// is compared with r[j + latency]. The latency with the fewest errors wins, a
+// bit that r does not reach counting as an error, and ties go to the
 // smallest latency.
 Comparison compare_bits(const std::vector<int>& d0, const std::vector<int>& d1,
                         const std::vector<int>& sent, std::size_t skip, std::size_t count);

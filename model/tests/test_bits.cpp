@@ -78,49 +78,60 @@ TEST_CASE("sampling refuses a missing signal or clock", "[bits]") {
 // ----------------------------------------------------------------------------
 namespace {
 
-// Received serial stream r[i] = sent[i - 5], split into d0[m] = r[2m] and
-// d1[m] = r[2m - 1], which is the shift of +1.
+// Received serial stream r[i] = sent[i - 5], split in the architecture's
+// order, d0[m] = r[2m] and d1[m] = r[2m + 1].
 struct Streams {
   std::vector<int> sent = datcor::prbs_bits(7, 0x3C, 300);
+  std::vector<int> serial;
   std::vector<int> d0;
   std::vector<int> d1;
 
-  explicit Streams(int received_bits = 290) {
-    std::vector<int> serial(received_bits, 1);
+  explicit Streams(int received_bits = 290) : serial(received_bits, 1) {
     for (int i = 5; i < received_bits; ++i) serial[i] = sent[i - 5];
     for (int m = 0; 2 * m < received_bits; ++m) d0.push_back(serial[2 * m]);
-    for (int m = 1; 2 * m - 1 < received_bits; ++m) d1.push_back(serial[2 * m - 1]);
-    d1.insert(d1.begin(), 0);
+    for (int m = 0; 2 * m + 1 < received_bits; ++m) d1.push_back(serial[2 * m + 1]);
   }
 };
 
 }  // namespace
 
-TEST_CASE("a perfect copy compares clean at the known shift and latency", "[bits]") {
+TEST_CASE("a perfect copy compares clean at the known latency", "[bits]") {
   const Streams streams;
   const auto result = datcor::compare_bits(streams.d0, streams.d1, streams.sent, 64, 127);
 
   REQUIRE(result.errors == 0);
   REQUIRE(result.compared == 127);
-  REQUIRE(result.shift == 1);
   REQUIRE(result.latency == 5);
   REQUIRE(result.first_index == 69);
 }
 
-TEST_CASE("one flipped bit is one error, in either stream order", "[bits]") {
+TEST_CASE("one flipped bit is one error in either stream", "[bits]") {
   Streams streams;
-  streams.d1[50] ^= 1;  // serial bit 99, sent bit 94
+  streams.d1[50] ^= 1;  // serial bit 101, sent bit 96
+  const auto late = datcor::compare_bits(streams.d0, streams.d1, streams.sent, 64, 127);
+  REQUIRE(late.errors == 1);
+  REQUIRE(late.latency == 5);
 
-  const auto result = datcor::compare_bits(streams.d0, streams.d1, streams.sent, 64, 127);
-  REQUIRE(result.errors == 1);
-  REQUIRE(result.latency == 5);
+  Streams other;
+  other.d0[40] ^= 1;  // serial bit 80, sent bit 75
+  const auto early = datcor::compare_bits(other.d0, other.d1, other.sent, 64, 127);
+  REQUIRE(early.errors == 1);
+  REQUIRE(early.latency == 5);
+}
 
-  // swapped, the old d1 leads: r'[i] = r[i - 1]
+TEST_CASE("D1 ahead of D0 within the word counts errors", "[bits]") {
+  // d1 carries the bit before each d0 bit, the order of a D1 stream that is
+  // retimed one period late: r'[2m + 1] = r[2m - 1]
+  const Streams streams;
+  std::vector<int> d1_early{0};
+  for (int m = 1; 2 * m - 1 < 290; ++m) d1_early.push_back(streams.serial[2 * m - 1]);
+  const auto result = datcor::compare_bits(streams.d0, d1_early, streams.sent, 64, 127);
+  REQUIRE(result.compared == 127);
+  REQUIRE(result.errors >= 20);
+
+  // the streams swapped
   const auto swapped = datcor::compare_bits(streams.d1, streams.d0, streams.sent, 64, 127);
-  REQUIRE(swapped.errors == 1);
-  REQUIRE(swapped.compared == 127);
-  REQUIRE(swapped.shift == 0);
-  REQUIRE(swapped.latency == 6);
+  REQUIRE(swapped.errors >= 20);
 }
 
 TEST_CASE("a short record compares fewer bits", "[bits]") {
@@ -139,7 +150,10 @@ TEST_CASE("bit files must exist and hold only 0 and 1", "[bits]") {
   REQUIRE_THROWS_AS(datcor::read_bits(scratch("text", "0\nnan\n1\n")), std::runtime_error);
   REQUIRE_THROWS_AS(datcor::read_bits(scratch("pair", "0 1\n")), std::runtime_error);
   REQUIRE_THROWS_AS(datcor::read_bits(scratch("empty", "")), std::runtime_error);
+  REQUIRE_THROWS_AS(datcor::read_bits(std::string(CASES_DIR) + "/compare_garbled_bits.txt"), std::runtime_error);
+  REQUIRE(datcor::read_bits(std::string(CASES_DIR) + "/compare_d0_bits.txt").size() == 8);
 
   const Streams streams;
   REQUIRE_THROWS_AS(datcor::compare_bits(streams.d0, streams.d1, streams.sent, 250, 127), std::runtime_error);
+  REQUIRE_THROWS_AS(datcor::compare_bits({}, streams.d1, streams.sent, 64, 127), std::runtime_error);
 }

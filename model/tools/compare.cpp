@@ -20,7 +20,6 @@ int main(int argc, char** argv) {
 
     datcor::print_figure("errors", static_cast<double>(result.errors));
     datcor::print_figure("compared_bits", static_cast<double>(result.compared));
-    datcor::print_figure("shift", result.shift);
     datcor::print_figure("latency_bits", static_cast<double>(result.latency));
     datcor::print_figure("first_compared_bit_index", static_cast<double>(result.first_index));
     return 0;

@@ -1,0 +1,58 @@
+* ============================================================================
+* stages.spice  hysteresis thresholds, levels and steps
+* ============================================================================
+* The hysteresis and linear stages share their input, as behind the preamp,
+* and drive the summer and the samplers. The input runs slow ramps both ways
+* from a known state, a fast flip from low to high, and a small step for the
+* linear stage.
+
+.include setup.spice
+
+Vvdd vdd 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Input at the preamp's output common mode, 50 ohm a side
+* ----------------------------------------------------------------------------
+Vramp ramp 0 pwl(0 0  2n 0  32n {-ramp_peak}  35n {-ramp_peak}  45n 0  50n 0
++                80n {ramp_peak}  83n {ramp_peak}  93n 0  98n 0
++                128n {-ramp_peak}  131n {-ramp_peak}  141n 0  146n 0
++                {flip_time - 25p} 0  {flip_time + 25p} {flip_peak}  152n {flip_peak}  160n 0
++                {small_time - 10p} 0  {small_time + 10p} {small_step}  {stages_stop} {small_step})
+Bsrc_p src_p 0 v = pre_cm + v(ramp) / 2
+Bsrc_n src_n 0 v = pre_cm - v(ramp) / 2
+Rsrc_p src_p in_p 50
+Rsrc_n src_n in_n 50
+
+* ----------------------------------------------------------------------------
+* Stages with their lane loads
+* ----------------------------------------------------------------------------
+Xbias    vdd 0 nbias_cml nbias_hys nbias_ring                bias
+Xhyst    in_p in_n hys_p hys_n nbias_hys vdd 0               hysteresis
+Xlinear  in_p in_n lin_p lin_n nbias_cml vdd 0               linear
+Xsummer  hys_p hys_n lin_p lin_n sum_p sum_n nbias_cml vdd 0 summer
+Xd0   sum_p sum_n 0 d0 d0_b vdd 0 sampler
+Xe0   sum_p sum_n 0 e0 e0_b vdd 0 sampler
+Xd1   sum_p sum_n 0 d1 d1_b vdd 0 sampler
+Xe1   sum_p sum_n 0 e1 e1_b vdd 0 sampler
+Xmon  sum_p sum_n 0 0 0 0 0 0 vdd m m_b vdd 0 monitor
+
+Cw_pre_p  in_p   0 10f
+Cw_pre_n  in_n   0 10f
+Cw_hys_p  hys_p  0 5f
+Cw_hys_n  hys_n  0 5f
+Cw_lin_p  lin_p  0 5f
+Cw_lin_n  lin_n  0 5f
+Cw_sum_p  sum_p  0 15f
+Cw_sum_n  sum_n  0 15f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+option reltol=1e-4
+tran 10p $&stages_stop 0 20p
+wrdata stages_wave v(in_p) v(in_n) v(hys_p) v(hys_n) v(lin_p) v(lin_n) v(sum_p) v(sum_n)
+quit
+.endc
+.end

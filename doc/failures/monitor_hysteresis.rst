@@ -1,0 +1,33 @@
+==================================================
+Monitor threshold moved with the previous decision
+==================================================
+
+Symptom
+  In the monitor bench at ss, a test decision that follows a low decision
+  switches about 20 mV higher at the summer output than one that follows a
+  high decision (18.6 mV at code 0, 18.3 mV at code 32, 19.3 mV at code 63).
+  Near each switch the decisions also toggle from test to test over about
+  3 mV. At tt the figures are alike (21.4, 18.3 and 19.1 mV). At ff the
+  hysteresis is 27.7, 31.7 and 34.2 mV, and at code 0 the decisions after a
+  high one toggle over 31.7 mV. A slow ramp therefore places the threshold
+  according to its direction and to the decisions that preceded it.
+
+Cause
+  Not isolated. Near the switch the StrongARM still resolves within a
+  quarter period, and the reference taps do not follow the decisions, so the
+  memory is held in the state kept between decisions. The SR latch loading
+  the StrongARM outputs unequally, as in the sampler's first latch, is the
+  likely path and has not been confirmed by a run.
+
+Fix
+  None in the schematic yet. The bench places a clear low decision before
+  every test, so its thresholds are those of a rising input, and it prints
+  the hysteresis at codes 0, 32 and 63. Its presets sit 50 mV from the tests
+  at the summer inputs (about 100 mV at the summer output), because 20 mV
+  did not give a clear decision at ff. With this definition the spans and
+  the monotonic count meet their rows at tt and ss.
+
+Source
+  Schematic figures from the monitor bench (benches/monitor.py and
+  benches/monitor_runs.py) at tt, ss and ff, run by hand through signoff sim
+  outside CI.

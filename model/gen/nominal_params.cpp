@@ -1,0 +1,110 @@
+// ============================================================================
+// nominal_params.cpp  writes the nominal model parameter file
+// ============================================================================
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <iostream>
+
+#include <nlohmann/json.hpp>
+
+namespace {
+
+using Json = nlohmann::ordered_json;
+
+double rounded(double value) {
+  if (value == 0) return 0;
+  const double scale = std::pow(10.0, 6 - std::ceil(std::log10(std::fabs(value))));
+  return std::round(value * scale) / scale;
+}
+
+Json wave(double dt, double duration, const std::function<double(double)>& shape) {
+  Json values = Json::array();
+  const int points = static_cast<int>(std::lround(duration / dt)) + 1;
+  for (int i = 0; i < points; ++i) values.push_back(rounded(shape(i * dt)));
+  return Json{{"dt_s", dt}, {"values", values}};
+}
+
+double rise(double t, double tau) { return t <= 0 ? 0.0 : 1 - std::exp(-t / tau); }
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc != 2) {
+    std::cerr << "usage: model_nominal OUTPUT.json\n";
+    return 2;
+  }
+  const double ui = 1 / 1.5e9;
+  const double dt = 5e-12;
+  Json root;
+
+  root["note"] = "Nominal tables set by hand for tests and the logic bench, not measured. "
+                 "Written by model_nominal (model/gen/nominal_params.cpp).";
+  root["corner"] = {{"name", "nominal"}, {"process", "tt"}, {"vdd", 1.8}, {"temp_c", 27}};
+  root["ui_s"] = ui;
+  root["reference_hz"] = 93.75e6;
+
+  // Plate pulse through the preamp: 50 ps of route, then a rise of 80 ps and
+  // the plate's decay of 330 ps, peaking at 0.5 V before the limit.
+  const double delay = 50e-12;
+  const double decay = 330e-12;
+  const double rising = 80e-12;
+  const double peak_time = std::log(decay / rising) * decay * rising / (decay - rising);
+  const double peak = std::exp(-peak_time / decay) - std::exp(-peak_time / rising);
+  root["plate_to_preamp"] = wave(dt, 18 * ui, [&](double t) {
+    const double u = t - delay;
+    return u <= 0 ? 0.0 : 0.5 / peak * (std::exp(-u / decay) - std::exp(-u / rising));
+  });
+
+  root["preamp"] = {{"limit_v", 0.2}, {"offset_v", 0.003}};
+  root["hysteresis"] = {{"upper_v", 0.04}, {"lower_v", -0.04}, {"low_v", -0.2}, {"high_v", 0.2},
+                        {"step", wave(dt, 2 * ui, [](double t) { return -0.2 + 0.4 * rise(t, 60e-12); })}};
+  root["linear"] = {{"step", wave(dt, 3 * ui, [](double t) { return rise(t, 53e-12); })}};
+  root["summer"] = {{"hys_gain", 1.2}, {"lin_gain", 0.5},
+                    {"step", wave(dt, 3 * ui, [](double t) { return rise(t, 70e-12); })}};
+  root["samplers"] = {{"offset_v", {{"d0", 0.002}, {"e0", -0.003}, {"d1", -0.0015}, {"e1", 0.0025}, {"mon", 0.001}}},
+                      {"aperture_s", 15e-12}};
+
+  Json thresholds = Json::array();
+  for (int code = 0; code < 64; ++code) thresholds.push_back(rounded(-0.252 + 0.008 * code));
+  root["monitor"] = {{"threshold_v", thresholds}};
+  root["clocks"] = {{"ck90_ui", 0.505}, {"ck180_ui", 1.0}, {"ck270_ui", 1.51},
+                    {"quadrature_error_ui", 0.01}, {"duty_pct", 50.5}};
+
+  // Ring: 32 bands from 640 to 900 MHz at the hold code 96, fine about 0.07%
+  // a code with a little curvature, integ 0.019% a code.
+  Json bands = Json::array();
+  Json fines = Json::array();
+  Json table = Json::array();
+  for (int fine = 0; fine < 256; fine += 16) fines.push_back(fine);
+  fines.push_back(255);
+  for (int band = 0; band < 32; ++band) {
+    bands.push_back(band);
+    const double hold = 640e6 * std::pow(900.0 / 640.0, band / 31.0);
+    Json row = Json::array();
+    for (const auto& fine : fines) {
+      const double x = fine.get<int>() - 96;
+      row.push_back(rounded(hold * (1 + 7e-4 * x + 2e-7 * x * x)));
+    }
+    table.push_back(row);
+  }
+  Json integ_codes = Json::array();
+  Json integ_ratio = Json::array();
+  for (int code = 0; code <= 64; code += 8) {
+    const int c = std::min(code, 63);
+    integ_codes.push_back(c);
+    integ_ratio.push_back(rounded(1 + 1.9e-4 * (c - 32)));
+  }
+  root["ring"] = {{"bands", bands}, {"fines", fines}, {"freq_hz", table}, {"integ_codes", integ_codes},
+                  {"integ_ratio", integ_ratio}, {"up_ratio", 1.0104}, {"dn_ratio", 0.9898}};
+  root["bbpd"] = {{"latency_s", 1.773e-9}};
+
+  std::ofstream file(argv[1]);
+  if (!file) {
+    std::cerr << "model_nominal: cannot write " << argv[1] << '\n';
+    return 2;
+  }
+  file << root.dump(1) << '\n';
+  return file ? 0 : 2;
+}

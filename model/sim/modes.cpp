@@ -1,0 +1,153 @@
+// ============================================================================
+// modes.cpp  lock, tracking, tolerance, eye and margin runs
+// ============================================================================
+#include "modes.hpp"
+
+#include <cmath>
+#include <ctime>
+#include <stdexcept>
+
+#include "eye.hpp"
+
+namespace datcor {
+
+std::unique_ptr<Simulation> make_lane(const Params& params, const LaneSetup& setup, double table_scale) {
+  auto lane = std::make_unique<Simulation>(params, make_verilated_logic(), setup.options);
+  lane->set_pattern(SourceMode::prbs, 7, setup.prbs_seed);
+  lane->set_ppm(setup.ppm);
+  Jitter jitter;
+  jitter.rj_ui_rms = setup.rj_ui_rms;
+  lane->set_jitter(jitter);
+  lane->set_table_scale(table_scale);
+  if (!setup.trace_path.empty()) lane->open_trace(setup.trace_path, reg::status, reg::state_mask);
+  return lane;
+}
+
+int read_state(Simulation& lane) { return lane.read_register(reg::status) & reg::state_mask; }
+
+LockResult run_to_lock(Simulation& lane, double limit_s) {
+  const std::uint64_t limit_bits = static_cast<std::uint64_t>(std::ceil(limit_s / lane.ui_sent()));
+  lane.run_until([](const Simulation& s) { return s.outputs().lock || s.outputs().timeout; }, limit_bits);
+  LockResult result;
+  result.locked = lane.outputs().lock;
+  result.timeout = lane.outputs().timeout;
+  result.time_us = (lane.time() - lane.reset_release_time()) * 1e6;
+  result.band = lane.outputs().band;
+  result.fine = lane.outputs().fine;
+  result.integ = lane.outputs().integ;
+  if (!result.locked) result.time_us = limit_s * 1e6;
+  return result;
+}
+
+std::vector<double> band_scales(const Params& params, int hold_code) {
+  const RingTable table(params);
+  const double target = 8 * params.reference_hz;
+  std::vector<double> scales;
+  for (int band = 0; band < 32; ++band) {
+    const double here = table.frequency(band, hold_code);
+    const double next = band < 31 ? table.frequency(band + 1, hold_code) : here * here / table.frequency(30, hold_code);
+    scales.push_back(target / std::sqrt(here * next));
+  }
+  const double low = table.frequency(15, hold_code);
+  const double high = table.frequency(16, hold_code);
+  scales.push_back(target / (low + 0.875 * (high - low)));
+  return scales;
+}
+
+// ----------------------------------------------------------------------------
+// Tracking
+// ----------------------------------------------------------------------------
+TrackResult track(Simulation& lane, const Jitter& jitter, std::uint64_t bits) {
+  TrackResult result;
+  result.locked = lane.outputs().lock;
+  if (!result.locked) return result;
+
+  const std::clock_t start = std::clock();
+  const std::uint64_t sent_before = lane.bits_sent();
+  if (jitter.sj_uipp > 0) {
+    const double zero = std::ceil(lane.time() * jitter.sj_hz + 1e-9) / jitter.sj_hz;
+    lane.run_for(zero - lane.time());
+  }
+  lane.set_jitter(jitter);
+  lane.count_from(CountFrom::words);
+  lane.run_bits(bits);
+
+  // the words still in the logic's pipeline, so at least bits are compared
+  for (int i = 0; i < 64 && lane.errors().compared < bits; ++i) lane.run_bits(32);
+
+  result.errors = lane.errors().errors + lane.unlocked_bits();
+  result.tracked_bits = lane.errors().compared;
+  result.lock_losses = lane.lock_losses();
+  result.cpu_s = static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC;
+  result.bits = lane.bits_sent() - sent_before;
+  return result;
+}
+
+// ----------------------------------------------------------------------------
+// Summer eye
+// ----------------------------------------------------------------------------
+SummerEye summer_eye(const Params& params, int steps_per_ui, std::size_t bits) {
+  FrontEnd frontend(params, steps_per_ui);
+  DataSource source(params.ui, 1);
+  source.set_pattern(SourceMode::prbs, 7, 0x7F);
+
+  std::vector<int> sent;
+  std::vector<double> time;
+  std::vector<double> value;
+  const double step = params.ui / eye_bins_per_ui;
+  int last = 0;
+  for (std::size_t k = 0; k < bits * eye_bins_per_ui; ++k) {
+    const double t = k * step;
+    while (frontend.grid_time() < t + frontend.dt()) {
+      const double next = frontend.next_grid_time();
+      while (source.peek().edge <= next && sent.size() < bits) {
+        const DataSource::Bit bit = source.pop();
+        sent.push_back(bit.intended);
+        if (bit.sent != last) frontend.add_transition(std::max(bit.edge, frontend.grid_time()), bit.sent ? 1 : -1);
+        last = bit.sent;
+      }
+      frontend.step();
+    }
+    time.push_back(t);
+    value.push_back(frontend.summer(t));
+  }
+
+  const double from = 40 * params.ui;
+  const double to = (bits - 24) * params.ui;
+  const Eye eye = measure_eye(time, value, sent, params.ui, from, to, 0.0);
+  SummerEye result;
+  result.width_ui = eye.width_ui;
+  result.height_v = eye.height_v;
+  result.centre_s = eye.latency_ui * params.ui;
+  return result;
+}
+
+// ----------------------------------------------------------------------------
+// Margin scan
+// ----------------------------------------------------------------------------
+MarginScan margin_scan(Simulation& lane, const Params& params) {
+  lane.write_register(reg::scan_low, 0);
+  lane.write_register(reg::scan_high, 63);
+  lane.write_register(reg::scan_control, 0x1);
+
+  // 64 codes of 16 settling cycles and 36 words each, with margin
+  const std::uint64_t limit_bits = 64 * 2000;
+  bool done = false;
+  for (int poll = 0; poll < 400 && !done; ++poll) {
+    lane.run_bits(limit_bits / 400);
+    const int control = lane.read_register(reg::scan_control);
+    done = (control & reg::scan_busy) == 0 && (control & reg::scan_done) != 0;
+  }
+  if (!done) throw std::runtime_error("margin scan did not finish");
+
+  MarginScan scan;
+  scan.open_low = lane.read_register(reg::scan_open_lo);
+  scan.open_high = lane.read_register(reg::scan_open_hi);
+  scan.found = (scan.open_low & reg::scan_missing) == 0;
+  scan.open_low &= 0x3F;
+  scan.open_high &= 0x3F;
+  scan.margin_v = params.monitor_threshold[scan.open_high] - params.monitor_threshold[scan.open_low];
+  return scan;
+}
+
+}  // namespace datcor

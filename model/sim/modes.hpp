@@ -1,0 +1,91 @@
+// ============================================================================
+// modes.hpp  lock, tracking, tolerance, eye and margin runs
+// ============================================================================
+#pragma once
+
+#include <cstdint>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "simulation.hpp"
+
+namespace datcor {
+
+// Register addresses and fields of datcor_logic used here
+namespace reg {
+constexpr int control      = 0x0;
+constexpr int status       = 0x1;
+constexpr int scan_control = 0x6;
+constexpr int scan_low     = 0x7;
+constexpr int scan_high    = 0x8;
+constexpr int scan_count   = 0x9;
+constexpr int scan_open_lo = 0xA;
+constexpr int scan_open_hi = 0xB;
+constexpr int state_mask   = 0x07;
+constexpr int status_lock  = 0x08;
+constexpr int scan_busy    = 0x80;
+constexpr int scan_done    = 0x40;
+constexpr int scan_missing = 0x80;
+}  // namespace reg
+
+// Sequencer state from the status register (start 0 to wait 6)
+int read_state(Simulation& lane);
+
+struct LaneSetup {
+  SimOptions options;
+  double ppm       = 0.0;
+  double rj_ui_rms = 0.0;
+  std::uint64_t prbs_seed = 0x7F;
+  std::string trace_path;
+};
+
+struct LockResult {
+  bool locked    = false;
+  bool timeout   = false;
+  double time_us = 0.0;   // from reset release; the run's length when not locked
+  int band = 0, fine = 0, integ = 0;
+};
+
+// A lane around the Verilated logic, sending PRBS7, with the table scaled.
+std::unique_ptr<Simulation> make_lane(const Params& params, const LaneSetup& setup, double table_scale);
+
+LockResult run_to_lock(Simulation& lane, double limit_s);
+
+// Table scales that put the target inside each band in turn (midway to the
+// next band at the hold code) and then in the top quarter of a middle gap.
+std::vector<double> band_scales(const Params& params, int hold_code);
+
+struct TrackResult {
+  bool locked = false;
+  std::uint64_t errors = 0;
+  std::uint64_t tracked_bits = 0;
+  std::uint64_t lock_losses = 0;
+  double cpu_s = 0.0;
+  std::uint64_t bits = 0;
+};
+
+// Locks without sinusoidal jitter, starts it at one of its zero crossings,
+// then counts received words against the sent bits over the given bits.
+TrackResult track(Simulation& lane, const Jitter& jitter, std::uint64_t bits);
+
+struct SummerEye {
+  double width_ui  = 0.0;
+  double height_v  = 0.0;
+  double centre_s  = 0.0;   // driver edge (50 %) to eye centre of that bit
+};
+
+// From the front end alone with PRBS7 and no jitter.
+SummerEye summer_eye(const Params& params, int steps_per_ui, std::size_t bits = 4000);
+
+struct MarginScan {
+  bool found     = false;
+  int open_low   = 0;
+  int open_high  = 0;
+  double margin_v = 0.0;
+};
+
+// The logic's scan of mon_code 0 to 63 against D0 on a locked lane.
+MarginScan margin_scan(Simulation& lane, const Params& params);
+
+}  // namespace datcor

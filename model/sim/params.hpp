@@ -1,0 +1,79 @@
+// ============================================================================
+// params.hpp  model parameter file of one corner
+// ============================================================================
+#pragma once
+
+#include <array>
+#include <string>
+#include <vector>
+
+namespace datcor {
+
+// Sampled from t = 0 at dt; held at the last value after the end.
+struct SampledWave {
+  double dt = 0.0;
+  std::vector<double> values;
+
+  double at(double t) const;
+  double duration() const { return dt * (values.size() - 1); }
+  double final_value() const { return values.back(); }
+};
+
+enum Sampler { d0 = 0, e0 = 1, d1 = 2, e1 = 3, mon = 4 };
+constexpr int sampler_count = 5;
+
+struct Params {
+  std::string corner_name;
+  std::string process;
+  double vdd    = 0.0;
+  double temp_c = 0.0;
+
+  double ui           = 0.0;
+  double reference_hz = 0.0;
+
+  SampledWave plate_to_preamp;
+  double preamp_limit  = 0.0;
+  double preamp_offset = 0.0;
+
+  double hys_upper = 0.0;
+  double hys_lower = 0.0;
+  double hys_low   = 0.0;
+  double hys_high  = 0.0;
+  SampledWave hys_step;
+
+  SampledWave linear_step;
+
+  double hys_gain = 0.0;
+  double lin_gain = 0.0;
+  SampledWave summer_step;
+
+  std::array<double, sampler_count> sampler_offset{};
+  double aperture = 0.0;
+  std::vector<double> monitor_threshold;
+
+  double ck90_ui  = 0.0;
+  double ck180_ui = 0.0;
+  double ck270_ui = 0.0;
+  double quadrature_error_ui = 0.0;
+  double duty_pct = 0.0;
+
+  std::vector<int> bands;
+  std::vector<int> fines;
+  std::vector<std::vector<double>> freq_hz;
+  std::vector<int> integ_codes;
+  std::vector<double> integ_ratio;
+  double up_ratio = 0.0;
+  double dn_ratio = 0.0;
+
+  // From the ck0 edge that takes the next D0 to the ring, for the halves of
+  // a period's vote through e0 and e1; both latency_s unless given apart.
+  double bbpd_latency    = 0.0;
+  double bbpd_latency_e0 = 0.0;
+  double bbpd_latency_e1 = 0.0;
+};
+
+// Throws on a missing file, bad JSON, a missing key or an implausible value.
+Params load_params(const std::string& path);
+Params parse_params(const std::string& text);
+
+}  // namespace datcor

@@ -1,0 +1,109 @@
+// ============================================================================
+// test_model_params.cpp  model parameter file tests
+// ============================================================================
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <fstream>
+#include <functional>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+
+#include <nlohmann/json.hpp>
+
+#include "params.hpp"
+
+using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::WithinRel;
+
+namespace {
+
+const std::string nominal = std::string(CASES_DIR) + "/model_nominal.json";
+
+nlohmann::json nominal_json() {
+  std::ifstream file(nominal);
+  return nlohmann::json::parse(file);
+}
+
+}  // namespace
+
+TEST_CASE("nominal parameter file loads with its values", "[model][params]") {
+  const datcor::Params p = datcor::load_params(nominal);
+  CHECK(p.corner_name == "nominal");
+  CHECK_THAT(p.ui, WithinRel(1 / 1.5e9, 1e-9));
+  CHECK_THAT(p.reference_hz, WithinRel(93.75e6, 1e-12));
+  CHECK(p.plate_to_preamp.duration() >= 16 * p.ui);
+  CHECK_THAT(p.preamp_limit, WithinRel(0.2, 1e-12));
+  CHECK_THAT(p.hys_upper, WithinRel(0.04, 1e-12));
+  CHECK_THAT(p.hys_lower, WithinRel(-0.04, 1e-12));
+  CHECK_THAT(p.sampler_offset[datcor::e0], WithinRel(-0.003, 1e-12));
+  CHECK_THAT(p.sampler_offset[datcor::mon], WithinRel(0.001, 1e-12));
+  CHECK(p.monitor_threshold.size() == 64);
+  CHECK(p.bands.size() == 32);
+  CHECK(p.fines.back() == 255);
+  CHECK_THAT(p.freq_hz[0][6], WithinRel(640e6, 1e-5));
+  CHECK_THAT(p.freq_hz[31][6], WithinRel(900e6, 1e-5));
+  CHECK_THAT(p.up_ratio, WithinRel(1.0104, 1e-12));
+  CHECK_THAT(p.dn_ratio, WithinRel(0.9898, 1e-12));
+}
+
+TEST_CASE("detector latencies of the two vote halves default to latency_s", "[model][params]") {
+  nlohmann::json root = nominal_json();
+  const datcor::Params same = datcor::parse_params(root.dump());
+  CHECK(same.bbpd_latency_e0 == same.bbpd_latency);
+  CHECK(same.bbpd_latency_e1 == same.bbpd_latency);
+  root["bbpd"]["latency_e0_s"] = 0.301e-9;
+  root["bbpd"]["latency_e1_s"] = 1.636e-9;
+  const datcor::Params apart = datcor::parse_params(root.dump());
+  CHECK_THAT(apart.bbpd_latency_e0, WithinRel(0.301e-9, 1e-12));
+  CHECK_THAT(apart.bbpd_latency_e1, WithinRel(1.636e-9, 1e-12));
+  root["bbpd"]["latency_e1_s"] = -1e-9;
+  CHECK_THROWS_WITH(datcor::parse_params(root.dump()), ContainsSubstring("latencies"));
+}
+
+TEST_CASE("sampled wave interpolates and holds its last value", "[model][params]") {
+  datcor::SampledWave wave{1e-12, {0.0, 2.0, 3.0}};
+  CHECK(wave.at(-1e-12) == 0.0);
+  CHECK_THAT(wave.at(0.5e-12), WithinRel(1.0, 1e-12));
+  CHECK_THAT(wave.at(1.25e-12), WithinRel(2.25, 1e-12));
+  CHECK(wave.at(5e-12) == 3.0);
+}
+
+TEST_CASE("missing or garbled parameter files fail", "[model][params]") {
+  CHECK_THROWS_WITH(datcor::load_params(std::string(CASES_DIR) + "/model_absent.json"),
+                    ContainsSubstring("cannot open"));
+  CHECK_THROWS_WITH(datcor::load_params(std::string(CASES_DIR) + "/model_garbled.json"),
+                    ContainsSubstring("not valid JSON"));
+  CHECK_THROWS_WITH(datcor::load_params(std::string(CASES_DIR) + "/channel_ac_garbled.txt"),
+                    ContainsSubstring("not valid JSON"));
+
+  auto broken = [](const std::function<void(nlohmann::json&)>& change) {
+    nlohmann::json root = nominal_json();
+    change(root);
+    return root.dump();
+  };
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r.erase("ring"); })),
+                    ContainsSubstring("missing key root.ring"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["hysteresis"].erase("lower_v"); })),
+                    ContainsSubstring("hysteresis.lower_v"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["preamp"]["limit_v"] = "0.2"; })),
+                    ContainsSubstring("not a number"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["hysteresis"]["upper_v"] = -0.05; })),
+                    ContainsSubstring("upper_v"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["plate_to_preamp"]["values"] = {0.0, 0.1, 0.0}; })),
+                    ContainsSubstring("16 UI"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["ring"]["freq_hz"][3].erase(2); })),
+                    ContainsSubstring("one value per fine"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["ring"]["bands"][4] = 2; })),
+                    ContainsSubstring("strictly increasing"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["monitor"]["threshold_v"].erase(63); })),
+                    ContainsSubstring("64 values"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["summer"]["step"]["values"] = {0.0, 2.0}; })),
+                    ContainsSubstring("settle to 1"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["ring"]["up_ratio"] = 0.99; })),
+                    ContainsSubstring("up_ratio"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["clocks"]["ck90_ui"] = 1.2; })),
+                    ContainsSubstring("clock positions"));
+}

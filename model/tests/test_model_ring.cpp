@@ -1,0 +1,95 @@
+// ============================================================================
+// test_model_ring.cpp  ring table, phase and detector tests
+// ============================================================================
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+
+#include "detector.hpp"
+#include "params.hpp"
+#include "ring.hpp"
+
+using Catch::Matchers::WithinAbs;
+using Catch::Matchers::WithinRel;
+
+namespace {
+
+// Fine raises band 0 and lowers band 10, so neighbours differ both ways.
+datcor::Params table_params() {
+  datcor::Params p;
+  p.bands = {0, 10};
+  p.fines = {0, 100};
+  p.freq_hz = {{700e6, 720e6}, {800e6, 760e6}};
+  p.integ_codes = {0, 32, 63};
+  p.integ_ratio = {0.99, 1.0, 1.02};
+  return p;
+}
+
+}  // namespace
+
+TEST_CASE("ring table interpolates in band and fine", "[model][ring]") {
+  const datcor::Params p = table_params();
+  const datcor::RingTable table(p);
+  CHECK_THAT(table.frequency(0, 0), WithinRel(700e6, 1e-12));
+  CHECK_THAT(table.frequency(10, 100), WithinRel(760e6, 1e-12));
+  CHECK_THAT(table.frequency(5, 50), WithinRel(745e6, 1e-12));
+  CHECK_THAT(table.frequency(2, 25), WithinRel(722e6, 1e-12));
+  CHECK_THAT(table.frequency(8, 75), WithinRel(0.2 * 715e6 + 0.8 * 770e6, 1e-12));
+
+  // beyond the table along the end segments
+  CHECK_THAT(table.frequency(0, 150), WithinRel(730e6, 1e-12));
+  CHECK_THAT(table.frequency(12, 0), WithinRel(820e6, 1e-12));
+}
+
+TEST_CASE("integ ratio interpolates and scales the lookup", "[model][ring]") {
+  const datcor::Params p = table_params();
+  const datcor::RingTable table(p);
+  CHECK_THAT(table.integ_ratio(16), WithinRel(0.995, 1e-12));
+  CHECK_THAT(table.integ_ratio(48), WithinRel(1.0 + 0.02 * 16 / 31, 1e-12));
+  CHECK_THAT(table.lookup(5, 50, 16), WithinRel(745e6 * 0.995, 1e-12));
+  CHECK_THAT(table.lookup(5, 50, 32), WithinRel(745e6, 1e-12));
+}
+
+TEST_CASE("ring phase integrates frequency over time", "[model][ring]") {
+  datcor::RingPhase phase(0.25, 0.0);
+  phase.set_frequency(0.0, 750e6);
+  phase.advance(1e-6);
+  CHECK_THAT(phase.phase(), WithinAbs(750.25, 1e-6));
+
+  phase.set_frequency(1e-6, 760e6);
+  phase.advance(1.5e-6);
+  CHECK_THAT(phase.phase(), WithinAbs(750.25 + 380, 1e-6));
+  CHECK_THAT(phase.time_of(0, phase.fraction() + 2), WithinAbs(1.5e-6 + 2 / 760e6, 1e-15));
+}
+
+TEST_CASE("Alexander detector votes up for late clocks and dn for early", "[model][detector]") {
+  using datcor::Drive;
+  // d0 to d1 rising: e0 already high means the edge passed before it
+  CHECK(datcor::alexander(0, 1, 1, 1, 1) == Drive::up);
+  CHECK(datcor::alexander(0, 0, 1, 1, 1) == Drive::dn);
+  // d1 to next d0 falling, second vote
+  CHECK(datcor::alexander(1, 1, 1, 0, 0) == Drive::up);
+  CHECK(datcor::alexander(1, 1, 1, 1, 0) == Drive::dn);
+  // no transition, or a glitch on the edge sample alone
+  CHECK(datcor::alexander(1, 1, 1, 1, 1) == Drive::none);
+  CHECK(datcor::alexander(0, 1, 0, 0, 0) == Drive::none);
+  // conflicting votes in one period
+  CHECK(datcor::alexander(0, 1, 1, 1, 0) == Drive::none);
+  // both late
+  CHECK(datcor::alexander(0, 1, 1, 0, 0) == Drive::up);
+}
+
+TEST_CASE("vote halves combine late and early over the period", "[model][detector]") {
+  using datcor::Drive;
+  const datcor::HalfVote late = datcor::half_vote(0, 1, 1);
+  const datcor::HalfVote early = datcor::half_vote(0, 0, 1);
+  const datcor::HalfVote quiet = datcor::half_vote(1, 1, 1);
+  CHECK(late.late);
+  CHECK_FALSE(late.early);
+  CHECK(early.early);
+  CHECK_FALSE(early.late);
+  CHECK(datcor::combine(late, quiet) == Drive::up);
+  CHECK(datcor::combine(quiet, late) == Drive::up);
+  CHECK(datcor::combine(quiet, early) == Drive::dn);
+  CHECK(datcor::combine(early, late) == Drive::none);
+  CHECK(datcor::combine(quiet, quiet) == Drive::none);
+}

@@ -1,0 +1,725 @@
+// ============================================================================
+// logic_bench.cpp  datcor_logic cases around the lane model
+// ============================================================================
+#include <algorithm>
+#include <cmath>
+#include <cstdint>
+#include <cstdio>
+#include <exception>
+#include <functional>
+#include <iostream>
+#include <memory>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "args.hpp"
+#include "modes.hpp"
+#include "params.hpp"
+#include "prbs.hpp"
+#include "simulation.hpp"
+
+namespace {
+
+using datcor::Simulation;
+using datcor::SourceMode;
+
+// ----------------------------------------------------------------------------
+// Register map and states of datcor_logic
+// ----------------------------------------------------------------------------
+namespace address {
+constexpr int control      = 0x0;
+constexpr int status       = 0x1;
+constexpr int fine_hold    = 0x2;
+constexpr int errors       = 0x5;
+constexpr int scan_control = 0x6;
+constexpr int scan_low     = 0x7;
+constexpr int scan_high    = 0x8;
+constexpr int scan_count   = 0x9;
+constexpr int scan_open_lo = 0xA;
+constexpr int scan_open_hi = 0xB;
+constexpr int band         = 0xC;
+constexpr int fine         = 0xD;
+}  // namespace address
+
+namespace status {
+constexpr int state     = 0x07;
+constexpr int lock      = 0x08;
+constexpr int timeout   = 0x10;
+constexpr int loss      = 0x20;
+constexpr int reacquire = 0x40;
+}  // namespace status
+
+enum State { start = 0, band = 1, frequency = 2, phase = 3, check = 4, locked = 5, wait = 6 };
+
+constexpr int hold_code       = 96;
+constexpr double lock_limit_s = 100e-6;
+constexpr double target_hz    = 750e6;
+
+// ----------------------------------------------------------------------------
+// Case bookkeeping
+// ----------------------------------------------------------------------------
+class Case {
+ public:
+  explicit Case(std::string name) : name_(std::move(name)) {}
+
+  void expect(bool condition, const std::string& what) {
+    ++checks_;
+    if (!condition) misses_.push_back(what);
+  }
+  void note(const std::string& text) { notes_ += (notes_.empty() ? "" : ", ") + text; }
+  void error(const std::string& text) { misses_.push_back("stopped: " + text); }
+
+  bool passed() const { return misses_.empty() && checks_ > 0; }
+  const std::string& name() const { return name_; }
+  std::string report() const {
+    std::string text = "case " + name_ + (passed() ? "  pass" : "  FAIL");
+    if (checks_ == 0) text += "  (no check ran)";
+    for (const auto& miss : misses_) text += "  [" + miss + "]";
+    if (!notes_.empty()) text += "  " + notes_;
+    return text;
+  }
+
+ private:
+  std::string name_;
+  int checks_ = 0;
+  std::vector<std::string> misses_;
+  std::string notes_;
+};
+
+std::string format(const char* pattern, double a, double b = 0, double c = 0, double d = 0) {
+  char text[200];
+  std::snprintf(text, sizeof text, pattern, a, b, c, d);
+  return text;
+}
+
+// ----------------------------------------------------------------------------
+// Lane helpers
+// ----------------------------------------------------------------------------
+std::unique_ptr<Simulation> lane_at(const datcor::Params& params, double scale, double ppm = 0.0) {
+  datcor::LaneSetup setup;
+  setup.ppm = ppm;
+  return datcor::make_lane(params, setup, scale);
+}
+
+double since_release_us(const Simulation& lane) { return (lane.time() - lane.reset_release_time()) * 1e6; }
+
+// Runs until lock or time-out, within limit_s more.
+bool lock_within(Simulation& lane, double limit_s) {
+  lane.run_until([](const Simulation& s) { return s.outputs().lock || s.outputs().timeout; },
+                 static_cast<std::uint64_t>(std::ceil(limit_s / lane.ui_sent())));
+  return lane.outputs().lock;
+}
+
+// Runs for seconds; true when lock held at every reference edge.
+bool hold_lock(Simulation& lane, double seconds) {
+  const bool lost = lane.run_until([](const Simulation& s) { return !s.outputs().lock; },
+                                   static_cast<std::uint64_t>(std::ceil(seconds / lane.ui_sent())));
+  return !lost;
+}
+
+// Table scale that puts the target at the given fraction of the way from
+// band to band + 1, at the hold code.
+double scale_in_band(const datcor::Params& params, int band, double fraction) {
+  const datcor::RingTable table(params);
+  const double low = table.frequency(band, hold_code);
+  const double high = table.frequency(band + 1, hold_code);
+  return target_hz / (low + fraction * (high - low));
+}
+
+// Ring frequency at the codes with integ at mid-scale, over the target.
+double code_error(const Simulation& lane) {
+  const auto& out = lane.outputs();
+  return lane.ring_table().lookup(out.band, out.fine, 32) * lane.table_scale() / target_hz - 1;
+}
+
+// ----------------------------------------------------------------------------
+// Checker reference
+// ----------------------------------------------------------------------------
+// Errors that the self-synchronising checker must count on a sent sequence:
+// prediction misses and runs longer than the order, from bit 31 on.
+int checker_errors(const std::vector<int>& bits, int order) {
+  const int tap = order == 7 ? 6 : order == 15 ? 14 : 28;
+  int errors = 0;
+  for (std::size_t n = 31; n < bits.size(); ++n) {
+    bool miss = bits[n] != (bits[n - order] ^ bits[n - tap]);
+    bool run = true;
+    for (int j = 1; j <= order; ++j) run = run && bits[n - j] == bits[n];
+    if (miss || run) ++errors;
+  }
+  return errors;
+}
+
+// ============================================================================
+// Acquisition
+// ============================================================================
+void lock_in_band(Case& c, const datcor::Params& params, int band, double fraction) {
+  auto lane = lane_at(params, scale_in_band(params, band, fraction));
+  const bool locked = lock_within(*lane, lock_limit_s);
+  const auto out = lane->outputs();
+  const double time_us = since_release_us(*lane);
+  const double residual = code_error(*lane);
+  c.expect(locked, "no lock within 100 us");
+  c.expect(!out.timeout, "time-out");
+  c.expect(out.band == band, format("band %g, expected %g", out.band, band));
+  c.expect(std::fabs(residual) < 2.5e-3, format("codes %.3f%% off the target", residual * 100));
+  c.expect(hold_lock(*lane, 20e-6), "lock lost within 20 us");
+  const int integ = lane->outputs().integ;
+  c.expect(integ > 8 && integ < 56, format("integ %g near a rail", integ));
+  c.note(format("lock %.1f us, band %g, fine %g, integ %g", time_us, out.band, out.fine, integ));
+  c.note(format("codes %+.3f%%", residual * 100));
+}
+
+// pd_en against the state read from STATUS. A sample counts only when two
+// reads around it agree, so a state change between them cannot blur it.
+void detector_enable(Case& c, const datcor::Params& params) {
+  auto lane = lane_at(params, scale_in_band(params, 12, 0.5));
+  std::set<int> seen;
+  std::vector<int> order;
+  int wrong = 0;
+  int samples = 0;
+  int enabled_in_phase = 0;
+  for (int poll = 0; poll < 600 && !lane->outputs().lock && !lane->outputs().timeout; ++poll) {
+    lane->run_for(0.2e-6);
+    const int before = lane->read_register(address::status);
+    const bool pd_en = lane->outputs().pd_en;
+    const int after = lane->read_register(address::status);
+    if ((before & status::state) != (after & status::state)) continue;
+    const int state = before & status::state;
+    ++samples;
+    if (order.empty() || order.back() != state) order.push_back(state);
+    seen.insert(state);
+    if ((state == start || state == band || state == frequency) && pd_en) ++wrong;
+    if ((state == phase || state == check) && pd_en) ++enabled_in_phase;
+  }
+  c.expect(lane->outputs().lock, "no lock");
+  c.expect(seen.count(band) && seen.count(frequency), "band or frequency state never sampled");
+  c.expect(wrong == 0, format("pd_en high in %g samples of start, band or frequency", wrong));
+  c.expect(enabled_in_phase > 0, "pd_en never high in phase or check");
+  const std::vector<int> expected{start, band, frequency, phase, check, locked};
+  bool in_order = true;
+  for (std::size_t i = 0, j = 0; i < order.size(); ++i) {
+    while (j < expected.size() && expected[j] != order[i]) ++j;
+    in_order = in_order && j < expected.size();
+  }
+  c.expect(in_order, "states out of order");
+  c.note(format("%g samples, %g with pd_en in phase or check", samples, enabled_in_phase));
+}
+
+// The far end runs off the reference by about two counts of 1024, the most
+// that the frequency state can pass, so integ must take it up.
+void residual_at_edge(Case& c, const datcor::Params& params, double ppm) {
+  auto lane = lane_at(params, scale_in_band(params, 10, 0.5), ppm);
+  const bool locked = lock_within(*lane, lock_limit_s);
+  const double time_us = since_release_us(*lane);
+  const int integ_at_lock = lane->outputs().integ;
+  c.expect(locked, "no lock within 100 us");
+  c.expect(!lane->outputs().timeout, "time-out");
+  c.expect(hold_lock(*lane, 30e-6), "lock lost within 30 us");
+  const int integ = lane->outputs().integ;
+  const int moved = integ - 32;
+  c.expect(moved * ppm > 0 && std::abs(moved) >= 4, format("integ %g does not take up %+g ppm", integ, ppm));
+  c.expect(integ > 4 && integ < 60, format("integ %g at a rail", integ));
+  c.note(format("lock %.1f us, fine %g, integ %g at lock, %g 30 us later", time_us, lane->outputs().fine,
+                integ_at_lock, integ));
+}
+
+// A restart from CONTROL after the time-out of a reference outside every
+// band, with the ring brought back in range, must clear the flag and lock.
+void restart_after_timeout(Case& c, const datcor::Params& params) {
+  auto lane = lane_at(params, 0.5);
+  lane->run_until([](const Simulation& s) { return s.outputs().timeout; },
+                  static_cast<std::uint64_t>(120e-6 / lane->ui_sent()));
+  c.expect(lane->outputs().timeout, "no time-out");
+  lane->set_table_scale(scale_in_band(params, 10, 0.5));
+  lane->run_for(5e-6);
+  c.expect(lane->outputs().timeout && !lane->outputs().lock, "flag not held until the restart");
+  const double restart_at = lane->time();
+  lane->write_register(address::control, 0x1);
+  lane->run_for(0.1e-6);
+  c.expect(!lane->outputs().timeout, "restart left the flag set");
+  const bool locked = lock_within(*lane, lock_limit_s);
+  c.expect(locked, "no lock after the restart");
+  c.note(format("lock %.1f us after the restart", (lane->time() - restart_at) * 1e6));
+}
+
+// PRBS31 with the checker set to 31, then one flipped bit; and PRBS7 with
+// the checker left at 31, which must end in the check time-out.
+void prbs31_check(Case& c, const datcor::Params& params) {
+  constexpr std::uint64_t seed = 0x1234567;
+  auto lane = lane_at(params, scale_in_band(params, 10, 0.5));
+  lane->set_pattern(SourceMode::prbs, 31, seed);
+  lane->run_for(0.3e-6);
+  lane->write_register(address::control, 0x4);
+  const bool locked = lock_within(*lane, lock_limit_s);
+  c.expect(locked, "no lock on PRBS31");
+  if (!locked) return;
+  lane->run_for(5e-6);
+  lane->write_register(address::errors, 0);
+  const std::uint64_t at = lane->bits_sent() + 3000;
+  lane->inject_error(at);
+  c.expect(hold_lock(*lane, 20e-6), "lock lost");
+  auto bits = datcor::prbs_bits(31, seed, at + 64);
+  const int before = checker_errors(bits, 31);
+  bits[at] ^= 1;
+  const int expected = checker_errors(bits, 31) - before;
+  const int counted = lane->read_register(address::errors);
+  c.expect(counted == expected, format("%g checker errors, expected %g", counted, expected));
+  c.note(format("errors %g for one flipped bit", counted));
+}
+
+void prbs_order_mismatch(Case& c, const datcor::Params& params) {
+  auto lane = lane_at(params, scale_in_band(params, 10, 0.5));
+  lane->run_for(0.3e-6);
+  lane->write_register(address::control, 0x4);
+  bool ever_locked = false;
+  lane->run_until([&](const Simulation& s) {
+    ever_locked = ever_locked || s.outputs().lock;
+    return s.outputs().timeout;
+  }, static_cast<std::uint64_t>(120e-6 / lane->ui_sent()));
+  const int read = lane->read_register(address::status);
+  c.expect(lane->outputs().timeout && !ever_locked, "locked, or no time-out");
+  c.expect((read & status::state) == check, format("stopped in state %g, not check", read & status::state));
+  c.note(format("time-out at %.1f us", since_release_us(*lane)));
+}
+
+void outside_bands(Case& c, const datcor::Params& params, double scale, int rail_band, int rail_fine,
+                   int& flagged) {
+  auto lane = lane_at(params, scale);
+  bool ever_locked = false;
+  lane->run_until([&](const Simulation& s) {
+    ever_locked = ever_locked || s.outputs().lock;
+    return s.outputs().timeout;
+  }, static_cast<std::uint64_t>(120e-6 / lane->ui_sent()));
+  const auto out = lane->outputs();
+  const int read = lane->read_register(address::status);
+  c.expect(out.timeout, "no time-out within 120 us");
+  c.expect(!ever_locked, "lock asserted");
+  c.expect((read & status::state) == frequency, format("stopped in state %g, not frequency", read & status::state));
+  c.expect((read & status::timeout) != 0, "STATUS shows no time-out");
+  c.expect(out.band == rail_band && out.fine == rail_fine,
+           format("codes %g, %g, expected %g, %g", out.band, out.fine, rail_band, rail_fine));
+  const double at_us = since_release_us(*lane);
+  // 1 us of start and about 8 us of band search come before the frequency state
+  c.expect(at_us > 77 && at_us < 81, format("time-out at %.1f us, not 70 us into the frequency state", at_us));
+  lane->run_for(10e-6);
+  c.expect(lane->outputs().timeout && !lane->outputs().pd_en && lane->outputs().band == rail_band &&
+               lane->outputs().fine == rail_fine,
+           "codes or flag not held after the time-out");
+  if (out.timeout && !ever_locked && (read & status::state) == frequency) ++flagged;
+  c.note(format("time-out at %.1f us, band %g, fine %g", at_us, out.band, out.fine));
+}
+
+void silent_link(Case& c, const datcor::Params& params) {
+  auto lane = lane_at(params, scale_in_band(params, 10, 0.5));
+  lane->set_pattern(SourceMode::silent);
+  bool ever_locked = false;
+  lane->run_until([&](const Simulation& s) {
+    ever_locked = ever_locked || s.outputs().lock;
+    return s.outputs().timeout;
+  }, static_cast<std::uint64_t>(150e-6 / lane->ui_sent()));
+  const int read = lane->read_register(address::status);
+  c.expect(lane->outputs().timeout, "no time-out within 150 us");
+  c.expect(!ever_locked, "a silent link was declared locked");
+  c.expect((read & status::state) == phase, format("stopped in state %g, not phase", read & status::state));
+  c.note(format("time-out at %.1f us in state %g", since_release_us(*lane), read & status::state));
+}
+
+// ============================================================================
+// Locked behaviour
+// ============================================================================
+std::unique_ptr<Simulation> locked_lane(Case& c, const datcor::Params& params, double scale) {
+  auto lane = lane_at(params, scale);
+  const bool locked = lock_within(*lane, lock_limit_s);
+  c.expect(locked, "no first lock");
+  if (!locked) return nullptr;
+  lane->run_for(5e-6);
+  return lane;
+}
+
+void payload_after_lock(Case& c, const datcor::Params& params) {
+  auto lane = locked_lane(c, params, scale_in_band(params, 10, 0.5));
+  if (!lane) return;
+  lane->write_register(address::errors, 0);
+  c.expect(hold_lock(*lane, 10e-6), "lock lost on PRBS");
+  const int clean = lane->read_register(address::errors);
+  c.expect(clean == 0, format("%g checker errors on clean PRBS", clean));
+  lane->set_pattern(SourceMode::payload);
+  const bool kept = hold_lock(*lane, 60e-6);
+  const int counted = lane->read_register(address::errors);
+  c.expect(kept, "payload dropped lock");
+  c.expect(lane->outputs().rx_valid, "rx_valid low on payload");
+  c.expect(counted > 100, format("only %g checker errors counted on payload", counted));
+  c.note(format("errors %g on PRBS, %g on payload", clean, counted));
+}
+
+void single_error(Case& c, const datcor::Params& params) {
+  auto lane = locked_lane(c, params, scale_in_band(params, 10, 0.5));
+  if (!lane) return;
+  lane->write_register(address::errors, 0);
+  lane->run_for(2e-6);
+  const std::uint64_t at = lane->bits_sent() + 3000;
+  lane->inject_error(at);
+  const bool kept = hold_lock(*lane, 20e-6);
+  const int counted = lane->read_register(address::errors);
+
+  // checker's answer on the same bits
+  auto bits = datcor::prbs_bits(7, 0x7F, at + 64);
+  const int before = checker_errors(bits, 7);
+  bits[at] ^= 1;
+  const int expected = checker_errors(bits, 7) - before;
+  c.expect(kept, "one bit error dropped lock");
+  c.expect(counted == expected, format("%g checker errors, expected %g", counted, expected));
+  c.note(format("errors %g for one flipped bit", counted));
+}
+
+// The ring slows by 1.5% over 300 us after lock, far more than integ spans.
+void slow_ramp(Case& c, const datcor::Params& params) {
+  const double scale = scale_in_band(params, 10, 0.5);
+  auto lane = locked_lane(c, params, scale);
+  if (!lane) return;
+  const int fine_before = lane->outputs().fine;
+  lane->ramp_table_scale(scale * 0.985, 300e-6);
+  int lowest = 63;
+  int highest = 0;
+  const bool lost = lane->run_until([&](const Simulation& s) {
+    lowest = std::min(lowest, s.outputs().integ);
+    highest = std::max(highest, s.outputs().integ);
+    return !s.outputs().lock;
+  }, static_cast<std::uint64_t>(320e-6 / lane->ui_sent()));
+  const int moved = lane->outputs().fine - fine_before;
+  c.expect(!lost, "lock lost during the ramp");
+  c.expect(moved >= 15, format("fine moved %g codes, expected at least 15 up", moved));
+  c.expect(lowest > 4 && highest < 60, format("integ reached %g to %g", lowest, highest));
+  c.note(format("fine %g to %g, integ %g to %g", fine_before, lane->outputs().fine, lowest, highest));
+}
+
+// ============================================================================
+// Loss and re-acquisition
+// ============================================================================
+// Lock lost on a ring step of 3% while the far end sends payload.
+void relock_on_payload(Case& c, const datcor::Params& params) {
+  const double scale = scale_in_band(params, 10, 0.5);
+  auto lane = locked_lane(c, params, scale);
+  if (!lane) return;
+  lane->set_pattern(SourceMode::payload);
+  lane->run_for(10e-6);
+  lane->set_table_scale(scale * 1.03);
+  lane->run_until([](const Simulation& s) { return !s.outputs().lock; }, static_cast<std::uint64_t>(20e-6 / lane->ui_sent()));
+  c.expect(!lane->outputs().lock, "lock not lost on a 3% step");
+  const double lost_at = lane->time();
+  const bool again = lock_within(*lane, lock_limit_s);
+  const int read = lane->read_register(address::status);
+  c.expect(again, "no lock again on payload");
+  c.expect(!lane->outputs().timeout, "time-out");
+  c.expect((read & status::reacquire) != 0, "STATUS shows no re-acquisition");
+  c.note(format("lock again after %.1f us", (lane->time() - lost_at) * 1e6));
+}
+
+// fine drifts at least 30 codes after lock, then lock is lost.
+void relock_after_drift(Case& c, const datcor::Params& params) {
+  const double scale = scale_in_band(params, 10, 0.5);
+  auto lane = locked_lane(c, params, scale);
+  if (!lane) return;
+  const int fine_locked = lane->outputs().fine;
+  lane->ramp_table_scale(scale * 0.972, 400e-6);
+  const bool kept = hold_lock(*lane, 410e-6);
+  const int fine_drifted = lane->outputs().fine;
+  c.expect(kept, "lock lost during the drift");
+  c.expect(fine_drifted - fine_locked >= 30, format("fine drifted %g codes only", fine_drifted - fine_locked));
+  lane->set_table_scale(scale * 0.972 * 1.03);
+  lane->run_until([](const Simulation& s) { return !s.outputs().lock; }, static_cast<std::uint64_t>(20e-6 / lane->ui_sent()));
+  c.expect(!lane->outputs().lock, "lock not lost on a 3% step");
+  const double lost_at = lane->time();
+  const bool again = lock_within(*lane, lock_limit_s);
+  c.expect(again, "no lock again");
+  c.expect(!lane->outputs().timeout, "time-out");
+  c.note(format("fine %g, drifted to %g, lock again after %.1f us with fine %g", fine_locked, fine_drifted,
+                (lane->time() - lost_at) * 1e6, lane->outputs().fine));
+}
+
+void silent_after_lock(Case& c, const datcor::Params& params) {
+  auto lane = locked_lane(c, params, scale_in_band(params, 10, 0.5));
+  if (!lane) return;
+  lane->set_pattern(SourceMode::silent);
+  const double silent_at = lane->time();
+  lane->run_until([](const Simulation& s) { return !s.outputs().lock; }, static_cast<std::uint64_t>(10e-6 / lane->ui_sent()));
+  const double left_us = (lane->time() - silent_at) * 1e6;
+  c.expect(!lane->outputs().lock, "still locked 10 us after the link went silent");
+  lane->run_for(100e-6);
+  const int read = lane->read_register(address::status);
+  c.expect((read & status::state) == wait, format("state %g after 100 us of silence, not wait", read & status::state));
+  c.expect((read & status::loss) != 0, "STATUS shows no loss of signal");
+  c.expect(!lane->outputs().timeout && !lane->outputs().lock, "time-out or lock during silence");
+  lane->set_pattern(SourceMode::payload);
+  const double back_at = lane->time();
+  const bool again = lock_within(*lane, lock_limit_s);
+  c.expect(again, "no lock after transitions came back");
+  c.expect(!lane->outputs().timeout, "time-out");
+  c.note(format("left lock after %.2f us, lock again after %.1f us", left_us, (lane->time() - back_at) * 1e6));
+}
+
+// ============================================================================
+// Counts and margin scan
+// ============================================================================
+// Flipped bits 3000 bits apart, ERRORS read every 0.2 us meanwhile. The
+// model holds one pending flip at a time.
+void errors_while_counting(Case& c, const datcor::Params& params) {
+  auto lane = locked_lane(c, params, scale_in_band(params, 10, 0.5));
+  if (!lane) return;
+  lane->write_register(address::errors, 0);
+  lane->run_for(2e-6);
+
+  constexpr int flips = 16;
+  std::vector<std::uint64_t> flipped;
+  std::vector<int> reads;
+  for (int poll = 0; poll < 4000 && (flipped.size() < flips || lane->bits_sent() < flipped.back() + 4000); ++poll) {
+    if (flipped.size() < flips && (flipped.empty() || lane->bits_sent() > flipped.back())) {
+      flipped.push_back(lane->bits_sent() + 3000);
+      lane->inject_error(flipped.back());
+    }
+    lane->run_for(0.2e-6);
+    reads.push_back(lane->read_register(address::errors));
+  }
+
+  auto bits = datcor::prbs_bits(7, 0x7F, flipped.back() + 64);
+  const int before = checker_errors(bits, 7);
+  for (auto index : flipped) bits[index] ^= 1;
+  const int expected = checker_errors(bits, 7) - before;
+
+  bool rising = true;
+  for (std::size_t i = 1; i < reads.size(); ++i) rising = rising && reads[i] >= reads[i - 1];
+  const std::set<int> values(reads.begin(), reads.end());
+  c.expect(flipped.size() == flips, "not every bit was flipped");
+  c.expect(lane->outputs().lock, "lock lost");
+  c.expect(rising, "a read went down");
+  c.expect(reads.back() == expected, format("%g errors counted, expected %g", reads.back(), expected));
+  c.expect(*values.rbegin() <= expected, "a read above the final count");
+  c.expect(values.size() >= flips / 2, format("only %g distinct reads", values.size()));
+  c.note(format("%g reads, %g distinct, final %g", reads.size(), values.size(), reads.back()));
+}
+
+struct ScanResult {
+  bool done = false;
+  int open_low = -1, open_high = -1;
+  std::vector<std::set<int>> seen = std::vector<std::set<int>>(64);   // SCAN_COUNT values read for each code
+  int reads = 0;
+  int count_at(int code) const { return seen[code].size() == 1 ? *seen[code].begin() : -1; }
+};
+
+// SCAN_COUNT is polled while the scan runs. While mon_code holds code m, it
+// shows the count of code m - 1, and the last code's count once the scan is
+// done. A read counts only when mon_code is the same before and after it.
+ScanResult run_scan(Simulation& lane, int low, int high, bool count_ones = false) {
+  ScanResult scan;
+  lane.write_register(address::scan_low, low);
+  lane.write_register(address::scan_high, high);
+  lane.write_register(address::scan_control, count_ones ? 0x3 : 0x1);
+  lane.run_for(0.3e-6);
+  for (int poll = 0; poll < 20000; ++poll) {
+    lane.run_for(0.1e-6);
+    const int control = lane.read_register(address::scan_control);
+    const int code = lane.outputs().mon_code;
+    const int count = lane.read_register(address::scan_count);
+    ++scan.reads;
+    const bool done = !(control & 0x80) && (control & 0x40);
+    if (done) {
+      scan.seen[code].insert(count);
+      scan.done = true;
+      break;
+    }
+    if (code == lane.outputs().mon_code && code > low) scan.seen[code - 1].insert(count);
+  }
+  const int open_low = lane.read_register(address::scan_open_lo);
+  const int open_high = lane.read_register(address::scan_open_hi);
+  if (!(open_low & 0x80)) scan.open_low = open_low & 0x3F;
+  if (!(open_high & 0x80)) scan.open_high = open_high & 0x3F;
+  return scan;
+}
+
+// Every code's count must read the same each time it is read.
+void margin_while_counting(Case& c, const datcor::Params& params) {
+  auto lane = locked_lane(c, params, scale_in_band(params, 10, 0.5));
+  if (!lane) return;
+  const ScanResult scan = run_scan(*lane, 0, 63);
+  c.expect(scan.done, "scan did not finish");
+  int seen = 0;
+  int torn = 0;
+  for (const auto& values : scan.seen) {
+    seen += !values.empty();
+    torn += values.size() > 1;
+  }
+  c.expect(seen >= 60, format("counts of only %g codes seen", seen));
+  c.expect(torn == 0, format("%g codes read with more than one count", torn));
+  c.expect(scan.count_at(0) > 64 && scan.count_at(63) > 64,
+           format("ends of the range count %g and %g, expected about 128 of 256", scan.count_at(0), scan.count_at(63)));
+  c.expect(scan.open_low > 0 && scan.open_high < 63 && scan.open_low < scan.open_high, "no open region inside the range");
+  bool zero_inside = scan.open_low >= 0;
+  for (int code = std::max(scan.open_low, 0); code <= scan.open_high; ++code)
+    zero_inside = zero_inside && scan.count_at(code) <= 0;
+  c.expect(zero_inside, "a count above zero inside the open region");
+  const bool closed_outside = scan.open_low > 0 && scan.count_at(scan.open_low - 1) > 0 && scan.open_high < 63 &&
+                              scan.count_at(scan.open_high + 1) > 0;
+  c.expect(closed_outside, "no count above zero just outside the open region");
+  c.note(format("open %g to %g, %g reads, ends %g", scan.open_low, scan.open_high, scan.reads, scan.count_at(0)));
+}
+
+// The monitor's own offset moves the open region by offset / step codes,
+// down for a positive offset and up for a negative one.
+void margin_offset(Case& c, const datcor::Params& params) {
+  const double step = params.monitor_threshold[33] - params.monitor_threshold[32];
+  const double offset = 4 * step;
+  ScanResult plain, raised, lowered;
+  auto lane = locked_lane(c, params, scale_in_band(params, 10, 0.5));
+  if (!lane) return;
+  lane->set_sampler_offset(datcor::Sampler::mon, 0.0);
+  plain = run_scan(*lane, 0, 63);
+  lane->set_sampler_offset(datcor::Sampler::mon, offset);
+  raised = run_scan(*lane, 0, 63);
+  lane->set_sampler_offset(datcor::Sampler::mon, -offset);
+  lowered = run_scan(*lane, 0, 63);
+  c.expect(plain.done && raised.done && lowered.done, "scan did not finish");
+  c.expect(plain.open_low > 4 && plain.open_high < 59, "open region too close to the ends of the range");
+  const int shifts[4] = {raised.open_low - plain.open_low, raised.open_high - plain.open_high,
+                         lowered.open_low - plain.open_low, lowered.open_high - plain.open_high};
+  const int expected[4] = {-4, -4, 4, 4};
+  for (int i = 0; i < 4; ++i)
+    c.expect(std::abs(shifts[i] - expected[i]) <= 1,
+             format("an edge moved %g codes, expected %g", shifts[i], expected[i]));
+  c.note(format("open %g to %g", plain.open_low, plain.open_high));
+  c.note(format("with +4 steps %g to %g, with -4 steps %g to %g", raised.open_low, raised.open_high,
+                lowered.open_low, lowered.open_high));
+}
+
+// Counting monitor ones: all ones below the signal, none above it, about
+// half at the eye centre, and the open region at the top of the range.
+void margin_count_ones(Case& c, const datcor::Params& params) {
+  auto lane = locked_lane(c, params, scale_in_band(params, 10, 0.5));
+  if (!lane) return;
+  const ScanResult scan = run_scan(*lane, 0, 63, true);
+  c.expect(scan.done, "scan did not finish");
+  const int bottom = scan.count_at(0);
+  const int middle = scan.count_at(31);
+  const int top = scan.count_at(63);
+  c.expect(bottom == 255, format("count %g at code 0, expected 255 (saturated)", bottom));
+  c.expect(top == 0, format("count %g at code 63, expected 0", top));
+  c.expect(middle > 96 && middle < 160, format("count %g at code 31, expected about 128", middle));
+  c.expect(scan.open_high == 63 && scan.open_low > 31, format("open %g to %g, expected the top of the range",
+                                                               scan.open_low, scan.open_high));
+  c.note(format("counts %g, %g, %g at codes 0, 31, 63", bottom, middle, top));
+}
+
+// rx_word sampled on reference edges, which run at the word rate once
+// locked. Pairs of successive distinct words are checked against the PRBS7
+// recurrence, with the first bits of each word predicted from the word
+// before.
+int prbs7_pairs(Simulation& lane, int samples, int& pairs) {
+  std::vector<std::uint16_t> words;
+  std::uint16_t last = 0;
+  lane.run_until([&](const Simulation& s) {
+    const std::uint16_t word = s.outputs().rx_word;
+    if (words.empty() || word != last) words.push_back(word);
+    last = word;
+    return static_cast<int>(words.size()) >= samples;
+  }, static_cast<std::uint64_t>(samples * 40));
+  int good = 0;
+  pairs = 0;
+  for (std::size_t i = 1; i < words.size(); ++i) {
+    std::vector<int> bits;
+    for (int b = 0; b < 16; ++b) bits.push_back((words[i - 1] >> b) & 1);
+    for (int b = 0; b < 16; ++b) bits.push_back((words[i] >> b) & 1);
+    bool holds = true;
+    for (int n = 16; n < 32; ++n) holds = holds && bits[n] == (bits[n - 7] ^ bits[n - 6]);
+    good += holds;
+    ++pairs;
+  }
+  return good;
+}
+
+void generator_on_rx_word(Case& c, const datcor::Params& params) {
+  auto lane = locked_lane(c, params, scale_in_band(params, 10, 0.5));
+  if (!lane) return;
+  lane->set_pattern(SourceMode::payload);
+  lane->run_for(2e-6);
+  int pairs = 0;
+  const int payload_good = prbs7_pairs(*lane, 200, pairs);
+  const int payload_pairs = pairs;
+  lane->write_register(address::control, 0x8);
+  lane->run_for(1e-6);
+  const int pattern_good = prbs7_pairs(*lane, 200, pairs);
+  c.expect(lane->outputs().lock, "lock lost");
+  c.expect(payload_pairs >= 150 && payload_good < payload_pairs / 10,
+           format("%g of %g payload word pairs look like PRBS7", payload_good, payload_pairs));
+  c.expect(pairs >= 150 && pattern_good >= pairs - 4,
+           format("only %g of %g generator word pairs follow PRBS7", pattern_good, pairs));
+  c.note(format("PRBS7 pairs %g of %g on payload, %g of %g with the generator", payload_good, payload_pairs,
+                pattern_good, pairs));
+}
+
+}  // namespace
+
+// ============================================================================
+// Main
+// ============================================================================
+int main(int argc, char** argv) {
+  try {
+    const datcor::Args args(argc, argv, {"params", "only"});
+    const datcor::Params params = datcor::load_params(args.text("params"));
+    const std::string only = args.has("only") ? args.text("only") : "";
+    if (!datcor::verilated_logic_built()) throw std::runtime_error("the model was built without datcor_logic");
+
+    int flagged = 0;
+    std::vector<std::pair<std::string, std::function<void(Case&)>>> cases{
+        {"lock_band_02", [&](Case& c) { lock_in_band(c, params, 2, 0.5); }},
+        {"lock_band_09", [&](Case& c) { lock_in_band(c, params, 9, 0.5); }},
+        {"lock_band_16", [&](Case& c) { lock_in_band(c, params, 16, 0.5); }},
+        {"lock_band_23", [&](Case& c) { lock_in_band(c, params, 23, 0.5); }},
+        {"lock_band_29", [&](Case& c) { lock_in_band(c, params, 29, 0.5); }},
+        {"lock_gap_top_quarter", [&](Case& c) { lock_in_band(c, params, 15, 0.875); }},
+        {"pd_en_in_search", [&](Case& c) { detector_enable(c, params); }},
+        {"residual_edge_fast", [&](Case& c) { residual_at_edge(c, params, +1950); }},
+        {"residual_edge_slow", [&](Case& c) { residual_at_edge(c, params, -1950); }},
+        {"payload_after_lock", [&](Case& c) { payload_after_lock(c, params); }},
+        {"single_bit_error", [&](Case& c) { single_error(c, params); }},
+        {"slow_ramp", [&](Case& c) { slow_ramp(c, params); }},
+        {"reference_above_bands", [&](Case& c) { outside_bands(c, params, 0.5, 31, 255, flagged); }},
+        {"reference_below_bands", [&](Case& c) { outside_bands(c, params, 1.45, 0, 0, flagged); }},
+        {"restart_after_timeout", [&](Case& c) { restart_after_timeout(c, params); }},
+        {"silent_link", [&](Case& c) { silent_link(c, params); }},
+        {"prbs31_check", [&](Case& c) { prbs31_check(c, params); }},
+        {"prbs_order_mismatch", [&](Case& c) { prbs_order_mismatch(c, params); }},
+        {"relock_on_payload", [&](Case& c) { relock_on_payload(c, params); }},
+        {"relock_after_drift", [&](Case& c) { relock_after_drift(c, params); }},
+        {"silent_after_lock", [&](Case& c) { silent_after_lock(c, params); }},
+        {"errors_read_while_counting", [&](Case& c) { errors_while_counting(c, params); }},
+        {"margin_read_while_counting", [&](Case& c) { margin_while_counting(c, params); }},
+        {"margin_sampler_offset", [&](Case& c) { margin_offset(c, params); }},
+        {"margin_count_ones", [&](Case& c) { margin_count_ones(c, params); }},
+        {"generator_on_rx_word", [&](Case& c) { generator_on_rx_word(c, params); }},
+    };
+
+    int run = 0;
+    int failed = 0;
+    for (auto& [name, body] : cases) {
+      if (!only.empty() && name != only) continue;
+      Case c(name);
+      try {
+        body(c);
+      } catch (const std::exception& error) {
+        c.error(error.what());
+      }
+      ++run;
+      failed += !c.passed();
+      std::cout << c.report() << std::endl;
+    }
+    if (run == 0) throw std::runtime_error("no case named " + only);
+
+    datcor::print_figure("failures", failed);
+    datcor::print_figure("cases", run);
+    datcor::print_figure("timeout_flagged", flagged == 2 ? 1 : 0);
+    return 0;
+  } catch (const std::exception& error) {
+    std::cerr << "logic_bench: " << error.what() << '\n';
+    return 2;
+  }
+}

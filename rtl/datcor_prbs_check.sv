@@ -1,0 +1,133 @@
+// ============================================================================
+// datcor_prbs_check.sv  self-synchronising PRBS7/15/31 checker
+// ============================================================================
+module datcor_prbs_check (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        clear,
+  input  logic [1:0]  order_select,
+  input  logic [15:0] word_data,
+  output logic [4:0]  error_count,
+  output logic        clean
+);
+
+  localparam int CLEAN_WORDS = 64;
+
+  logic [30:0] history;
+  logic [46:0] stream;
+  logic [15:0] errors;
+  logic [1:0]  primed;
+  logic [6:0]  clean_words;
+
+  // Bit 31 + k of stream is bit k of this word, below it the 31 bits before.
+  assign stream = {word_data, history};
+
+  // ------------------------------------------------------------------------
+  // Prediction and run check
+  // ------------------------------------------------------------------------
+  // A run of identical bits longer than the order counts as an error,
+  // because a silent or stuck link would otherwise predict itself. A run is
+  // a window of order + 1 bits with no transition in it. The part of each
+  // window that lies in the history is judged a word early and registered
+  // (quiet), so only the part in this word is left on the word-rate path.
+  // Each order has its own fixed network, and only the result is selected.
+  function automatic logic [15:0] history_quiet(input logic [46:0] bits, input int order);
+    logic [15:0] result;
+    logic [29:0] changes;
+    logic [29:0] mask;
+    for (int p = 1; p <= 30; p++) changes[p - 1] = bits[p + 16] ^ bits[p + 15];
+    for (int k = 0; k < 16; k++) begin
+      for (int p = 1; p <= 30; p++) mask[p - 1] = (p >= 32 + k - order);
+      result[k] = ~|(changes & mask);
+    end
+    return result;
+  endfunction
+
+  function automatic logic [15:0] check(input logic [46:0] bits, input logic [15:0] quiet,
+                                        input int order, input int tap);
+    logic [15:0] result;
+    logic [15:0] changes;
+    logic [15:0] mask;
+    for (int i = 0; i < 16; i++) changes[i] = bits[31 + i] ^ bits[30 + i];
+    for (int k = 0; k < 16; k++) begin
+      for (int i = 0; i < 16; i++) mask[i] = (i >= 1 + k - order) && (i <= k);
+      result[k] = (bits[31 + k] ^ bits[31 + k - order] ^ bits[31 + k - tap]) |
+                  (quiet[k] & ~|(changes & mask));
+    end
+    return result;
+  endfunction
+
+  logic [15:0] quiet7;
+  logic [15:0] quiet15;
+  logic [15:0] quiet31;
+  logic [15:0] found;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      quiet7  <= '0;
+      quiet15 <= '0;
+      quiet31 <= '0;
+    end else begin
+      quiet7  <= history_quiet(stream, 7);
+      quiet15 <= history_quiet(stream, 15);
+      quiet31 <= history_quiet(stream, 31);
+    end
+  end
+
+  always_comb begin
+    case (order_select)
+      2'd0:    found = check(stream, quiet7, 7, 6);
+      2'd1:    found = check(stream, quiet15, 15, 14);
+      default: found = check(stream, quiet31, 31, 28);
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      history <= '0;
+      primed  <= '0;
+      errors  <= '0;
+    end else if (clear) begin
+      history <= '0;
+      primed  <= '0;
+      errors  <= '0;
+    end else begin
+      history <= stream[46:16];
+      if (primed != 2'd3) primed <= primed + 2'd1;
+      errors <= (primed == 2'd3) ? found : 16'd0;
+    end
+  end
+
+  // ------------------------------------------------------------------------
+  // Counts
+  // ------------------------------------------------------------------------
+  function automatic logic [4:0] ones16(input logic [15:0] bits);
+    logic [4:0] total;
+    total = '0;
+    for (int i = 0; i < 16; i++) total = total + {4'd0, bits[i]};
+    return total;
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      error_count <= '0;
+      clean_words <= '0;
+      clean       <= 1'b0;
+    end else if (clear) begin
+      error_count <= '0;
+      clean_words <= '0;
+      clean       <= 1'b0;
+    end else begin
+      error_count <= ones16(errors);
+      if (primed != 2'd3 || errors != 16'd0) begin
+        clean_words <= '0;
+        clean       <= 1'b0;
+      end else if (clean_words == 7'(CLEAN_WORDS - 1)) begin
+        clean <= 1'b1;
+      end else begin
+        clean_words <= clean_words + 7'd1;
+      end
+    end
+  end
+
+endmodule

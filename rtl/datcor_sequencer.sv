@@ -1,0 +1,345 @@
+// ============================================================================
+// datcor_sequencer.sv  band, frequency and phase acquisition with time-outs
+// ============================================================================
+module datcor_sequencer #(
+  parameter logic [7:0] FINE_RESET = 8'd96
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  input  logic        restart,
+  input  logic        clear_loss,
+  input  logic [7:0]  fine_hold,
+  input  logic [7:0]  fine_step,
+
+  output logic        fd_start,
+  output logic [1:0]  fd_length,
+  input  logic        fd_done,
+  input  logic [11:0] fd_count,
+
+  input  logic        stats_valid,
+  input  logic [10:0] stats_votes,
+  input  logic [11:0] stats_net,
+  input  logic [5:0]  stats_integ,
+  input  logic        check_clean,
+  input  logic        railed,
+
+  output logic [4:0]  band,
+  output logic [7:0]  fine,
+  output logic        pd_en,
+  output logic        word_run,
+  output logic        integ_en,
+  output logic        count_errors,
+  output logic        recentre_up,
+  output logic        recentre_down,
+  output logic        lock,
+  output logic        timeout,
+  output logic        loss,
+  output logic        reacquire,
+  output logic [2:0]  state_code
+);
+
+  // ------------------------------------------------------------------------
+  // States and budgets
+  // ------------------------------------------------------------------------
+  typedef enum logic [2:0] {
+    START     = 3'd0,
+    BAND      = 3'd1,
+    FREQUENCY = 3'd2,
+    PHASE     = 3'd3,
+    CHECK     = 3'd4,
+    LOCKED    = 3'd5,
+    WAIT      = 3'd6
+  } state_t;
+
+  // reference cycles at 93.75 MHz
+  localparam logic [12:0] START_CYCLES      = 13'd94;    //  1 us
+  localparam logic [12:0] BAND_TIMEOUT      = 13'd1875;  // 20 us
+  localparam logic [12:0] FREQUENCY_TIMEOUT = 13'd6563;  // 70 us
+  localparam logic [12:0] PHASE_TIMEOUT     = 13'd1875;  // 20 us
+  localparam logic [12:0] CHECK_TIMEOUT     = 13'd938;   // 10 us
+
+  localparam logic [1:0]  WINDOW_128        = 2'd0;
+  localparam logic [1:0]  WINDOW_256        = 2'd1;
+  localparam logic [1:0]  WINDOW_1024       = 2'd2;
+
+  localparam logic [10:0] PHASE_VOTES       = 11'd256;
+  localparam logic [10:0] LOSS_VOTES        = 11'd64;
+  localparam logic [12:0] LOCK_SPAN         = 13'd4;
+  localparam logic [12:0] TRIM_SPAN         = 13'd1;
+  localparam logic [5:0]  INTEG_HIGH        = 6'd48;
+  localparam logic [5:0]  INTEG_LOW         = 6'd15;
+
+  state_t             state;
+  logic        [12:0] timer;
+  logic        [2:0]  bit_index;
+  logic               trimming;
+  logic               trim_multiply;
+  logic               trim_apply;
+  logic signed [7:0]  trim_held;
+  logic signed [15:0] trim_product;
+  logic               discard;
+  logic               evaluate;
+  logic        [1:0]  holdoff;
+  logic        [11:0] votes_sum;
+  logic signed [12:0] net_sum;
+
+  // ------------------------------------------------------------------------
+  // Window arithmetic
+  // ------------------------------------------------------------------------
+  logic signed [12:0] window_error;
+  logic signed [12:0] lock_error;
+  logic signed [7:0]  trim_error;
+  logic signed [15:0] trim_round;
+  logic signed [15:0] trim_delta;
+  logic signed [15:0] fine_sum;
+  logic        [7:0]  fine_trimmed;
+  logic        [11:0] votes_next;
+  logic signed [12:0] net_next;
+  logic        [12:0] net_magnitude;
+  logic               balanced;
+
+  // target minus count: positive while the ring is slow
+  assign window_error = $signed(13'd1024) - $signed({1'b0, fd_count});
+  assign lock_error   = window_error[12] ? -window_error : window_error;
+
+  assign trim_error = (window_error > 13'sd127)  ? 8'sd127 :
+                      (window_error < -13'sd127) ? -8'sd127 : window_error[7:0];
+
+  // fine moves by error times step (Q2.6), rounded, and by at least one code
+  assign trim_round   = (trim_product + 16'sd32) >>> 6;
+  assign trim_delta   = (trim_round != 16'sd0) ? trim_round :
+                        trim_product[15] ? -16'sd1 : 16'sd1;
+  assign fine_sum     = $signed({8'd0, fine}) + trim_delta;
+  assign fine_trimmed = (fine_sum > 16'sd255) ? 8'd255 :
+                        (fine_sum < 16'sd0)   ? 8'd0 : fine_sum[7:0];
+
+  // The sums of the phase state are judged a cycle after they are taken.
+  assign votes_next    = votes_sum + {1'b0, stats_votes};
+  assign net_next      = net_sum + $signed({stats_net[11], stats_net});
+  assign net_magnitude = net_sum[12] ? 13'(-net_sum) : 13'(net_sum);
+  assign balanced      = ({net_magnitude, 3'b000} <= {4'd0, votes_sum});
+
+  // ------------------------------------------------------------------------
+  // State machine
+  // ------------------------------------------------------------------------
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state         <= START;
+      timer         <= '0;
+      bit_index     <= '0;
+      trimming      <= 1'b0;
+      trim_multiply <= 1'b0;
+      trim_apply    <= 1'b0;
+      trim_held     <= '0;
+      trim_product  <= '0;
+      discard       <= 1'b0;
+      evaluate      <= 1'b0;
+      holdoff       <= '0;
+      votes_sum     <= '0;
+      net_sum       <= '0;
+      band          <= 5'd16;
+      fine          <= FINE_RESET;
+      fd_start      <= 1'b0;
+      fd_length     <= WINDOW_128;
+      recentre_up   <= 1'b0;
+      recentre_down <= 1'b0;
+      timeout       <= 1'b0;
+      loss          <= 1'b0;
+      reacquire     <= 1'b0;
+    end else begin
+      fd_start <= 1'b0;
+      timer    <= timer + 13'd1;
+      if (clear_loss) loss <= 1'b0;
+
+      if (restart) begin
+        state     <= START;
+        timer     <= '0;
+        band      <= 5'd16;
+        fine      <= fine_hold;
+        timeout   <= 1'b0;
+        loss      <= 1'b0;
+        reacquire <= 1'b0;
+      end else if (!timeout) begin
+        case (state)
+          START: begin
+            band <= 5'd16;
+            fine <= fine_hold;
+            if (timer >= START_CYCLES) begin
+              state     <= BAND;
+              timer     <= '0;
+              bit_index <= 3'd4;
+              fd_start  <= 1'b1;
+              fd_length <= WINDOW_128;
+            end
+          end
+
+          // keep a band bit only while the ring counts below target
+          BAND: begin
+            if (timer >= BAND_TIMEOUT) begin
+              timeout <= 1'b1;
+            end else if (fd_done) begin
+              if (fd_count >= 12'd128) band[bit_index] <= 1'b0;
+              if (bit_index == 3'd0) begin
+                state     <= FREQUENCY;
+                timer     <= '0;
+                bit_index <= 3'd7;
+                trimming  <= 1'b0;
+                fine      <= 8'd128;
+                fd_length <= WINDOW_256;
+              end else begin
+                band[bit_index - 3'd1] <= 1'b1;
+                bit_index <= bit_index - 3'd1;
+              end
+              fd_start <= 1'b1;
+            end
+          end
+
+          FREQUENCY: begin
+            trim_multiply <= 1'b0;
+            trim_apply    <= 1'b0;
+            if (timer >= FREQUENCY_TIMEOUT) begin
+              timeout <= 1'b1;
+            end else if (trim_apply) begin
+              fine     <= fine_trimmed;
+              fd_start <= 1'b1;
+            end else if (trim_multiply) begin
+              trim_product <= trim_held * $signed({1'b0, fine_step});
+              trim_apply   <= 1'b1;
+            end else if (fd_done && !trimming) begin
+              if (fd_count >= 12'd256) fine[bit_index] <= 1'b0;
+              if (bit_index == 3'd0) begin
+                trimming  <= 1'b1;
+                fd_length <= WINDOW_1024;
+              end else begin
+                fine[bit_index - 3'd1] <= 1'b1;
+                bit_index <= bit_index - 3'd1;
+              end
+              fd_start <= 1'b1;
+            end else if (fd_done) begin
+              if (lock_error <= TRIM_SPAN) begin
+                state     <= PHASE;
+                timer     <= '0;
+                discard   <= 1'b1;
+                evaluate  <= 1'b0;
+                votes_sum <= '0;
+                net_sum   <= '0;
+              end else begin
+                trim_held     <= trim_error;
+                trim_multiply <= 1'b1;
+              end
+            end
+          end
+
+          // balanced votes, and enough of them to rule out a silent link
+          PHASE: begin
+            if (timer >= PHASE_TIMEOUT) begin
+              timeout <= 1'b1;
+            end else if (evaluate) begin
+              evaluate <= 1'b0;
+              if (votes_sum >= {1'b0, PHASE_VOTES}) begin
+                votes_sum <= '0;
+                net_sum   <= '0;
+                if (balanced) begin
+                  state <= CHECK;
+                  timer <= '0;
+                  if (reacquire) begin
+                    state     <= LOCKED;
+                    holdoff   <= 2'd0;
+                    fd_start  <= 1'b1;
+                    fd_length <= WINDOW_1024;
+                  end
+                end
+              end
+            end else if (stats_valid) begin
+              if (discard) begin
+                discard <= 1'b0;
+              end else begin
+                votes_sum <= votes_next;
+                net_sum   <= net_next;
+                evaluate  <= 1'b1;
+              end
+            end
+          end
+
+          CHECK: begin
+            if (timer >= CHECK_TIMEOUT) begin
+              timeout <= 1'b1;
+            end else if (check_clean) begin
+              state     <= LOCKED;
+              timer     <= '0;
+              holdoff   <= 2'd0;
+              fd_start  <= 1'b1;
+              fd_length <= WINDOW_1024;
+            end
+          end
+
+          LOCKED: begin
+            timer <= '0;
+            if (railed || (fd_done && lock_error > LOCK_SPAN)) begin
+              state     <= BAND;
+              reacquire <= 1'b1;
+              band      <= 5'd16;
+              fine      <= fine_hold;
+              bit_index <= 3'd4;
+              fd_start  <= 1'b1;
+              fd_length <= WINDOW_128;
+            end else if (stats_valid && stats_votes < LOSS_VOTES) begin
+              state   <= WAIT;
+              loss    <= 1'b1;
+              discard <= 1'b1;
+            end else begin
+              if (fd_done) fd_start <= 1'b1;
+              if (stats_valid) begin
+                if (holdoff != 2'd0) begin
+                  holdoff <= holdoff - 2'd1;
+                end else if (stats_integ >= INTEG_HIGH && fine != 8'd255) begin
+                  fine          <= fine + 8'd1;
+                  recentre_down <= ~recentre_down;
+                  holdoff       <= 2'd2;
+                end else if (stats_integ <= INTEG_LOW && fine != 8'd0) begin
+                  fine        <= fine - 8'd1;
+                  recentre_up <= ~recentre_up;
+                  holdoff     <= 2'd2;
+                end
+              end
+            end
+          end
+
+          // transitions are back once a window holds enough votes
+          WAIT: begin
+            timer <= '0;
+            if (stats_valid) begin
+              if (discard) begin
+                discard <= 1'b0;
+              end else if (stats_votes >= LOSS_VOTES) begin
+                state     <= BAND;
+                reacquire <= 1'b1;
+                band      <= 5'd16;
+                fine      <= fine_hold;
+                bit_index <= 3'd4;
+                fd_start  <= 1'b1;
+                fd_length <= WINDOW_128;
+              end
+            end
+          end
+
+          default: state <= START;
+        endcase
+      end
+    end
+  end
+
+  // ------------------------------------------------------------------------
+  // Outputs
+  // ------------------------------------------------------------------------
+  always_comb begin
+    state_code   = state;
+    lock         = (state == LOCKED) && !timeout;
+    pd_en        = (state == PHASE || state == CHECK || state == LOCKED) && !timeout;
+    integ_en     = pd_en;
+    word_run     = (state == PHASE || state == CHECK || state == LOCKED || state == WAIT);
+    count_errors = (state == CHECK || state == LOCKED);
+  end
+
+endmodule

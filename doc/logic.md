@@ -1,0 +1,147 @@
+# DATCOR logic datasheet
+
+## 1. Design
+
+datcor_logic trains and watches the receiver's ring and delivers its 16-bit words. It runs on two clocks. The word domain runs on word_clk, the ring's ck0 divided by 8, and is timed at 200 MHz. It takes the demux bytes on both edges of word_clk (the last 2:1 step), votes early or late on every ck0 period, integrates the votes into integ, checks PRBS7, PRBS15 or PRBS31, counts monitor disagreements for the margin scan and keeps a free-running word count. The reference domain runs on the 93.75 MHz ref_clk. It holds the frequency detector, the sequencer with its time-outs, the margin-scan engine and the registers, and it drives band, fine, pd_en and mon_code.
+
+The byte taken on the falling edge of word_clk is the earlier half of the word, because the demux changes a quarter period after each word_clk edge. Within a byte, rx_data[2i] is D0 and rx_data[2i+1] is D1 of ck0 period i, and rx_edge follows the same order with E0 and E1, so bit 0 of rx_word is the earliest bit. rx_mon[i] lines up with D0 of period i.
+
+The logic votes once per ck0 period with the rule of the ring's own detector. A period is late when E0 differs from D0 or E1 from D1, and early when E0 differs from D1 or E1 from the next D0. It votes up when it is late and not early, and down the other way round. integ and a 6-bit fraction form one accumulator of the net votes, so 64 net votes move integ by one code. From the start of the band search until the phase state the word domain is held cleared, with integ at 32, so nothing decided at a wrong ring frequency survives.
+
+The frequency detector counts word_clk cycles in windows of 128, 256 or 1024 reference cycles, which start 16 cycles after a code change. The word count crosses as Gray code, and the count of a window is the difference of two samples. At the nominal rate a window of N cycles counts N.
+
+The self-synchronising checker predicts each bit from the received bits through the order's recurrence (x^7+x^6+1, x^15+x^14+1 or x^31+x^28+1). A run of identical bits longer than the order also counts as an error, because a silent or stuck link would otherwise predict itself. One flipped bit therefore counts three errors, at the bit and at its two taps. The generator of the same orders can replace the received data on rx_word (CONTROL bit 3) as a test pattern for the next stage.
+
+## 2. Ports
+
+The table lists the ports of datcor_logic.
+
+| Port | Dir | Width | Clock | Function |
+|---|---|---|---|---|
+| ref_clk | in | 1 | | 93.75 MHz reference |
+| rst_n | in | 1 | | reset, asserted asynchronously, released through two flops in each domain |
+| word_clk | in | 1 | | ring ck0 divided by 8 |
+| rx_data, rx_edge | in | 8, 8 | word_clk, both edges | D0/D1 and E0/E1 bits of four ck0 periods |
+| rx_mon | in | 4 | word_clk, both edges | monitor bits, lined up with D0 |
+| band, fine | out | 5, 8 | ref_clk | ring codes |
+| pd_en | out | 1 | ref_clk | phase detector enable |
+| integ | out | 6 | word_clk | integral code |
+| mon_code | out | 6 | ref_clk | monitor threshold code |
+| rx_word | out | 16 | word_clk | received word, bit 0 earliest |
+| rx_valid | out | 1 | word_clk | high while locked |
+| lock | out | 1 | ref_clk | locked state |
+| timeout | out | 1 | ref_clk | sticky time-out flag |
+| reg_addr, reg_wdata, reg_write | in | 4, 8, 1 | ref_clk | register port, write on the rising edge |
+| reg_rdata | out | 8 | ref_clk | register at reg_addr, registered on the rising edge |
+
+## 3. Sequencer
+
+The sequencer starts after reset and after a restart from CONTROL. The table gives its states, with the code read in STATUS. Times are in reference cycles and microseconds at 93.75 MHz.
+
+| Code | State | Action | Leaves | Time-out |
+|---|---|---|---|---|
+| 0 | start | band 16, fine at FINE_HOLD, word domain cleared, pd_en low | after 94 cycles (1 us) to band | |
+| 1 | band | band 16 and fine at FINE_HOLD on entry, then a binary search of band from bit 4 with 128-cycle windows, keeping a bit only while the count is below 128 | after bit 0 to frequency | 1875 (20 us) |
+| 2 | frequency | binary search of fine from bit 7 with 256-cycle windows, keeping a bit while the count is below 256, then 1024-cycle windows that each move fine by the count error times FINE_STEP, rounded, and by at least one code | on a 1024-cycle window within 1 count, to phase | 6563 (70 us) |
+| 3 | phase | pd_en high, word domain running, integ on. The first 64-word window is dropped, then windows are summed until they hold 256 votes | when the net votes are at most 1/8 of the votes, to check, or to locked on a re-acquisition. Otherwise the sums restart | 1875 (20 us) |
+| 4 | check | checker running | after 64 error-free words, to locked | 938 (10 us) |
+| 5 | locked | 1024-cycle windows run on, integ is re-centred, checker errors count in ERRORS | to band (re-acquisition) on a window more than 4 counts off or integ at a rail for 16 words, and to wait on a 64-word window with fewer than 64 votes | |
+| 6 | wait | pd_en low, integ held, votes still counted, STATUS shows the loss of signal | to band (re-acquisition) on a window with at least 64 votes | |
+
+A time-out sets the timeout flag and freezes the sequencer in its state with band and fine held, pd_en low and integ held, until a restart from CONTROL. A reference outside every band ends in the frequency time-out, with band and fine at 31 and 255 or at 0 and 0. A silent link ends in the phase time-out, and a far end that sends no PRBS ends in the check time-out.
+
+While locked, integ is re-centred into fine. When the integ of a 64-word window is 48 or more, fine steps up one code and integ steps down by RECENTRE codes, and at 15 or less the other way round. The next two windows are then ignored, which covers the crossing of the step to the word domain. A re-acquisition from locked or wait reloads band 16 and FINE_HOLD on entry to band and returns from phase straight to locked, because the far end keeps sending payload that the checker would reject. Checker errors never drop lock.
+
+## 4. Registers
+
+The register map holds 16 addresses of 8 bits. Unlisted bits read 0. A write to a read-only address other than those named is ignored. A write to CONTROL sets the order and pattern bits as well, so a restart is written together with the values they should keep. The table lists the registers.
+
+| Address | Name | Bits | Reset | Access | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | 0 | write 1 | restart the sequencer and clear timeout, loss and re-acquisition (reads 0) |
+| | | 2:1 | 0 | read/write | PRBS order of checker and generator: 0 PRBS7, 1 PRBS15, 2 or 3 PRBS31 |
+| | | 3 | 0 | read/write | rx_word carries the generator's pattern |
+| 0x1 | STATUS | 2:0 | 0 | read | sequencer state (section 3) |
+| | | 3 | 0 | read | lock |
+| | | 4 | 0 | read | timeout |
+| | | 5 | 0 | read, write 1 to clear | loss of signal, set on leaving locked for wait |
+| | | 6 | 0 | read | re-acquisition in progress or done since the last restart |
+| | | 7 | 0 | read | margin scan busy |
+| 0x2 | FINE_HOLD | 7:0 | 96 | read/write | fine code during start and band |
+| 0x3 | FINE_STEP | 7:0 | 83 | read/write | fine codes per count of a 1024-cycle window, unsigned with 6 fraction bits (83 is 1.30) |
+| 0x4 | RECENTRE | 3:0 | 4 | read/write | integ codes worth one fine code |
+| 0x5 | ERRORS | 7:0 | 0 | read, write to clear | checker errors counted in check and locked, saturating at 255 |
+| 0x6 | SCAN_CONTROL | 0 | 0 | write 1 | start a margin scan |
+| | | 1 | 0 | read/write | count monitor ones instead of disagreements with D0 |
+| | | 6 | 0 | read | scan done |
+| | | 7 | 0 | read | scan busy |
+| 0x7 | SCAN_LOW | 5:0 | 0 | read/write | first code of the scan |
+| 0x8 | SCAN_HIGH | 5:0 | 63 | read/write | last code of the scan |
+| 0x9 | SCAN_COUNT | 7:0 | 0 | read | count of the last code scanned, out of 256 samples, saturating at 255 |
+| 0xA | SCAN_OPEN_LOW | 5:0, 7 | 0 | read | lowest code of the scan with a count of 0, with bit 7 set when there is none |
+| 0xB | SCAN_OPEN_HIGH | 5:0, 7 | 0 | read | highest code of the scan with a count of 0, with bit 7 set when there is none |
+| 0xC | BAND | 4:0 | 16 | read | band |
+| 0xD | FINE | 7:0 | 96 | read | fine |
+| 0xE | INTEG | 5:0 | 32 | read | integ at the end of the last 64-word window |
+| 0xF | VOTES | 7:0 | 0 | read | votes of the last 64-word window divided by 4, saturating at 255 |
+
+The margin scan steps mon_code from SCAN_LOW to SCAN_HIGH. At each code it waits 16 reference cycles for the DAC, skips 4 words and counts 32 words of 8 monitor samples. The codes with a count of 0 lie inside the eye, and SCAN_OPEN_LOW and SCAN_OPEN_HIGH give the first and last of them. mon_code rests at 32 after reset and at the last code of a scan afterwards. The PRBS order, the pattern bit, the scan mode and RECENTRE cross to the word domain as static settings, so they should be written before a restart or a scan and left alone while they are used.
+
+## 5. Clock-domain crossings
+
+The table lists every signal that crosses between the two clocks.
+
+| Signal | From | To | Scheme |
+|---|---|---|---|
+| word count, 12 b | word_clk | ref_clk | Gray-code register and two-flop synchroniser, since it steps by one |
+| votes, net votes, errors and integ of a 64-word window, 40 b | word_clk | ref_clk | frozen at the window's end, toggle request and acknowledge, each through two flops |
+| margin count of one code, 9 b | word_clk | ref_clk | frozen, toggle request and acknowledge |
+| checker clean for 64 words, integ railed | word_clk | ref_clk | two-flop synchroniser, levels |
+| word domain run, integ enable, lock | ref_clk | word_clk | two-flop synchroniser, levels |
+| PRBS order, pattern, scan mode, RECENTRE, 8 b | ref_clk | word_clk | two-flop synchroniser, static settings |
+| re-centre up, re-centre down, scan request | ref_clk | word_clk | toggles, two-flop synchroniser and edge detection |
+| rst_n | pad | both | asserted asynchronously, released through two flops in each domain |
+
+A frozen count is held from its request toggle until the acknowledge returns, which takes a few cycles against a window of 32 or 64 words. The toggles and the held data are not cleared with the word domain, so a clear never leaves a request and its acknowledge out of step.
+
+## 6. Verification
+
+The logic is checked by lint, by synthesis, by an Icarus reset test and by the logic bench, which runs the Verilated logic inside the bit-by-bit lane model with the nominal parameter file tests/cases/logic_nominal.json (written by tb/logic_nominal.py, set by hand and not measured). The table gives the figures of the runs made with the sources as they stand.
+
+| Check | Command | Result |
+|---|---|---|
+| Lint | `verilator --lint-only -Wall -Irtl rtl/*.sv --top-module datcor_logic` | no warning |
+| Synthesis | `yosys -p "read_slang rtl/*.sv --top datcor_logic; synth -top datcor_logic"` | 4167 generic cells, 850 flops |
+| Reset test | `bash benches/logic_reset.sh` | unknown_outputs 0 of 267948 output bits checked |
+| Known answers of the reset test and the PRBS blocks | `bash tb/test_logic.sh` | all pass (a forced unknown is counted, and missing figures or a broken build fail the reset test. At each order the checker finds no error in the generator's pattern, 3 for one flipped bit and 146 to 160 in 12 silent words) |
+| Logic bench | `bash benches/logic_bench.sh` | 26 cases, 0 failures, timeout_flagged 1 |
+| Planted fault (early and late votes swapped) | logic bench on a copy with tests/faults/logic_vote_sign.patch | 16 failures of 26 cases |
+
+The reset test releases rst_n between clock edges, with word_clk 0.7% off ref_clk and at an unrelated phase, reads every register, then resets and releases again while both clocks run. Every output bit is sampled on every falling edge of both clocks after each release. The test fails unless the sequencer leaves its start state.
+
+The logic bench's cases are listed below. Every case starts from reset, away from its answer, and a failing case is printed and counted.
+
+| Case | What it shows |
+|---|---|
+| lock_band_02, 09, 16, 23, 29 | lock with the target midway between bands, band found, codes within 0.25% of the target, integ away from its rails 20 us later |
+| lock_gap_top_quarter | the same with the target 7/8 of the way from band 15 to 16 |
+| pd_en_in_search | pd_en low in every sample of start, band and frequency, high in phase, states in order |
+| residual_edge_fast, residual_edge_slow | far end 1950 ppm off the reference, the most the frequency state passes, taken up by integ in the right direction |
+| payload_after_lock | payload after lock keeps lock and counts errors |
+| single_bit_error | one flipped bit keeps lock and counts exactly the errors of a software checker |
+| slow_ramp | ring 1.5% slower over 300 us after lock, followed by fine (at least 15 codes) with lock kept |
+| reference_above_bands, reference_below_bands | flagged time-out 70 us into the frequency state, codes at the rail and held |
+| restart_after_timeout | a restart from CONTROL clears the flag and locks |
+| silent_link | no lock, phase time-out |
+| prbs31_check | lock on PRBS31 and the exact error count of one flipped bit |
+| prbs_order_mismatch | PRBS7 with the checker at PRBS31 ends in the check time-out |
+| relock_on_payload | lock lost on a 3% ring step during payload, regained without check |
+| relock_after_drift | fine drifts 37 codes after lock, lock lost and regained |
+| silent_after_lock | lock left within 1.2 us of silence, loss shown, wait without time-out for 100 us, lock regained when payload resumes |
+| errors_read_while_counting | ERRORS read every 0.2 us while 16 flipped bits arrive never goes down and ends at the exact count |
+| margin_read_while_counting | every code's count reads the same each time during a scan, with counts above 0 at both ends and just outside the open region |
+| margin_sampler_offset | a monitor offset of plus and minus 4 DAC steps moves both edges of the open region by 4 codes the opposite way |
+| margin_count_ones | counting ones gives 255 (saturated) at the bottom code, 0 at the top and about half at the eye centre |
+| generator_on_rx_word | with payload on the link, rx_word follows PRBS7 only once CONTROL puts the generator on it |
+
+The bench runs on the nominal tables only. It simulates no transistor corner and does not show timing, which the flow checks.

@@ -1,0 +1,138 @@
+# DATCOR lane model
+
+The lane model is a bit-by-bit C++ simulator of the receive lane, from the far-end driver to the 16-bit word, built around the Verilated datcor_logic. The analog part advances on a fixed grid of 1/16 UI. The ring, the samplers, the detector and both logic clocks are events in time order between grid points. Every parameter comes from one JSON file written by the block runs at one corner. The library is model/sim, the command is datcor_model, and both are built by `make build`.
+
+## 1. Front end
+
+### 1.1 Preamp
+
+Each driver transition at time t_k adds the plate-to-preamp response s(t) to the linear preamp output, with the sign of the transition (+1 for 0 to 1):
+
+    x(t) = sum_k sign_k * s(t - t_k)
+
+The response is held on the grid at eight sub-step offsets, so a transition between grid points costs one blend of two rows. Taps whose value differs from the final one by less than 1e-5 of the peak are left out. The preamp output is
+
+    p(t) = limit_v * tanh(x(t) / limit_v) + offset_v
+
+and is taken as linear between grid points.
+
+### 1.2 Hysteresis
+
+The state goes high when p rises past upper_v and low when p falls past lower_v. The crossing time is interpolated inside the grid step. A flip to high adds D(t - t_f) to the stage output, where D is the step wave less low_v, and a flip to low subtracts it. The output at rest is low_v (high_v when the preamp offset alone lies above upper_v).
+
+### 1.3 Linear stage and summer
+
+Both paths pass the summer's normalised step response S. The hysteresis path uses the cascade of D and S, applied at each flip time. The linear path uses the cascade C of the linear step and S, averaged over one grid step because p is linear between grid points:
+
+    y(t) = hys_gain * (low_v + sum_f sign_f * (D * S)(t - t_f))
+         + lin_gain * (C_end * p(t_m) + sum_m (p_m - p_(m-1)) * (R(t - t_(m-1)) - C_end))
+    R(tau) = (1/dt) * integral over [tau - dt, tau] of C
+
+The summer output is computed only where a sampler asks for it.
+
+## 2. Clocks and samplers
+
+The ring phase is counted in ck0 periods. ck0 rises at whole periods, and ck90, ck180 and ck270 rise at ck90_ui / 2, ck180_ui / 2 and ck270_ui / 2 of a period, so the measured quadrature and duty errors set the sampling instants. A sampler decides 1 when y(t_clock + aperture_s) lies above its offset. The monitor decides against its offset plus threshold_v[mon_code].
+
+## 3. Ring
+
+The ck0 frequency is
+
+    f = F(band, fine) * G(integ) * P * scale
+
+F is interpolated linearly in band and in fine between table points (along the end segment beyond them), G is integ_ratio interpolated in integ, and scale is the table factor that the testbench sets or ramps. P is up_ratio while up is driven, dn_ratio while dn is driven, and 1 otherwise or while pd_en is low. The phase integrates f exactly between events, because f is constant between them.
+
+## 4. Phase detector
+
+Each ck0 period gives two Alexander half votes, from (D0, E0, D1) and from (D1, E1, next D0). An edge sample that differs from the data before it marks the clock late, one that differs from the data after it marks it early. Each half reaches the ring a latency after the ck0 edge that takes the next D0 and holds until the next half of its kind. The ring is driven up while the two halves in hold are late and not early, dn while they are early and not late, and neither otherwise. pd_en gates the drive at once.
+
+Both halves take latency_s unless the file gives latency_e0_s and latency_e1_s apart. With equal latencies each period's two halves act together. The transistor detector registers the e1 half of one period with the e0 half of the next, which the model follows when latency_e1_s is one ck0 period longer than latency_e0_s.
+
+## 5. Far end
+
+The far end sends at 16 * reference_hz * (1 + ppm * 1e-6). Bit k starts at
+
+    t_k = k * UI + (sj_uipp / 2) * UI * sin(2 pi sj_hz * k * UI) + rj_ui_rms * UI * n_k
+
+where n_k is a standard normal draw from a fixed seed, one for each bit whether it changes or not. Only changes of bit are transitions. The source sends PRBS7, PRBS15 or PRBS31 from a seed (the sequence of prbs_bits), seeded random payload, or nothing (silent). An injected error inverts one sent bit while the intended bit, against which errors are counted, stays as it was.
+
+## 6. Logic interface
+
+The demux and the 2:1 capture are modelled as one delivery. Every fourth ck0 edge toggles word_clk, and just before the toggle the four ck0 periods that ended are placed on the logic's inputs, as the table shows. The falling edge therefore takes the earlier byte of each word and the rising edge the later one. ref_clk runs from reference_hz. rst_n is released on a falling ref_clk edge 100 ns after the start.
+
+| Input | Bit 2i | Bit 2i+1 |
+|---|---|---|
+| rx_data | D0 of period i | D1 of period i |
+| rx_edge | E0 of period i | E1 of period i |
+| rx_mon (bit i) | monitor of period i | |
+
+Period 0 is the earliest. band, fine, integ, pd_en and mon_code are read after every logic clock edge and take effect at once. A register access sets the port on a falling ref_clk edge, is taken on the next rising edge and is read back on the falling edge after it.
+
+## 7. Errors
+
+Once the logic asserts lock, each rx_word (bit 0 earliest) is compared with the intended bits. The first 256 received bits fix the latency by the fewest errors over the candidates from 200 bits before to 8 bits after the latency expected from time (40 before when the samplers are counted directly). Every later bit is compared at that latency, so a slip counts as errors. Bits that do not align within 32 errors in 256, and bits sent while lock is lost after the first lock, count as errors. Every error count of the model is an estimate that assumes the jitter stated with it and no other noise.
+
+## 8. Runs
+
+datcor_model takes the parameter file and a mode and prints "name = value" lines. It exits with 2 on a missing or garbled parameter file or argument and with 1 on a failed run (no lock at the nominal table, or an error during a run). The table lists the modes. Every lane run sends PRBS7 at --ppm with the random jitter of --rj. Lock runs stop at lock, at the time-out flag or after 150 us.
+
+| Mode | Runs | Prints |
+|---|---|---|
+| lock | lock at scale 1, then one lock with the target midway between each band and the next at fine 96 (32 runs), and one with it in the top quarter of the gap between bands 15 and 16 | band, fine, integ, lock_time_nominal_us, lock_time_us (worst), lock_runs, lock_failures |
+| track | lock with random jitter, start the sinusoid at one of its zero crossings, count at least --bits bits | errors, tracked_bits, lock_losses, ppm, sj_uipp, sj_hz, rj_ui_rms, track_bits_per_cpu_second |
+| tolerance | sinusoid doubled from --sj's amplitude until a step fails (at most 6 steps, 8 UIpp at most), then 6 halvings; each step is a lock and --step-bits tracked bits with --rj | jitter_tolerance_uipp, tolerance_fail_uipp, tolerance_steps, step_bits |
+| eye | lock at scale 1, then the summer eye of 4000 PRBS7 bits with no jitter on a grid of 1/64 UI | eye_width_ui, eye_height_mv, eye_centre_s, band, fine, integ, locked |
+| all | lock, track and, with --scan margin, the logic's margin scan of mon_code 0 to 63 against D0 | the above, margin_found, margin_open_low_code, margin_open_high_code, margin_mv |
+
+Every mode prints bits_per_cpu_second over all its lane runs. eye_centre_s runs from the 50% point of a driver edge to the centre of the summer eye of the bit that it starts. The defaults are --bits 1e6, --step-bits 1e6, --sj 0.3,1e6, --rj 0.02, jitter seed 1 and PRBS seed 127. --seed sets the jitter seed, and the PRBS seed to seed mod 127 plus 1.
+
+## 9. Parameter file
+
+The file is one JSON object. Times are in seconds, voltages differential in volts and frequencies in Hz. A wave is {"dt_s": number, "values": [numbers]} sampled from t = 0, and the model holds its last value beyond its end. The table lists the keys. Other keys are ignored.
+
+| Key | Contents |
+|---|---|
+| corner | name, process, vdd, temp_c |
+| ui_s, reference_hz | bit time and reference frequency |
+| plate_to_preamp | wave, linear preamp output for one 0-to-1 driver transition at 0.8 Vppd, t = 0 at the driver edge's 50% point, at least 16 UI |
+| preamp | limit_v, offset_v |
+| hysteresis | upper_v, lower_v (thresholds at the preamp output), low_v, high_v, step (wave of a flip to high from low_v) |
+| linear | step, wave for a 1 V step at the input |
+| summer | hys_gain, lin_gain, step (wave settling to 1, checked within 5%) |
+| samplers | offset_v with d0, e0, d1, e1 and mon, aperture_s |
+| monitor | threshold_v, 64 values for mon_code 0 to 63 |
+| clocks | ck90_ui, ck180_ui, ck270_ui (rising edges after ck0's, in order within 2 UI), quadrature_error_ui, duty_pct |
+| ring | bands, fines (strictly increasing), freq_hz[band][fine], integ_codes, integ_ratio, up_ratio (above 1), dn_ratio (below 1) |
+| bbpd | latency_s, optional latency_e0_s and latency_e1_s for the two halves |
+
+## 10. Nominal parameter file
+
+tests/cases/model_nominal.json holds nominal tables set by hand for the model's unit tests. They are not measured and say nothing about a corner. model_nominal (model/gen/nominal_params.cpp) writes the file. The table gives its main values.
+
+| Part | Nominal value |
+|---|---|
+| plate_to_preamp | 50 ps delay, rise 80 ps, decay 330 ps, 0.5 V peak, 18 UI |
+| preamp | limit 0.2 V, offset 3 mV |
+| hysteresis | thresholds +-40 mV, levels +-0.2 V, 60 ps rise |
+| linear, summer | gain 1 with 53 ps, summer 70 ps; hys_gain 1.2, lin_gain 0.5 |
+| samplers | offsets +2, -3, -1.5, +2.5 and +1 mV, aperture 15 ps |
+| clocks | ck90 0.505 UI, ck180 1.0 UI, ck270 1.51 UI |
+| ring | 32 bands from 640 to 900 MHz at fine 96 (about 1.1% apart), fine about 0.07% a code with slight curvature, integ 0.019% a code, up +1.04%, dn -1.02% |
+| bbpd | latency 1.773 ns (1.33 ck0 periods) |
+
+The table gives the model's figures on this file from runs of datcor_model. They come from the model on nominal tables, not from a corner, and the error counts are estimates that assume 0.3 UIpp of sinusoidal jitter at 1 MHz and 0.02 UI rms of random jitter, with no other noise.
+
+| Figure | Value |
+|---|---|
+| Codes after lock (band, fine, integ) | 13, 119, 30 to 31 |
+| Lock time at scale 1 | 55.9 us |
+| Worst lock time over 33 runs (each band, one gap), failures | 55.9 us, 0 |
+| Errors in 1e7 tracked bits at +300 ppm | 0 |
+| Errors in 1e7 tracked bits at -300 ppm | 0 |
+| Jitter tolerance at 1 MHz, 1e6 bits a step | 4.2 UIpp (4.24 failed) |
+| Summer eye width, height, centre | 0.97 UI, 480 mV, 495 ps |
+| Margin scan after tracking at -300 ppm (open mon_code, opening) | 2 to 61, 472 mV |
+
+## 11. Speed and accuracy
+
+On the nominal file the command ran 5.2e5 to 5.6e5 bits a CPU second while tracking around the logic and 5.2e5 over a whole `all` run (25 CPU s for 1e7 tracked bits, the lock runs and the margin scan), against the 2e5 needed. The speed is printed by every run, met or not. A grid of 1/32 UI runs about 40% slower. Between grids of 1/16 and 1/64 UI the summer eye on the nominal file moves by one bin of 1/64 UI in width and by 5 ps in centre. With held codes and no jitter the locked lane samples 0.009 UI from the summer eye centre, with 0.024 UI rms of dither.
