@@ -713,9 +713,24 @@ def ring_tables(corner, runner):
 def monitor_thresholds(corner, runner):
     import monitor_runs
 
-    runner.runs += 1
-    values = monitor_runs.thresholds(corner.folder_for("monitor"), corner.header, corner.netlist,
-                                     corner.vdd, MONITOR_CODES)
+    # Each code is searched from scratch in its own session, because the
+    # module's guess from its neighbours is made for codes one step apart and
+    # ran out of tries across a 16-code gap at ss. A code that still finds no
+    # threshold falls back on the full sweep of all 64 codes.
+    values = []
+    try:
+        for code in MONITOR_CODES:
+            runner.runs += 1
+            values += monitor_runs.thresholds(corner.folder_for(f"monitor_{code}"), corner.header,
+                                              corner.netlist, corner.vdd, [code])
+    except monitor_runs.MonitorError as error:
+        progress("monitor thresholds", f"{error}; sweeping all 64 codes")
+        runner.runs += 1
+        values = list(monitor_runs.thresholds(corner.folder_for("monitor"), corner.header,
+                                              corner.netlist, corner.vdd, list(range(64))))
+        if len(values) != 64 or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+            raise BenchError("the monitor runs did not give a threshold for every code")
+        return values
     values = list(values)
     if len(values) != len(MONITOR_CODES) or not all(isinstance(v, (int, float)) and math.isfinite(v)
                                                     for v in values):

@@ -29,9 +29,9 @@ named part, which is listed in signoff/pending until it exists.
      - Bands at most 3.5% apart. Fine spans at least 1.75 band steps and is
        held at code 10 during the search, reaching 0.27 step below and 1.48
        steps above the band found.
-     - *Later*, with the logic bench (target in the top quarter of a band gap)
-       and the model's lock from every band at each corner. The ring's band
-       and fine tables are measured by the lane bench today.
+     - Logic bench cases with the target in several bands and in the top
+       quarter of a band gap, and the model bench's lock from every band at
+       each corner, row model_lock (*present*). Fine is now 8 bits (C2).
    * - R2
      - With the phase detector active during the frequency search, the
        bang-bang loop pulls the ring within about 0.75% of the data rate, the
@@ -39,9 +39,9 @@ named part, which is listed in signoff/pending until it exists.
      - high
      - The detector has an enable (pd_en), held low in start, band and
        frequency.
-     - bbpd has pd_en now; the lane bench runs its check run with pd_en low
-       (*present*). The logic bench check of pd_en in each state comes
-       *later*, with the logic.
+     - bbpd has pd_en, the lane bench runs its check run with pd_en low, and
+       the logic bench checks pd_en in start, band and frequency
+       (*present*).
    * - R3
      - Accepting the frequency within 2 counts of 512 plus one count of gating
        passes 0.59% of error, more than integ's reach of 0.5%, so phase lock
@@ -49,8 +49,8 @@ named part, which is listed in signoff/pending until it exists.
      - high
      - The frequency state ends on a 1024-cycle window within 1 count (0.2%),
        and integ spans at least +-0.6%.
-     - *Later*, with the logic bench (residual at the acceptance edge) and the
-       model's lock rows.
+     - Logic bench case with the residual at the acceptance edge, and row
+       model_lock (*present*).
    * - R4
      - Once locked, payload data makes the self-synchronising checker flag
        nearly every word, lock is dropped and the check state times out with
@@ -59,8 +59,8 @@ named part, which is listed in signoff/pending until it exists.
      - The checker gates only the entry to locked. Lock is left only on a
        frequency error beyond 4 counts of 1024 or a railed integ. Checker
        errors only count in a register.
-     - *Later*, with the logic bench (PRBS to payload after lock, and a
-       single injected error).
+     - Logic bench cases from PRBS to payload after lock and with one
+       injected error (*present*).
    * - R5
      - A few kelvin of drift after lock rails integ. Relock then calibrates
        against the railed integ, clears it and times out.
@@ -68,15 +68,15 @@ named part, which is listed in signoff/pending until it exists.
      - integ is held at mid-scale from band entry until phase lock. While
        locked, fine steps one code when integ passes three quarters of its
        span, and integ moves back.
-     - *Later*, with the logic bench (slow frequency ramp after lock).
+     - Logic bench case with a slow frequency ramp after lock (*present*).
    * - R6
      - The ring's start phase in noiseless ngspice is arbitrary, and pull-in
        at 0.015 UI per voting cycle from near the unstable point takes about
        76 bits, so the first compared bits can fail, not repeatably.
      - high
-     - The lane starts the ring from a captured state that puts ck0 on the
-       summer eye centre, and pull-in is budgeted per voting cycle.
-     - Lane bench prints phase_error_ui at the first compared bit
+     - The lane starts the ring 0.15 UI from the eye centre that the model
+       predicts (L8), and pull-in is budgeted per voting cycle.
+     - Lane bench, row lane_phase_error at the first compared bit
        (*present*).
    * - R7
      - At the slow corner a 0.55 UI summer eye less 0.11 UI of random jitter
@@ -86,15 +86,15 @@ named part, which is listed in signoff/pending until it exists.
      - Quadrature error at most 0.02 UI, duty 50 +- 2%, summer eye designed
        for 0.65 UI at the slow corner. The model will place the samplers at
        the measured phases.
-     - Lane bench prints quadrature_error_ui and duty_pct at the samplers
-       (*present*). The ring bench and the model's use of them come *later*.
+     - Rows lane_quadrature, lane_duty, ring_quadrature and ring_duty, and the
+       model places the samplers at the measured phases (*present*).
    * - R8
      - The transistor lane has only the proportional path. A ring table 0.3%
        off at the handed-over codes delays pull-in past the settling window.
      - medium
      - Band and fine tables are interpolated in two dimensions, and the ring
        is measured at the handed-over codes before the lane runs.
-     - Lane bench prints ring_error_pct (*present*).
+     - Lane bench, row lane_ring_error (*present*).
    * - R9
      - Untrimmed preamp offset (about 22 mV rms at the hysteresis input with
        small devices) adds to the stage's centre. A die at +45 mV re-flips the
@@ -118,8 +118,10 @@ named part, which is listed in signoff/pending until it exists.
      - medium
      - Only the word counter crosses as Gray code. Other counts are frozen
        and crossed by a toggle request and acknowledge.
-     - *Later*, with the logic bench (counts read while they change) and the
-       logic's crossing list.
+     - Logic bench cases that read the counts while they change, and the
+       crossing table of the logic datasheet (*present*). A zero-delay
+       simulation cannot show a torn read, so the crossing's structure is
+       what protects it.
    * - R12
      - Mismatch samples, jitter searches and fault reruns bring CI to about
        180 CPU minutes, about 100 minutes on 2 cores.
@@ -132,10 +134,8 @@ named part, which is listed in signoff/pending until it exists.
 ================================
 
 A second reading of the plan and the specification raised three cases. S1 and
-S3 live in the logic, which is not built yet, so they were not simulated.
-S2 was simulated on the ring as it stands and holds (see below). Each rule is
-part of its part's description, and each case stands in signoff/pending until
-its test exists and passes.
+S3 live in the logic and are cases of the logic bench. S2 was confirmed on the
+first ring and is covered by the ring bench.
 
 .. list-table::
    :header-rows: 1
@@ -154,8 +154,8 @@ its test exists and passes.
      - high
      - An all-zero run longer than the PRBS order counts as a checker error,
        and phase passes only after a minimum number of votes.
-     - *Later*, with the logic bench: a silent-link case that must end in a
-       time-out.
+     - Logic bench case with a silent link, ending in a time-out
+       (*present*).
    * - S2
      - Locked cold with fine near code 10, the die warms and the constant-gm
        ring current rises (about 10% per 20 C near room temperature). Fine
@@ -165,12 +165,11 @@ its test exists and passes.
      - The ring's DAC current is temperature-compensated, and fine is sized
        so that the drift from -40 to 105 C at fixed codes fits on both sides
        of any search result.
-     - Confirmed at tt on the schematic, by a run of the ring with the bias
-       block outside CI at band 16,
-       fine 36 and integ 32: 637 MHz at -40 C, 750 MHz at 27 C and 844 MHz
-       at 105 C (+0.19%/C), following the bias current (+0.18%/C). Still
-       open. The ring bench's drift case comes *later*, with the
-       compensated bias.
+     - Confirmed at tt on the schematic with the constant-gm ring current
+       (637, 750 and 844 MHz at -40, 27 and 105 C). Fixed by the blended
+       Vbe/R ring current and the 8-bit fine. Ring bench at every corner,
+       row ring_drift_headroom after a lock at each temperature
+       (*present*).
    * - S3
      - After lock is lost during payload, band, frequency and phase succeed
        again, but the check state wants 64 PRBS words while the far end still
@@ -179,4 +178,188 @@ its test exists and passes.
      - A re-acquisition after locked goes from phase to locked on balanced
        votes with transitions present and skips the PRBS check, which stays
        for first training.
-     - *Later*, with the logic bench: a payload re-lock case.
+     - Logic bench case with lock lost during payload and regained without
+       PRBS (*present*).
+
+3. Findings on the first lane
+=============================
+
+The first transistor lane was read against the specification and the plan,
+netlist by netlist, with runs of single blocks at single corners. Each finding
+below was shown by a run or worked through with numbers. The fix is in the
+design, and the test or run named beside it covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Preamp offset over 30 mismatch samples at tt is 6.9 mV sigma with the
+       resistors and tails counted, and the hysteresis centre 4.4 mV sigma.
+       Added sample by sample, the worst reaches 24.7 mV, so about one
+       30-sample run in three misses frontend_centre.
+     - high
+     - A slow offset loop around the preamp.
+     - *Later*, with the preamp's offset loop and the frontend bench (30
+       mismatch samples).
+   * - L2
+     - The preamp's bandwidth was sized into 25 fF. Its real load, the
+       hysteresis and linear inputs and the wire, is about 58 fF a side, which
+       gives 2.02 GHz at ss against the 2 GHz needed.
+     - medium
+     - The preamp is measured with its real next stages as load, with margin.
+     - *Later*, with the frontend bench, which prints the preamp's gain and
+       bandwidth at each corner.
+   * - L3
+     - The ring's current spans 2.2 to 1 between ss at 1.71 V and -40 C and
+       ff at 1.89 V and 105 C, so no code gives 750 MHz at both points. The
+       signoff corners pair ss with heat and ff with cold, which hides it.
+     - high
+     - A ring current that falls with temperature (S2), with band coverage
+       and steps held at three temperatures at each corner.
+     - Ring bench at every corner, sweeping -40, 27 and 105 C: rows
+       ring_span_low_worst, ring_span_high_worst and ring_drift_headroom
+       (*present*).
+   * - L4
+     - The band step 16 to 17 is 3.56% at ss and -40 C, over the 3.5% limit,
+       because frequency follows current more steeply at low current.
+     - low
+     - Smaller steps in the upper half of the band DAC, checked at the
+       low-current end.
+     - Ring bench, row ring_band_step at three temperatures (*present*).
+   * - L5
+     - With D1 arriving 280 ps after ck180, the sampler's slow edge at ss,
+       the detector loses 6 of 17 dn votes, and at ss and -40 C it loses
+       votes already at 150 ps.
+     - medium
+     - The vote register is retimed so that a sample as late as the slowest
+       sampler plus 50 ps is never lost.
+     - bbpd bench at every corner and at -40 and 105 C, rows
+       bbpd_wrong_votes, bbpd_lost_votes and bbpd_late_margin, and the
+       planted swap of up and dn (*present*).
+   * - L6
+     - The demux outputs are dynamic and float while div4 is low, and 1 fF
+       of coupling from a neighbour moves a floating node by about 0.3 V.
+     - low
+     - Static outputs.
+     - Static word register in the demux netlist, read through the lane's
+       comparison and the demux bench (*present*).
+   * - L7
+     - The lane compared D1 against D0 at seven relative shifts and kept the
+       best. Every run came out at a shift of one, so D1's bit came first in
+       each pair, against the plan's bit order, because D1 was retimed on the
+       clock of its own sampler.
+     - high
+     - Each stream is retimed half a period after its own sampler, and the
+       lane compares at the one bit order of the plan.
+     - compare interleaves D0 then D1 only, with a unit test in which a
+       D1-first interleave counts errors; demux bench row demux_errors at
+       the plan's order (*present*).
+   * - L8
+     - The lane started the ring from a state chosen on the transistor eye of
+       the same data, 0.015 UI from the centre. A free ring drifts under
+       0.011 UI in 40 bits, so a dead detector passed the lane.
+     - high
+     - The start comes from the model's predicted eye centre, 0.15 UI away,
+       and the phase error at the first compared bit must be within 0.1 UI.
+     - Lane bench, ring started 0.15 UI from the model's eye centre, row
+       lane_phase_error (*present*).
+   * - L9
+     - Phase error, ring error, quadrature error and duty cycle were printed
+       with limits in the README, but no row held them.
+     - medium
+     - Each of them is a row of the project's own configuration.
+     - Rows lane_phase_error, lane_ring_error, lane_quadrature, lane_duty,
+       ring_quadrature and ring_duty (*present*).
+   * - L10
+     - A lane run cost about 15 CPU minutes (40 s to load each deck, 18 ring
+       runs, a second check run at the stretch corner), so CI with the block
+       benches, model and fault reruns would pass 30 minutes on 8 cores.
+     - medium
+     - KLU on the lane deck, short ring runs in one session, one check run a
+       corner.
+     - KLU on the lane deck and ring runs in one session. CI time is still
+       far over budget and stands in signoff/pending (ci_time).
+
+4. Findings on the changed plan
+===============================
+
+The plan as changed after the first lane was read once more. The first case
+was then confirmed by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - A ring current of Vbe over res_xhigh_po simulates flat with
+       temperature, because ngspice drops the temperature coefficients of
+       that resistor's voltage-dependent body, while the kit's model gives it
+       about -0.25% per kelvin. On silicon as modelled the current stays
+       nearly flat and the ring drifts 14 to 19% again.
+     - high
+     - The Vbe/R current uses res_high_po, whose temperature coefficients
+       ngspice applies, blended with the constant-gm current.
+     - Ring bench drift headroom at every corner (*present*); res_xhigh_po
+       is not used in the bias block.
+   * - C2
+     - The band search leaves the target 0 to 3.9% above the band found.
+       With a 7-bit fine of 0.06% a code and 4.4% of drift each side, 127
+       codes must cover 11.5%, and no hold code fits.
+     - high
+     - fine is 8 bits with an LSB of 0.05 to 0.1% at every band.
+     - Ring bench rows ring_fine_lsb_min, ring_fine_lsb_max and
+       ring_drift_headroom (*present*).
+   * - C3
+     - A lock lost after the die warmed returns to band with fine where the
+       drift left it, so the frequency search cannot reach the target and
+       times out.
+     - high
+     - Band and fine's hold code are reloaded on entry to band.
+     - Logic bench case with lock lost after fine moved at least 30 codes
+       (*present*).
+   * - C4
+     - A link that goes silent after lock gives no votes, so integ freezes and
+       never rails, and lock and rx_valid stay high on constant words.
+     - high
+     - Locked is left when fewer than 64 votes arrive in a 64-word window.
+       The loss of signal is reported and the sequencer waits for
+       transitions.
+     - Logic bench case with the link going silent after lock and returning
+       (*present*).
+   * - C5
+     - A free ring 0.1% fast, started 0.15 UI late, drifts to 0.086 UI by the
+       first compared bit, inside the 0.1 UI bound, so a dead detector could
+       still pass.
+     - medium
+     - The start is placed on the side from which the free ring drifts away,
+       and the bench prints the up and dn counts over the settling window.
+     - Lane bench starts on the side the free ring drifts away from and
+       prints up_count and dn_count (*present*).
+   * - C6
+     - After the 256-cycle fine search the ring may be 0.49% low against a
+       0.2% acceptance, and one fine code per 1024-cycle window takes up to
+       five windows, past the frequency time-out.
+     - medium
+     - Each 1024-cycle window moves fine by the measured error through the
+       fine step, at most three windows. Band windows are 128 cycles.
+     - Logic bench lock cases and the model bench's lock time, row
+       model_lock (*present*).
+   * - C7
+     - D1 retimed on ck0 changes just as the demux's div2 flop samples it,
+       leaving about one flop delay of setup.
+     - medium
+     - Each demux shows its setup and hold margins into the divided-clock
+       flops at every corner.
+     - Demux bench rows demux_setup_margin and demux_hold_margin at every
+       corner (*present*).

@@ -19,23 +19,23 @@ deck that showed it.
    * - Block
      - Finding
      - Deck and corner
-   * - bbpd
-     - With d1 changing 200 ps after ck180, the truth table gives 2 to 3
-       wrong outputs at ss (5 at 250 ps). The sampler's slower output edge
-       reaches 280 ps at ss, so the lane can meet this case.
-     - bbpd_truth with a late d1, ss (the late-d1 variant was run outside
-       the project and is not committed)
    * - sampler
      - Clock to q falling is 214 ps at tt and 280 ps at ss, against the
        200 ps at which the StrongARM itself resolves 10 mV (143 ps at ss).
        Offset sigma is 9.1 mV over 30 samples, close to the 10 mV budget.
-     - sampler_delay, sampler_offset; tt and ss
+       Behind clock_buffer at ff and -40 C, a lone sampler on a 600 ohm
+       source did not resolve +10 mV after a zero, so the bbpd bench drives
+       25 mV.
+     - sampler_delay, sampler_offset; tt and ss. The ff case ran in a
+       scratch deck of the bbpd bench's, not committed.
    * - monitor
-     - The 64-code threshold sweep ran at ss only (-211 to +219 mV,
-       monotonic). It was not run at tt or ff on the final design, nor
-       after the ladder's unit resistors were merged into segments (the tap
-       voltages were compared by an operating point instead).
-     - monitor_threshold, ss
+     - The threshold moves 18 to 21 mV with the previous decision at tt and
+       ss and 28 to 34 mV at ff. The monitor bench measures the rising
+       threshold. Its reference taps' common level settles with a time
+       constant of 100 to 150 ns, so the bench's 40 clocks leave the spans
+       1 to 5 mV short of steady clocking at ss.
+     - monitor bench, tt, ss and ff (runs outside CI), and a 150-clock run
+       at ss
    * - preamp
      - Offset sigma at the output is 6.3 mV from sizing alone, which leaves
        the frontend_centre row at risk. Input capacitance is 124 fF per side.
@@ -46,21 +46,12 @@ deck that showed it.
        for, so that pulses of 60 mV still flip the latch at ss.
      - hysteresis_window; tt, ss, ff
    * - ring
-     - The integ step reaches 0.0200% at its top codes against a limit of
-       0.02%, and the fine step at band 16 reaches 0.097% against 0.1%.
-       Both were measured at tt only.
-     - ring_integ, ring fine run; tt
-   * - demux
-     - Outputs are dynamic and float while div4 is low. The ck90 stream's
-       shift tap changes 131 ps after the div4 edge at ss, the smallest
-       margin of the five streams.
-     - demux_function, demux_tspc_hold; tt, ss, ff
-   * - lane bench
-     - The ring tables load the four clocks with 60, 45, 60 and 45 fF, not
-       the lane's own loads, which skews the table's quadrature by about
-       2 ps. The table's frequency is what the lane uses, and it agrees
-       with the lane's ring within 0.005% at every corner.
-     - lane bench, tt, ss, ff
+     - The integ step is 0.0209% at ff against 0.02%, and the ss band step
+       is 3.39% against 3.5%. The ring bench loads ck0 to ck270 with
+       capacitors for the detector, divider and demux clock gates (55, 23,
+       69 and 23 fF) because the real blocks made each point about four
+       times slower.
+     - ring bench, tt, ss and ff
 
 2. Seeds in sizing decks
 ========================
