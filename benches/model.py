@@ -958,12 +958,14 @@ def lane_run(corner, runner, name, codes, pd_en, bits, vppd, initial):
 
 
 def integ_ratio(ring, integ):
+    # integ is linear in its code, so a code outside the measured ones is
+    # read along the nearest segment, as the model reads it.
     codes, ratios = ring["integ_codes"], ring["integ_ratio"]
-    for index in range(len(codes) - 1):
-        if codes[index] <= integ <= codes[index + 1]:
-            share = (integ - codes[index]) / (codes[index + 1] - codes[index])
-            return ratios[index] + share * (ratios[index + 1] - ratios[index])
-    raise BenchError(f"integ code {integ} lies outside the ring table")
+    if len(codes) < 2 or len(codes) != len(ratios) or not 0 <= integ <= 63:
+        raise BenchError(f"integ code {integ} can't be read from the ring table")
+    index = max([0] + [i for i in range(len(codes) - 1) if codes[i] <= integ])
+    share = (integ - codes[index]) / (codes[index + 1] - codes[index])
+    return ratios[index] + share * (ratios[index + 1] - ratios[index])
 
 
 def vote_counts(wave, half, start, stop):
