@@ -7,10 +7,10 @@ DATCOR open findings
 
 The blocks were sized with the decks in benches/sizing, run by hand in
 separate folders at the corners named below. Those runs are not part of CI,
-and their figures come from the schematic. The lane at tt, ss and ff compares
-127 bits without error in spite of the points below, which the block benches
-and the corner work must still settle. The table lists each point with the
-deck that showed it.
+and their figures come from the schematic. The first lane, with its own ring
+codes, compared 127 bits without error at tt, ss and ff in spite of the points
+below, which the block benches and the corner work must still settle. The
+table lists each point with the deck that showed it.
 
 .. list-table::
    :header-rows: 1
