@@ -25,20 +25,20 @@ The figures below come from the schematic, simulated in ngspice with junction ar
 
 The lane bench first runs the block runs of the model bench at its corner, lets the logic lock on the model, and hands the band, fine and integ codes that the logic found to the transistor deck. The ring starts 0.15 UI away from the eye centre that the model predicts, on the side from which the free ring drifts away, so only the phase detector can bring it back. The bench compares 127 PRBS7 bits after a 64-bit settling window, at the one bit order of the architecture (D0 first in each pair). The table gives the lane at the three corners.
 
-The lane of the CI run stopped at every corner before its transistor deck: the model locked with integ at 31, and the lane bench could not read an integ code below the ring table's measured codes (32 and 63), which the model itself extrapolates. The bench now reads such a code as the model does. The lane figures in the table come from one `signoff sim` of the lane bench at tt on the blocks as they stood before the ring's last integ change, not from the committed design, and the lane has not yet completed at ss or ff with the committed blocks.
+The lane of the CI run stopped at every corner before its transistor deck: the model locked with integ at 31, and the lane bench could not read an integ code below the ring table's measured codes (32 and 63), which the model itself extrapolates. The bench now reads such a code as the model does (commit 443f6a7). The ss column comes from one run of that lane bench on the committed blocks, outside signoff, with the CI run's header and netlist of ss. The tt column comes from one `signoff sim` of the lane bench on the blocks as they stood before the ring's last integ change. The lane with the committed blocks has not completed at tt or ff yet, nor the stretch case at ss and ff.
 
-| Figure | tt | Limit |
-|---|---|---|
-| Errors / compared PRBS7 bits | 0 / 127 | 0 errors, at least 127 bits |
-| Summer eye width, height | 0.891 UI, 457 mVppd | at least 0.55 UI and 150 mVppd (ss) |
-| Model eye width, difference | 0.891 UI, 0% | within 20% |
-| Energy of the analog lane with clock buffers | 10.0 pJ/bit (8.34 mA) | at most 40 pJ/bit |
-| Codes from the logic on the model (band, fine, integ) | 15, 126, 32 | |
-| Ring at those codes against the model's table | -0.079% | within 0.1% |
-| Phase error at the start (bit 2), at the first compared bit | 0.082 UI, 0.029 UI | first compared within 0.1 UI |
-| up and dn votes over the settling window | 15, 6 | |
-| Quadrature error, duty cycle at the samplers | 0.016 UI, 50.1% | at most 0.02 UI, 50 +- 2% |
-| Errors at 150 mVppd plate pulses (driver 0.471 Vppd) | 0 / 127 | stretch |
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| Errors / compared PRBS7 bits | 0 / 127 | 0 / 127 | 0 errors, at least 127 bits |
+| Summer eye width, height | 0.891 UI, 457 mVppd | 0.828 UI, 516 mVppd | at least 0.55 UI and 150 mVppd (ss) |
+| Model eye width against transistors | 0% | 1.9% | within 20% (tt) |
+| Energy of the analog lane with clock buffers | 10.0 pJ/bit (8.34 mA) | 9.4 pJ/bit | at most 40 pJ/bit (tt) |
+| Codes from the logic on the model (band, fine, integ) | 15, 126, 32 | 30, 104, 31 | |
+| Ring at those codes against the model's table | -0.079% | 0.084% | within 0.1% |
+| Phase error at the start (bit 2), at the first compared bit | 0.082 UI, 0.029 UI | -0.239 UI, -0.023 UI | first compared within 0.1 UI |
+| up and dn votes over the settling window | 15, 6 | 2, 19 | |
+| Quadrature error, duty cycle at the samplers | 0.016 UI, 50.1% | 0.019 UI, 50.7% | at most 0.02 UI, 50 +- 2% |
+| Errors at 150 mVppd plate pulses | 0 / 127 (driver 0.471 Vppd) | not run | stretch |
 
 The previous lane, which picked its codes from its own ring tables, compared 127 bits without error at tt, ss and ff and at 150 mVppd plate pulses at every corner.
 
@@ -105,7 +105,7 @@ make test             # every test, then signoff run on each configuration in si
 
 The project needs these tools on the PATH: ngspice, Verilator, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` judges what the project builds. Only its last line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
 
-CI (`.ci/run`) installs the packages, prints signoff/pending and runs `make test`. A whole CI run of commit 2ff2e10 in a fresh clone had run for more than 45 minutes on 8 cores when this was written, far over the 30 minutes aimed at. Its lane benches stopped early (see 2.1), so a whole run with the lane's transistor decks will take longer still. The ring bench costs about 25 CPU minutes a corner, the monitor bench 11 to 15, and each model and lane run redoes the block runs with about 17 CPU minutes of ring tables, so a machine with 2 cores would pass CI's 120-minute limit. This stands in signoff/pending as ci_time.
+CI (`.ci/run`) installs the packages, prints signoff/pending and runs `make test`. A whole CI run of commit 2ff2e10 in a fresh clone took 67 minutes on 8 cores (398 CPU minutes), far over the 30 minutes aimed at, although its lane benches stopped before their transistor decks (see 2.1). A whole run with the lanes' decks will take about 20 minutes longer. The ring bench costs about 25 CPU minutes a corner, the monitor bench 11 to 15, and each model and lane run redoes the block runs with about 17 CPU minutes of ring tables, so a machine with 2 cores would pass CI's 120-minute limit. This stands in signoff/pending as ci_time.
 
 ## 4. Files
 
