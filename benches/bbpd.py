@@ -3,11 +3,12 @@
 # bbpd.py  phase detector votes behind real samplers
 # ============================================================================
 
-import os
 import pathlib
 import random
 import subprocess
 import sys
+
+from bench_env import BenchError, environment
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "bbpd" / "bbpd.spice"
@@ -54,17 +55,6 @@ JUDGE_FROM = 1.9
 JUDGE_TO = 2.5
 # pd_en changes just after a judged window closes
 ENABLE_EDGE = 1.55
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def ngspice(folder):

@@ -6,11 +6,12 @@
 # monitor, divider and demux in $SIGNOFF_NETLIST. It prints "name = value"
 # lines and exits non-zero when a simulation or a measurement fails.
 
-import os
 import pathlib
 import re
 import subprocess
 import sys
+
+from bench_env import BenchError, environment
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "demux"
@@ -60,17 +61,6 @@ CHAR_FIRST_EDGE_S = 1e-9
 CHAR_PERIOD_S = 2e-9
 CHAR_STOP_S = 3.8e-9
 PUSHOUT = 1.1
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def ngspice(deck, folder):

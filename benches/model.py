@@ -8,7 +8,6 @@ import json
 import math
 import os
 import pathlib
-import resource
 import shlex
 import subprocess
 import sys
@@ -18,6 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 BIN = pathlib.Path(os.environ.get("DATCOR_BIN", ROOT / "build" / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
+from bench_env import BenchError, child_cpu_s, environment, progress  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Link
@@ -120,27 +120,6 @@ SJ_HZ = 1e6
 RJ_UI_RMS = 0.02
 STEP_BITS = 1_000_000
 SEED = 1
-
-
-class BenchError(Exception):
-    pass
-
-
-def progress(stage, text=""):
-    stamp = time.strftime("%H:%M:%S")
-    print(f"[{stamp}] {stage}{': ' + text if text else ''}", file=sys.stderr, flush=True)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def child_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # ----------------------------------------------------------------------------

@@ -3,23 +3,16 @@
 # monitor.py  monitor threshold DAC at one corner
 # ============================================================================
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import monitor_runs  # noqa: E402
+from bench_env import BenchError, environment  # noqa: E402
 
 CODES = list(range(64))
 MID_CODE = 32
 HYSTERESIS_CODES = [0, 32, 63]
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise monitor_runs.MonitorError(f"{name} is not set")
-    return value
 
 
 def main():
@@ -56,6 +49,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (monitor_runs.MonitorError, OSError, ValueError, KeyError) as error:
+    except (BenchError, monitor_runs.MonitorError, OSError, ValueError, KeyError) as error:
         print(f"monitor: {error}", file=sys.stderr)
         sys.exit(1)

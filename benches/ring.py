@@ -5,12 +5,12 @@
 
 import concurrent.futures
 import math
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import ring_runs  # noqa: E402
+from bench_env import BenchError, environment  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Codes and plan
@@ -30,17 +30,6 @@ INTEG_MID = 32
 STEP_PAIRS = ((0, 1), (16, 17))
 LSB_BANDS = (0, BAND_TOP)
 PARALLEL = 1
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def point(band, fine, integ=INTEG_MID, up=0, dn=0):
