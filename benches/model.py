@@ -4,10 +4,13 @@
 # ============================================================================
 
 import argparse
+import concurrent.futures
 import json
 import math
+import multiprocessing
 import os
 import pathlib
+import resource
 import shlex
 import subprocess
 import sys
@@ -84,6 +87,7 @@ RING_PROBE = (16, 170)
 RING_SLOW_BANDS = 8
 RING_SLOW_STOP_S = 15e-9
 RING_CHECKS = [(5, 212), (21, 42)]
+RING_SESSION_POINTS = 9
 # The monitor's DAC is a resistor ladder, so five codes measured through the
 # monitor and a straight line between them give its 64 thresholds. All 64
 # through the monitor cost about ten CPU minutes a corner.
@@ -99,7 +103,7 @@ START_BIT = 2
 SETTLE_BITS = 64
 COMPARED_BITS = 127
 LANE_BITS = SETTLE_BITS + COMPARED_BITS + 28
-CHECK_BITS = 54
+CHECK_BITS = 30
 CHECK_SETTLE_S = 10e-9
 EYE_SKIP_BITS = 10
 START_OFFSET_UI = 0.15
@@ -237,7 +241,9 @@ class Runner:
         return folder
 
 
-def run_tool(tool, arguments):
+def run_tool_status(tool, arguments):
+    # Exit 1 with every figure printed is how the model reports a lane that
+    # did not lock, so the caller gets the figures and decides.
     program = BIN / tool
     if not program.exists():
         raise BenchError(f"{program} is not built")
@@ -245,7 +251,7 @@ def run_tool(tool, arguments):
     for key, value in arguments:
         argv += ["--" + key.replace("_", "-")] + ([] if value is None else [str(value)])
     result = subprocess.run(argv, capture_output=True, text=True)
-    if result.returncode != 0:
+    if result.returncode not in (0, 1):
         raise BenchError(f"{tool} failed ({result.returncode}): {result.stderr.strip()}")
     figures = {}
     for line in result.stdout.splitlines():
@@ -258,11 +264,96 @@ def run_tool(tool, arguments):
             figures[name] = float(value)
         except ValueError:
             raise BenchError(f"{tool} printed a value that is not a number: {line!r}")
+    return figures, result.returncode, result.stderr.strip()
+
+
+def run_tool(tool, arguments):
+    figures, status, message = run_tool_status(tool, arguments)
+    if status != 0:
+        raise BenchError(f"{tool} failed ({status}): {message}")
     return figures
 
 
 def measure(tool, **options):
     return run_tool(tool, [(key, value) for key, value in options.items()])
+
+
+# ----------------------------------------------------------------------------
+# Jobs
+# ----------------------------------------------------------------------------
+# Independent block runs go to a pool of worker processes, each running one
+# ngspice (or model) process at a time, so DATCOR_JOBS bounds the processes.
+# A worker measures its own CPU, because the parent's child time mixes jobs
+# that overlap.
+JOBS_DEFAULT = 3
+
+
+def job_count():
+    text = os.environ.get("DATCOR_JOBS", "").strip()
+    if not text:
+        return JOBS_DEFAULT
+    try:
+        count = int(text)
+    except ValueError:
+        raise BenchError(f"DATCOR_JOBS={text!r} is not a whole number")
+    if count < 1:
+        raise BenchError(f"DATCOR_JOBS={count} runs nothing")
+    return count
+
+
+def own_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + child_cpu_s()
+
+
+class Job:
+    def __init__(self):
+        self.runner = Runner()
+        self.entries = []
+
+    def timed(self, stage, task, function, *arguments):
+        progress(stage, f"{task} started")
+        start, runs, wall = own_cpu_s(), self.runner.runs, time.time()
+        result = function(*arguments)
+        entry = {"stage": stage, "task": task, "cpu_s": own_cpu_s() - start,
+                 "runs": self.runner.runs - runs, "start": wall, "end": time.time()}
+        self.entries.append(entry)
+        progress(stage, f"{task}: {entry['cpu_s']:.1f} CPU s, {entry['end'] - wall:.1f} s wall, "
+                        f"{entry['runs']} ngspice runs")
+        return result
+
+
+def worker(function, arguments):
+    job = Job()
+    result = function(job, *arguments)
+    return result, job.entries
+
+
+class Pool:
+    def __init__(self):
+        self.jobs = job_count()
+        self.executor = concurrent.futures.ProcessPoolExecutor(
+            max_workers=self.jobs, mp_context=multiprocessing.get_context("spawn"))
+        self.entries = []
+        self.start = time.time()
+
+    def submit(self, function, *arguments):
+        return self.executor.submit(worker, function, arguments)
+
+    def result(self, future):
+        result, entries = future.result()
+        self.entries += entries
+        return result
+
+    def close(self):
+        self.executor.shutdown(wait=True, cancel_futures=True)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *details):
+        self.close()
+        return False
 
 
 # ----------------------------------------------------------------------------
@@ -619,41 +710,73 @@ def ring_point(band, fine, integ=INTEG_MID, up=0, dn=0):
     return {"band": band, "fine": fine, "integ": integ, "up": up, "dn": dn}
 
 
-def ring_tables(corner, runner):
-    import ring_runs
-
+def ring_plan():
     grid = [ring_point(band, fine) for band in RING_BANDS for fine in RING_FINES]
     probe = [ring_point(*RING_PROBE, integ=code) for code in RING_INTEG]
     probe += [ring_point(*RING_PROBE, up=1), ring_point(*RING_PROBE, dn=1)]
     checks = [ring_point(*codes) for codes in RING_CHECKS]
-    points = grid + probe + checks
+    return grid, probe, checks
 
+
+def ring_sessions(points, default_stop):
     # The lowest bands run near 500 MHz, where the module's own run leaves
-    # fewer than three whole periods after its settling time, so they get a
-    # longer session of their own.
-    slow = [point for point in points if point["band"] < RING_SLOW_BANDS]
-    fast = [point for point in points if point["band"] >= RING_SLOW_BANDS]
-    default_stop = ring_runs.STOP_S
-    found = {}
+    # fewer than three whole periods after its settling time, so they get
+    # longer sessions of their own. Sessions of a few points spread the table
+    # over the pool and cost one deck load each.
+    sessions = []
+    slow = [index for index, point in enumerate(points) if point["band"] < RING_SLOW_BANDS]
+    fast = [index for index, point in enumerate(points) if point["band"] >= RING_SLOW_BANDS]
     for name, group, stop in (("ring_low", slow, max(default_stop, RING_SLOW_STOP_S)),
                               ("ring", fast, default_stop)):
-        if not group:
-            continue
-        progress("ring tables", f"{len(group)} points of {stop * 1e9:g} ns in one ngspice session")
-        runner.runs += 1
+        count = math.ceil(len(group) / RING_SESSION_POINTS)
+        for number in range(count):
+            part = group[number::count]
+            sessions.append((f"{name}_{number}", part, stop))
+    return sessions
+
+
+def ring_job(job, corner, name, points, stop):
+    def run():
+        import ring_runs
+
+        default_stop = ring_runs.STOP_S
+        job.runner.runs += 1
         ring_runs.STOP_S = stop
         try:
-            results = ring_runs.measure(corner.folder_for(name), corner.header, corner.netlist,
-                                        corner.vdd, group)
+            return ring_runs.measure(corner.folder_for(name), corner.header, corner.netlist,
+                                     corner.vdd, points)
         finally:
             ring_runs.STOP_S = default_stop
-        if len(results) != len(group):
-            raise BenchError(f"ring runs returned {len(results)} results for {len(group)} points")
-        for point, result in zip(group, results):
-            found[id(point)] = result
-    results = [found[id(point)] for point in points]
+
+    return job.timed("ring tables", f"{name}, {len(points)} points of {stop * 1e9:g} ns", run)
+
+
+def ring_default_stop():
+    import ring_runs
+
+    return ring_runs.STOP_S
+
+
+def submit_ring_tables(pool, corner):
+    grid, probe, checks = ring_plan()
+    points = grid + probe + checks
+    sessions = ring_sessions(points, ring_default_stop())
+    futures = [(indices, pool.submit(ring_job, corner, name, [points[index] for index in indices], stop))
+               for name, indices, stop in sessions]
+    return points, futures
+
+
+def ring_tables(pool, points, futures):
+    grid, probe, checks = ring_plan()
+    results = [None] * len(points)
+    for indices, future in futures:
+        found = pool.result(future)
+        if len(found) != len(indices):
+            raise BenchError(f"ring runs returned {len(found)} results for {len(indices)} points")
+        for index, result in zip(indices, found):
+            results[index] = result
     for point, result in zip(points, results):
-        if not result.get("freq_hz", 0) > 0:
+        if not isinstance(result, dict) or not result.get("freq_hz", 0) > 0:
             raise BenchError(f"ring run at {point} gave no frequency")
 
     table = {}
@@ -689,32 +812,56 @@ def ring_tables(corner, runner):
     return ring, clocks, check_error
 
 
-def monitor_thresholds(corner, runner):
+def monitor_job(job, corner, codes, name, quick):
     import monitor_runs
 
-    # Each code is searched from scratch in its own session, because the
-    # module's guess from its neighbours is made for codes one step apart and
-    # ran out of tries across a 16-code gap at ss. A code that still finds no
-    # threshold falls back on the full sweep of all 64 codes.
+    def run():
+        job.runner.runs += 1
+        try:
+            search = monitor_runs.quick_thresholds if quick else monitor_runs.thresholds
+            return list(search(corner.folder_for(name), corner.header, corner.netlist, corner.vdd, codes))
+        except monitor_runs.MonitorError as error:
+            return error
+
+    label = f"code {codes[0]}" if len(codes) == 1 else f"{len(codes)} codes"
+    return job.timed("monitor thresholds", label, run)
+
+
+def submit_monitor(pool, corner):
+    # Each code is searched from the ideal ladder in its own session, because
+    # the module's guess from its neighbours is made for codes one step apart
+    # and ran out of tries across a 16-code gap at ss.
+    return [pool.submit(monitor_job, corner, [code], f"monitor_{code}", True) for code in MONITOR_CODES]
+
+
+def finite_values(values, count):
+    return isinstance(values, list) and len(values) == count and \
+        all(isinstance(v, (int, float)) and math.isfinite(v) for v in values)
+
+
+def monitor_thresholds(pool, corner, futures):
+    # A code that finds no threshold falls back on the full sweep of all 64
+    # codes.
     values = []
-    try:
-        for code in MONITOR_CODES:
-            runner.runs += 1
-            values += monitor_runs.thresholds(corner.folder_for(f"monitor_{code}"), corner.header,
-                                              corner.netlist, corner.vdd, [code])
-    except monitor_runs.MonitorError as error:
-        progress("monitor thresholds", f"{error}; sweeping all 64 codes")
-        runner.runs += 1
-        values = list(monitor_runs.thresholds(corner.folder_for("monitor"), corner.header,
-                                              corner.netlist, corner.vdd, list(range(64))))
-        if len(values) != 64 or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+    failure = None
+    for future in futures:
+        found = pool.result(future)
+        if isinstance(found, Exception):
+            failure = failure or found
+        else:
+            values += found
+    if failure is None:
+        if not finite_values(values, len(MONITOR_CODES)):
             raise BenchError("the monitor runs did not give a threshold for every code")
-        return values
-    values = list(values)
-    if len(values) != len(MONITOR_CODES) or not all(isinstance(v, (int, float)) and math.isfinite(v)
-                                                    for v in values):
+        return ladder_thresholds(MONITOR_CODES, values)
+
+    progress("monitor thresholds", f"{failure}; sweeping all 64 codes")
+    values = pool.result(pool.submit(monitor_job, corner, list(range(64)), "monitor", False))
+    if isinstance(values, Exception):
+        raise BenchError(f"monitor sweep: {values}")
+    if not finite_values(values, 64):
         raise BenchError("the monitor runs did not give a threshold for every code")
-    return ladder_thresholds(MONITOR_CODES, values)
+    return values
 
 
 def ladder_thresholds(codes, values):
@@ -749,27 +896,34 @@ def table_frequency(ring, band, fine):
 # ----------------------------------------------------------------------------
 # Block runs
 # ----------------------------------------------------------------------------
-def block_runs(corner, runner, stages_cpu):
+def front_end_job(job, corner):
+    runner = job.runner
+    pulse_wave, plate_cm = job.timed("frontend pulse", "frontend_pulse", frontend_pulse, corner, runner)
+    preamp = job.timed("preamp transfer", "preamp_dc", preamp_dc, corner, runner, plate_cm)
+    pulse, plate_peak = plate_to_preamp(pulse_wave, preamp)
+    stage_figures = job.timed("hysteresis and linear stages", "stages", stages, corner, runner, preamp)
+    summer_step = job.timed("summer step", "summer", summer, corner, runner, stage_figures)
+    sampler = job.timed("samplers", "samplers", samplers, corner, runner, stage_figures)
+    return pulse, plate_peak, preamp, stage_figures, summer_step, sampler
+
+
+def bbpd_job(job, corner):
+    return job.timed("detector latency", "bbpd", bbpd_latency, corner, job.runner)
+
+
+def block_runs(corner, pool):
     figures = {}
 
-    def stage(name, function, *arguments):
-        progress(name)
-        start, wall = child_cpu_s(), time.time()
-        runs = runner.runs
-        result = function(*arguments)
-        stages_cpu.append((name, child_cpu_s() - start, runner.runs - runs, time.time() - wall))
-        progress(name, f"{stages_cpu[-1][1]:.1f} CPU s")
-        return result
+    # longest first, so the pool ends together
+    points, ring_futures = submit_ring_tables(pool, corner)
+    front_end = pool.submit(front_end_job, corner)
+    monitor_futures = submit_monitor(pool, corner)
+    detector = pool.submit(bbpd_job, corner)
 
-    pulse_wave, plate_cm = stage("frontend pulse", frontend_pulse, corner, runner)
-    preamp = stage("preamp transfer", preamp_dc, corner, runner, plate_cm)
-    pulse, plate_peak = plate_to_preamp(pulse_wave, preamp)
-    stage_figures = stage("hysteresis and linear stages", stages, corner, runner, preamp)
-    summer_step = stage("summer step", summer, corner, runner, stage_figures)
-    sampler = stage("samplers", samplers, corner, runner, stage_figures)
-    latency = stage("detector latency", bbpd_latency, corner, runner)
-    monitor = stage("monitor thresholds", monitor_thresholds, corner, runner)
-    ring, clocks, check_error = stage("ring tables", ring_tables, corner, runner)
+    pulse, plate_peak, preamp, stage_figures, summer_step, sampler = pool.result(front_end)
+    latency = pool.result(detector)
+    monitor = monitor_thresholds(pool, corner, monitor_futures)
+    ring, clocks, check_error = ring_tables(pool, points, ring_futures)
 
     params = {
         "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
@@ -820,9 +974,9 @@ def block_runs(corner, runner, stages_cpu):
 # ----------------------------------------------------------------------------
 # Model runs
 # ----------------------------------------------------------------------------
-def model(params_path, mode, *extra):
+def model_job(job, task, params_path, mode, extra):
     arguments = [("params", params_path), ("mode", mode)] + list(extra)
-    return run_tool("datcor_model", arguments)
+    return job.timed("model", task, run_tool_status, "datcor_model", arguments)
 
 
 def require(figures, names, where):
@@ -831,53 +985,70 @@ def require(figures, names, where):
         raise BenchError(f"{where} printed no {', '.join(missing)}")
 
 
-def model_runs(params_path, stages_cpu):
-    progress("model lock")
-    start, wall = child_cpu_s(), time.time()
-    lock = model(params_path, "lock", ("seed", SEED))
-    require(lock, ["band", "fine", "integ", "lock_time_us", "lock_runs", "lock_failures"], "lock")
-    if lock["lock_failures"] != 0 or lock["lock_runs"] < 1:
-        raise BenchError(f"the model failed {lock['lock_failures']:g} of {lock['lock_runs']:g} lock runs")
+def model_runs(pool, params_path):
+    jitter = [("sj", f"{SJ_UIPP},{SJ_HZ:g}"), ("rj", RJ_UI_RMS), ("seed", SEED)]
+    plans = [
+        ("lock", "lock", [("seed", SEED)]),
+        (f"track {TRACK_PPM:+d} ppm", "track", [("bits", TRACK_BITS), ("ppm", TRACK_PPM)] + jitter),
+        (f"track {-TRACK_PPM:+d} ppm", "track", [("bits", TRACK_BITS), ("ppm", -TRACK_PPM)] + jitter),
+        ("tolerance", "tolerance", [("step-bits", STEP_BITS)] + jitter),
+        ("eye", "eye", [("seed", SEED)]),
+    ]
+    futures = {task: pool.submit(model_job, task, params_path, mode, extra) for task, mode, extra in plans}
+    runs = {task: pool.result(future) for task, future in futures.items()}
 
-    tracks = {}
-    for ppm in (TRACK_PPM, -TRACK_PPM):
-        progress("model track", f"{ppm:+d} ppm, {TRACK_BITS} bits")
-        tracks[ppm] = model(params_path, "track", ("bits", TRACK_BITS), ("ppm", ppm),
-                            ("sj", f"{SJ_UIPP},{SJ_HZ:g}"), ("rj", RJ_UI_RMS), ("seed", SEED))
-        require(tracks[ppm], ["errors", "tracked_bits", "sj_uipp", "rj_ui_rms"], "track")
-
-    progress("model tolerance", f"at most {STEP_BITS} bits a step")
-    tolerance = model(params_path, "tolerance", ("step-bits", STEP_BITS), ("sj", f"{SJ_UIPP},{SJ_HZ:g}"),
-                      ("rj", RJ_UI_RMS), ("seed", SEED))
-    require(tolerance, ["jitter_tolerance_uipp"], "tolerance")
-
-    progress("model eye")
-    eye = model(params_path, "eye", ("seed", SEED))
-    require(eye, ["eye_width_ui", "eye_height_mv", "eye_centre_s", "band", "fine", "integ"], "eye")
-    stages_cpu.append(("model", child_cpu_s() - start, 0, time.time() - wall))
-
-    plus, minus = tracks[TRACK_PPM], tracks[-TRACK_PPM]
-    return {
-        "lock_time_us": lock["lock_time_us"],
-        "lock_time_nominal_us": lock.get("lock_time_nominal_us", lock["lock_time_us"]),
+    # A lane that does not lock is a figure, not a crash: the lock time of a
+    # failed run is its time-out, and the runs that need a lock print nothing.
+    lock, status, message = runs["lock"]
+    require(lock, ["band", "fine", "integ", "lock_time_us", "lock_time_nominal_us", "lock_runs",
+                   "lock_failures"], "lock")
+    if lock["lock_runs"] < 1:
+        raise BenchError("the model made no lock run")
+    nominal_locked = status == 0
+    if not nominal_locked:
+        progress("model", "lock: the nominal lane did not lock" + (f" ({message})" if message else ""))
+    figures = {
+        "lock_time_us": max(lock["lock_time_us"], lock["lock_time_nominal_us"]),
+        "lock_time_nominal_us": lock["lock_time_nominal_us"],
         "lock_runs": lock["lock_runs"],
         "lock_failures": lock["lock_failures"],
-        "errors_plus_300ppm": plus["errors"],
-        "errors_minus_300ppm": minus["errors"],
-        "tracked_bits": min(plus["tracked_bits"], minus["tracked_bits"]),
-        "sj_uipp": min(plus["sj_uipp"], minus["sj_uipp"]),
-        "rj_ui_rms": min(plus["rj_ui_rms"], minus["rj_ui_rms"]),
-        "jitter_tolerance_uipp": tolerance["jitter_tolerance_uipp"],
-        "band": lock["band"],
-        "fine": lock["fine"],
-        "integ": lock["integ"],
+        "lock_nominal_locked": 1 if nominal_locked else 0,
+    }
+
+    tracks = []
+    for ppm in (TRACK_PPM, -TRACK_PPM):
+        track, status, message = runs[f"track {ppm:+d} ppm"]
+        if status != 0:
+            progress("model", f"track {ppm:+d} ppm gave no figures: {message}")
+            continue
+        require(track, ["errors", "tracked_bits", "sj_uipp", "rj_ui_rms"], "track")
+        figures[f"errors_{'plus' if ppm > 0 else 'minus'}_{abs(ppm)}ppm"] = track["errors"]
+        tracks.append(track)
+    if len(tracks) == 2:
+        figures.update({
+            "tracked_bits": min(track["tracked_bits"] for track in tracks),
+            "sj_uipp": min(track["sj_uipp"] for track in tracks),
+            "rj_ui_rms": min(track["rj_ui_rms"] for track in tracks),
+        })
+
+    tolerance, status, message = runs["tolerance"]
+    if status != 0:
+        raise BenchError(f"datcor_model tolerance failed ({status}): {message}")
+    require(tolerance, ["jitter_tolerance_uipp"], "tolerance")
+    figures["jitter_tolerance_uipp"] = tolerance["jitter_tolerance_uipp"]
+    figures.update({"band": lock["band"], "fine": lock["fine"], "integ": lock["integ"]})
+
+    eye, status, message = runs["eye"]
+    require(eye, ["eye_width_ui", "eye_height_mv", "eye_centre_s", "band", "fine", "integ", "locked"], "eye")
+    figures.update({
         "model_eye_width_ui": eye["eye_width_ui"],
         "model_eye_height_mv": eye["eye_height_mv"],
         "model_eye_centre_s": eye["eye_centre_s"],
         "eye_band": eye["band"],
         "eye_fine": eye["fine"],
         "eye_integ": eye["integ"],
-    }
+    })
+    return figures
 
 
 def print_figures(figures):
@@ -885,13 +1056,29 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
-def cpu_figures(stages_cpu, runner):
-    figures = {"ngspice_runs": runner.runs}
-    for name, cpu, runs, wall in stages_cpu:
+def cpu_figures(pool, started):
+    # CPU and ngspice runs summed over a stage's jobs, wall time from the
+    # first start to the last end
+    stages = {}
+    for entry in pool.entries:
+        stage = stages.setdefault(entry["stage"], {"cpu_s": 0.0, "runs": 0, "start": entry["start"],
+                                                   "end": entry["end"], "jobs": 0})
+        stage["cpu_s"] += entry["cpu_s"]
+        stage["runs"] += entry["runs"]
+        stage["jobs"] += 1
+        stage["start"] = min(stage["start"], entry["start"])
+        stage["end"] = max(stage["end"], entry["end"])
+    figures = {"ngspice_runs": sum(stage["runs"] for stage in stages.values())}
+    for name, stage in stages.items():
         key = name.replace(" ", "_").replace("-", "_")
-        figures[f"cpu_{key}_s"] = cpu
-        progress("cpu", f"{name}: {cpu:.1f} s in {runs} ngspice runs, {wall:.1f} s wall")
-    figures["cpu_total_s"] = sum(entry[1] for entry in stages_cpu)
+        figures[f"cpu_{key}_s"] = stage["cpu_s"]
+        figures[f"wall_{key}_s"] = stage["end"] - stage["start"]
+        progress("cpu", f"{name}: {stage['cpu_s']:.1f} s in {stage['runs']} ngspice runs and "
+                        f"{stage['jobs']} jobs, {stage['end'] - stage['start']:.1f} s wall")
+    figures["cpu_total_s"] = sum(stage["cpu_s"] for stage in stages.values())
+    figures["wall_total_s"] = time.time() - started
+    progress("cpu", f"total: {figures['cpu_total_s']:.1f} s on {pool.jobs} jobs, "
+                    f"{figures['wall_total_s']:.1f} s wall")
     return figures
 
 
@@ -968,133 +1155,151 @@ def unit_phase(value):
     return (value + 0.5) % 1.0 - 0.5
 
 
-def bench_lane(options):
-    corner = Corner()
-    runner = Runner()
-    stages_cpu = []
-    half = corner.vdd / 2
-
-    # The block figures are the model bench's, so only params.json keeps them.
-    params, params_path, _ = block_runs(corner, runner, stages_cpu)
-
-    # codes and eye centre from the model
-    progress("model eye")
-    start, wall = child_cpu_s(), time.time()
-    predicted = model(params_path, "eye", ("seed", options.seed))
-    require(predicted, ["eye_width_ui", "eye_height_mv", "eye_centre_s", "band", "fine", "integ", "locked"],
-            "eye")
-    if predicted["locked"] != 1:
-        raise BenchError("the model did not lock, so it hands over no codes")
-    stages_cpu.append(("model", child_cpu_s() - start, 0, time.time() - wall))
-    codes = tuple(int(predicted[name]) for name in ("band", "fine", "integ"))
-    table_hz = table_frequency(params["ring"], codes[0], codes[1]) * integ_ratio(params["ring"], codes[2])
-
-    # ring alone at the handed-over codes
-    def ring_check():
+def ring_check_job(job, corner, codes):
+    def run():
         import ring_runs
 
+        job.runner.runs += 1
         point = ring_point(codes[0], codes[1], integ=codes[2])
-        runner.runs += 1
         return ring_runs.measure(corner.folder_for("ring_check"), corner.header, corner.netlist,
                                  corner.vdd, [point])[0]
 
-    progress("ring check", f"band {codes[0]}, fine {codes[1]}, integ {codes[2]}")
-    start, runs, wall = child_cpu_s(), runner.runs, time.time()
-    ring = ring_check()
-    stages_cpu.append(("ring check", child_cpu_s() - start, runner.runs - runs, time.time() - wall))
-    ring_hz = ring["freq_hz"]
+    return job.timed("ring check", f"band {codes[0]}, fine {codes[1]}, integ {codes[2]}", run)
 
-    # check run: ring free, pd_en low
-    start, runs, wall = child_cpu_s(), runner.runs, time.time()
-    vppd = DRIVER_VPPD
-    folder, sent, first_bit, stop = lane_run(corner, runner, "check", codes, 0, CHECK_BITS, vppd,
-                                             ring_start_lines())
-    wave_path = folder / "lane_wave"
-    free = measure("ring_freq", wave=wave_path, name="v(xlane.ck0)", vth=half, **{"from": CHECK_SETTLE_S})
-    free_hz = free["frequency_mhz"] * 1e6
-    edges = measure("clocks", wave=wave_path, names="v(xlane.ck0),v(xlane.ck90),v(xlane.ck180),v(xlane.ck270)",
-                    vth=half, **{"from": CHECK_SETTLE_S, "to": stop - UI})
-    check_eye = measure("eye", wave=wave_path, pos="v(xlane.sum_p)", neg="v(xlane.sum_n)", ui=UI, bits=sent,
+
+def check_job(job, corner, codes):
+    # ring free, pd_en low
+    def run():
+        half = corner.vdd / 2
+        folder, sent, first_bit, stop = lane_run(corner, job.runner, "check", codes, 0, CHECK_BITS,
+                                                 DRIVER_VPPD, ring_start_lines())
+        wave_path = folder / "lane_wave"
+        free = measure("ring_freq", wave=wave_path, name="v(xlane.ck0)", vth=half,
+                       **{"from": CHECK_SETTLE_S})
+        edges = measure("clocks", wave=wave_path,
+                        names="v(xlane.ck0),v(xlane.ck90),v(xlane.ck180),v(xlane.ck270)",
+                        vth=half, **{"from": CHECK_SETTLE_S, "to": stop - UI})
+        eye = measure("eye", wave=wave_path, pos="v(xlane.sum_p)", neg="v(xlane.sum_n)", ui=UI, bits=sent,
+                      first_bit=first_bit, **{"from": first_bit + EYE_SKIP_BITS * UI, "to": stop - UI})
+        plate = measure("swing", wave=wave_path, pos="v(plate_p)", neg="v(plate_n)",
+                        **{"from": first_bit + EYE_SKIP_BITS * UI, "to": stop - UI})
+        return {"folder": folder, "first_bit": first_bit, "free_hz": free["frequency_mhz"] * 1e6,
+                "edges": edges, "eye": eye, "plate": plate}
+
+    return job.timed("check run", f"{CHECK_BITS} bits", run)
+
+
+def lane_job(job, corner, codes, vppd, initial):
+    def run():
+        half = corner.vdd / 2
+        folder, sent, first_bit, stop = lane_run(corner, job.runner, "lane", codes, 1, LANE_BITS, vppd,
+                                                 initial)
+        wave_path = folder / "lane_wave"
+        probe = measure("eye", wave=wave_path, pos="v(xlane.sum_p)", neg="v(xlane.sum_n)", ui=UI, bits=sent,
                         first_bit=first_bit, **{"from": first_bit + EYE_SKIP_BITS * UI, "to": stop - UI})
-    plate = measure("swing", wave=wave_path, pos="v(plate_p)", neg="v(plate_n)",
-                    **{"from": first_bit + EYE_SKIP_BITS * UI, "to": stop - UI})
+        latency = probe["latency_ui"]
+        window_start = first_bit + (SETTLE_BITS + latency - 0.5) * UI
+        window_end = first_bit + (SETTLE_BITS + COMPARED_BITS + latency + 0.5) * UI
+        if window_end > stop:
+            raise BenchError("the compared window runs past the end of the lane run")
+        eye = measure("eye", wave=wave_path, pos="v(xlane.sum_p)", neg="v(xlane.sum_n)", ui=UI, bits=sent,
+                      first_bit=first_bit, **{"from": window_start, "to": window_end})
+        streams = {}
+        for stream in ("d0", "d1"):
+            streams[stream] = folder / f"{stream}_bits"
+            measure("sample_bits", wave=wave_path, clock="v(div4)", vth=half, delay=2 * UI,
+                    signals=",".join(f"v({stream}q{index})" for index in range(4)),
+                    out=streams[stream], **{"from": 0})
+        result = measure("compare", d0=streams["d0"], d1=streams["d1"], sent=sent,
+                         skip=SETTLE_BITS, count=COMPARED_BITS)
+        energy = measure("energy", wave=wave_path, current="i(vvdd)", vdd=corner.vdd, bits=COMPARED_BITS,
+                         **{"from": window_start + 0.5 * UI, "to": window_end - 0.5 * UI})
+        clocks = measure("clocks", wave=wave_path,
+                         names="v(xlane.ck0),v(xlane.ck90),v(xlane.ck180),v(xlane.ck270)",
+                         vth=half, **{"from": window_start, "to": window_end})
+        phase = measure("phase_error", wave=wave_path, clocks="v(xlane.ck0),v(xlane.ck180)", vth=half,
+                        centre=first_bit + (SETTLE_BITS + eye["latency_ui"]) * UI, ui=UI)
+        start_phase = measure("phase_error", wave=wave_path, clocks="v(xlane.ck0),v(xlane.ck180)", vth=half,
+                              centre=first_bit + (START_BIT + eye["latency_ui"]) * UI, ui=UI)
+        plate = measure("swing", wave=wave_path, pos="v(plate_p)", neg="v(plate_n)",
+                        **{"from": window_start, "to": window_end})
+        if corner.plate_pulse_mvppd is not None and \
+                abs(plate["swing_mvppd"] / corner.plate_pulse_mvppd - 1) > PLATE_TOLERANCE:
+            raise BenchError(f"plate pulses of {plate['swing_mvppd']:.1f} mVppd miss the "
+                             f"{corner.plate_pulse_mvppd:g} mVppd asked for")
+        votes, periods = vote_counts(Wave(wave_path), half, first_bit + START_BIT * UI,
+                                     first_bit + (SETTLE_BITS + latency) * UI)
+        return {"result": result, "eye": eye, "energy": energy, "clocks": clocks, "phase": phase,
+                "start_phase": start_phase, "plate": plate, "votes": votes, "periods": periods}
+
+    return job.timed("lane run", f"{LANE_BITS} bits", run)
+
+
+def bench_lane(options, pool):
+    corner = Corner()
+    started = time.time()
+
+    # The block figures are the model bench's, so only params.json keeps them.
+    params, params_path, _ = block_runs(corner, pool)
+
+    # codes and eye centre from the model
+    predicted, status, message = pool.result(
+        pool.submit(model_job, "eye", params_path, "eye", [("seed", options.seed)]))
+    require(predicted, ["eye_width_ui", "eye_height_mv", "eye_centre_s", "band", "fine", "integ", "locked"],
+            "eye")
+    if predicted["locked"] != 1 or status != 0:
+        raise BenchError(f"the model did not lock, so it hands over no codes ({message})")
+    codes = tuple(int(predicted[name]) for name in ("band", "fine", "integ"))
+    table_hz = table_frequency(params["ring"], codes[0], codes[1]) * integ_ratio(params["ring"], codes[2])
+
+    # ring alone at the handed-over codes, beside the check run
+    ring_future = pool.submit(ring_check_job, corner, codes)
+    check = pool.result(pool.submit(check_job, corner, codes))
+    free_hz, edges, check_eye, plate = check["free_hz"], check["edges"], check["eye"], check["plate"]
 
     # With pd_en low the ring ignores the data, so the check run is not
     # repeated after the driver is scaled for the stretch case.
+    vppd = DRIVER_VPPD
     if corner.plate_pulse_mvppd is not None:
         vppd = DRIVER_VPPD * corner.plate_pulse_mvppd / plate["swing_mvppd"]
 
     # Start 0.15 UI from the model's eye centre on the side the free ring
     # drifts toward, so a dead detector leaves the phase moving away.
     side = -1.0 if free_hz > TARGET_HZ else 1.0
+    first_bit = check["first_bit"]
     target = first_bit + predicted["eye_centre_s"] + side * START_OFFSET_UI * UI
     rise = edges["ck0_first_rise_s"]
     capture = CHECK_SETTLE_S + ((rise - target) - CHECK_SETTLE_S) % UI
     state = corner.folder / "ring_state.spice"
-    measure("state_at", wave=folder / "lane_state", time=capture, nodes=",".join(RING_STATE_NODES),
+    measure("state_at", wave=check["folder"] / "lane_state", time=capture, nodes=",".join(RING_STATE_NODES),
             prefix="", out=state)
     initial = state.read_text().splitlines()
-    stages_cpu.append(("check run", child_cpu_s() - start, runner.runs - runs, time.time() - wall))
 
     # lane run
-    start, runs, wall = child_cpu_s(), runner.runs, time.time()
-    folder, sent, first_bit, stop = lane_run(corner, runner, "lane", codes, 1, LANE_BITS, vppd, initial)
-    wave_path = folder / "lane_wave"
-    probe = measure("eye", wave=wave_path, pos="v(xlane.sum_p)", neg="v(xlane.sum_n)", ui=UI, bits=sent,
-                    first_bit=first_bit, **{"from": first_bit + EYE_SKIP_BITS * UI, "to": stop - UI})
-    latency = probe["latency_ui"]
-    window_start = first_bit + (SETTLE_BITS + latency - 0.5) * UI
-    window_end = first_bit + (SETTLE_BITS + COMPARED_BITS + latency + 0.5) * UI
-    if window_end > stop:
-        raise BenchError("the compared window runs past the end of the lane run")
-    eye = measure("eye", wave=wave_path, pos="v(xlane.sum_p)", neg="v(xlane.sum_n)", ui=UI, bits=sent,
-                  first_bit=first_bit, **{"from": window_start, "to": window_end})
-    streams = {}
-    for stream in ("d0", "d1"):
-        streams[stream] = folder / f"{stream}_bits"
-        measure("sample_bits", wave=wave_path, clock="v(div4)", vth=half, delay=2 * UI,
-                signals=",".join(f"v({stream}q{index})" for index in range(4)),
-                out=streams[stream], **{"from": 0})
-    result = measure("compare", d0=streams["d0"], d1=streams["d1"], sent=sent,
-                     skip=SETTLE_BITS, count=COMPARED_BITS)
-    energy = measure("energy", wave=wave_path, current="i(vvdd)", vdd=corner.vdd, bits=COMPARED_BITS,
-                     **{"from": window_start + 0.5 * UI, "to": window_end - 0.5 * UI})
-    clocks = measure("clocks", wave=wave_path, names="v(xlane.ck0),v(xlane.ck90),v(xlane.ck180),v(xlane.ck270)",
-                     vth=half, **{"from": window_start, "to": window_end})
-    phase = measure("phase_error", wave=wave_path, clocks="v(xlane.ck0),v(xlane.ck180)", vth=half,
-                    centre=first_bit + (SETTLE_BITS + eye["latency_ui"]) * UI, ui=UI)
-    start_phase = measure("phase_error", wave=wave_path, clocks="v(xlane.ck0),v(xlane.ck180)", vth=half,
-                          centre=first_bit + (START_BIT + eye["latency_ui"]) * UI, ui=UI)
-    plate = measure("swing", wave=wave_path, pos="v(plate_p)", neg="v(plate_n)",
-                    **{"from": window_start, "to": window_end})
-    if corner.plate_pulse_mvppd is not None and \
-            abs(plate["swing_mvppd"] / corner.plate_pulse_mvppd - 1) > PLATE_TOLERANCE:
-        raise BenchError(f"plate pulses of {plate['swing_mvppd']:.1f} mVppd miss the "
-                         f"{corner.plate_pulse_mvppd:g} mVppd asked for")
-    votes, periods = vote_counts(Wave(wave_path), half, first_bit + START_BIT * UI,
-                                 first_bit + (SETTLE_BITS + latency) * UI)
-    stages_cpu.append(("lane run", child_cpu_s() - start, runner.runs - runs, time.time() - wall))
+    lane = pool.result(pool.submit(lane_job, corner, codes, vppd, initial))
+    ring_hz = pool.result(ring_future)["freq_hz"]
 
+    eye = lane["eye"]
     width_error = abs(predicted["eye_width_ui"] - eye["eye_width_ui"]) / eye["eye_width_ui"] * 100
     centre_error = unit_phase((predicted["eye_centre_s"] - check_eye["latency_ui"] * UI) / UI)
     figures = {
-        "errors": result["errors"],
-        "compared_bits": result["compared_bits"],
-        "latency_bits": result["latency_bits"],
+        "errors": lane["result"]["errors"],
+        "compared_bits": lane["result"]["compared_bits"],
+        "latency_bits": lane["result"]["latency_bits"],
         "summer_eye_width_ui": eye["eye_width_ui"],
         "summer_eye_height_mv": eye["eye_height_mv"],
         "model_eye_width_ui": predicted["eye_width_ui"],
         "model_eye_height_mv": predicted["eye_height_mv"],
         "eye_width_error_pct": width_error,
         "eye_centre_error_ui": centre_error,
-        "energy_pj_per_bit": energy["energy_pj_per_bit"],
-        "supply_ma": energy["supply_ma"],
-        "phase_error_ui": phase["phase_error_ui"],
-        "start_phase_error_ui": start_phase["phase_error_ui"],
+        "energy_pj_per_bit": lane["energy"]["energy_pj_per_bit"],
+        "supply_ma": lane["energy"]["supply_ma"],
+        "phase_error_ui": lane["phase"]["phase_error_ui"],
+        "start_phase_error_ui": lane["start_phase"]["phase_error_ui"],
         "start_side": side,
-        "up_count": votes["up"],
-        "dn_count": votes["dn"],
-        "settling_periods": periods,
+        "up_count": lane["votes"]["up"],
+        "dn_count": lane["votes"]["dn"],
+        "settling_periods": lane["periods"],
         "ring_error_pct": (ring_hz / table_hz - 1) * 100,
         "ring_table_mhz": table_hz / 1e6,
         "ring_check_mhz": ring_hz / 1e6,
@@ -1102,29 +1307,27 @@ def bench_lane(options):
         "band": codes[0],
         "fine": codes[1],
         "integ": codes[2],
-        "quadrature_error_ui": clocks["quadrature_error_ui"],
-        "duty_pct": clocks["duty_pct"],
+        "quadrature_error_ui": lane["clocks"]["quadrature_error_ui"],
+        "duty_pct": lane["clocks"]["duty_pct"],
         "quadrature_error_free_ui": edges["quadrature_error_ui"],
         "duty_free_pct": edges["duty_pct"],
-        "plate_pulse_mvppd": plate["swing_mvppd"],
+        "plate_pulse_mvppd": lane["plate"]["swing_mvppd"],
         "driver_vppd": vppd,
     }
-    figures.update(cpu_figures(stages_cpu, runner))
+    pool.close()
+    figures.update(cpu_figures(pool, started))
     print_figures(figures)
 
 
 # ----------------------------------------------------------------------------
 # Entry
 # ----------------------------------------------------------------------------
-def bench_model(options):
+def bench_model(options, pool):
     corner = Corner()
-    runner = Runner()
-    stages_cpu = []
-    params, params_path, figures = block_runs(corner, runner, stages_cpu)
+    started = time.time()
+    params, params_path, figures = block_runs(corner, pool)
 
     if options.custom:
-        progress("model all")
-        start, wall = child_cpu_s(), time.time()
         extra = [("seed", options.seed)]
         if options.bits is not None:
             extra.append(("bits", options.bits))
@@ -1138,11 +1341,14 @@ def bench_model(options):
             extra.append(("scan", options.scan))
         if options.step_bits is not None:
             extra.append(("step-bits", options.step_bits))
-        figures.update(model(params_path, "all", *extra))
-        stages_cpu.append(("model", child_cpu_s() - start, 0, time.time() - wall))
+        found, status, message = pool.result(pool.submit(model_job, "all", params_path, "all", extra))
+        if status != 0:
+            raise BenchError(f"datcor_model failed ({status}): {message}")
+        figures.update(found)
     else:
-        figures.update(model_runs(params_path, stages_cpu))
-    figures.update(cpu_figures(stages_cpu, runner))
+        figures.update(model_runs(pool, params_path))
+    pool.close()
+    figures.update(cpu_figures(pool, started))
     print_figures(figures)
 
 
@@ -1161,10 +1367,11 @@ def main():
     options = parser.parse_args(sys.argv[1:] + extra)
     options.custom = any(value is not None for value in
                          (options.bits, options.ppm, options.sj, options.rj, options.scan, options.step_bits))
-    if options.bench == "model":
-        bench_model(options)
-    else:
-        bench_lane(options)
+    with Pool() as pool:
+        if options.bench == "model":
+            bench_model(options, pool)
+        else:
+            bench_lane(options, pool)
 
 
 if __name__ == "__main__":

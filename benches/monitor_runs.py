@@ -2,6 +2,7 @@
 # monitor_runs.py  monitor thresholds driven through the summer
 # ============================================================================
 
+import math
 import pathlib
 import subprocess
 
@@ -247,12 +248,12 @@ def read_wave(path):
 # (rising tests) or well above it (falling tests), because the previous
 # decision moves the threshold by about 20 mV at tt and ss, and more at ff.
 class Plan:
-    def __init__(self, rising, falling):
+    def __init__(self, rising, falling, settle=SETTLE_CLOCKS):
         self.rising, self.falling = rising, falling
         self.clocks = []
         low = min(rising or falling) - PRESET_V
         high = max(falling or rising) + PRESET_V
-        self.clocks += [(low, "preset", 0)] * SETTLE_CLOCKS
+        self.clocks += [(low, "preset", 0)] * settle
         for level in rising:
             self.clocks += [(low, "preset", 0)] * PRESET_CLOCKS + [(level, "rising", None)]
         for level in falling:
@@ -400,7 +401,7 @@ def next_window(code, window, outcome, tests, tolerance):
     return (switch_in - 1.5 * step_in, switch_in + 1.5 * step_in), None
 
 
-def search(bench, code, window, count):
+def search(bench, code, window, count, refine=REFINE_TESTS):
     """Rising threshold: (output, input, gain) once the switch is narrow enough."""
     gains = []
     tolerance = RESOLUTION_V
@@ -416,7 +417,7 @@ def search(bench, code, window, count):
             # toggling reached an end of the staircase, so a coarser count is accepted
             tolerance = 2 * RESOLUTION_V
         if outcome != "above" and outcome != "below":
-            count = REFINE_TESTS
+            count = refine
     raise MonitorError(f"code {code}: no threshold within {PASS_LIMIT} runs")
 
 
@@ -499,6 +500,75 @@ def sweep(folder, header, netlist, vdd, codes, falling_codes=()):
     finally:
         bench.close()
     return [found[code] for code in codes]
+
+
+# ----------------------------------------------------------------------------
+# Quick search, for a few codes of the ladder
+# ----------------------------------------------------------------------------
+# The coarse staircase starts from the ideal ladder and waits few clocks,
+# because the taps' settling moves the threshold by about 3 mV against its
+# 7.5 mV steps. One settled staircase across the coarse bracket then counts
+# the low decisions. Its steps of about 1.5 mV at the summer output are
+# finer than the band over which decisions toggle near the switch (4 to
+# 8 mV at tt), so further staircases would only move the point within it.
+COARSE_SETTLE_CLOCKS = 8
+COARSE_TESTS         = 17
+FINE_TESTS           = 17
+FINE_MARGIN_V        = 2e-3
+FINE_LIMIT           = 3
+
+
+def switch_point(tests):
+    lows = sum(1 for _, _, state in tests if state == 0)
+    step_in = (tests[-1][0] - tests[0][0]) / (len(tests) - 1)
+    step_out = (tests[-1][1] - tests[0][1]) / (len(tests) - 1)
+    return tests[0][1] + (lows - 0.5) * step_out, tests[0][0] + (lows - 0.5) * step_in
+
+
+def quick_search(bench, code):
+    """Rising threshold: (output, input, gain) from a coarse and a settled staircase."""
+    centre = NOMINAL_STEP_V * (code - 31.5)
+    window = (centre - SEARCH_HALF_V, centre + SEARCH_HALF_V)
+    for _ in range(PASS_LIMIT):
+        plan = Plan(levels(window, COARSE_TESTS), [], settle=COARSE_SETTLE_CLOCKS)
+        tests = sorted(bench.run(code, plan)["rising"])
+        outcome, pair = bracket(tests)
+        if outcome == "switch":
+            break
+        window, _ = next_window(code, window, outcome, tests, RESOLUTION_V)
+    else:
+        raise MonitorError(f"code {code}: no coarse bracket within {PASS_LIMIT} runs")
+
+    window = (pair[0][0] - FINE_MARGIN_V, pair[1][0] + FINE_MARGIN_V)
+    for _ in range(FINE_LIMIT):
+        tests = sorted(bench.run(code, Plan(levels(window, FINE_TESTS), []))["rising"])
+        outcome, _ = bracket(tests)
+        if outcome == "switch":
+            gain = (tests[-1][1] - tests[0][1]) / (tests[-1][0] - tests[0][0])
+            return (*switch_point(tests), gain)
+        width = window[1] - window[0]
+        if outcome in ("above", "high end"):
+            window = (window[1] - width / 2, window[1] + width / 2)
+        else:
+            window = (window[0] - width / 2, window[0] + width / 2)
+    raise MonitorError(f"code {code}: no settled bracket within {FINE_LIMIT} runs")
+
+
+def quick_thresholds(folder, header, netlist, vdd, codes):
+    """Rising monitor threshold at the summer output for each code, by quick_search."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = list(codes)
+    if not codes:
+        raise MonitorError("no mon_code given")
+    for code in codes:
+        if not isinstance(code, int) or not 0 <= code <= 63:
+            raise MonitorError(f"mon_code {code!r} is not an integer from 0 to 63")
+    bench = Bench(folder, pathlib.Path(header), pathlib.Path(netlist), float(vdd))
+    try:
+        return [quick_search(bench, code)[0] for code in codes]
+    finally:
+        bench.close()
 
 
 def thresholds(folder, header, netlist, vdd, codes):
