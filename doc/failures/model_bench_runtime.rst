@@ -3,29 +3,54 @@ Model bench four times over its budget
 ======================================
 
 Symptom
-  The model bench at tt took 33 CPU minutes against a budget of 8: 17 for
-  the ring table (40 ring runs), 11.7 for the 64 monitor thresholds, 3 for
-  the other block runs and 1.4 for the model. The lane bench, which repeats
-  the same block runs, adds 3 CPU minutes for its check run and 9 for the
-  219-bit lane run with KLU.
+  The model bench at tt took 30.3 CPU minutes and 31.6 minutes of wall
+  time against a budget of 8 CPU minutes, with every stage run one after
+  another. The lane bench repeats the same block runs and adds its check
+  run and its 219-bit lane run.
+
+  The following table gives each stage of the model bench at tt.
+
+  ============================ ============ =========== ============
+  Stage                        ngspice runs Before (s)  Pooled (s)
+  ============================ ============ =========== ============
+  Ring table, 53 points        2, then 7    1290        1322
+  Monitor, five codes          5            288         108
+  Samplers                     1            64          68
+  Hysteresis and linear stages 1            29          29
+  Detector latency             1            30          29
+  Front end, preamp, summer    3            20          20
+  Model                        0            100         99
+  Total                                     1820        1675
+  ============================ ============ =========== ============
 
 Cause
-  Each ring run simulates the ring with every clock load of the lane as
-  transistors (samplers, monitor, detector, divider and five
-  demultiplexers) for 11 ns at a 5 ps step, which costs about 25 CPU s even
-  with KLU, and the lowest bands need 15 ns. Linear interpolation within
-  0.1% needs about 50 such runs. The monitor's search runs at least one
-  70 ns transient of the summer and monitor for each of its 64 codes.
+  A ring run simulates the ring with its clock buffer, samplers, monitor
+  and the flip-flop clock gates as capacitance, about 23 CPU seconds a point
+  for 11 ns and 31 s for the 15 ns of the lowest bands. The table needs 48
+  grid points, an integ probe, the up and dn probes and two checks. The
+  monitor's full search ran about six staircases of 58 clocks a code.
 
 Fix
-  Open. The bench runs the lowest bands in a session of their own and keeps
-  the other block decks short (about 3 CPU minutes together). Meeting the
-  budget needs ring runs of under 8 CPU s (clock loads that do not switch
-  during a ring run could stand as their input capacitance), interpolation
-  in the model that follows the curvature over fine so that fewer codes do,
-  and a monitor search that takes several codes in one transient.
+  Partly. The bench runs its jobs in a pool of DATCOR_JOBS worker processes
+  (3 by default), each with one ngspice or model process at a time: the
+  front-end chain, the detector latency, each monitor code, the ring table
+  in sessions of at most nine points, and the five model runs. Each worker
+  measures its own CPU time. The ring table, the samplers' figures and every
+  printed figure came out identical to the serial bench, and the model bench
+  at tt took 15.7 minutes of wall time on two jobs.
+
+  The monitor codes use a quick search with two staircases (monitor bench
+  runtime failure note), which gave each threshold within 2 mV of the full
+  search. No model row reads the monitor thresholds, which the model uses
+  only in its margin scan.
+
+  The bench still costs about 28 CPU minutes a corner, 22 of them in the
+  ring table. The budget of 12 needs ring points about four times cheaper.
+  The ring table's grid was left alone, because its check already reads
+  0.093% at tt (ring table fine bend failure note).
 
 Source
-  CPU times printed by the model bench (signoff sim, bench model) at tt and
-  ss, and by a lane stage run at tt, on the schematic, outside CI, on a
-  machine shared with other jobs.
+  CPU and wall times printed by the model bench at tt through signoff sim,
+  on the schematic, outside CI, on a machine shared with other jobs:
+  commit 117b692 on one core (/work/runs/model/base_tt) and commit b533ece
+  with DATCOR_JOBS=2 (/work/runs/model/new_tt).

@@ -14,7 +14,8 @@ Cause
   clock away from the switch and 1.2 s to load.
 
 Fix
-  None yet. Three faster schemes were run and none is in the bench.
+  None yet for the monitor bench. Four faster schemes were run. Only the
+  quick search is used, and only by the model bench for its five codes.
 
   The following table lists what each scheme gave.
 
@@ -24,6 +25,7 @@ Fix
   Nine copies in one deck          25 times one copy's time (three, 4.4 times)
   Started taps, own start values   ss sweep stopped unfinished at 10 minutes
   Started taps, shared values      10 CPU minutes at tt, up to 7.2 mV off
+  Quick search, two staircases     19 to 28 CPU s a code at tt, within 2 mV
   ================================ ============================================
 
   Each copy held its own bias, summer, D0 sampler and monitor. The started
@@ -34,8 +36,21 @@ Fix
   from 2.5 to 12 mV at tt, and at ss found no threshold for code 57 after
   12 CPU minutes.
 
+  The quick search (quick_thresholds) starts a 17-step staircase of 7.5 mV
+  steps at the summer inputs from the ideal ladder after 8 clocks, and then runs one settled
+  17-step staircase across its bracket with 2 mV of margin each side. Its
+  steps of about 1.5 mV at the summer output are finer than the band of
+  4 to 8 mV over which decisions toggle near the switch, and the full
+  search's answer moves within that band with the time at which the
+  switch is met. Against the full search at tt it gave codes 0, 16, 32, 48
+  and 63 within 0.64, 0.28, 0.24, 1.96 and 0.73 mV, for 108 CPU seconds
+  against 288. The monitor bench keeps the full search, because its step
+  figures compare codes about 7 mV apart, where 2 mV a code would show.
+
 Source
   CPU times and figures of schematic runs at ss and tt outside CI: the
   threshold deck by hand (build/monitor_fast/exp) and the monitor bench
   through signoff sim, whose threshold folders are kept in
-  build/monitor_fast (v1_ss_partial, v2_ss_failed and v2_tt).
+  build/monitor_fast (v1_ss_partial, v2_ss_failed and v2_tt). The quick
+  search's figures come from the model bench at tt with commit 117b692
+  (full search) and b533ece (quick search), through signoff sim, outside CI.
