@@ -103,7 +103,9 @@ START_BIT = 2
 SETTLE_BITS = 64
 COMPARED_BITS = 127
 LANE_BITS = SETTLE_BITS + COMPARED_BITS + 28
-CHECK_BITS = 38
+# The check run needs 32 compared bits for its eye after the first 10 and
+# ten ck0 periods after its settling time.
+CHECK_BITS = 44
 CHECK_SETTLE_S = 10e-9
 EYE_SKIP_BITS = 10
 START_OFFSET_UI = 0.15
