@@ -7,6 +7,10 @@ Symptom
   run and 219-bit run, against a budget of 10. Expanding the netlist alone
   took 95 s of each lane run, and a timestep cost 74 ms.
 
+  After the redraw given below, the lane bench at tt still took 40 CPU
+  minutes, because it repeats the model bench's block runs (26 CPU minutes,
+  22 of them in the ring table) before its own runs.
+
 Cause
   Each SKY130 transistor instance builds its own set of binned models, so
   ngspice's expansion time grows with the square of the instance count (250,
@@ -22,6 +26,33 @@ Fix
   within 0.01 mV). The lane decks let the step control run with a 10 ps print
   step and no 5 ps cap.
 
+  The lane bench now runs its block runs in the model bench's pool of
+  DATCOR_JOBS workers, and the ring check beside the check run. The check
+  run holds 44 bits instead of 54, which leaves 35 bits for its eye after
+  the first 10 (the eye needs 32) and 17 ck0 periods after its 10 ns of
+  settling (the frequency needs 10).
+  The following table gives the lane bench at tt on two jobs.
+
+  =================== ============ ============ ==========================
+  Stage               CPU (s)      Wall (s)     Note
+  =================== ============ ============ ==========================
+  Block runs          1561         about 830    ring table 1311 s of it
+  Model eye           1            1
+  Ring check          25           26           beside the check run
+  Check run, 44 bits  191          192          48 s of it loads the deck
+  Lane run, 219 bits  636          636          48 s of it loads the deck
+  Total               2415         1658
+  =================== ============ ============ ==========================
+
+  Loading the lane deck and solving its operating point took 48 CPU
+  seconds, measured with a stop time of 10 ps. The check run and the lane
+  run still load the deck each, because the lane run starts the ring from
+  the state that the check run found through the deck's .ic line, and no
+  way to change that line in a loaded circuit was found. The budget needs
+  ring runs about four times cheaper, in the model bench and here.
+
 Source
   Schematic figures from lane bench runs and ngspice expansion timings at tt,
-  outside CI.
+  outside CI. The pooled lane bench at tt is commit dfc7bd2 (signoff sim,
+  bench lane, /work/runs/model/lane_tt, on a machine shared with other
+  jobs), and the load time comes from its check deck with a 10 ps stop.
