@@ -1354,9 +1354,56 @@ def bench_model(options, pool):
     print_figures(figures)
 
 
+# ----------------------------------------------------------------------------
+# Self-test of the job plan and the CPU sums
+# ----------------------------------------------------------------------------
+class FakePool:
+    jobs = 2
+
+    def __init__(self, entries):
+        self.entries = entries
+
+
+def self_test():
+    failures = []
+
+    # every ring point in exactly one session, the slow bands in long ones
+    grid, probe, checks = ring_plan()
+    points = grid + probe + checks
+    sessions = ring_sessions(points, 11e-9)
+    placed = sorted(index for _, indices, _ in sessions for index in indices)
+    if placed != list(range(len(points))):
+        failures.append("the ring sessions do not hold every point once")
+    for name, indices, stop in sessions:
+        slow = {points[index]["band"] < RING_SLOW_BANDS for index in indices}
+        if len(indices) > RING_SESSION_POINTS or len(slow) != 1:
+            failures.append(f"session {name} mixes bands or holds {len(indices)} points")
+        elif (stop == RING_SLOW_STOP_S) != slow.pop():
+            failures.append(f"session {name} has the wrong stop time")
+
+    # CPU summed over a stage's jobs, wall from first start to last end
+    entries = [{"stage": "ring tables", "task": "b", "cpu_s": 30.0, "runs": 1, "start": 110.0, "end": 150.0},
+               {"stage": "ring tables", "task": "a", "cpu_s": 20.0, "runs": 2, "start": 100.0, "end": 120.0},
+               {"stage": "model", "task": "eye", "cpu_s": 1.0, "runs": 0, "start": 150.0, "end": 151.0}]
+    figures = cpu_figures(FakePool(entries), time.time())
+    expected = {"cpu_ring_tables_s": 50.0, "wall_ring_tables_s": 50.0, "cpu_model_s": 1.0,
+                "ngspice_runs": 3, "cpu_total_s": 51.0}
+    for name, value in expected.items():
+        if abs(figures.get(name, -1) - value) > 1e-9:
+            failures.append(f"{name} is {figures.get(name)} for {value}")
+
+    # table read between grid codes
+    ring = {"bands": [0, 4], "fines": [0, 100], "freq_hz": [[100.0, 200.0], [300.0, 500.0]]}
+    if abs(table_frequency(ring, 1, 50) - (0.75 * 150.0 + 0.25 * 400.0)) > 1e-9:
+        failures.append("table_frequency does not read the grid bilinearly")
+    for failure in failures:
+        print(f"model self-test: {failure}")
+    return not failures
+
+
 def main():
     parser = argparse.ArgumentParser(prog="model.py")
-    parser.add_argument("bench", choices=["model", "lane"])
+    parser.add_argument("bench", choices=["model", "lane", "self-test"])
     parser.add_argument("--bits", type=int)
     parser.add_argument("--ppm", type=float)
     parser.add_argument("--sj")
@@ -1369,6 +1416,8 @@ def main():
     options = parser.parse_args(sys.argv[1:] + extra)
     options.custom = any(value is not None for value in
                          (options.bits, options.ppm, options.sj, options.rj, options.scan, options.step_bits))
+    if options.bench == "self-test":
+        sys.exit(0 if self_test() else 1)
     with Pool() as pool:
         if options.bench == "model":
             bench_model(options, pool)

@@ -578,3 +578,51 @@ def thresholds(folder, header, netlist, vdd, codes):
     follows clear low decisions.
     """
     return [record.rising for record in sweep(folder, header, netlist, vdd, codes)]
+
+
+# ----------------------------------------------------------------------------
+# Self-test of the quick search on a known switch
+# ----------------------------------------------------------------------------
+class KnownSwitch:
+    """Stands in for Bench: the summer has a fixed gain and offset, and the
+    monitor decides high above a known output threshold, toggling in a band."""
+
+    def __init__(self, gain, threshold, band=0.0, inverted=False):
+        self.gain, self.threshold, self.band, self.inverted = gain, threshold, band, inverted
+        self.runs = 0
+
+    def run(self, code, plan):
+        self.runs += 1
+        results = {"rising": [], "falling": []}
+        for index, level in enumerate(plan.rising):
+            output = self.gain * level + 0.004
+            if abs(output - self.threshold) < self.band / 2:
+                state = index % 2
+            else:
+                state = int(output > self.threshold)
+            results["rising"].append((level, output, 1 - state if self.inverted else state))
+        return results
+
+
+def self_test():
+    failures = []
+    for gain, threshold, band in ((2.0, -0.2175, 0.0), (4.0, -0.2175, 0.0), (2.0, 0.123, 0.004),
+                                  (1.5, 0.2375, 0.006)):
+        code = int(round(threshold / 0.0071 + 31.5))
+        output, input_level, found_gain = quick_search(KnownSwitch(gain, threshold, band), code)
+        if abs(output - threshold) > max(RESOLUTION_V * 2, band / 2):
+            failures.append(f"gain {gain}, {threshold * 1e3:.1f} mV: found {output * 1e3:.2f} mV")
+        if abs(found_gain / gain - 1) > 0.01 or abs(input_level - (threshold - 0.004) / gain) > 2e-3:
+            failures.append(f"gain {gain}: input {input_level * 1e3:.2f} mV, gain {found_gain:.3f}")
+    try:
+        quick_search(KnownSwitch(2.0, 0.05, inverted=True), 38)
+        failures.append("decisions of the wrong sign gave a threshold")
+    except MonitorError:
+        pass
+    for failure in failures:
+        print(f"monitor_runs self-test: {failure}")
+    return not failures
+
+
+if __name__ == "__main__":
+    raise SystemExit(0 if self_test() else 1)
