@@ -35,22 +35,28 @@ Fix
   (3 by default), each with one ngspice or model process at a time: the
   front-end chain, the detector latency, each monitor code, the ring table
   in sessions of at most nine points, and the five model runs. Each worker
-  measures its own CPU time. The ring table, the samplers' figures and every
-  printed figure came out identical to the serial bench, and the model bench
-  at tt took 15.7 minutes of wall time on two jobs.
+  measures its own CPU time. At tt the parameter file came out identical to
+  the serial bench's except for the monitor thresholds, every printed figure
+  was the same, and the bench took 15.7 minutes of wall time on two jobs.
 
   The monitor codes use a quick search with two staircases (monitor bench
   runtime failure note), which gave each threshold within 2 mV of the full
   search. No model row reads the monitor thresholds, which the model uses
   only in its margin scan.
 
-  The bench still costs about 28 CPU minutes a corner, 22 of them in the
-  ring table. The budget of 12 needs ring points about four times cheaper.
+  At ss, on one job, the bench took 23.3 CPU minutes (ring table 18.5,
+  monitor 1.5) and gave the figures of the CI run's ss column. The quick
+  search found codes 48 and 63 at 126.2 and 237.3 mV, against 126.6 and
+  238.0 mV from the full search (model monitor codes failure note).
+
+  The bench still costs 23 to 28 CPU minutes a corner, 18 to 22 of them in
+  the ring table. The budget of 12 needs ring points about four times cheaper.
   The ring table's grid was left alone, because its check already reads
   0.093% at tt (ring table fine bend failure note).
 
 Source
   CPU and wall times printed by the model bench at tt through signoff sim,
   on the schematic, outside CI, on a machine shared with other jobs:
-  commit 117b692 on one core (/work/runs/model/base_tt) and commit b533ece
-  with DATCOR_JOBS=2 (/work/runs/model/new_tt).
+  commit 117b692 on one core (/work/runs/model/base_tt), commit b533ece
+  with DATCOR_JOBS=2 at tt (/work/runs/model/new_tt) and commit dfc7bd2
+  with DATCOR_JOBS=1 at ss (/work/runs/model/ss).
