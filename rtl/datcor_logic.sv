@@ -27,6 +27,10 @@ module datcor_logic (
   output logic [7:0]  reg_rdata
 );
 
+  // The ring bench places its bands with fine at this code, so the band
+  // search holds fine here too.
+  localparam logic [7:0] FINE_HOLD = 8'd100;
+
   // ------------------------------------------------------------------------
   // Resets
   // ------------------------------------------------------------------------
@@ -242,7 +246,7 @@ module datcor_logic (
     .start(fd_start), .length(fd_length), .done(fd_done), .count(fd_count)
   );
 
-  datcor_sequencer sequencer (
+  datcor_sequencer #(.FINE_RESET(FINE_HOLD)) sequencer (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .restart(restart), .clear_loss(clear_loss),
     .fine_hold(fine_hold), .fine_step(fine_step),
@@ -264,7 +268,7 @@ module datcor_logic (
     .open_found(scan_open_found)
   );
 
-  datcor_registers registers (
+  datcor_registers #(.FINE_HOLD_RESET(FINE_HOLD)) registers (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_write(reg_write), .reg_rdata(reg_rdata),
     .restart(restart), .clear_loss(clear_loss), .prbs_order(prbs_order), .pattern(pattern),

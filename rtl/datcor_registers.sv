@@ -2,7 +2,7 @@
 // datcor_registers.sv  register map
 // ============================================================================
 module datcor_registers #(
-  parameter logic [7:0] FINE_HOLD_RESET = 8'd96,
+  parameter logic [7:0] FINE_HOLD_RESET,
   parameter logic [7:0] FINE_STEP_RESET = 8'd83,
   parameter logic [3:0] RECENTRE_RESET  = 4'd4
 ) (

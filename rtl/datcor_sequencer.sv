@@ -2,7 +2,7 @@
 // datcor_sequencer.sv  band, frequency and phase acquisition with time-outs
 // ============================================================================
 module datcor_sequencer #(
-  parameter logic [7:0] FINE_RESET = 8'd96
+  parameter logic [7:0] FINE_RESET
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -10,7 +10,7 @@ from pathlib import Path
 
 UI = 1 / 1.5e9
 DT = 5e-12
-HOLD = 96
+HOLD = 100
 
 
 def rounded(value):

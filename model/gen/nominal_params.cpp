@@ -9,6 +9,8 @@
 
 #include <nlohmann/json.hpp>
 
+#include "../sim/logic.hpp"
+
 namespace {
 
 using Json = nlohmann::ordered_json;
@@ -72,7 +74,7 @@ int main(int argc, char** argv) {
   root["clocks"] = {{"ck90_ui", 0.505}, {"ck180_ui", 1.0}, {"ck270_ui", 1.51},
                     {"quadrature_error_ui", 0.01}, {"duty_pct", 50.5}};
 
-  // Ring: 32 bands from 640 to 900 MHz at the hold code 96, fine about 0.07%
+  // Ring: 32 bands from 640 to 900 MHz at fine's hold code, fine about 0.07%
   // a code with a little curvature, integ 0.019% a code.
   Json bands = Json::array();
   Json fines = Json::array();
@@ -84,7 +86,7 @@ int main(int argc, char** argv) {
     const double hold = 640e6 * std::pow(900.0 / 640.0, band / 31.0);
     Json row = Json::array();
     for (const auto& fine : fines) {
-      const double x = fine.get<int>() - 96;
+      const double x = fine.get<int>() - datcor::fine_hold_code;
       row.push_back(rounded(hold * (1 + 7e-4 * x + 2e-7 * x * x)));
     }
     table.push_back(row);

@@ -8,9 +8,12 @@
 
 namespace datcor {
 
+// FINE_HOLD of datcor_logic, the reset value of fine and of its register
+constexpr int fine_hold_code = 100;
+
 struct LogicOutputs {
   int band          = 16;
-  int fine          = 96;
+  int fine          = fine_hold_code;
   int integ         = 32;
   int mon_code      = 0;
   bool pd_en        = false;

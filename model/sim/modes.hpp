@@ -16,12 +16,14 @@ namespace datcor {
 namespace reg {
 constexpr int control      = 0x0;
 constexpr int status       = 0x1;
+constexpr int fine_hold    = 0x2;
 constexpr int scan_control = 0x6;
 constexpr int scan_low     = 0x7;
 constexpr int scan_high    = 0x8;
 constexpr int scan_count   = 0x9;
 constexpr int scan_open_lo = 0xA;
 constexpr int scan_open_hi = 0xB;
+constexpr int fine         = 0xD;
 constexpr int state_mask   = 0x07;
 constexpr int status_lock  = 0x08;
 constexpr int scan_busy    = 0x80;

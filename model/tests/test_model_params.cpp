@@ -13,7 +13,9 @@
 
 #include <nlohmann/json.hpp>
 
+#include "logic.hpp"
 #include "params.hpp"
+#include "ring.hpp"
 
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::WithinRel;
@@ -43,8 +45,15 @@ TEST_CASE("nominal parameter file loads with its values", "[model][params]") {
   CHECK(p.monitor_threshold.size() == 64);
   CHECK(p.bands.size() == 32);
   CHECK(p.fines.back() == 255);
-  CHECK_THAT(p.freq_hz[0][6], WithinRel(640e6, 1e-5));
-  CHECK_THAT(p.freq_hz[31][6], WithinRel(900e6, 1e-5));
+  CHECK(p.fines[6] == 96);
+  CHECK_THAT(p.freq_hz[0][6], WithinRel(640e6 * (1 - 7e-4 * 4 + 2e-7 * 16), 1e-6));
+  CHECK_THAT(p.freq_hz[31][6], WithinRel(900e6 * (1 - 7e-4 * 4 + 2e-7 * 16), 1e-6));
+
+  // fine's hold code lies between table points, where the curvature leaves
+  // 1e-5 of interpolation error
+  const datcor::RingTable table(p);
+  CHECK_THAT(table.frequency(0, datcor::fine_hold_code), WithinRel(640e6, 2e-5));
+  CHECK_THAT(table.frequency(31, datcor::fine_hold_code), WithinRel(900e6, 2e-5));
   CHECK_THAT(p.up_ratio, WithinRel(1.0104, 1e-12));
   CHECK_THAT(p.dn_ratio, WithinRel(0.9898, 1e-12));
 }

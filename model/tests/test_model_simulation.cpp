@@ -211,10 +211,20 @@ TEST_CASE("lane locks from reset around the logic and tracks", "[model][logic]")
   CHECK(again.time_us < 100);
 }
 
+TEST_CASE("logic starts with fine and FINE_HOLD at the hold code", "[model][logic]") {
+  REQUIRE(datcor::verilated_logic_built());
+  auto lane = datcor::make_lane(nominal(), datcor::LaneSetup{}, 1.0);
+  lane->run_for(0.4e-6);
+  REQUIRE(datcor::read_state(*lane) == 0);
+  CHECK(lane->outputs().fine == datcor::fine_hold_code);
+  CHECK(lane->read_register(datcor::reg::fine_hold) == datcor::fine_hold_code);
+  CHECK(lane->read_register(datcor::reg::fine) == datcor::fine_hold_code);
+}
+
 TEST_CASE("lane locks with the target in the top band", "[model][logic]") {
   REQUIRE(datcor::verilated_logic_built());
   const datcor::Params& p = nominal();
-  const auto scales = datcor::band_scales(p, 96);
+  const auto scales = datcor::band_scales(p, datcor::fine_hold_code);
   REQUIRE(scales.size() == 33);
   auto lane = datcor::make_lane(p, datcor::LaneSetup{}, scales[31]);
   const datcor::LockResult lock = datcor::run_to_lock(*lane, 150e-6);
@@ -226,15 +236,15 @@ TEST_CASE("band scales put the target inside each band and high in a gap", "[mod
   const datcor::Params& p = nominal();
   const datcor::RingTable table(p);
   const double target = 8 * p.reference_hz;
-  const auto scales = datcor::band_scales(p, 96);
+  const auto scales = datcor::band_scales(p, datcor::fine_hold_code);
   REQUIRE(scales.size() == 33);
   for (int band = 0; band < 31; ++band) {
-    CHECK(scales[band] * table.frequency(band, 96) < target);
-    CHECK(scales[band] * table.frequency(band + 1, 96) > target);
+    CHECK(scales[band] * table.frequency(band, datcor::fine_hold_code) < target);
+    CHECK(scales[band] * table.frequency(band + 1, datcor::fine_hold_code) > target);
   }
-  CHECK(scales[31] * table.frequency(31, 96) < target);
-  const double low = scales[32] * table.frequency(15, 96);
-  const double high = scales[32] * table.frequency(16, 96);
+  CHECK(scales[31] * table.frequency(31, datcor::fine_hold_code) < target);
+  const double low = scales[32] * table.frequency(15, datcor::fine_hold_code);
+  const double high = scales[32] * table.frequency(16, datcor::fine_hold_code);
   CHECK_THAT((target - low) / (high - low), WithinAbs(0.875, 1e-9));
 }
 

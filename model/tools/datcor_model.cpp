@@ -18,7 +18,6 @@ namespace {
 using datcor::print_figure;
 
 constexpr double lock_limit_s = 150e-6;
-constexpr int hold_code = 96;
 constexpr int eye_steps_per_ui = 64;
 
 struct Settings {
@@ -62,7 +61,7 @@ bool lock_mode(const datcor::Params& params, const Settings& settings, Speed& sp
   sweep.trace_path.clear();
   double worst = 0.0;
   int failures = 0;
-  const auto scales = datcor::band_scales(params, hold_code);
+  const auto scales = datcor::band_scales(params, datcor::fine_hold_code);
   for (double scale : scales) {
     speed.begin();
     auto run = datcor::make_lane(params, sweep, scale);

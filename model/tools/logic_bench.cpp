@@ -52,7 +52,6 @@ constexpr int reacquire = 0x40;
 
 enum State { start = 0, band = 1, frequency = 2, phase = 3, check = 4, locked = 5, wait = 6 };
 
-constexpr int hold_code       = 96;
 constexpr double lock_limit_s = 100e-6;
 constexpr double target_hz    = 750e6;
 
@@ -122,8 +121,8 @@ bool hold_lock(Simulation& lane, double seconds) {
 // band to band + 1, at the hold code.
 double scale_in_band(const datcor::Params& params, int band, double fraction) {
   const datcor::RingTable table(params);
-  const double low = table.frequency(band, hold_code);
-  const double high = table.frequency(band + 1, hold_code);
+  const double low = table.frequency(band, datcor::fine_hold_code);
+  const double high = table.frequency(band + 1, datcor::fine_hold_code);
   return target_hz / (low + fraction * (high - low));
 }
 

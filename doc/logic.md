@@ -48,6 +48,8 @@ The sequencer starts after reset and after a restart from CONTROL. The table giv
 | 5 | locked | 1024-cycle windows run on, integ is re-centred, checker errors count in ERRORS | to band (re-acquisition) on a window more than 4 counts off or integ at a rail for 16 words, and to wait on a 64-word window with fewer than 64 votes | |
 | 6 | wait | pd_en low, integ held, votes still counted, STATUS shows the loss of signal | to band (re-acquisition) on a window with at least 64 votes | |
 
+FINE_HOLD resets to 100, the fine code at which the ring bench places its bands, so the band search compares the same frequencies that the ring rows were met with.
+
 A time-out sets the timeout flag and freezes the sequencer in its state with band and fine held, pd_en low and integ held, until a restart from CONTROL. A reference outside every band ends in the frequency time-out, with band and fine at 31 and 255 or at 0 and 0. A silent link ends in the phase time-out, and a far end that sends no PRBS ends in the check time-out.
 
 While locked, integ is re-centred into fine. When the integ of a 64-word window is 48 or more, fine steps up one code and integ steps down by RECENTRE codes, and at 15 or less the other way round. The next two windows are then ignored, which covers the crossing of the step to the word domain. A re-acquisition from locked or wait reloads band 16 and FINE_HOLD on entry to band and returns from phase straight to locked, because the far end keeps sending payload that the checker would reject. Checker errors never drop lock.
@@ -67,7 +69,7 @@ The register map holds 16 addresses of 8 bits. Unlisted bits read 0. A write to 
 | | | 5 | 0 | read, write 1 to clear | loss of signal, set on leaving locked for wait |
 | | | 6 | 0 | read | re-acquisition in progress or done since the last restart |
 | | | 7 | 0 | read | margin scan busy |
-| 0x2 | FINE_HOLD | 7:0 | 96 | read/write | fine code during start and band |
+| 0x2 | FINE_HOLD | 7:0 | 100 | read/write | fine code during start and band |
 | 0x3 | FINE_STEP | 7:0 | 83 | read/write | fine codes per count of a 1024-cycle window, unsigned with 6 fraction bits (83 is 1.30) |
 | 0x4 | RECENTRE | 3:0 | 4 | read/write | integ codes worth one fine code |
 | 0x5 | ERRORS | 7:0 | 0 | read, write to clear | checker errors counted in check and locked, saturating at 255 |
@@ -81,7 +83,7 @@ The register map holds 16 addresses of 8 bits. Unlisted bits read 0. A write to 
 | 0xA | SCAN_OPEN_LOW | 5:0, 7 | 0 | read | lowest code of the scan with a count of 0, with bit 7 set when there is none |
 | 0xB | SCAN_OPEN_HIGH | 5:0, 7 | 0 | read | highest code of the scan with a count of 0, with bit 7 set when there is none |
 | 0xC | BAND | 4:0 | 16 | read | band |
-| 0xD | FINE | 7:0 | 96 | read | fine |
+| 0xD | FINE | 7:0 | 100 | read | fine |
 | 0xE | INTEG | 5:0 | 32 | read | integ at the end of the last 64-word window |
 | 0xF | VOTES | 7:0 | 0 | read | votes of the last 64-word window divided by 4, saturating at 255 |
 
@@ -115,7 +117,7 @@ The logic is checked by lint, by synthesis, by an Icarus reset test and by the l
 | Reset test | `bash benches/logic_reset.sh` | unknown_outputs 0 of 267948 output bits checked |
 | Known answers of the reset test and the PRBS blocks | `bash tb/test_logic.sh` | all pass (a forced unknown is counted, and missing figures or a broken build fail the reset test. At each order the checker finds no error in the generator's pattern, 3 for one flipped bit and 146 to 160 in 12 silent words) |
 | Logic bench | `bash benches/logic_bench.sh` | 26 cases, 0 failures, timeout_flagged 1 |
-| Planted fault (early and late votes swapped) | logic bench on a copy with tests/faults/logic_vote_sign.patch | 16 failures of 26 cases |
+| Planted fault (early and late votes swapped) | logic bench on a copy with tests/faults/logic_vote_sign.patch | 22 failures of 26 cases |
 
 The reset test releases rst_n between clock edges, with word_clk 0.7% off ref_clk and at an unrelated phase, reads every register, then resets and releases again while both clocks run. Every output bit is sampled on every falling edge of both clocks after each release. The test fails unless the sequencer leaves its start state.
 
@@ -136,7 +138,7 @@ The logic bench's cases are listed below. Every case starts from reset, away fro
 | prbs31_check | lock on PRBS31 and the exact error count of one flipped bit |
 | prbs_order_mismatch | PRBS7 with the checker at PRBS31 ends in the check time-out |
 | relock_on_payload | lock lost on a 3% ring step during payload, regained without check |
-| relock_after_drift | fine drifts 37 codes after lock, lock lost and regained |
+| relock_after_drift | fine drifts 39 codes after lock, lock lost and regained |
 | silent_after_lock | lock left within 1.2 us of silence, loss shown, wait without time-out for 100 us, lock regained when payload resumes |
 | errors_read_while_counting | ERRORS read every 0.2 us while 16 flipped bits arrive never goes down and ends at the exact count |
 | margin_read_while_counting | every code's count reads the same each time during a scan, with counts above 0 at both ends and just outside the open region |

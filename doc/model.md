@@ -78,7 +78,7 @@ datcor_model takes the parameter file and a mode and prints "name = value" lines
 
 | Mode | Runs | Prints |
 |---|---|---|
-| lock | lock at scale 1, then one lock with the target midway between each band and the next at fine 96 (32 runs), and one with it in the top quarter of the gap between bands 15 and 16 | band, fine, integ, lock_time_nominal_us, lock_time_us (worst), lock_runs, lock_failures |
+| lock | lock at scale 1, then one lock with the target midway between each band and the next at fine's hold code 100 (32 runs), and one with it in the top quarter of the gap between bands 15 and 16 | band, fine, integ, lock_time_nominal_us, lock_time_us (worst), lock_runs, lock_failures |
 | track | lock with random jitter, start the sinusoid at one of its zero crossings, count at least --bits bits | errors, tracked_bits, lock_losses, ppm, sj_uipp, sj_hz, rj_ui_rms, track_bits_per_cpu_second |
 | tolerance | sinusoid doubled from --sj's amplitude until a step fails (at most 6 steps, 8 UIpp at most), then 6 halvings; each step is a lock and --step-bits tracked bits with --rj | jitter_tolerance_uipp, tolerance_fail_uipp, tolerance_steps, step_bits |
 | eye | lock at scale 1, then the summer eye of 4000 PRBS7 bits with no jitter on a grid of 1/64 UI | eye_width_ui, eye_height_mv, eye_centre_s, band, fine, integ, locked |
@@ -117,7 +117,7 @@ tests/cases/model_nominal.json holds nominal tables set by hand for the model's 
 | linear, summer | gain 1 with 53 ps, summer 70 ps; hys_gain 1.2, lin_gain 0.5 |
 | samplers | offsets +2, -3, -1.5, +2.5 and +1 mV, aperture 15 ps |
 | clocks | ck90 0.505 UI, ck180 1.0 UI, ck270 1.51 UI |
-| ring | 32 bands from 640 to 900 MHz at fine 96 (about 1.1% apart), fine about 0.07% a code with slight curvature, integ 0.019% a code, up +1.04%, dn -1.02% |
+| ring | 32 bands from 640 to 900 MHz at fine 100 (about 1.1% apart), fine about 0.07% a code with slight curvature, integ 0.019% a code, up +1.04%, dn -1.02% |
 | bbpd | latency 1.773 ns (1.33 ck0 periods) |
 
 The table gives the model's figures on this file from runs of datcor_model. They come from the model on nominal tables, not from a corner, and the error counts are estimates that assume 0.3 UIpp of sinusoidal jitter at 1 MHz and 0.02 UI rms of random jitter, with no other noise.
