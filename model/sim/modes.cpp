@@ -3,6 +3,7 @@
 // ============================================================================
 #include "modes.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <ctime>
 #include <stdexcept>
@@ -52,6 +53,36 @@ std::vector<double> band_scales(const Params& params, int hold_code) {
   const double high = table.frequency(16, hold_code);
   scales.push_back(target / (low + 0.875 * (high - low)));
   return scales;
+}
+
+// ----------------------------------------------------------------------------
+// Lock sweep
+// ----------------------------------------------------------------------------
+void LockSweep::add(const LockResult& result) {
+  const double limit_us = sequencer_timeout_s * 1e6;
+  const bool failed = !result.locked || result.time_us > limit_us;
+  worst_us = std::max(worst_us, failed ? limit_us : result.time_us);
+  failures += failed ? 1 : 0;
+  ++runs;
+}
+
+LockSweep lock_sweep(const Params& params, const LaneSetup& setup) {
+  LockSweep sweep;
+  auto run = [&](const LaneSetup& lane_setup, double scale) {
+    const std::clock_t start = std::clock();
+    auto lane = make_lane(params, lane_setup, scale);
+    const LockResult result = run_to_lock(*lane, sequencer_timeout_s);
+    sweep.add(result);
+    sweep.bits += static_cast<double>(lane->bits_sent());
+    sweep.cpu_s += static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC;
+    return result;
+  };
+
+  sweep.nominal = run(setup, 1.0);
+  LaneSetup untraced = setup;
+  untraced.trace_path.clear();
+  for (double scale : band_scales(params, fine_hold_code)) run(untraced, scale);
+  return sweep;
 }
 
 // ----------------------------------------------------------------------------

@@ -54,9 +54,30 @@ std::unique_ptr<Simulation> make_lane(const Params& params, const LaneSetup& set
 
 LockResult run_to_lock(Simulation& lane, double limit_s);
 
+// Start and the time-outs of band, frequency, phase and check (1, 20, 70, 20
+// and 10 us). The logic flags its time-out by then, so no later lock comes.
+constexpr double sequencer_timeout_s = 121e-6;
+
 // Table scales that put the target inside each band in turn (midway to the
 // next band at the hold code) and then in the top quarter of a middle gap.
 std::vector<double> band_scales(const Params& params, int hold_code);
+
+// Lock runs counted together. A run not locked within the sequencer's
+// time-out is a failure and counts at that time.
+struct LockSweep {
+  LockResult nominal;      // the run at scale 1
+  double worst_us = 0.0;
+  int runs        = 0;
+  int failures    = 0;
+  double bits     = 0.0;
+  double cpu_s    = 0.0;
+
+  void add(const LockResult& result);
+};
+
+// Lock at scale 1, then at each of band_scales at fine's hold code, every
+// run stopped at the sequencer's time-out. Only the first run is traced.
+LockSweep lock_sweep(const Params& params, const LaneSetup& setup);
 
 struct TrackResult {
   bool locked = false;

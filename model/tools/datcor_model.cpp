@@ -17,7 +17,7 @@ namespace {
 
 using datcor::print_figure;
 
-constexpr double lock_limit_s = 150e-6;
+constexpr double lock_limit_s = datcor::sequencer_timeout_s;
 constexpr int eye_steps_per_ui = 64;
 
 struct Settings {
@@ -39,41 +39,29 @@ struct Speed {
     cpu += static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC;
     start = std::clock();
   }
+  void add(double more_bits, double more_cpu) {
+    bits += more_bits;
+    cpu += more_cpu;
+  }
   double per_second() const { return cpu > 0 ? bits / cpu : 0.0; }
 };
 
 // ----------------------------------------------------------------------------
 // Modes
 // ----------------------------------------------------------------------------
-// Returns false when the nominal lane never locks.
-bool lock_mode(const datcor::Params& params, const Settings& settings, Speed& speed) {
-  datcor::LaneSetup nominal = settings.setup;
-  speed.begin();
-  auto lane = datcor::make_lane(params, nominal, 1.0);
-  const datcor::LockResult first = datcor::run_to_lock(*lane, lock_limit_s);
-  speed.add(*lane);
-  print_figure("band", first.band);
-  print_figure("fine", first.fine);
-  print_figure("integ", first.integ);
+// A lane that cannot lock is a result here, not an error: its runs count as
+// failures and the codes of a failed run at scale 1 print as -1.
+void lock_mode(const datcor::Params& params, const Settings& settings, Speed& speed) {
+  const datcor::LockSweep sweep = datcor::lock_sweep(params, settings.setup);
+  speed.add(sweep.bits, sweep.cpu_s);
+  const datcor::LockResult& first = sweep.nominal;
+  print_figure("band", first.locked ? first.band : -1);
+  print_figure("fine", first.locked ? first.fine : -1);
+  print_figure("integ", first.locked ? first.integ : -1);
   print_figure("lock_time_nominal_us", first.time_us);
-
-  datcor::LaneSetup sweep = settings.setup;
-  sweep.trace_path.clear();
-  double worst = 0.0;
-  int failures = 0;
-  const auto scales = datcor::band_scales(params, datcor::fine_hold_code);
-  for (double scale : scales) {
-    speed.begin();
-    auto run = datcor::make_lane(params, sweep, scale);
-    const datcor::LockResult result = datcor::run_to_lock(*run, lock_limit_s);
-    speed.add(*run);
-    worst = std::max(worst, result.time_us);
-    if (!result.locked) ++failures;
-  }
-  print_figure("lock_time_us", worst);
-  print_figure("lock_runs", static_cast<double>(scales.size()));
-  print_figure("lock_failures", failures);
-  return first.locked;
+  print_figure("lock_time_us", sweep.worst_us);
+  print_figure("lock_runs", sweep.runs);
+  print_figure("lock_failures", sweep.failures);
 }
 
 bool track_mode(const datcor::Params& params, const Settings& settings, Speed& speed,
@@ -240,14 +228,14 @@ int main(int argc, char** argv) {
   try {
     Speed speed;
     bool ok = true;
-    if (mode == "lock") ok = lock_mode(params, settings, speed);
+    if (mode == "lock") lock_mode(params, settings, speed);
     if (mode == "track") ok = track_mode(params, settings, speed);
     if (mode == "tolerance") tolerance_mode(params, settings, speed);
     if (mode == "eye") ok = eye_mode(params, settings, speed);
     if (mode == "all") {
-      ok = lock_mode(params, settings, speed);
+      lock_mode(params, settings, speed);
       std::unique_ptr<datcor::Simulation> lane;
-      ok = track_mode(params, settings, speed, &lane) && ok;
+      ok = track_mode(params, settings, speed, &lane);
       if (ok && scan) margin_figures(*lane, params);
     }
     print_figure("bits_per_cpu_second", speed.per_second());

@@ -74,7 +74,7 @@ Once the logic asserts lock, each rx_word (bit 0 earliest) is compared with the 
 
 ## 8. Runs
 
-datcor_model takes the parameter file and a mode and prints "name = value" lines. It exits with 2 on a missing or garbled parameter file or argument and with 1 on a failed run (no lock at the nominal table, or an error during a run). The table lists the modes. Every lane run sends PRBS7 at --ppm with the random jitter of --rj. Lock runs stop at lock, at the time-out flag or after 150 us.
+datcor_model takes the parameter file and a mode and prints "name = value" lines. It exits with 2 on a missing or garbled parameter file or argument and with 1 when a run cannot give its figures (track, eye or all without a lock at scale 1, or an error during a run). The table lists the modes. Every lane run sends PRBS7 at --ppm with the random jitter of --rj. Lock runs stop at lock, at the time-out flag or 121 us after the release of rst_n. That is the sequencer's own time-out, the start time and the time-outs of band, frequency, phase and check added up (1, 20, 70, 20 and 10 us).
 
 | Mode | Runs | Prints |
 |---|---|---|
@@ -83,6 +83,16 @@ datcor_model takes the parameter file and a mode and prints "name = value" lines
 | tolerance | sinusoid doubled from --sj's amplitude until a step fails (at most 6 steps, 8 UIpp at most), then 6 halvings; each step is a lock and --step-bits tracked bits with --rj | jitter_tolerance_uipp, tolerance_fail_uipp, tolerance_steps, step_bits |
 | eye | lock at scale 1, then the summer eye of 4000 PRBS7 bits with no jitter on a grid of 1/64 UI | eye_width_ui, eye_height_mv, eye_centre_s, band, fine, integ, locked |
 | all | lock, track and, with --scan margin, the logic's margin scan of mon_code 0 to 63 against D0 | the above, margin_found, margin_open_low_code, margin_open_high_code, margin_mv |
+
+A lane that does not lock is a result of the lock mode, not an error, so the mode prints every figure and exits 0 when runs fail. A run that has not reached locked when it stops is a failure, and its lock time is taken as the sequencer's time-out, so a single failed run puts lock_time_us above 100 us. The table gives the lock figures.
+
+| Figure | Value |
+|---|---|
+| band, fine, integ | codes of the run at scale 1 at lock, -1 when that run failed |
+| lock_time_nominal_us | lock time of the run at scale 1 from the release of rst_n, the time-out when it failed |
+| lock_time_us | longest lock time over every run, the run at scale 1 included |
+| lock_runs | runs made, 34 |
+| lock_failures | runs not locked within the time-out |
 
 Every mode prints bits_per_cpu_second over all its lane runs. eye_centre_s runs from the 50% point of a driver edge to the centre of the summer eye of the bit that it starts. The defaults are --bits 1e6, --step-bits 1e6, --sj 0.3,1e6, --rj 0.02, jitter seed 1 and PRBS seed 127. --seed sets the jitter seed, and the PRBS seed to seed mod 127 plus 1.
 
@@ -120,19 +130,19 @@ tests/cases/model_nominal.json holds nominal tables set by hand for the model's 
 | ring | 32 bands from 640 to 900 MHz at fine 100 (about 1.1% apart), fine about 0.07% a code with slight curvature, integ 0.019% a code, up +1.04%, dn -1.02% |
 | bbpd | latency 1.773 ns (1.33 ck0 periods) |
 
-The table gives the model's figures on this file from runs of datcor_model. They come from the model on nominal tables, not from a corner, and the error counts are estimates that assume 0.3 UIpp of sinusoidal jitter at 1 MHz and 0.02 UI rms of random jitter, with no other noise.
+The table gives the model's figures on this file from runs of datcor_model: `make model-nominal` with PPM=300 and with PPM=-300 SCAN=margin, and the tolerance and eye modes with the default arguments. They come from the model on nominal tables, not from a corner, and the error counts are estimates that assume 0.3 UIpp of sinusoidal jitter at 1 MHz and 0.02 UI rms of random jitter, with no other noise.
 
 | Figure | Value |
 |---|---|
-| Codes after lock (band, fine, integ) | 13, 119, 30 to 31 |
+| Codes after lock (band, fine, integ) | 13, 122, 31 to 32 |
 | Lock time at scale 1 | 55.9 us |
-| Worst lock time over 33 runs (each band, one gap), failures | 55.9 us, 0 |
+| Worst lock time over 34 runs (scale 1, each band, one gap), failures | 55.9 us, 0 |
 | Errors in 1e7 tracked bits at +300 ppm | 0 |
 | Errors in 1e7 tracked bits at -300 ppm | 0 |
-| Jitter tolerance at 1 MHz, 1e6 bits a step | 4.2 UIpp (4.24 failed) |
+| Jitter tolerance at 1 MHz, 1e6 bits a step | 4.24 UIpp (4.28 failed) |
 | Summer eye width, height, centre | 0.97 UI, 480 mV, 495 ps |
 | Margin scan after tracking at -300 ppm (open mon_code, opening) | 2 to 61, 472 mV |
 
 ## 11. Speed and accuracy
 
-On the nominal file the command ran 5.2e5 to 5.6e5 bits a CPU second while tracking around the logic and 5.2e5 over a whole `all` run (25 CPU s for 1e7 tracked bits, the lock runs and the margin scan), against the 2e5 needed. The speed is printed by every run, met or not. A grid of 1/32 UI runs about 40% slower. Between grids of 1/16 and 1/64 UI the summer eye on the nominal file moves by one bin of 1/64 UI in width and by 5 ps in centre. With held codes and no jitter the locked lane samples 0.009 UI from the summer eye centre, with 0.024 UI rms of dither.
+In the runs of section 10 the command ran 4.6e5 to 5.3e5 bits a CPU second while tracking around the logic and 4.6e5 to 5.1e5 over a whole `all` run (26 to 29 CPU s for 1e7 tracked bits and the lock runs, with the margin scan in one of them), against the 2e5 needed. The machine was shared with other jobs during these runs. The speed is printed by every run, met or not. A grid of 1/32 UI runs about 40% slower. Between grids of 1/16 and 1/64 UI the summer eye on the nominal file moves by one bin of 1/64 UI in width and by 5 ps in centre. With held codes and no jitter the locked lane samples 0.009 UI from the summer eye centre, with 0.024 UI rms of dither.
