@@ -1,78 +1,175 @@
 * ============================================================================
-* bias_startup.spice  bias operating point, ramp and step start-up
+* bias_startup.spice  bias block power-up and stuck-state search
 * ============================================================================
+* Run in a folder holding header.spice (benches/header.sh CORNER) and a link
+* spice/ to the repository's spice folder.
 
 .include header.spice
-.include ../../spice/bias.spice
+.include spice/bias.spice
 
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
 
-Vramp vdd_ramp 0 dc {vdd} pwl(0 0 100n {vdd})
-Vstep vdd_step 0 dc {vdd} pwl(0 0 10n 0 10.02n {vdd})
+* ramps from a dead supply, 1 us and 10 ns
+Vslow vdd_slow 0 dc {vdd} pwl(0 0 1u {vdd})
+Vfast vdd_fast 0 dc {vdd} pwl(0 0 10n {vdd})
+
+* supply already up, nodes forced to candidate stuck states
+Voff     vdd_off     0 {vdd}
+Vamphigh vdd_amphigh 0 {vdd}
+Vamplow  vdd_amplow  0 {vdd}
 
 * ----------------------------------------------------------------------------
-* References under test, 2 pF gate load per output
+* Bias copies, 2 pF gate load per output
 * ----------------------------------------------------------------------------
 
-Xramp vdd_ramp 0 ramp_cml ramp_hys ramp_ring bias
-Xstep vdd_step 0 step_cml step_hys step_ring bias
+Xbslow    vdd_slow    0 slow_cml    slow_hys    slow_ring    bias
+Xbfast    vdd_fast    0 fast_cml    fast_hys    fast_ring    bias
+Xboff     vdd_off     0 off_cml     off_hys     off_ring     bias
+Xbamphigh vdd_amphigh 0 amphigh_cml amphigh_hys amphigh_ring bias
+Xbamplow  vdd_amplow  0 amplow_cml  amplow_hys  amplow_ring  bias
 
-Cl1   ramp_cml  0 2p
-Cl2   ramp_hys  0 2p
-Cl3   ramp_ring 0 2p
-Cl4   step_cml  0 2p
-Cl5   step_hys  0 2p
-Cl6   step_ring 0 2p
+Cslow_cml      slow_cml       0 2p
+Cslow_hys      slow_hys       0 2p
+Cslow_ring     slow_ring      0 2p
+Cfast_cml      fast_cml       0 2p
+Cfast_hys      fast_hys       0 2p
+Cfast_ring     fast_ring      0 2p
+Coff_cml       off_cml        0 2p
+Coff_hys       off_hys        0 2p
+Coff_ring      off_ring       0 2p
+Camphigh_cml   amphigh_cml    0 2p
+Camphigh_hys   amphigh_hys    0 2p
+Camphigh_ring  amphigh_ring   0 2p
+Camplow_cml    amplow_cml     0 2p
+Camplow_hys    amplow_hys     0 2p
+Camplow_ring   amplow_ring    0 2p
+
+* core off, pull-up node high as it would sit with n1 at ground
+.ic v(xboff.n1)=0 v(xboff.src)=0 v(xboff.p1)={vdd} v(xboff.su)={vdd}
+.nodeset v(xboff.n1)=0 v(xboff.src)=0 v(xboff.p1)={vdd} v(xboff.su)={vdd}
+
+* Vbe/R amplifier railed high and low
+.ic v(xbamphigh.aout)={vdd} v(xbamphigh.vrr)={vdd-0.5}
+.nodeset v(xbamphigh.aout)={vdd} v(xbamphigh.vrr)={vdd-0.5}
+.ic v(xbamplow.aout)=0 v(xbamplow.vrr)=0 v(xbamplow.pvr)={vdd}
+.nodeset v(xbamplow.aout)=0 v(xbamplow.vrr)=0 v(xbamplow.pvr)={vdd}
 
 * ----------------------------------------------------------------------------
-* Mirror check, 10 um at L 0.5 per output
+* Output currents, copies of each output diode at 0.9 V
 * ----------------------------------------------------------------------------
 
-Vm1   d1 0 0.9
-Vm2   d2 0 0.9
-Vm3   d3 0 0.9
-XM1   d1 ramp_cml  0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XM2   d2 ramp_hys  0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XM3   d3 ramp_ring 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+.subckt sense cml hys ring
+Vcml  dcml  0 0.9
+Vhys  dhys  0 0.9
+Vring dring 0 0.9
+XMC   dcml  cml  0 0 sky130_fd_pr__nfet_01v8 W=15  L=0.5 nf=2 ad=2.175 as=4.35  pd=15.58 ps=31.16
+XMH   dhys  hys  0 0 sky130_fd_pr__nfet_01v8 W=15  L=0.5 nf=2 ad=2.175 as=4.35  pd=15.58 ps=31.16
+XMR   dring ring 0 0 sky130_fd_pr__nfet_01v8 W=7.5 L=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+.ends sense
+
+Xsslow     slow_cml     slow_hys     slow_ring     sense
+Xsfast     fast_cml     fast_hys     fast_ring     sense
+Xsoff      off_cml      off_hys      off_ring      sense
+Xsamphigh  amphigh_cml  amphigh_hys  amphigh_ring  sense
+Xsamplow   amplow_cml   amplow_hys   amplow_ring   sense
 
 .control
 set num_threads=1
 set noaskquit
+set width=200
 
-* operating point
-save all @m.xramp.xnc.msky130_fd_pr__nfet_01v8[id]
+* ----------------------------------------------------------------------------
+* Operating points
+* ----------------------------------------------------------------------------
+
+* The nodesets start Newton at each stuck candidate. A copy that settles
+* away from the plain copy's currents has found a second state.
 op
-let supply_ua    = -i(vramp) * 1e6
-let diode_ua_um  = @m.xramp.xnc.msky130_fd_pr__nfet_01v8[id] * 1e6 / 15
-let mirror_ua_um = -i(vm1) * 1e6 / 10
-print v(ramp_cml) v(ramp_hys) v(ramp_ring) v(xramp.p1) v(xramp.su)
-print supply_ua diode_ua_um mirror_ua_um
+echo "operating point, uA"
+echo "copy  cml  hys  ring"
+let op_worst_pct = 0
+foreach copy slow fast off amphigh amplow
+  foreach out cml hys ring
+    let {$out}_{$copy} = -i(v.xs{$copy}.v{$out}) * 1e6
+  end
+  let cml = cml_{$copy}
+  let hys = hys_{$copy}
+  let ring = ring_{$copy}
+  echo "$copy $&cml $&hys $&ring"
+  foreach out cml hys ring
+    let deviation = abs({$out}_{$copy} / {$out}_slow - 1) * 100
+    if deviation > op_worst_pct
+      let op_worst_pct = deviation
+    end
+  end
+end
+echo "op_worst_pct $&op_worst_pct"
+let vdd_top = v(vdd_slow)
+set vdd_top = $&vdd_top
+setplot const
+foreach out cml hys ring
+  let {$out}_final = op1.{$out}_slow
+end
 
-* transient from a dead supply
-tran 0.2n 2u uic
-meas tran ramp_final find v(ramp_cml) at=1.9u
-meas tran step_final find v(step_cml) at=1.9u
-meas tran ring_final find v(ramp_ring) at=1.9u
-let ramp_target = 0.98 * ramp_final
-let step_target = 0.98 * step_final
-meas tran ramp_settle_s when v(ramp_cml)=$&ramp_target rise=1
-meas tran step_settle_s when v(step_cml)=$&step_target rise=1
-let step_delay_ns = (step_settle_s - 10.02e-9) * 1e9
-print step_delay_ns
-meas tran ramp_peak max v(ramp_cml) from=100n to=2u
-meas tran step_peak max v(step_cml) from=10n to=2u
-let ramp_overshoot_mv = (ramp_peak - ramp_final) * 1e3
-let step_overshoot_mv = (step_peak - step_final) * 1e3
-print ramp_overshoot_mv step_overshoot_mv
+* ----------------------------------------------------------------------------
+* Supply swept up from zero
+* ----------------------------------------------------------------------------
 
-* supply sensitivity of the mirrored density over +-5%
-dc vramp 1.6 2.0 0.01
-let density = -i(vm1) / 10e-6
-meas dc density_low  find density at=1.71
-meas dc density_high find density at=1.89
-let density_pct_per_v = (density_high - density_low) / (0.5 * (density_high + density_low)) / 0.18 * 100
-print density_pct_per_v
+* The sweep runs before the transient. Run after it in the same session, it
+* ended at a point with the pnp's Vbe far below its bias current's value.
+
+dc vslow 0 $vdd_top 0.01
+let supply = v(vdd_slow)
+let last = length(supply) - 1
+let top = supply[last]
+echo "supply swept up to $&top V"
+echo "output end_ua error_pct"
+let sweep_worst_pct = 0
+foreach out cml hys ring
+  let current = -i(v.xsslow.v{$out}) * 1e6
+  let end_ua = current[last]
+  let end_pct = abs(end_ua / const.{$out}_final - 1) * 100
+  echo "$out $&end_ua $&end_pct"
+  if end_pct > sweep_worst_pct
+    let sweep_worst_pct = end_pct
+  end
+end
+echo "sweep_worst_pct $&sweep_worst_pct"
+
+* ----------------------------------------------------------------------------
+* Power-up and forced states
+* ----------------------------------------------------------------------------
+
+* Settling is the last time an output current lies more than 1% from the
+* working point, counted from the start of the supply ramp. A settle time of
+* -1 means the current never came within 1%.
+tran 1n 20u uic
+echo "transient, uA and us"
+echo "copy output end_ua error_pct settle_us"
+let tran_worst_pct = 0
+let tran_worst_us = 0
+foreach copy slow fast off amphigh amplow
+  foreach out cml hys ring
+    let current = -i(v.xs{$copy}.v{$out}) * 1e6
+    let error = abs(current / const.{$out}_final - 1)
+    let last = length(current) - 1
+    let end_ua = current[last]
+    let end_pct = error[last] * 100
+    let settle = -1
+    meas tran settle when error=0.01 cross=last
+    let settle_us = settle * 1e6
+    echo "$copy $out $&end_ua $&end_pct $&settle_us"
+    if end_pct > tran_worst_pct
+      let tran_worst_pct = end_pct
+    end
+    if settle_us > tran_worst_us
+      let tran_worst_us = settle_us
+    end
+  end
+end
+echo "tran_worst_pct $&tran_worst_pct"
+echo "tran_worst_settle_us $&tran_worst_us"
 .endc
 .end
