@@ -6,6 +6,8 @@
 # monitor, divider and demux in $SIGNOFF_NETLIST. It prints "name = value"
 # lines and exits non-zero when a simulation or a measurement fails.
 
+import bisect
+import math
 import pathlib
 import re
 import subprocess
@@ -36,6 +38,8 @@ FIRST_WORD_PERIOD = 5
 STOP_PERIODS = 15
 MAX_LATENCY_PERIODS = 8
 STEP_S = 10e-12
+CURRENT_FILE = "demux_current.txt"
+MIN_CURRENT_WORDS = 2
 
 # Stream and its slot in the period: the samplers take ck0, ck90, ck180 and
 # ck270, the monitor ck0 (streams.spice holds the wiring)
@@ -240,10 +244,94 @@ def slot_source(bits, vdd):
             f"Vin_n in_ns 0 pwl({pwl(points_n, -1)})"]
 
 
-def main_deck(header, netlist, vdd, bits, stop):
+def metered_streams(text):
+    # Gives each demultiplexer its own supply node behind a 0 V source, so
+    # its current can be read apart from the samplers' and the divider's.
+    lines, meters = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("xdmx_") and words[-1].lower() == "demux":
+            if len(words) != 12 or words[-3:-1] != ["vdd", "0"]:
+                raise BenchError(f"demultiplexer line not understood: {line.strip()}")
+            stream = words[0][len("xdmx_"):].lower()
+            node = f"vdd_dmx_{stream}"
+            lines.append(" ".join(words[:-3] + [node, "0", "demux"]))
+            lines.append(f"Vi_dmx_{stream} vdd {node} 0")
+            meters.append(stream)
+        else:
+            lines.append(line)
+    if sorted(meters) != sorted(stream for stream, _ in STREAMS):
+        raise BenchError(f"streams.spice holds demultiplexers {meters}, not one a stream")
+    return "\n".join(lines) + "\n"
+
+
+def read_currents(path, streams):
+    # Supply current of each demultiplexer from the wrdata table, in amperes
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    rows = [row.split() for row in path.read_text().splitlines() if row.strip()]
+    if len(rows) < 3:
+        raise BenchError(f"{path.name} holds no current samples")
+    names = [name.lower() for name in rows[0]]
+    if names[0] != "time":
+        raise BenchError(f"{path.name} has no vector names")
+    keys = [name.removeprefix("i(").removesuffix(")").removesuffix("#branch") for name in names]
+    columns = [[] for _ in names]
+    for number, words in enumerate(rows[1:], start=2):
+        if len(words) != len(names):
+            raise BenchError(f"{path.name}:{number} has {len(words)} fields, not {len(names)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"{path.name}:{number} is not numeric")
+        for column, value in zip(columns, values):
+            column.append(value)
+    currents = {}
+    for stream in streams:
+        key = f"vi_dmx_{stream}"
+        if key not in keys:
+            raise BenchError(f"{path.name} holds no current of demultiplexer {stream}")
+        currents[stream] = columns[keys.index(key)]
+    return columns[0], currents
+
+
+def mean_current(times, values, start, stop):
+    # Trapezoidal mean over [start, stop], the ends interpolated
+    if not stop > start:
+        raise BenchError(f"averaging window {start:g} to {stop:g} s is empty")
+    if len(times) != len(values) or len(times) < 2:
+        raise BenchError("current samples and times do not pair up")
+    if start < times[0] or stop > times[-1]:
+        raise BenchError(f"averaging window {start:g} to {stop:g} s leaves the run")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError("current sample times do not rise")
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError("a current sample is not finite")
+
+    def at(time):
+        index = bisect.bisect_right(times, time) - 1
+        index = min(max(index, 0), len(times) - 2)
+        share = (time - times[index]) / (times[index + 1] - times[index])
+        return values[index] + share * (values[index + 1] - values[index])
+
+    points = [(start, at(start))]
+    points += [(time, value) for time, value in zip(times, values) if start < time < stop]
+    points.append((stop, at(stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def worst_current(currents):
+    if not currents:
+        raise BenchError("no demultiplexer current to compare")
+    stream = max(currents, key=currents.get)
+    return stream, currents[stream]
+
+
+def main_deck(header, netlist, vdd, bits, stop, streams):
     lines = ["* demux bench, five streams from their samplers",
              f".include {header}", f".include {netlist}",
-             f".include {DECKS / 'streams.spice'}",
+             f".include {streams}",
              f"Vvdd vdd 0 {vdd}"]
     for index, clock in enumerate(("ck0", "ck90", "ck180", "ck270")):
         delay = FIRST_CK0_S + index * SLOT_S - CLOCK_EDGE_S / 2
@@ -255,6 +343,8 @@ def main_deck(header, netlist, vdd, bits, stop):
         lines.append(f"Vmon{index} mon{index} 0 {((code >> index) & 1) * vdd}")
     lines.append(".control")
     lines += ["set num_threads=1", f"tran {STEP_S} {stop}", f"let vh = {vdd / 2}"]
+    lines += ["set wr_singlescale", "set wr_vecnames",
+              f"wrdata {CURRENT_FILE} " + " ".join(f"i(vi_dmx_{stream})" for stream, _ in STREAMS)]
 
     # word clock edges, then per stream and tap the last change before each
     # word register edge and the first after it
@@ -296,7 +386,10 @@ def main():
     stop = FIRST_CK0_S + STOP_PERIODS * PERIOD_S
     slots = int(stop / SLOT_S) + 8
     bits = prbs(PRBS_ORDER, PRBS_SEED, slots)
-    deck = write_deck(folder, "demux.spice", main_deck(header, netlist, vdd, bits, stop))
+    streams = folder / "streams_metered.spice"
+    streams.write_text(metered_streams((DECKS / "streams.spice").read_text()))
+    (folder / CURRENT_FILE).unlink(missing_ok=True)
+    deck = write_deck(folder, "demux.spice", main_deck(header, netlist, vdd, bits, stop, streams))
     values = printed(ngspice(deck, folder))
 
     # Words whose sampling instant lies inside the run and whose bits were
@@ -367,16 +460,34 @@ def main():
         setup_slack[stream] = min(before) * 1e12
         hold_slack[stream] = min(after) * 1e12
 
+    # Supply current over the whole word periods between measured div4 edges
+    edges = []
+    for word in range(1, WORDS + 3):
+        if f"div4_{word}" not in values:
+            break
+        edges.append(values[f"div4_{word}"])
+    if len(edges) - 1 < MIN_CURRENT_WORDS:
+        raise BenchError(f"only {max(len(edges) - 1, 0)} whole word periods in the run for the current")
+    times, currents = read_currents(folder / CURRENT_FILE, [stream for stream, _ in STREAMS])
+    current_ma = {stream: mean_current(times, currents[stream], edges[0], edges[-1]) * 1e3
+                  for stream, _ in STREAMS}
+    for stream, value in current_ma.items():
+        if not value > 0:
+            raise BenchError(f"demultiplexer {stream} draws {value:g} mA, not a supply current")
+
     report = [("setup_margin_ps", min(setup_slack.values()) - setup_time * 1e12),
               ("hold_margin_ps", min(hold_slack.values()) - hold_time * 1e12),
               ("errors", errors),
               ("compared_bits", compared),
               ("latency_periods", latency),
               ("flop_setup_ps", setup_time * 1e12),
-              ("flop_hold_ps", hold_time * 1e12)]
+              ("flop_hold_ps", hold_time * 1e12),
+              ("current_ma", worst_current(current_ma)[1]),
+              ("current_words", len(edges) - 1)]
     for stream, _ in STREAMS:
         report.append((f"setup_slack_{stream}_ps", setup_slack[stream]))
         report.append((f"hold_slack_{stream}_ps", hold_slack[stream]))
+        report.append((f"current_{stream}_ma", current_ma[stream]))
     for name, value in report:
         print(f"{name} = {value:.6g}")
 
