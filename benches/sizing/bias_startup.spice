@@ -117,8 +117,9 @@ end
 * Supply swept up from zero
 * ----------------------------------------------------------------------------
 
-* The sweep runs before the transient. Run after it in the same session, it
-* ended at a point with the pnp's Vbe far below its bias current's value.
+* The sweep runs before the transient. Run after it in the same session
+* without a reset, it ended with the pnp's Vbe 0.06 to 0.4 V low at tt,
+* a point that a reset before the sweep does not reproduce.
 
 dc vslow 0 $vdd_top 0.01
 let supply = v(vdd_slow)
