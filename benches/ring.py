@@ -29,7 +29,7 @@ INTEG_MID = 32
 # largest relative steps are the first of each segment.
 STEP_PAIRS = ((0, 1), (16, 17))
 LSB_BANDS = (0, BAND_TOP)
-PARALLEL = 1
+PARALLEL = 2
 
 
 def point(band, fine, integ=INTEG_MID, up=0, dn=0):
@@ -51,43 +51,49 @@ class Runs:
         self.vdd = float(environment("SIGNOFF_VDD"))
         self.temp = float(environment("SIGNOFF_TEMP"))
         self.figures = {}
-        self.sessions = 0
+        self.clocks = {}
+        self.batches = 0
         self.points = 0
 
-    def batch(self, wanted):
+    def batch(self, wanted, clocks=False):
         # wanted maps a temperature to a list of codes. Codes measured
-        # before are skipped, and each temperature runs as one session.
-        jobs = []
+        # before are skipped. Each temperature's codes are shared out among
+        # the parallel sessions, and clocks asks for clock figures.
+        store = self.clocks if clocks else self.figures
+        tasks = []
+        self.batches += 1
         for temp, codes in wanted.items():
             fresh = []
             for code in codes:
-                if (temp, key(code)) not in self.figures and code not in fresh:
+                if (temp, key(code)) not in store and code not in fresh:
                     fresh.append(code)
-            if fresh:
-                self.sessions += 1
-                folder = self.folder / f"session_{self.sessions:02d}_{temp:g}"
-                jobs.append((temp, fresh, folder))
+            parts = PARALLEL if len(fresh) >= 2 * PARALLEL else 1
+            for part, group in enumerate(ring_runs.shares(list(range(len(fresh))), parts)):
+                if group:
+                    folder = self.folder / f"batch_{self.batches:02d}_{temp:g}_{part}"
+                    tasks.append((temp, [fresh[index] for index in group], folder))
 
-        def run(job):
-            temp, codes, folder = job
+        def run(task):
+            temp, codes, folder = task
             return temp, codes, ring_runs.measure(folder, self.header, self.netlist, self.vdd,
-                                                  codes, temp=temp)
+                                                  codes, temp=temp, clocks=clocks)
 
         with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
-            finished = list(pool.map(run, jobs))
+            finished = list(pool.map(run, tasks))
         for temp, codes, results in finished:
             self.points += len(codes)
             for code, result in zip(codes, results):
-                self.figures[(temp, key(code))] = result
-
-        # Points too slow for the short transient ran in a second session.
-        self.sessions += sum(1 for job in jobs if (job[2] / "long").exists())
+                store[(temp, key(code))] = result
 
     def freq(self, temp, code):
         return self.figures[(temp, key(code))]["freq_hz"]
 
-    def get(self, temp, code):
-        return self.figures[(temp, key(code))]
+    def get_clocks(self, temp, code):
+        self.batch({temp: [code]}, clocks=True)
+        return self.clocks[(temp, key(code))]
+
+    def sessions(self):
+        return sum(1 for _ in self.folder.rglob("*.log"))
 
 
 def pct(ratio):
@@ -111,38 +117,46 @@ def band_search(runs, temps):
 
 
 def fine_search(runs, bands, lsbs):
-    # Fine code nearest the target at each temperature. The first guess
-    # steps from the hold code by the fine LSB measured nearest that band,
-    # then three codes around it are run until two of them bracket the
-    # target.
+    # Fine code nearest the target at each temperature. The first pair of
+    # codes brackets the code predicted from the hold code by the fine LSB
+    # measured nearest that band. A pair that misses the target predicts the
+    # next pair from its own step.
     guesses = {}
     for temp, band in bands.items():
         start = runs.freq(temp, point(band, FINE_HOLD))
         nearest = min(lsbs[temp], key=lambda entry: abs(entry[0] - band))[1]
-        guess = FINE_HOLD + round(math.log(TARGET_HZ / start) / math.log(1.0 + nearest / 100.0))
-        guesses[temp] = min(max(guess, 1), FINE_TOP - 1)
+        guesses[temp] = FINE_HOLD + math.log(TARGET_HZ / start) / math.log(1.0 + nearest / 100.0)
 
     fines = {}
-    for _ in range(6):
-        pending = {temp: guess for temp, guess in guesses.items() if temp not in fines}
+    tried = {temp: set() for temp in bands}
+    for _ in range(8):
+        pending = {}
+        for temp, guess in guesses.items():
+            if temp not in fines:
+                pending[temp] = min(max(math.floor(guess), 0), FINE_TOP - 1)
         if not pending:
             break
-        runs.batch({temp: [point(bands[temp], code) for code in (guess - 1, guess, guess + 1)]
-                    for temp, guess in pending.items()})
-        for temp, guess in pending.items():
-            codes = (guess - 1, guess, guess + 1)
-            freqs = [runs.freq(temp, point(bands[temp], code)) for code in codes]
-            if freqs[0] <= TARGET_HZ <= freqs[2]:
-                fines[temp] = min(codes, key=lambda code: abs(runs.freq(temp, point(bands[temp], code))
-                                                              - TARGET_HZ))
-            elif freqs[2] < TARGET_HZ:
-                if guess + 1 >= FINE_TOP:
-                    raise BenchError(f"fine does not reach the target at band {bands[temp]}, {temp:g} C")
-                guesses[temp] = min(guess + 2, FINE_TOP - 1)
-            else:
-                if guess - 1 <= 0:
-                    raise BenchError(f"fine does not reach the target at band {bands[temp]}, {temp:g} C")
-                guesses[temp] = max(guess - 2, 1)
+        runs.batch({temp: [point(bands[temp], code), point(bands[temp], code + 1)]
+                    for temp, code in pending.items()})
+        for temp, code in pending.items():
+            low = runs.freq(temp, point(bands[temp], code))
+            high = runs.freq(temp, point(bands[temp], code + 1))
+            if low <= TARGET_HZ <= high:
+                fines[temp] = code if TARGET_HZ - low <= high - TARGET_HZ else code + 1
+                continue
+            if (high < TARGET_HZ and code + 1 >= FINE_TOP) or (low > TARGET_HZ and code <= 0):
+                raise BenchError(f"fine does not reach the target at band {bands[temp]}, {temp:g} C")
+            if high <= low:
+                raise BenchError(f"fine {code + 1} is not above fine {code} at band {bands[temp]}, "
+                                 f"{temp:g} C")
+            tried[temp].add(code)
+            guess = code + math.log(TARGET_HZ / low) / math.log(high / low)
+            step = math.floor(guess)
+
+            # A pair already run would repeat itself, so step past it.
+            if step in tried[temp]:
+                guess = code + (1 if high < TARGET_HZ else -1)
+            guesses[temp] = guess
     missing = [temp for temp in bands if temp not in fines]
     if missing:
         raise BenchError(f"fine search did not bracket the target at {missing} C")
@@ -223,7 +237,10 @@ def main():
     integ_low = runs.freq(corner_temp, point(band, fine, 0))
     integ_high = runs.freq(corner_temp, point(band, fine, INTEG_TOP))
     highest = max(runs.freq(temp, point(BAND_TOP, FINE_TOP, INTEG_TOP, up=1)) for temp in (corner_temp, -40.0))
-    clocks = runs.get(corner_temp, lock)
+
+    # Clock figures at the lock, the one point with the real sampler and
+    # monitor loads
+    clocks = runs.get_clocks(corner_temp, lock)
 
     # Figures
     name = {-40: "m40", 27: "27", 105: "105"}
@@ -254,7 +271,7 @@ def main():
     print(f"ck90_ui = {clocks['ck90_ui']:.5f}")
     print(f"ck180_ui = {clocks['ck180_ui']:.5f}")
     print(f"ck270_ui = {clocks['ck270_ui']:.5f}")
-    print(f"ngspice_runs = {runs.sessions}")
+    print(f"ngspice_runs = {runs.sessions()}")
     print(f"ring_points = {runs.points}")
 
 

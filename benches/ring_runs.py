@@ -2,9 +2,12 @@
 # ring_runs.py  ring runs at fixed codes with lane loads
 # ============================================================================
 
+import concurrent.futures
 import math
 import pathlib
+import re
 import subprocess
+import threading
 
 RATE_HZ = 1.5e9
 UI_S = 1.0 / RATE_HZ
@@ -13,10 +16,15 @@ UI_S = 1.0 / RATE_HZ
 # Run plan
 # ----------------------------------------------------------------------------
 STEP_S = 5e-12
-STOP_S = 11e-9
-LONG_STOP_S = 22e-9
-FROM_S = 4.5e-9
+HOLD_S = 2.5e-9
+RELEASE_S = 1.5e-9
+FROM_S = 4e-9
 MIN_PERIODS = 2
+CLOCK_PERIODS = 3
+STOP_S = 16e-9
+LONG_STOP_S = 32e-9
+HELD_NODES = ("ctlp", "ctln", "fb", "ffb")
+HOLD_FARADS = 100e-12
 
 CODE_WIDTHS = (("band", 5), ("fine", 8), ("integ", 6))
 CLOCKS = ("ck0", "ck90", "ck180", "ck270")
@@ -89,6 +97,60 @@ Cw_up    up    0 10f
 Cw_dn    dn    0 10f
 """
 
+# Frequency-only points. The bias block's output stands as a source at its
+# own operating point, and the sampler and monitor clock gates as
+# capacitance at 1.7 fF/um (11.7 um a sampler, 32 um the monitor). A point
+# runs 2.7 times faster, and its frequency moved by 0.001% at most.
+LIGHT_CIRCUIT = """\
+Vvdd vdd 0 {vdd}
+
+* ring with the lane's bias level, buffer and clock loads
+Vnbias nbias_ring 0 {nbias}
+Xring  band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
++      integ0 integ1 integ2 integ3 integ4 integ5 up dn nbias_ring
++      ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
+Xckbuf ph0 ph2 ph4 ph6 ck0 ck90 ck180 ck270 vdd 0 clock_buffer
+
+* sampler and monitor clock inputs
+Cin_ck0   ck0   0 74f
+Cin_ck90  ck90  0 20f
+Cin_ck180 ck180 0 20f
+Cin_ck270 ck270 0 20f
+
+* flip-flop clocks of the detector, divider and demultiplexers
+Cff_ck0   ck0   0 55f
+Cff_ck90  ck90  0 23f
+Cff_ck180 ck180 0 69f
+Cff_ck270 ck270 0 23f
+
+* wires between blocks, as in the lane
+Cw_ck0   ck0   0 20f
+Cw_ck90  ck90  0 20f
+Cw_ck180 ck180 0 20f
+Cw_ck270 ck270 0 20f
+Cw_up    up    0 10f
+Cw_dn    dn    0 10f
+"""
+
+BIAS_DECK = """\
+* ring_runs  bias block operating point
+.include {header}
+.include {netlist}
+{temp}
+Vvdd vdd 0 {vdd}
+Xbias vdd 0 nbias_cml nbias_hys nbias_ring bias
+.options klu
+.control
+set num_threads=1
+set numdgt=12
+op
+let level = v(nbias_ring)
+print level
+quit
+.endc
+.end
+"""
+
 
 def bits_of(value, width):
     return [(value >> index) & 1 for index in range(width)]
@@ -110,16 +172,22 @@ def code_levels(point, vdd):
     return levels
 
 
-def deck_text(header, netlist, vdd, points, temp, stop):
+def deck_text(header, netlist, vdd, points, temp, stop, nbias=None):
+    # nbias None runs the loaded deck, a level the light one
     lines = ["* ring_runs  ring at fixed codes",
              f".include {header}",
              f".include {netlist}"]
     if temp is not None:
         lines.append(f".temp {float(temp):g}")
-    lines.append(CIRCUIT.format(vdd=f"{vdd:.4f}",
-                                sum_p=f"{vdd - SUMMER_DROP_V + SUMMER_DIFF_V / 2:.4f}",
-                                sum_n=f"{vdd - SUMMER_DROP_V - SUMMER_DIFF_V / 2:.4f}",
-                                ohms=SUMMER_OHMS))
+    if nbias is None:
+        lines.append(CIRCUIT.format(vdd=f"{vdd:.4f}",
+                                    sum_p=f"{vdd - SUMMER_DROP_V + SUMMER_DIFF_V / 2:.4f}",
+                                    sum_n=f"{vdd - SUMMER_DROP_V - SUMMER_DIFF_V / 2:.4f}",
+                                    ohms=SUMMER_OHMS))
+        saved = CLOCKS
+    else:
+        lines.append(LIGHT_CIRCUIT.format(vdd=f"{vdd:.4f}", nbias=f"{nbias:.12g}"))
+        saved = CLOCKS[:1]
 
     # codes
     first = code_levels(points[0], vdd)
@@ -131,7 +199,21 @@ def deck_text(header, netlist, vdd, points, temp, stop):
     # the ring's feedback node charges too slowly from a cold start.
     lines.append(f".ic v(ph0)=0 v(ph4)={vdd:.4f}")
 
-    lines.append(".options klu")
+    # The first edges kick the starving rails, which recover in 1 to 3 ns,
+    # and the feedback nodes, which take far longer. Read from 4.5 ns
+    # without help, slow points came out up to 0.24% fast. Each of these
+    # nodes is held at its operating point by a large capacitor while the
+    # ring starts, and the hold's conductance then fades by 12 decades.
+    lines.append("* bias hold while the ring starts")
+    for node in HELD_NODES:
+        fade = f"exp(-27.6*min(max(time-{HOLD_S:g},0)/{RELEASE_S:g},1))"
+        lines += [f"Bhold_{node} xring.{node} held_{node} I=(v(xring.{node})-v(held_{node}))*{fade}",
+                  f"Chold_{node} held_{node} 0 {HOLD_FARADS:g}"]
+
+    # The run ends at the ck0 edge that completes the periods wanted.
+    periods = MIN_PERIODS if nbias is not None else CLOCK_PERIODS
+    lines.append(f".meas tran ring_end WHEN v(ck0)={vdd / 2:.4f} RISE={periods + 1} TD={FROM_S:g}")
+    lines.append(".options klu autostop")
     lines += [".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -141,7 +223,7 @@ def deck_text(header, netlist, vdd, points, temp, stop):
         for node, level in code_levels(point, vdd).items():
             lines.append(f"alter v{node} dc = {level:.4f}")
         lines += [f"tran {STEP_S:g} {stop:g} 0 {STEP_S:g}",
-                  f"wrdata point_{index} " + " ".join(f"v({name})" for name in CLOCKS),
+                  f"wrdata point_{index} " + " ".join(f"v({name})" for name in saved),
                   "set run_plot = $curplot",
                   "setplot const",
                   "destroy $run_plot"]
@@ -201,18 +283,30 @@ def next_after(edges, moment):
     return None
 
 
+def clock_edges(wave, name, vdd, start, needed):
+    if name not in wave:
+        raise RingRunError(f"{name} is missing from the waveform")
+    rises = crossings(wave["time"], wave[name], vdd / 2, True, start)
+    if len(rises) < needed + 1:
+        raise ShortRun(f"{name} has {max(len(rises) - 1, 0)} whole periods, fewer than {needed}")
+    return rises
+
+
+def frequency(wave, vdd, start):
+    # mean period of ck0 over the whole rising edges after start
+    ck0 = clock_edges(wave, CLOCKS[0], vdd, start, MIN_PERIODS)
+    figures = {"freq_hz": (len(ck0) - 1) / (ck0[-1] - ck0[0])}
+    if not math.isfinite(figures["freq_hz"]):
+        raise RingRunError("freq_hz is not finite")
+    return figures
+
+
 def clock_figures(wave, vdd, start):
     time = wave["time"]
     rises, falls = {}, {}
     for name in CLOCKS:
-        if name not in wave:
-            raise RingRunError(f"{name} is missing from the waveform")
-        rises[name] = crossings(time, wave[name], vdd / 2, True, start)
+        rises[name] = clock_edges(wave, name, vdd, start, CLOCK_PERIODS if name == CLOCKS[0] else 1)
         falls[name] = crossings(time, wave[name], vdd / 2, False, start)
-        needed = MIN_PERIODS if name == CLOCKS[0] else 1
-        if len(rises[name]) < needed + 1:
-            raise ShortRun(f"{name} has {max(len(rises[name]) - 1, 0)} whole periods, "
-                           f"fewer than {needed}")
 
     ck0 = rises["ck0"]
     period = (ck0[-1] - ck0[0]) / (len(ck0) - 1)
@@ -269,31 +363,78 @@ def clock_figures(wave, vdd, start):
 
 
 # ----------------------------------------------------------------------------
-# Session
+# Sessions
 # ----------------------------------------------------------------------------
-def session(folder, header, netlist, vdd, points, temp, stop):
-    folder.mkdir(parents=True, exist_ok=True)
-    for index in range(len(points)):
-        (folder / f"point_{index}").unlink(missing_ok=True)
-
-    deck = folder / "ring_runs.spice"
-    deck.write_text(deck_text(header, netlist, vdd, points, temp, stop))
-    log = folder / "ring_runs.log"
+def run_ngspice(folder, deck_name, text):
+    deck = folder / deck_name
+    deck.write_text(text)
+    log = deck.with_suffix(".log")
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 stdout=stream, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise RingRunError(f"ngspice exited {result.returncode}; see {log}")
-    for line in log.read_text(errors="replace").splitlines():
+    lines = log.read_text(errors="replace").splitlines()
+    for line in lines:
         lowered = line.lower().strip()
         if lowered.startswith("error") or "timestep too small" in lowered \
-                or "simulation(s) aborted" in lowered or "no convergence" in lowered:
+                or "simulation(s) aborted" in lowered or "no convergence" in lowered \
+                or "singular matrix" in lowered:
             raise RingRunError(f"ngspice: {line.strip()}; see {log}")
+    return lines
 
+
+BIAS_LEVELS = {}
+BIAS_LOCK = threading.Lock()
+
+
+def bias_level(folder, header, netlist, vdd, temp):
+    # one operating point for every session at the same corner and temperature
+    with BIAS_LOCK:
+        found = (str(header), str(netlist), vdd, None if temp is None else float(temp))
+        if found not in BIAS_LEVELS:
+            BIAS_LEVELS[found] = solve_bias(folder, header, netlist, vdd, temp)
+        return BIAS_LEVELS[found]
+
+
+def solve_bias(folder, header, netlist, vdd, temp):
+    folder.mkdir(parents=True, exist_ok=True)
+    text = BIAS_DECK.format(header=header, netlist=netlist, vdd=f"{vdd:.4f}",
+                            temp="" if temp is None else f".temp {float(temp):g}")
+    found = [line for line in run_ngspice(folder, "bias_op.spice", text)
+             if re.match(r"\s*level\s*=", line)]
+    if len(found) != 1:
+        raise RingRunError(f"the bias operating point printed {len(found)} levels; see {folder}")
+    level = float(found[0].split("=")[1])
+    if not 0 < level < vdd:
+        raise RingRunError(f"nbias_ring at {level} V is outside the supply")
+    return level
+
+
+def check_held_nodes(netlist):
+    # A held node missing from the ring would be a new, floating node.
+    text = pathlib.Path(netlist).read_text(errors="replace")
+    body = re.search(r"^\.subckt\s+ring\s.*?^\.ends", text, re.I | re.M | re.S)
+    if body is None:
+        raise RingRunError(f"{netlist} holds no ring subcircuit")
+    words = set(re.findall(r"[\w.]+", body.group(0).lower()))
+    missing = [node for node in HELD_NODES if node not in words]
+    if missing:
+        raise RingRunError(f"the ring in {netlist} has no node {', '.join(missing)} to hold")
+
+
+def session(folder, header, netlist, vdd, points, temp, stop, nbias=None):
+    check_held_nodes(netlist)
+    folder.mkdir(parents=True, exist_ok=True)
+    for index in range(len(points)):
+        (folder / f"point_{index}").unlink(missing_ok=True)
+    run_ngspice(folder, "ring_runs.spice", deck_text(header, netlist, vdd, points, temp, stop, nbias))
+
+    reader = clock_figures if nbias is None else frequency
     results = []
     for index, point in enumerate(points):
         try:
-            figures = clock_figures(read_wave(folder / f"point_{index}"), vdd, FROM_S)
+            figures = reader(read_wave(folder / f"point_{index}"), vdd, FROM_S)
         except ShortRun as error:
             figures = error
         except RingRunError as error:
@@ -302,20 +443,66 @@ def session(folder, header, netlist, vdd, points, temp, stop):
     return results
 
 
-def measure(folder, header, netlist, vdd, points, temp=None):
-    if not points:
-        raise RingRunError("no points to run")
-    folder = pathlib.Path(folder)
-    vdd = float(vdd)
-    results = session(folder, header, netlist, vdd, points, temp, STOP_S)
+def measured(folder, header, netlist, vdd, points, temp, nbias):
+    results = session(folder, header, netlist, vdd, points, temp, STOP_S, nbias)
 
     # Points too slow for the short run are run once more, longer.
     slow = [index for index, figures in enumerate(results) if isinstance(figures, ShortRun)]
     if slow:
         again = session(folder / "long", header, netlist, vdd, [points[index] for index in slow],
-                        temp, LONG_STOP_S)
+                        temp, LONG_STOP_S, nbias)
         for index, figures in zip(slow, again):
             if isinstance(figures, ShortRun):
                 raise RingRunError(f"point {index} {dict(points[index])}: {figures}")
             results[index] = figures
+    return results
+
+
+def shares(indices, count):
+    # contiguous runs of nearly equal length
+    count = max(1, min(count, len(indices)))
+    size, extra = divmod(len(indices), count)
+    parts, start = [], 0
+    for part in range(count):
+        end = start + size + (1 if part < extra else 0)
+        parts.append(indices[start:end])
+        start = end
+    return parts
+
+
+def measure(folder, header, netlist, vdd, points, temp=None, clocks=True, jobs=1):
+    # clocks: True or False for every point, or the indices of the points
+    # that need clock figures. The others return freq_hz alone.
+    if not points:
+        raise RingRunError("no points to run")
+    if int(jobs) < 1:
+        raise RingRunError(f"jobs must be at least 1, not {jobs}")
+    folder = pathlib.Path(folder)
+    vdd = float(vdd)
+    if clocks is True or clocks is False:
+        wanted = set(range(len(points))) if clocks else set()
+    else:
+        wanted = {int(index) for index in clocks}
+        if not wanted <= set(range(len(points))):
+            raise RingRunError(f"clock indices {sorted(wanted)} fall outside {len(points)} points")
+
+    loaded = [index for index in range(len(points)) if index in wanted]
+    light = [index for index in range(len(points)) if index not in wanted]
+    nbias = bias_level(folder / "bias", header, netlist, vdd, temp) if light else None
+
+    tasks = [(folder / f"clocks_{part}", group, None) for part, group in enumerate(shares(loaded, jobs))
+             if group]
+    tasks += [(folder / f"freq_{part}", group, nbias) for part, group in enumerate(shares(light, jobs))
+              if group]
+
+    def run(task):
+        where, group, level = task
+        return group, measured(where, header, netlist, vdd, [points[index] for index in group],
+                               temp, level)
+
+    results = [None] * len(points)
+    with concurrent.futures.ThreadPoolExecutor(int(jobs)) as pool:
+        for group, figures in pool.map(run, tasks):
+            for index, value in zip(group, figures):
+                results[index] = value
     return results
