@@ -1,13 +1,15 @@
-=========================================
+===========================================
 Ring runs read before the bias rails settle
-=========================================
+===========================================
 
 Symptom
-  A ring run read the ring from 4.5 to 11 ns after a fresh start. Against
-  the same run carried on to 25 ns and read from 15 ns, it read fast by
-  0.23% at ss, band 0 and fine 0 (379 MHz), by 0.09% at tt, band 0 and
-  fine 0, by 0.04% at ss, band 16 and fine 100, and by 0.007 to 0.015% at
-  750 MHz and above. The fine step is 0.05 to 0.1%.
+  A ring run read the ring from 4.5 ns to the end of an 11 ns transient
+  after a fresh start, or of a 22 ns one where 11 ns gave fewer than two
+  periods. Against the same ring carried on to 25 ns and read from 15 ns,
+  the 4.5 to 11 ns reading was fast by 0.23% at ss, band 0 and fine 0
+  (379 MHz), by 0.09% at tt, band 0 and fine 0, by 0.04% at ss, band 16
+  and fine 100, and by 0.007 to 0.015% at 750 MHz and above. The fine step
+  is 0.05 to 0.1%.
 
 Cause
   The ring's first edges kick the starving rails ctlp and ctln by about
@@ -15,7 +17,7 @@ Cause
   1.1 ns at tt and band 16, 1.8 ns at band 0 and longer at ss. The feedback
   nodes fb and ffb take a smaller kick and recover over tens of ns, so at
   25 ns the ring still read 0.008% fast at tt and band 16. The operating
-  point itself is the settled state: ctlp settles within 0.02 mV of it.
+  point itself is the settled state, and ctlp settles within 0.02 mV of it.
 
   A code stepped within a running transient was tried in place of a fresh
   start. Fine 100 to 101 at tt moved ffb by 0.3 mV through the switch
@@ -33,10 +35,10 @@ Fix
   hold, the periods from 4 ns agree within 0.003% with those from 10 to
   16 ns at tt (bands 0 and 16), ss (band 0) and ff (band 31, fine 255).
 
-  The ring figures move by the bias that the earlier runs carried. At the
-  corner's own temperature, the 14 points of the check in the ring bench
-  runtime note moved by up to 0.10% at tt, 0.06% at ss and 0.04% at ff,
-  most at the lowest frequencies.
+  The ring figures move by the bias that the earlier runs carried. The 14
+  points of the check in the note on ring runs slowed by their clock loads
+  moved by 0.09% at most at tt, 0.16% at ss and 0.04% at ff, most at the
+  lowest frequencies.
 
 Source
   Schematic runs outside CI with the ring bench's header and netlist:
