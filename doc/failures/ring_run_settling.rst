@@ -34,6 +34,10 @@ Fix
   wanted), and the run stops at the edge that completes them. With the
   hold, the periods from 4 ns agree within 0.003% with those from 10 to
   16 ns at tt (bands 0 and 16), ss (band 0) and ff (band 31, fine 255).
+  At bands 0, 16 and 31 (fine 0, 100 and 255) and every corner, the held
+  runs read 0.000 to 0.012% below the 15 to 25 ns reading of the runs
+  without the hold, which is the direction in which fb and ffb were still
+  drifting there.
 
   The ring figures move by the bias that the earlier runs carried. The 14
   points of the check in the note on ring runs slowed by their clock loads
@@ -43,5 +47,6 @@ Fix
 Source
   Schematic runs outside CI with the ring bench's header and netlist:
   /work/runs/ring/exp (e4 and e7 without the hold for 25 to 30 ns, e5 with
-  a fine code stepped at 10 ns, e9 to e11 with abrupt and faded holds) and
+  a fine code stepped at 10 ns, e9 to e11 with abrupt and faded holds,
+  held9 with the committed hold) and
   /work/runs/ring/compare.
