@@ -245,6 +245,16 @@ def test_light_deck():
             raise AssertionError(f"the run does not end after {rises - 1} periods")
 
 
+def test_log_check():
+    ring_runs.check_log(["Note: Autostop after 7.0e-09 s", "ring_end = 7.0e-09",
+                         "Error: measure  ring_end  when(WHEN) : out of interval",
+                         " .meas tran ring_end when v(ck0)=0.9 rise=3 td=4e-09 failed!"], "log")
+    for line in ("Error: no such vector v(ck0)", "doAnalyses: TRAN:  Timestep too small",
+                 "tran simulation(s) aborted", "Warning: singular matrix:  check node x",
+                 "Warning: source stepping failed"):
+        raises(ring_runs.RingRunError, lambda: ring_runs.check_log(["ok", line], "log"), line)
+
+
 def test_held_nodes(folder):
     ring = folder / "ring.spice"
     ring.write_text(".subckt ring a b nbias\nX1 ctlp ctln fb vss nfet\nX2 ffb ctlp vdd vdd pfet\n.ends ring\n")
