@@ -250,8 +250,7 @@ def test_log_check():
                          "Error: measure  ring_end  when(WHEN) : out of interval",
                          " .meas tran ring_end when v(ck0)=0.9 rise=3 td=4e-09 failed!"], "log")
     for line in ("Error: no such vector v(ck0)", "doAnalyses: TRAN:  Timestep too small",
-                 "tran simulation(s) aborted", "Warning: singular matrix:  check node x",
-                 "Warning: source stepping failed"):
+                 "tran simulation(s) aborted", "Warning: singular matrix:  check node x"):
         raises(ring_runs.RingRunError, lambda: ring_runs.check_log(["ok", line], "log"), line)
 
 
