@@ -61,18 +61,19 @@ Fix
   ========================  =========  =========  =========
   Run                       tt         ss         ff
   ========================  =========  =========  =========
-  CPU                       7.8 min    7.4 min    7.3 min
-  wall time                 4.7 min    4.3 min    4.3 min
+  CPU                       7.6 min    7.1 min    7.7 min
+  wall time                 4.3 min    4.0 min    4.4 min
   ring points               70         66         66
   ngspice runs              36         35         34
   ========================  =========  =========  =========
 
-  Every ring row was met at tt and ss. At ff the integ step read 0.02085%
-  against 0.02% and stays on the pending list.
+  An earlier run of each corner, with the same figures, took 7.3 to 7.8
+  CPU minutes. Every ring row was met at tt and ss. At ff the integ step
+  read 0.02085% against 0.02% and stays on the pending list.
 
 Source
   Schematic runs outside CI on a machine shared with other jobs. The CPU
   times of the first table come from /work/runs/ring/compare, those of the
   second from `signoff sim` of the ring bench at tt, ss and ff
-  (/work/runs/ring/tt_after, ss_after and ff_after), measured over the
-  whole command.
+  (/work/runs/ring/tt_after, ss_after and ff_after, and the earlier
+  tt_first, ss_first and ff_first), measured over the whole command.
