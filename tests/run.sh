@@ -24,6 +24,7 @@ stage unit ctest --test-dir build/model --output-on-failure
 stage netlist_check_cases python3 tests/test_check_netlist.py
 stage netlist_check python3 tests/check_netlist.py spice
 stage demux_current_cases python3 tests/test_demux_current.py
+stage ring_runs_cases python3 tests/test_ring_runs.py
 stage lint make lint
 stage logic_test make logic_test
 stage channel make channel
