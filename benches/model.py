@@ -746,11 +746,24 @@ def ring_job(job, corner, name, points, stop):
         ring_runs.STOP_S = stop
         try:
             return ring_runs.measure(corner.folder_for(name), corner.header, corner.netlist,
-                                     corner.vdd, points)
+                                     corner.vdd, points, clocks=False)
         finally:
             ring_runs.STOP_S = default_stop
 
     return job.timed("ring tables", f"{name}, {len(points)} points of {stop * 1e9:g} ns", run)
+
+
+def ring_clock_job(job, corner, codes):
+    # the one point run with the real samplers and monitor on the clocks
+    def run():
+        import ring_runs
+
+        job.runner.runs += 1
+        point = ring_point(*codes)
+        return ring_runs.measure(corner.folder_for("ring_clocks"), corner.header, corner.netlist,
+                                 corner.vdd, [point], clocks=True)[0]
+
+    return job.timed("ring clocks", f"band {codes[0]}, fine {codes[1]}", run)
 
 
 def ring_default_stop():
@@ -792,7 +805,7 @@ def ring_tables(pool, points, futures):
     integ[INTEG_MID] = 1.0
     up = results[len(grid) + len(RING_INTEG)]["freq_hz"]
     dn = results[len(grid) + len(RING_INTEG) + 1]["freq_hz"]
-    nearest = min(table.values(), key=lambda result: abs(result["freq_hz"] - TARGET_HZ))
+    nearest = min(table, key=lambda codes: abs(table[codes]["freq_hz"] - TARGET_HZ))
     ring = {
         "bands": RING_BANDS,
         "fines": RING_FINES,
@@ -802,16 +815,17 @@ def ring_tables(pool, points, futures):
         "up_ratio": up / base["freq_hz"],
         "dn_ratio": dn / base["freq_hz"],
     }
-    clocks = {
-        "ck90_ui": nearest["ck90_ui"],
-        "ck180_ui": nearest["ck180_ui"],
-        "ck270_ui": nearest["ck270_ui"],
-        "quadrature_error_ui": nearest["quadrature_error_ui"],
-        "duty_pct": nearest["duty_pct"],
-    }
     check_error = max(abs(table_frequency(ring, *codes) / result["freq_hz"] - 1) * 100
                       for codes, result in zip(RING_CHECKS, results[-len(checks):]))
-    return ring, clocks, check_error
+    return ring, nearest, check_error
+
+
+def ring_clocks(result):
+    names = ("ck90_ui", "ck180_ui", "ck270_ui", "quadrature_error_ui", "duty_pct")
+    missing = [name for name in names if name not in result]
+    if missing:
+        raise BenchError(f"the ring clock run gave no {', '.join(missing)}")
+    return {name: result[name] for name in names}
 
 
 def monitor_job(job, corner, codes, name, quick):
@@ -925,7 +939,8 @@ def block_runs(corner, pool):
     pulse, plate_peak, preamp, stage_figures, summer_step, sampler = pool.result(front_end)
     latency = pool.result(detector)
     monitor = monitor_thresholds(pool, corner, monitor_futures)
-    ring, clocks, check_error = ring_tables(pool, points, ring_futures)
+    ring, nearest, check_error = ring_tables(pool, points, ring_futures)
+    clocks = ring_clocks(pool.result(pool.submit(ring_clock_job, corner, nearest)))
 
     params = {
         "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
@@ -1164,7 +1179,7 @@ def ring_check_job(job, corner, codes):
         job.runner.runs += 1
         point = ring_point(codes[0], codes[1], integ=codes[2])
         return ring_runs.measure(corner.folder_for("ring_check"), corner.header, corner.netlist,
-                                 corner.vdd, [point])[0]
+                                 corner.vdd, [point], clocks=False)[0]
 
     return job.timed("ring check", f"band {codes[0]}, fine {codes[1]}, integ {codes[2]}", run)
 

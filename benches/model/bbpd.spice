@@ -9,11 +9,14 @@
 Vvdd vdd 0 {vdd}
 
 * ----------------------------------------------------------------------------
-* Clock and samples through inverter pairs
+* Clock at the detector, samples through inverter pairs
 * ----------------------------------------------------------------------------
-Vclk s_ck 0 pulse(0 {vdd} {clock_delay} {clock_edge} {clock_edge} {clock_period / 2 - clock_edge} {clock_period})
-Xck1  s_ck  ck_b  vdd 0 bbpd_inv wn=1 wp=2
-Xck2  ck_b  clk   vdd 0 bbpd_inv wn=3 wp=6
+* The clock drives the detector straight from its source, so every sample
+* changes more than 200 ps after the detector's own clock edge. Behind an
+* inverter pair of its own the clock lagged its source more than the
+* samples did, a sample changed 114 ps after the clock edge at ss and -40 C
+* (a real sampler takes 185 ps or more), and a vote was lost.
+Vclk clk 0 pulse(0 {vdd} {clock_delay} {clock_edge} {clock_edge} {clock_period / 2 - clock_edge} {clock_period})
 Xd0a  s_d0  d0_b  vdd 0 bbpd_inv
 Xd0b  d0_b  d0    vdd 0 bbpd_inv
 Xe0a  s_e0  e0_b  vdd 0 bbpd_inv
