@@ -1,6 +1,6 @@
-==========================================
-Ring table reads high between fine codes
-==========================================
+================================================
+Ring table off by up to 0.08% between its codes
+================================================
 
 Symptom
   The lane's ring error, the ring at the codes handed over by the model
@@ -26,6 +26,14 @@ Cause
   170    773.7405     on the grid     on the grid
   ====== ============ =============== ==================
 
+  At ss the model locked at band 30, which lies between the grid's bands 27
+  and 31, and the lane's ring error was 0.067% with the other sign. Ring
+  runs at fine 104 and integ 32 (ss, 105 C, 1.71 V) split it into the
+  band reading, which reads 0.072% low because the frequency bends over
+  the four band codes, the fine bend, which reads about 0.02% high, and
+  the integ reading, which extrapolates the step from 31 to 32 as 0.023%
+  where the ring moved 0.012%.
+
   The error is the table's alone. The lane's ring error compares two
   ring_runs sessions, and a ring_runs point gave the same frequency to seven
   digits whether it ran in the table's session or alone (727.1664 MHz at
@@ -36,7 +44,8 @@ Cause
 Fix
   Open. A cubic through the four fine codes that the grid already holds
   (0, 85, 170 and 255) follows the bend to within 0.006% at band 15 without
-  another ring point. It must replace the linear reading in the model's
+  another ring point. The band reading between grid bands needs the same
+  treatment within each segment between the fine weight's steps. It must replace the linear reading in the model's
   ring table and in the bench's table_frequency together, because the lane
   compares the ring with the table as the model reads it. More fine codes
   in the grid would cost about 23 CPU seconds a point at every corner.
@@ -45,4 +54,6 @@ Source
   Schematic figures at tt from the model bench of commit b533ece
   (signoff sim, bench model, run folder new_tt) and one ring_runs session
   at band 15 with that run's header, netlist and ngspice start-up file
-  (smoke/ring_b15e), outside CI, on /work/runs/model.
+  (smoke/ring_b15e), and the lane bench and one ring_runs session at ss
+  with commit dfc7bd2 (lane_ss and smoke/ring_ss30), outside CI, on
+  /work/runs/model.
