@@ -44,6 +44,9 @@ Fix
   Total               2415         1658
   =================== ============ ============ ==========================
 
+  At ss on three jobs the lane bench took 34.9 CPU minutes (ring table
+  17.5) and 20.8 minutes of wall time, 7.3 of them for the block runs.
+
   Loading the lane deck and solving its operating point took 48 CPU
   seconds, measured with a stop time of 10 ps. The check run and the lane
   run still load the deck each, because the lane run starts the ring from
@@ -55,4 +58,5 @@ Source
   Schematic figures from lane bench runs and ngspice expansion timings at tt,
   outside CI. The pooled lane bench at tt is commit dfc7bd2 (signoff sim,
   bench lane, /work/runs/model/lane_tt, on a machine shared with other
-  jobs), and the load time comes from its check deck with a 10 ps stop.
+  jobs), the one at ss is /work/runs/model/lane_ss, and the load time
+  comes from the tt check deck with a 10 ps stop.
