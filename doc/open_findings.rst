@@ -60,3 +60,28 @@ hysteresis_mismatch.spice and sampler_offset.spice set their own fixed seeds
 for their 30-sample mismatch runs. They are sizing decks run outside signoff.
 The hysteresis and frontend benches that hold the mismatch rows will take
 their samples from signoff, with no seed in the deck.
+
+3. Simulator traps not yet in the kit notes
+===========================================
+
+Two ngspice traps were met while the clock path was measured. The kit notes
+are shared with other projects and are not edited here, so they are kept
+below until they are carried over.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Trap
+     - What was seen
+   * - dc sweep after a transient with uic
+     - In one ngspice session, a dc sweep of the bias block run after a
+       ``tran ... uic`` ended at a false operating point (pnp Vbe 0.72 or
+       0.39 V against 0.78 V at tt, ring current 31.3 or 16.5 uA against
+       33.8 uA). A ``reset`` before the sweep removes it, and the bias
+       start-up deck sweeps before its transient.
+   * - operating point without the init file
+     - Ring runs made without signoff's SPICE_USERINIT_DIR put the bias in
+       another operating point (0.0733 against 0.0715 V on xbias.src) and
+       moved the ring frequency by 0.036%. Every ring run of a bench takes
+       signoff's environment.

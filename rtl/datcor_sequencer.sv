@@ -78,6 +78,9 @@ module datcor_sequencer #(
   logic               trim_apply;
   logic signed [7:0]  trim_held;
   logic signed [15:0] trim_product;
+  logic        [1:0]  trim_shift;
+  logic               trim_sign;
+  logic               trim_moved;
   logic               discard;
   logic               evaluate;
   logic        [1:0]  holdoff;
@@ -107,7 +110,7 @@ module datcor_sequencer #(
                       (window_error < -13'sd127) ? -8'sd127 : window_error[7:0];
 
   // fine moves by error times step (Q2.6), rounded, and by at least one code
-  assign trim_round   = (trim_product + 16'sd32) >>> 6;
+  assign trim_round   = (trim_product + (16'sd32 <<< trim_shift)) >>> (6 + trim_shift);
   assign trim_delta   = (trim_round != 16'sd0) ? trim_round :
                         trim_product[15] ? -16'sd1 : 16'sd1;
   assign fine_sum     = $signed({8'd0, fine}) + trim_delta;
@@ -133,6 +136,9 @@ module datcor_sequencer #(
       trim_apply    <= 1'b0;
       trim_held     <= '0;
       trim_product  <= '0;
+      trim_shift    <= '0;
+      trim_sign     <= 1'b0;
+      trim_moved    <= 1'b0;
       discard       <= 1'b0;
       evaluate      <= 1'b0;
       holdoff       <= '0;
@@ -201,16 +207,20 @@ module datcor_sequencer #(
             if (timer >= FREQUENCY_TIMEOUT) begin
               timeout <= 1'b1;
             end else if (trim_apply) begin
-              fine     <= fine_trimmed;
-              fd_start <= 1'b1;
+              fine       <= fine_trimmed;
+              trim_sign  <= trim_held[7];
+              trim_moved <= 1'b1;
+              fd_start   <= 1'b1;
             end else if (trim_multiply) begin
               trim_product <= trim_held * $signed({1'b0, fine_step});
               trim_apply   <= 1'b1;
             end else if (fd_done && !trimming) begin
               if (fd_count >= 12'd256) fine[bit_index] <= 1'b0;
               if (bit_index == 3'd0) begin
-                trimming  <= 1'b1;
-                fd_length <= WINDOW_1024;
+                trimming   <= 1'b1;
+                trim_shift <= '0;
+                trim_moved <= 1'b0;
+                fd_length  <= WINDOW_1024;
               end else begin
                 fine[bit_index - 3'd1] <= 1'b1;
                 bit_index <= bit_index - 3'd1;
@@ -225,8 +235,13 @@ module datcor_sequencer #(
                 votes_sum <= '0;
                 net_sum   <= '0;
               end else begin
+                // Each reversal of the error halves the step, because a
+                // count error of two can lie under three fine steps from
+                // the answer and the full step then only swaps its sign.
                 trim_held     <= trim_error;
                 trim_multiply <= 1'b1;
+                if (trim_moved && trim_error[7] != trim_sign && trim_shift != 2'd3)
+                  trim_shift <= trim_shift + 2'd1;
               end
             end
           end

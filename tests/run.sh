@@ -4,6 +4,10 @@
 # ============================================================================
 set -u
 cd "$(dirname "$0")/.."
+
+# ngspice runs at once in each model or lane bench, because signoff
+# already runs several benches side by side
+export DATCOR_JOBS=${DATCOR_JOBS:-2}
 passed=0
 failed=0
 
@@ -25,6 +29,8 @@ stage netlist_check_cases python3 tests/test_check_netlist.py
 stage netlist_check python3 tests/check_netlist.py spice
 stage demux_current_cases python3 tests/test_demux_current.py
 stage ring_runs_cases python3 tests/test_ring_runs.py
+stage model_bench_cases python3 benches/model.py self-test
+stage monitor_runs_cases python3 benches/monitor_runs.py
 stage lint make lint
 stage logic_test make logic_test
 stage channel make channel

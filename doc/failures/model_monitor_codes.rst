@@ -18,6 +18,11 @@ Fix
   the ladder between them. Codes 48 and 63 at ss then gave 126.6 and
   238.0 mV in about 100 CPU seconds each.
 
+  The model bench later moved to a quicker search that starts from the
+  ideal ladder (monitor bench runtime failure note). It finds each of the
+  five codes within 2 mV of the search above, and the full sweep stays as
+  the fallback.
+
 Source
   Schematic figures from the model bench's monitor stage at ss (commit
   2ff2e10) and a run of benches/monitor_runs.py outside signoff.

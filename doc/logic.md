@@ -42,7 +42,7 @@ The sequencer starts after reset and after a restart from CONTROL. The table giv
 |---|---|---|---|---|
 | 0 | start | band 16, fine at FINE_HOLD, word domain cleared, pd_en low | after 94 cycles (1 us) to band | |
 | 1 | band | band 16 and fine at FINE_HOLD on entry, then a binary search of band from bit 4 with 128-cycle windows, keeping a bit only while the count is below 128 | after bit 0 to frequency | 1875 (20 us) |
-| 2 | frequency | binary search of fine from bit 7 with 256-cycle windows, keeping a bit while the count is below 256, then 1024-cycle windows that each move fine by the count error times FINE_STEP, rounded, and by at least one code | on a 1024-cycle window within 1 count, to phase | 6563 (70 us) |
+| 2 | frequency | binary search of fine from bit 7 with 256-cycle windows, keeping a bit while the count is below 256, then 1024-cycle windows that each move fine by the count error times FINE_STEP, rounded, and by at least one code, halving that step at each reversal of the error's sign (down to an eighth) | on a 1024-cycle window within 1 count, to phase | 6563 (70 us) |
 | 3 | phase | pd_en high, word domain running, integ on. The first 64-word window is dropped, then windows are summed until they hold 256 votes | when the net votes are at most 1/8 of the votes, to check, or to locked on a re-acquisition. Otherwise the sums restart | 1875 (20 us) |
 | 4 | check | checker running | after 64 error-free words, to locked | 938 (10 us) |
 | 5 | locked | 1024-cycle windows run on, integ is re-centred, checker errors count in ERRORS | to band (re-acquisition) on a window more than 4 counts off or integ at a rail for 16 words, and to wait on a 64-word window with fewer than 64 votes | |
