@@ -47,6 +47,24 @@ class ShortRun(RingRunError):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
+# Flip-flop clock gates of the detector, divider and demultiplexers stand
+# as capacitance at about 1.7 fF/um, because the blocks themselves made
+# each point four times slower: 22 um of detector and 8 um of divider on
+# ck0, 12 um a demultiplexer (three on ck180).
+CLOCK_LOADS = """\
+* flip-flop clocks of the detector, divider and demultiplexers
+Cff_ck0   ck0   0 55f
+Cff_ck90  ck90  0 23f
+Cff_ck180 ck180 0 69f
+Cff_ck270 ck270 0 23f
+
+* wires between blocks, as in the lane
+Cw_ck0   ck0   0 20f
+Cw_ck90  ck90  0 20f
+Cw_ck180 ck180 0 20f
+Cw_ck270 ck270 0 20f
+"""
+
 CIRCUIT = """\
 Vvdd vdd 0 {vdd}
 
@@ -74,20 +92,7 @@ Vmon3 mon3 0 0
 Vmon4 mon4 0 0
 Vmon5 mon5 0 {vdd}
 
-* flip-flop clocks of the detector, divider and demultiplexers
-* Their gates stand as capacitance at about 1.7 fF/um, because the blocks
-* themselves made each point four times slower: 22 um of detector and 8 um
-* of divider on ck0, 12 um a demultiplexer (three on ck180).
-Cff_ck0   ck0   0 55f
-Cff_ck90  ck90  0 23f
-Cff_ck180 ck180 0 69f
-Cff_ck270 ck270 0 23f
-
-* wires between blocks, as in the lane
-Cw_ck0   ck0   0 20f
-Cw_ck90  ck90  0 20f
-Cw_ck180 ck180 0 20f
-Cw_ck270 ck270 0 20f
+""" + CLOCK_LOADS + """\
 Cw_d0    d0    0 5f
 Cw_e0    e0    0 5f
 Cw_d1    d1    0 5f
@@ -117,17 +122,7 @@ Cin_ck90  ck90  0 20f
 Cin_ck180 ck180 0 20f
 Cin_ck270 ck270 0 20f
 
-* flip-flop clocks of the detector, divider and demultiplexers
-Cff_ck0   ck0   0 55f
-Cff_ck90  ck90  0 23f
-Cff_ck180 ck180 0 69f
-Cff_ck270 ck270 0 23f
-
-* wires between blocks, as in the lane
-Cw_ck0   ck0   0 20f
-Cw_ck90  ck90  0 20f
-Cw_ck180 ck180 0 20f
-Cw_ck270 ck270 0 20f
+""" + CLOCK_LOADS + """\
 Cw_up    up    0 10f
 Cw_dn    dn    0 10f
 """
