@@ -52,8 +52,8 @@ ring integ reach down, up       (ss, CI)   0.561,     0.606,           0.667,   
 ring drift headroom             (ss, CI)   1.66%      5.73%            3.43%            at least 0
 ring quadrature, duty           (ss, CI)   0.013 UI,  0.016 UI,        0.011 UI,        0.02 UI, 48-52%
                                            50.6%      50.8%            50.4%
-model lock, errors at +-300 ppm 67.0 us,   56.6 us,   -                -                100 us, 0
-                                0, 0       0, 0
+model lock, errors at +-300 ppm 67.0 us,   56.6 us,   55.9 us,         stopped          100 us, 0
+                                0, 0       0, 0       0, 0             (samplers)
 =============================== ========== ========== ================ ================ ================
 
 2. What failed
@@ -96,6 +96,19 @@ Frequency state's limit cycle at ss_cold
   55.9, 55.9, 67.0 and 67.0 us at tt, ss, ff and ss_cold. The model bench's
   lock runs at every corner keep the case as a row (model_lock).
 
+Sampler decisions at ff_passives_high
+  The model bench stopped in its sampler run, whose offset ramps go from
+  -10 to +10 mV and back over 20 clocks. The E0, D1 and E1 samplers turned
+  over at about +6 mV on the rising ramp and -6 mV on the falling one, a
+  decision memory of about 12 mV, and the D0 sampler, which shares ck0 with
+  the monitor, did not turn over on the rising ramp at all and turned only
+  at -9 mV on the falling one. At the locked ff corner, with low-value
+  passives, the same run found offsets under 1 uV. The summer's load
+  resistors set the samplers' input common mode, which is the likely
+  difference, but the cause was not isolated. Not mended. Listed in
+  signoff/pending as crossed_sampler_memory, beside sampler_resolution_ff,
+  which the bbpd bench met at ff and -40 C.
+
 3. Source
 =========
 
@@ -105,4 +118,5 @@ figures at ff_hot_low come from the model bench as it stood before its ring
 table moved to light ring runs. Those at ss_cold come from the bench after
 that change and after the detector run was mended, and its lock time from
 the model tool rerun on that bench's parameter file with the mended
-sequencer. The model bench was not run at the two passives crossings.
+sequencer. The model figures at the two passives crossings come from the
+bench as committed with the mended detector run and sequencer.
