@@ -286,7 +286,7 @@ design, and the test or run named beside it covers it.
      - KLU on the lane deck, ring table points run without the samplers'
        transistors and with the bias held at its operating point, block
        runs in a pool of ngspice processes, and a 44-bit check run. A lane
-       run still costs 28 to 30 CPU minutes in the CI run of the README,
+       run still costs 27 to 30 CPU minutes in the CI run of the README,
        and CI stands over budget in signoff/pending (ci_time).
 
 4. Findings on the changed plan

@@ -19,7 +19,7 @@ The channel (driver, route and coupling) is the project's own model and is not p
 
 ## 2. Results
 
-The figures below come from the schematic, simulated in ngspice with junction areas and estimated wire loads. Each table names its run: the whole `signoff run signoff/datcor.toml` of commit 99a84c7 in a fresh clone by `.ci/run` (called the CI run below), or runs outside CI that are named where they appear. A transistor run proves no low error rate: it gives only the count of bits compared. Error counts from the model are estimates, with the jitter they assume.
+The figures below come from the schematic, simulated in ngspice with junction areas and estimated wire loads. Each table names its run: the whole `signoff run signoff/datcor.toml` of commit e7e4a72 in a fresh clone by `.ci/run` (called the CI run below; a run of commit 99a84c7, whose code differs only in a deck comment, gave the same figures), or runs outside CI that are named where they appear. A transistor run proves no low error rate: it gives only the count of bits compared. Error counts from the model are estimates, with the jitter they assume.
 
 ### 2.1 Transistor lane
 
@@ -106,7 +106,7 @@ The project needs these tools on the PATH: ngspice, Verilator, Icarus Verilog, t
 
 CI (`.ci/run`) installs the packages, prints signoff/pending and runs `make test`. The model and lane benches run their block runs in a pool of DATCOR_JOBS ngspice processes (2 under `make test`, 3 by default), because signoff already runs several benches side by side.
 
-The whole CI run of commit 99a84c7 in a fresh clone took 52 minutes on 8 cores and 288 CPU minutes, against the 30 minutes and 200 CPU minutes aimed at. Other runs shared the machine for part of it, and two of its fault reruns were stopped from outside the run (section 2.4), which saved about 15 CPU minutes. The six lane runs (three corners and the 150 mVppd case at each) cost 28 to 30 CPU minutes each, of which about 12 are the block runs that the model bench also makes, the three model benches 12 CPU minutes each, the ring bench 7 to 8 a corner and the monitor bench about 11. On a machine with 2 cores CI would still take about 145 minutes, over its 120-minute limit. This stands in signoff/pending as ci_time.
+The whole CI run of commit e7e4a72 in a fresh clone took 57 minutes on 8 cores and 321 CPU minutes, against the 30 minutes and 200 CPU minutes aimed at. The six lane runs (three corners and the 150 mVppd case at each) cost 27 to 30 CPU minutes each, of which about 12 are the block runs that the model bench also makes, the three model benches 12 to 13 CPU minutes each, the ring bench 7 to 8 a corner, the monitor bench about 11, and the three fault reruns 15 minutes of wall time. On a machine with 2 cores CI would take about 160 minutes, over its 120-minute limit. This stands in signoff/pending as ci_time.
 
 ## 4. Files
 
