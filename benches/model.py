@@ -458,11 +458,11 @@ def stages(corner, runner, preamp):
     folder = runner.ngspice("stages.spice", corner.folder_for("stages"), setup)
     wave = Wave(folder / "stages_wave")
     vin = wave.difference("v(in_p)", "v(in_n)")
-    hys = wave.difference("v(hys_p)", "v(hys_n)")
-    lin = wave.difference("v(lin_p)", "v(lin_n)")
+    hys = wave.difference("v(xcore.hys_p)", "v(xcore.hys_n)")
+    lin = wave.difference("v(xcore.lin_p)", "v(xcore.lin_n)")
     total = wave.difference("v(sum_p)", "v(sum_n)")
-    hys_cm = [(p + n) / 2 for p, n in zip(wave.column("v(hys_p)"), wave.column("v(hys_n)"))]
-    lin_cm = [(p + n) / 2 for p, n in zip(wave.column("v(lin_p)"), wave.column("v(lin_n)"))]
+    hys_cm = [(p + n) / 2 for p, n in zip(wave.column("v(xcore.hys_p)"), wave.column("v(xcore.hys_n)"))]
+    lin_cm = [(p + n) / 2 for p, n in zip(wave.column("v(xcore.lin_p)"), wave.column("v(xcore.lin_n)"))]
 
     low = wave.mean(hys, *LOW_HOLD)
     high = wave.mean(hys, *HIGH_HOLD)

@@ -127,9 +127,7 @@ Vdd     vdd      0        {vdd}
 Xbias   vdd 0 nbias_cml nbias_hys nbias_ring                  bias
 Xplate  plate_p plate_n vdd 0                                 plate_bias
 Xpreamp plate_p plate_n pre_p pre_n nbias_cml vdd 0           preamp
-Xhyst   pre_p pre_n hys_p hys_n nbias_hys vdd 0               hysteresis
-Xlinear pre_p pre_n lin_p lin_n nbias_cml vdd 0               linear
-Xsummer hys_p hys_n lin_p lin_n sum_p sum_n nbias_cml vdd 0   summer
+Xcore   pre_p pre_n sum_p sum_n nbias_hys nbias_cml vdd 0     dualpath_core
 .end
 """
 
@@ -282,11 +280,11 @@ class Bench:
         # Summer inputs sit at the common mode that the lane's stages give them
         (folder / "operating_point.spice").write_text(operating_point_deck(header, netlist, vdd))
         self.session.send("set num_threads=1", "source operating_point.spice")
-        names = ["v(hys_p)", "v(hys_n)", "v(lin_p)", "v(lin_n)"]
+        names = ["v(xcore.hys_p)", "v(xcore.hys_n)", "v(xcore.lin_p)", "v(xcore.lin_n)"]
         lines = self.session.send("op", "print " + " ".join(names))
         point = printed_values(lines, names)
-        self.hysteresis_common = (point["v(hys_p)"] + point["v(hys_n)"]) / 2
-        self.linear_common = (point["v(lin_p)"] + point["v(lin_n)"]) / 2
+        self.hysteresis_common = (point["v(xcore.hys_p)"] + point["v(xcore.hys_n)"]) / 2
+        self.linear_common = (point["v(xcore.lin_p)"] + point["v(xcore.lin_n)"]) / 2
         self.session.send("remcirc")
 
         (folder / "threshold.spice").write_text(threshold_deck(header, netlist, vdd))

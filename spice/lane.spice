@@ -19,9 +19,7 @@
 Xbias    vdd vss nbias_cml nbias_hys nbias_ring                bias
 Xplate   plate_p plate_n vdd vss                               plate_bias
 Xpreamp  plate_p plate_n pre_p pre_n nbias_cml vdd vss         preamp
-Xhyst    pre_p pre_n hys_p hys_n nbias_hys vdd vss             hysteresis
-Xlinear  pre_p pre_n lin_p lin_n nbias_cml vdd vss             linear
-Xsummer  hys_p hys_n lin_p lin_n sum_p sum_n nbias_cml vdd vss summer
+Xcore    pre_p pre_n sum_p sum_n nbias_hys nbias_cml vdd vss   dualpath_core
 
 * ----------------------------------------------------------------------------
 * Samplers
@@ -57,10 +55,6 @@ Xdmx_m   m  ck180 div2 div4 mq0 mq1 mq2 mq3 vdd vss     demux
 * ----------------------------------------------------------------------------
 Cw_pre_p  pre_p  vss 10f
 Cw_pre_n  pre_n  vss 10f
-Cw_hys_p  hys_p  vss 5f
-Cw_hys_n  hys_n  vss 5f
-Cw_lin_p  lin_p  vss 5f
-Cw_lin_n  lin_n  vss 5f
 Cw_sum_p  sum_p  vss 15f
 Cw_sum_n  sum_n  vss 15f
 Cw_ck0    ck0    vss 20f

@@ -15,6 +15,10 @@ CONFIGURATION = pathlib.Path(__file__).resolve().parents[1] / "signoff" / "datco
 BLOCKS = tomllib.loads(CONFIGURATION.read_text())["library"]["cells"]
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
+# The drawn core is one cell that wires three blocks, so it alone may
+# instantiate other blocks.
+PARTS = {"dualpath_core": {"hysteresis", "linear", "summer"}}
+
 
 def logical_lines(path):
     lines = []
@@ -93,7 +97,7 @@ def check(folder):
         if not path.exists():
             faults.append(f"{path}: missing")
             continue
-        defined, found = check_file(path, block, set())
+        defined, found = check_file(path, block, PARTS.get(block, set()))
         faults += found
         if block not in defined:
             faults.append(f"{path.name}: defines no subcircuit {block}")

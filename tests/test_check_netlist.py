@@ -40,6 +40,18 @@ class CheckNetlist(unittest.TestCase):
     def test_good_set_passes(self):
         self.assertEqual(check_netlist.check(self.folder), [])
 
+    def test_core_wires_its_stages(self):
+        self.edit("dualpath_core.spice", "Cw_out", "Xhyst in mid vdd vss hysteresis\nCw_out")
+        self.assertEqual(check_netlist.check(self.folder), [])
+
+    def test_core_with_other_block_fails(self):
+        self.edit("dualpath_core.spice", "Cw_out", "Xring in mid vdd vss ring\nCw_out")
+        self.assertTrue(check_netlist.check(self.folder))
+
+    def test_stage_with_other_block_fails(self):
+        self.edit("summer.spice", "Cw_out", "Xhyst in mid vdd vss hysteresis\nCw_out")
+        self.assertTrue(check_netlist.check(self.folder))
+
     def test_behavioural_source_fails(self):
         self.edit("preamp.spice", "Cw_out", "Bgain out vss V=2*v(in)\nCw_out")
         self.assertTrue(check_netlist.check(self.folder))

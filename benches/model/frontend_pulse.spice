@@ -22,9 +22,7 @@ Xchannel src_p src_n plate_p plate_n channel
 Xbias    vdd 0 nbias_cml nbias_hys nbias_ring                bias
 Xplate   plate_p plate_n vdd 0                               plate_bias
 Xpreamp  plate_p plate_n pre_p pre_n nbias_cml vdd 0         preamp
-Xhyst    pre_p pre_n hys_p hys_n nbias_hys vdd 0             hysteresis
-Xlinear  pre_p pre_n lin_p lin_n nbias_cml vdd 0             linear
-Xsummer  hys_p hys_n lin_p lin_n sum_p sum_n nbias_cml vdd 0 summer
+Xcore    pre_p pre_n sum_p sum_n nbias_hys nbias_cml vdd 0   dualpath_core
 
 * samplers idle in precharge, as a load on the summer
 Xd0   sum_p sum_n 0 d0 d0_b vdd 0 sampler
@@ -36,10 +34,6 @@ Xmon  sum_p sum_n 0 0 0 0 0 0 vdd m m_b vdd 0 monitor
 * wires as in the lane
 Cw_pre_p  pre_p  0 10f
 Cw_pre_n  pre_n  0 10f
-Cw_hys_p  hys_p  0 5f
-Cw_hys_n  hys_n  0 5f
-Cw_lin_p  lin_p  0 5f
-Cw_lin_n  lin_n  0 5f
 Cw_sum_p  sum_p  0 15f
 Cw_sum_n  sum_n  0 15f
 

@@ -18,9 +18,7 @@ Bin_n in_n 0 v = plate_cm - v(diff) / 2
 * ----------------------------------------------------------------------------
 Xbias    vdd 0 nbias_cml nbias_hys nbias_ring                bias
 Xpreamp  in_p in_n pre_p pre_n nbias_cml vdd 0               preamp
-Xhyst    pre_p pre_n hys_p hys_n nbias_hys vdd 0             hysteresis
-Xlinear  pre_p pre_n lin_p lin_n nbias_cml vdd 0             linear
-Xsummer  hys_p hys_n lin_p lin_n sum_p sum_n nbias_cml vdd 0 summer
+Xcore    pre_p pre_n sum_p sum_n nbias_hys nbias_cml vdd 0   dualpath_core
 Cw_pre_p  pre_p  0 10f
 Cw_pre_n  pre_n  0 10f
 

@@ -27,9 +27,7 @@ Rsrc_n src_n in_n 50
 * Stages with their lane loads
 * ----------------------------------------------------------------------------
 Xbias    vdd 0 nbias_cml nbias_hys nbias_ring                bias
-Xhyst    in_p in_n hys_p hys_n nbias_hys vdd 0               hysteresis
-Xlinear  in_p in_n lin_p lin_n nbias_cml vdd 0               linear
-Xsummer  hys_p hys_n lin_p lin_n sum_p sum_n nbias_cml vdd 0 summer
+Xcore    in_p in_n sum_p sum_n nbias_hys nbias_cml vdd 0     dualpath_core
 Xd0   sum_p sum_n 0 d0 d0_b vdd 0 sampler
 Xe0   sum_p sum_n 0 e0 e0_b vdd 0 sampler
 Xd1   sum_p sum_n 0 d1 d1_b vdd 0 sampler
@@ -38,10 +36,6 @@ Xmon  sum_p sum_n 0 0 0 0 0 0 vdd m m_b vdd 0 monitor
 
 Cw_pre_p  in_p   0 10f
 Cw_pre_n  in_n   0 10f
-Cw_hys_p  hys_p  0 5f
-Cw_hys_n  hys_n  0 5f
-Cw_lin_p  lin_p  0 5f
-Cw_lin_n  lin_n  0 5f
 Cw_sum_p  sum_p  0 15f
 Cw_sum_n  sum_n  0 15f
 
@@ -52,7 +46,7 @@ set wr_vecnames
 set numdgt=12
 option reltol=1e-4
 tran 10p $&stages_stop 0 20p
-wrdata stages_wave v(in_p) v(in_n) v(hys_p) v(hys_n) v(lin_p) v(lin_n) v(sum_p) v(sum_n)
+wrdata stages_wave v(in_p) v(in_n) v(xcore.hys_p) v(xcore.hys_n) v(xcore.lin_p) v(xcore.lin_n) v(sum_p) v(sum_n)
 quit
 .endc
 .end
