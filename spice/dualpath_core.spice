@@ -8,13 +8,4 @@ Xhyst    in_p  in_n  hys_p hys_n nbias_hys vdd vss             hysteresis
 Xlinear  in_p  in_n  lin_p lin_n nbias_cml vdd vss             linear
 Xsummer  hys_p hys_n lin_p lin_n out_p out_n nbias_cml vdd vss summer
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-Cw_hys_p  hys_p  vss 5f
-Cw_hys_n  hys_n  vss 5f
-Cw_lin_p  lin_p  vss 5f
-Cw_lin_n  lin_n  vss 5f
-
 .ends dualpath_core

@@ -45,16 +45,4 @@ XM2n  out_n lat_p tail2 vss sky130_fd_pr__nfet_01v8     W=12 L=0.15 nf=2  ad=1.7
 XR2p  vdd   out_p vss       sky130_fd_pr__res_high_po   w=1.41 l=3.04                                  $ 1.2 kohm
 XR2n  vdd   out_n vss       sky130_fd_pr__res_high_po   w=1.41 l=3.04
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-Cwlp  lat_p vss 2f    $ 20 um
-Cwln  lat_n vss 2f
-Cwop  out_p vss 5f    $ 50 um to the summer
-Cwon  out_n vss 5f
-Cwt1  tail1 vss 2f
-Cwt2  tail2 vss 2f
-Cwt3  tail3 vss 2f
-
 .ends linear

@@ -29,13 +29,4 @@ XMln  out_p lin_n taill vss sky130_fd_pr__nfet_01v8     W=14 L=0.15 nf=2  ad=2.0
 XRp   vdd   out_p vss       sky130_fd_pr__res_high_po   w=2.85 l=3.0                                   $ 600 ohm
 XRn   vdd   out_n vss       sky130_fd_pr__res_high_po   w=2.85 l=3.0
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-Cwop  out_p vss 3f    $ 30 um to the sampler bus
-Cwon  out_n vss 3f
-Cwth  tailh vss 2f
-Cwtl  taill vss 2f
-
 .ends summer
