@@ -267,61 +267,68 @@ HYSTERESIS_FETS = [
     ("Mt4",  "h_tail3",  "nbias_hys", "vss",      10, 0.5,  2),
     ("M3p",  "h_lat_n",  "hys_p",     "h_tail3",  6,  0.25, 1),
     ("M3n",  "h_lat_p",  "hys_n",     "h_tail3",  6,  0.25, 1),
+    ("Mt2",  "h_tail2",  "nbias_hys", "vss",      60, 0.5,  10),
     ("M2p",  "hys_p",    "h_lat_n",   "h_tail2",  10, 0.25, 2),
     ("M2n",  "hys_n",    "h_lat_p",   "h_tail2",  10, 0.25, 2),
-    ("Mt2",  "h_tail2",  "nbias_hys", "vss",      60, 0.5,  10),
 ]
 # (name, top, bottom, w, l)
 HYSTERESIS_RESISTORS = [
+    ("Rref", "vdd",      "h_fbref",  0.35, 53.2),
     ("Rdeg", "h_tail1p", "h_tail1n", 2.85, 4.31),
     ("R1p",  "vdd",      "h_lat_p",  1.41, 10.85),
     ("R1n",  "vdd",      "h_lat_n",  1.41, 10.85),
     ("R2p",  "vdd",      "hys_p",    1.41, 3.04),
     ("R2n",  "vdd",      "hys_n",    1.41, 3.04),
-    ("Rref", "vdd",      "h_fbref",  0.35, 53.2),
 ]
+# (name, top plate, bottom plate, w, l)
 HYSTERESIS_CAPS = [
     ("Cdeg", "h_tail1p", "h_tail1n", 22, 22),
 ]
 
-LINEAR_FETS = [
-    ("Mt1",  "l_tail1",  "nbias_cml", "vss",     40, 0.5,  8),
-    ("M1p",  "l_lat_n",  "in_p",      "l_tail1", 6,  0.15, 1),
-    ("M1n",  "l_lat_p",  "in_n",      "l_tail1", 6,  0.15, 1),
-    ("Mref", "l_fbref",  "l_fbref",   "vss",     4,  0.5,  1),
-    ("Mt3",  "l_tail3",  "l_fbref",   "vss",     6,  0.5,  2),
-    ("Mt4",  "l_tail3",  "nbias_cml", "vss",     4,  0.5,  1),
-    ("M3p",  "l_lat_p",  "lin_p",     "l_tail3", 10, 0.15, 2),
-    ("M3n",  "l_lat_n",  "lin_n",     "l_tail3", 10, 0.15, 2),
-    ("M2p",  "lin_p",    "l_lat_n",   "l_tail2", 12, 0.15, 2),
-    ("M2n",  "lin_n",    "l_lat_p",   "l_tail2", 12, 0.15, 2),
-    ("Mt2",  "l_tail2",  "nbias_cml", "vss",     60, 0.5,  10),
-]
-LINEAR_RESISTORS = [
-    ("R1p",  "vdd", "l_lat_p", 1.41, 6.51),
-    ("R1n",  "vdd", "l_lat_n", 1.41, 6.51),
-    ("R2p",  "vdd", "lin_p",   1.41, 3.04),
-    ("R2n",  "vdd", "lin_n",   1.41, 3.04),
-    ("Rref", "vdd", "l_fbref", 0.35, 53.2),
-]
-
 SUMMER_FETS = [
-    ("Mth",  "s_tailh", "nbias_cml", "vss",     120, 0.5,  12),
     ("Mhp",  "out_n",   "hys_p",     "s_tailh", 10,  0.15, 2),
     ("Mhn",  "out_p",   "hys_n",     "s_tailh", 10,  0.15, 2),
+    ("Mth",  "s_tailh", "nbias_cml", "vss",     120, 0.5,  12),
+    ("Mtl",  "s_taill", "nbias_cml", "vss",     80,  0.5,  8),
     ("Mlp",  "out_n",   "lin_p",     "s_taill", 14,  0.15, 2),
     ("Mln",  "out_p",   "lin_n",     "s_taill", 14,  0.15, 2),
-    ("Mtl",  "s_taill", "nbias_cml", "vss",     80,  0.5,  8),
 ]
 SUMMER_RESISTORS = [
     ("Rp", "vdd", "out_p", 2.85, 3.0),
     ("Rn", "vdd", "out_n", 2.85, 3.0),
 ]
 
-GROUPS = [
-    (HYSTERESIS_FETS, HYSTERESIS_RESISTORS, HYSTERESIS_CAPS),
-    (LINEAR_FETS,     LINEAR_RESISTORS,     []),
-    (SUMMER_FETS,     SUMMER_RESISTORS,     []),
+# outputs first, next to the summer
+LINEAR_FETS = [
+    ("M2p",  "lin_p",    "l_lat_n",   "l_tail2", 12, 0.15, 2),
+    ("M2n",  "lin_n",    "l_lat_p",   "l_tail2", 12, 0.15, 2),
+    ("Mt2",  "l_tail2",  "nbias_cml", "vss",     60, 0.5,  10),
+    ("M3p",  "l_lat_p",  "lin_p",     "l_tail3", 10, 0.15, 2),
+    ("M3n",  "l_lat_n",  "lin_n",     "l_tail3", 10, 0.15, 2),
+    ("Mt3",  "l_tail3",  "l_fbref",   "vss",     6,  0.5,  2),
+    ("Mt4",  "l_tail3",  "nbias_cml", "vss",     4,  0.5,  1),
+    ("Mref", "l_fbref",  "l_fbref",   "vss",     4,  0.5,  1),
+    ("M1p",  "l_lat_n",  "in_p",      "l_tail1", 6,  0.15, 1),
+    ("M1n",  "l_lat_p",  "in_n",      "l_tail1", 6,  0.15, 1),
+    ("Mt1",  "l_tail1",  "nbias_cml", "vss",     40, 0.5,  8),
+]
+LINEAR_RESISTORS = [
+    ("R2p",  "vdd", "lin_p",   1.41, 3.04),
+    ("R2n",  "vdd", "lin_n",   1.41, 3.04),
+    ("R1p",  "vdd", "l_lat_p", 1.41, 6.51),
+    ("R1n",  "vdd", "l_lat_n", 1.41, 6.51),
+    ("Rref", "vdd", "l_fbref", 0.35, 53.2),
+]
+
+# left to right, so that each stage's outputs stay short
+SEGMENTS = [
+    ("caps",      HYSTERESIS_CAPS),
+    ("resistors", HYSTERESIS_RESISTORS),
+    ("fets",      HYSTERESIS_FETS),
+    ("fets",      SUMMER_FETS),
+    ("resistors", SUMMER_RESISTORS),
+    ("fets",      LINEAR_FETS),
+    ("resistors", LINEAR_RESISTORS),
 ]
 
 PORTS = ["in_p", "in_n", "out_p", "out_n", "nbias_hys", "nbias_cml", "vdd", "vss",
@@ -378,25 +385,23 @@ def build():
     layout = Layout(cell)
 
     x = 0.0
-    for fets, resistors, caps in GROUPS:
-        group_x0 = x
-        x += 1.2
-        lowest = 0.0
-        for _, drain, gate, source, width, length, fingers in fets:
-            column, bottom = nfet(layout, x, drain, gate, source, width, length, fingers)
-            x += column + COLUMN_GAP
-            lowest = min(lowest, bottom)
-        substrate_tap(layout, group_x0, x - COLUMN_GAP, lowest - 0.6, "vss")
-
-        x += GROUP_GAP
-        for _, top, bottom, width, length in resistors:
-            column, _ = res_high_po(layout, x, top, bottom, width, length)
+    for kind, devices in SEGMENTS:
+        if kind == "fets":
+            group_x0 = x
+            x += 1.2
+            lowest = 0.0
+            for _, drain, gate, source, width, length, fingers in devices:
+                column, bottom = nfet(layout, x, drain, gate, source, width, length, fingers)
+                x += column + COLUMN_GAP
+                lowest = min(lowest, bottom)
+            substrate_tap(layout, group_x0, x - COLUMN_GAP, lowest - 0.6, "vss")
+            x += GROUP_GAP - COLUMN_GAP
+            continue
+        draw = res_high_po if kind == "resistors" else cap_mim
+        for _, top, bottom, width, length in devices:
+            column, _ = draw(layout, x, top, bottom, width, length)
             x += column + RESISTOR_GAP
-        for _, top, bottom, width, length in caps:
-            x += 0.5
-            column, _ = cap_mim(layout, x, top, bottom, width, length)
-            x += column + RESISTOR_GAP
-        x += GROUP_GAP
+        x += GROUP_GAP - RESISTOR_GAP
 
     rows = wire(layout)
     return library, rows
