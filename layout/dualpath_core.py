@@ -77,8 +77,8 @@ class Layout:
         x, y = snap(x), snap(y)
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def strap(self, net, x, y, level="met1"):
-        self.straps.append((net, snap(x), snap(y), level))
+    def strap(self, net, x, y):
+        self.straps.append((net, snap(x), snap(y)))
 
 
 # ----------------------------------------------------------------------------
@@ -116,17 +116,13 @@ def sd_column(layout, x, y0, y1):
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
-def nfet_width(width, length, fingers):
-    return fingers * (length + SD_WIDTH) + SD_WIDTH
-
-
 def nfet(layout, x0, drain, gate, source, width, length, fingers):
     """Multi-finger nfet_01v8 hung below y = 0, drains on the top bar."""
     finger = width / fingers
-    diff_width = nfet_width(width, length, fingers)
+    diff_width = fingers * (length + SD_WIDTH) + SD_WIDTH
     column = max(diff_width + 0.4, 2.2)
-    xc = x0 + column / 2
-    dx0 = xc - diff_width / 2
+    xc = snap(x0 + column / 2)
+    dx0 = snap(xc - diff_width / 2)
     y_top = -DRAIN_BAR[1]
     y_bottom = y_top - finger
 
@@ -188,7 +184,7 @@ def resistor_width(width):
 def res_high_po(layout, x0, top, bottom, width, length):
     """Straight res_high_po hung below y = 0, heads taken up on both sides."""
     column = resistor_width(width)
-    xc = x0 + column / 2
+    xc = snap(x0 + column / 2)
     px0, px1 = xc - width / 2, xc + width / 2
     y_top = -0.3
     body_top = y_top - HEAD_LENGTH
@@ -218,7 +214,7 @@ def res_high_po(layout, x0, top, bottom, width, length):
         head_y = (m1_y0 + m1_y1) / 2
         via1_stack(layout, strap_x, head_y)
         layout.strap(net, strap_x, head_y)
-    return column, y_bottom - 0.2
+    return column
 
 
 def cap_mim(layout, x0, top, bottom, width, length):
@@ -235,7 +231,7 @@ def cap_mim(layout, x0, top, bottom, width, length):
     for y in (capm_y1 - 0.3, capm_y1 - 0.9):
         layout.square(VIA2, tab_x, y, 0.2)
     layout.box(MET2, tab_x - 0.2, capm_y1 - 1.2, tab_x + 0.2, capm_y1)
-    layout.strap(bottom, tab_x, capm_y1 - 0.3, "met2")
+    layout.strap(bottom, tab_x, capm_y1 - 0.3)
 
     # top plate
     layout.box(MET4, capm_x0 + 0.195, capm_y0 + 0.195, capm_x1 - 0.195, capm_y1 - 0.195)
@@ -249,8 +245,8 @@ def cap_mim(layout, x0, top, bottom, width, length):
         layout.square(VIA3, x, capm_y1 + 2.1, 0.2)
     layout.square(VIA2, pad_x, -0.95, 0.2)
     layout.box(MET2, pad_x - 0.2, -1.25, pad_x + 0.2, -0.65)
-    layout.strap(top, pad_x, -0.95, "met2")
-    return width + 2.6, capm_y0 - 0.2
+    layout.strap(top, pad_x, -0.95)
+    return width + 2.6
 
 
 # ----------------------------------------------------------------------------
@@ -341,7 +337,7 @@ PORTS = ["in_p", "in_n", "out_p", "out_n", "nbias_hys", "nbias_cml", "vdd", "vss
 def assign_tracks(straps):
     """Pack the nets' met3 tracks into rows where their spans do not overlap."""
     spans = {}
-    for net, x, _, _ in straps:
+    for net, x, _ in straps:
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
     rows = []
@@ -369,7 +365,7 @@ def wire(layout):
             layout.box(MET3_PIN, x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
             layout.cell.add(gdstk.Label(net, (snap(x0 + 0.3), snap(y)),
                                         layer=MET3_TXT[0], texttype=MET3_TXT[1]))
-    for net, x, y, _ in layout.straps:
+    for net, x, y in layout.straps:
         top = BAND_BOTTOM + track[net] * TRACK_PITCH
         layout.box(MET2, x - STRAP_WIDTH / 2, y - 0.2, x + STRAP_WIDTH / 2, top + 0.2)
         layout.square(VIA2, x, top, 0.2)
@@ -399,7 +395,7 @@ def build():
             continue
         draw = res_high_po if kind == "resistors" else cap_mim
         for _, top, bottom, width, length in devices:
-            column, _ = draw(layout, x, top, bottom, width, length)
+            column = draw(layout, x, top, bottom, width, length)
             x += column + RESISTOR_GAP
         x += GROUP_GAP - RESISTOR_GAP
 
