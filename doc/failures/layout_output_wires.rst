@@ -18,8 +18,8 @@ Fix
   capacitor and the hysteresis loads on the far left and each stage's
   output pair at the side nearest the summer. The extraction then gives
   hys_p and hys_n about 24 fF, lin_p and lin_n about 26 fF and out_p and
-  out_n 16 to 17 fF, every figure counting coupling to all other nets.
+  out_n about 16 fF, every figure counting coupling to all other nets.
 
 Source
-  Magic extraction of the drawn core (signoff run --only drc,lvs,pex), the
-  netlist in build/signoff/dualpath_core/netlists.
+  Magic extraction of the drawn core (signoff run of dualpath_core), the
+  netlist in /work/runs/lay/full3/netlists.
