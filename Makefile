@@ -14,6 +14,9 @@ SCAN ?=
 APT_PACKAGES := cmake g++ make pkg-config libfftw3-dev catch2 nlohmann-json3-dev verilator iverilog \
                 python3-matplotlib python3-numpy python3-scipy
 
+# layout/dualpath_core.py imports gdstk, which Debian does not package
+PYTHON_PACKAGES := gdstk==1.0.2
+
 .PHONY: deps build unit lint logic_test logic_reset logic_bench blocks ring monitor bbpd demux \
         model model-nominal nominal-params lane channel channel-fit plots test clean
 
@@ -23,6 +26,7 @@ APT_PACKAGES := cmake g++ make pkg-config libfftw3-dev catch2 nlohmann-json3-dev
 deps:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT_PACKAGES)
+	python3 -m pip install -q $(PYTHON_PACKAGES)
 
 build:
 	cmake -S model -B $(BUILD)/model -DCMAKE_BUILD_TYPE=Release
