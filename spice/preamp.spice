@@ -19,7 +19,7 @@ XR1P  vdd   o1p   vss sky130_fd_pr__res_high_po w=5.73 l=6.85
 XR1N  vdd   o1n   vss sky130_fd_pr__res_high_po w=5.73 l=6.85
 
 * ----------------------------------------------------------------------------
-* Stage 2, 0.8 mA, gain 1.37
+* Stage 2, 0.8 mA, gain 1.43
 * ----------------------------------------------------------------------------
 
 * gm/ID 12.7, fT 38 GHz. Short and narrow, because its gate load on o1 set
@@ -29,9 +29,9 @@ XM2A  o2n   o1p   tail2 vss sky130_fd_pr__nfet_01v8 W=30  L=0.15 nf=4  ad=4.35 a
 XM2B  o2p   o1n   tail2 vss sky130_fd_pr__nfet_01v8 W=30  L=0.15 nf=4  ad=4.35 as=6.525 pd=31.16 ps=46.74
 XM2T  tail2 nbias vss   vss sky130_fd_pr__nfet_01v8 W=160 L=0.5  nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 
-* 270 ohm, longer than before to win back the gain of the smaller pair
-XR2P  vdd   o2p   vss sky130_fd_pr__res_high_po w=5.73 l=3.5
-XR2N  vdd   o2n   vss sky130_fd_pr__res_high_po w=5.73 l=3.5
+* 290 ohm, longer than before to win back the gain of the smaller pair
+XR2P  vdd   o2p   vss sky130_fd_pr__res_high_po w=5.73 l=3.8
+XR2N  vdd   o2n   vss sky130_fd_pr__res_high_po w=5.73 l=3.8
 
 * ----------------------------------------------------------------------------
 * Stage 3, 0.7 mA, gain 1.3, limits near 400 mVppd
@@ -54,17 +54,17 @@ XR3N  top3  out_n vss sky130_fd_pr__res_high_po w=5.73 l=4.56
 
 * The outputs are filtered, amplified and fed back with negative sign into
 * the stage 1 loads. Loop gain is about 5 at tt, so the output offset falls
-* from 6.9 to about 1.8 mV rms. The aux pair's own offset passes 1:1 to the
-* output, so it is long and wide.
+* from 6.9 to 1.4 mV rms over 30 samples (preamp_loop_offset). The aux
+* pair's own offset passes 1:1 to the output, so it is long and wide.
 
-* 1.0 Mohm a side on 0.8 pF differential, 2 us open loop. The high-pass
-* corner (1 + loop gain) / 2 pi tau sits at 0.34 to 0.71 MHz over the
+* 1.1 Mohm a side on 0.8 pF differential, 1.8 us open loop. The high-pass
+* corner (1 + loop gain) / 2 pi tau sits at 0.35 to 0.65 MHz over the
 * corners, far below PRBS7's 11.8 MHz line, and settles in a few us.
 XRFP  out_p fb_p  vss sky130_fd_pr__res_xhigh_po w=0.35 l=150
 XRFN  out_n fb_n  vss sky130_fd_pr__res_xhigh_po w=0.35 l=150
 XCF   fb_p  fb_n      sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* aux pair, gain 6.9, 40 um2 for 0.8 mV sigma
+* aux pair, gain 6.8, 40 um2 for 0.8 mV sigma
 XMAA  an    fb_p  taila vss sky130_fd_pr__nfet_01v8 W=20  L=2    nf=2  ad=2.9  as=5.8  pd=21.16 ps=42.32   $ gm/ID 18.5
 XMAB  ap    fb_n  taila vss sky130_fd_pr__nfet_01v8 W=20  L=2    nf=2  ad=2.9  as=5.8  pd=21.16 ps=42.32
 XMAT  taila nbias vss   vss sky130_fd_pr__nfet_01v8 W=4   L=0.5  nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ 20 uA
