@@ -14,6 +14,7 @@ import resource
 import shlex
 import subprocess
 import sys
+import tempfile
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -43,6 +44,7 @@ PULSE_STEP_S = 1e-9
 PULSE_UI = 24
 
 DC_SPAN_V = 0.4
+LOOP_HOLD_V = 1e-3
 RAMP_PEAK_V = 0.09
 FLIP_PEAK_V = 0.2
 FLIP_TIME_S = 147e-9
@@ -407,10 +409,19 @@ def frontend_pulse(corner, runner):
     return wave, plate_cm
 
 
+def loop_hold_spread(wave):
+    held = wave.difference("v(xpreamp.fb_p)", "v(xpreamp.fb_n)")
+    return max(held) - min(held)
+
+
 def preamp_dc(corner, runner, plate_cm):
     setup = corner.includes() + [f".param plate_cm = {plate_cm:.6g}"]
     folder = runner.ngspice("preamp_dc.spice", corner.folder_for("preamp_dc"), setup)
     wave = Wave(folder / "preamp_dc")
+    # The sweep must see the pulse-speed transfer, so the offset loop stays held.
+    spread = loop_hold_spread(wave)
+    if spread > LOOP_HOLD_V:
+        raise BenchError(f"the offset loop's filter moves {spread * 1e3:.3g} mV during the preamp sweep")
     output = wave.difference("v(pre_p)", "v(pre_n)")
     sweep = wave.scale
     top = wave.at(output, DC_SPAN_V)
@@ -1406,6 +1417,20 @@ def self_test():
     for name, value in expected.items():
         if abs(figures.get(name, -1) - value) > 1e-9:
             failures.append(f"{name} is {figures.get(name)} for {value}")
+
+    # offset loop held through the preamp sweep, and a wave without it
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "preamp_dc"
+        path.write_text("v-sweep v(pre_p) v(pre_n) v(xpreamp.fb_p) v(xpreamp.fb_n)\n"
+                        "-0.4 1.4 1.8 1.5000 1.4900\n0.0 1.6 1.6 1.5004 1.4900\n0.4 1.8 1.4 1.5000 1.4906\n")
+        if abs(loop_hold_spread(Wave(path)) - 1.0e-3) > 1e-9:
+            failures.append("loop_hold_spread does not read the filter's swing")
+        path.write_text("v-sweep v(pre_p) v(pre_n)\n-0.4 1.4 1.8\n0.4 1.8 1.4\n")
+        try:
+            loop_hold_spread(Wave(path))
+            failures.append("loop_hold_spread passes a sweep without the filter nodes")
+        except BenchError:
+            pass
 
     # table read between grid codes
     ring = {"bands": [0, 4], "fines": [0, 100], "freq_hz": [[100.0, 200.0], [300.0, 500.0]]}

@@ -22,13 +22,35 @@ Xcore    pre_p pre_n sum_p sum_n nbias_hys nbias_cml vdd 0   dualpath_core
 Cw_pre_p  pre_p  0 10f
 Cw_pre_n  pre_n  0 10f
 
+* ----------------------------------------------------------------------------
+* Offset loop held at its operating point
+* ----------------------------------------------------------------------------
+* A plain DC sweep would see the loop take out most of the gain, while a
+* pulse passes well above its corner. The filter nodes are therefore tied to
+* their settled voltages for the sweep, through resistors left open for the
+* operating point.
+.param hold_r = 1e12
+.param hold_p = 0
+.param hold_n = 0
+Vhold_p hold_p 0 {hold_p}
+Vhold_n hold_n 0 {hold_n}
+Rhold_p hold_p xpreamp.fb_p {hold_r}
+Rhold_n hold_n xpreamp.fb_n {hold_r}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+op
+let hold_p = v(xpreamp.fb_p)
+let hold_n = v(xpreamp.fb_n)
+alterparam hold_p = $&hold_p
+alterparam hold_n = $&hold_n
+alterparam hold_r = 1
+reset
 dc Vdiff -0.4 0.4 0.01
-wrdata preamp_dc v(pre_p) v(pre_n)
+wrdata preamp_dc v(pre_p) v(pre_n) v(xpreamp.fb_p) v(xpreamp.fb_n)
 quit
 .endc
 .end
