@@ -49,9 +49,9 @@ logic_bench:
 unit: build
 	ctest --test-dir $(BUILD)/model --output-on-failure
 
-blocks: ring monitor bbpd demux
+blocks: ring monitor bbpd demux hysteresis frontend
 
-ring monitor bbpd demux:
+ring monitor bbpd demux hysteresis frontend:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 model: build

@@ -204,17 +204,23 @@ design, and the test or run named beside it covers it.
        Added sample by sample, the worst reaches 24.7 mV, so about one
        30-sample run in three misses frontend_centre.
      - high
-     - A slow offset loop around the preamp.
-     - *Later*, with the preamp's offset loop and the frontend bench (30
-       mismatch samples).
+     - A slow offset loop around the preamp. The outputs are filtered and
+       fed back through an aux pair and a correction pair into the stage 1
+       loads, with a loop gain of about 5 and a corner under 1 MHz.
+     - frontend bench, row frontend_centre over 30 mismatch samples at tt,
+       and rows frontend_loop_settling and frontend_loop_corner at every
+       corner (*present*).
    * - L2
      - The preamp's bandwidth was sized into 25 fF. Its real load, the
        hysteresis and linear inputs and the wire, is about 58 fF a side, which
        gives 2.02 GHz at ss against the 2 GHz needed.
      - medium
      - The preamp is measured with its real next stages as load, with margin.
-     - *Later*, with the frontend bench, which prints the preamp's gain and
-       bandwidth at each corner.
+       Its second pair is shorter and narrower, because the offset loop
+       takes out the offset that it was sized for.
+     - frontend bench, rows frontend_preamp_gain and
+       frontend_preamp_bandwidth at every corner, with the dual-path core
+       and the lane's wire as load (*present*).
    * - L3
      - The ring's current spans 2.2 to 1 between ss at 1.71 V and -40 C and
        ff at 1.89 V and 105 C, so no code gives 750 MHz at both points. The

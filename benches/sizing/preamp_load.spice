@@ -1,7 +1,9 @@
 * ============================================================================
 * preamp_load.spice  preamp gain and bandwidth into the dual-path core
 * ============================================================================
-* Run in a folder holding header.spice (benches/header.sh CORNER).
+* Run in a folder holding header.spice (benches/header.sh CORNER), with
+* SPICE_USERINIT_DIR at a copy of signoff's start-up file (ngbehavior=hsa),
+* which moves multi-finger devices by about 5%.
 
 .include header.spice
 .include ../../spice/bias.spice

@@ -1,8 +1,9 @@
 * ============================================================================
 * preamp_loop_offset.spice  preamp output offset over 30 mismatch samples
 * ============================================================================
-* Run in a folder holding header.spice (benches/header.sh tt). Seeds 1 to 30
-* are fixed. The filter nodes are read too, so the aux pair's share shows.
+* Run in a folder holding header.spice (benches/header.sh tt), with
+* SPICE_USERINIT_DIR at a copy of signoff's start-up file (ngbehavior=hsa).
+* Seeds 1 to 30 are fixed.
 
 .include header.spice
 .param MC_MM_SWITCH=1
