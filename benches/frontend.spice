@@ -82,7 +82,7 @@ set settled = "$&settled_mv"
 set settled_p = "$&settled_p"
 set settled_n = "$&settled_n"
 
-* The filter starts 30 mV off its answer, about 150 mV at the preamp output.
+* The filter starts 30 mV off its answer, 110 to 130 mV at the preamp output.
 let start_p = settled_p + 0.015
 let start_n = settled_n - 0.015
 alterparam start_p = $&start_p
