@@ -26,18 +26,20 @@ XM1n  lat_p  in_n   tail1n vss sky130_fd_pr__nfet_01v8   W=16 L=0.25 nf=4  ad=2.
 * Feedback pair
 * ----------------------------------------------------------------------------
 
-* Tail3 is 42 uA from vdd less a vgs across Rref, plus 50 uA mirrored from
+* Tail3 is 47 uA from vdd less a vgs across Rref, plus 60 uA mirrored from
 * nbias. Rref alone moved the window by -20% at ss and +15% at ff, the
-* mirror alone by +10% and -14%. The blend holds it within 5% of tt.
+* mirror alone by +10% and -14%. The blend holds it within 2% of tt. The
+* window rises steeply with this current (59 mV at 92 uA, 77 mV here), and
+* 77 mV keeps the 30-sample mismatch run above 65 mV.
 XRref vdd    fbref  vss        sky130_fd_pr__res_high_po w=0.35 l=53.2                                 $ 51 kohm, 19.5 uA
 XMref fbref  fbref  vss    vss sky130_fd_pr__nfet_01v8   W=4  L=0.5  nf=1  ad=1.16 as=1.16  pd=8.58  ps=8.58
-XMt3  tail3  fbref  vss    vss sky130_fd_pr__nfet_01v8   W=8  L=0.5  nf=2  ad=1.16 as=2.32  pd=8.58  ps=17.16 $ 42 uA
-XMt4  tail3  nbias  vss    vss sky130_fd_pr__nfet_01v8   W=10 L=0.5  nf=2  ad=1.45 as=2.9   pd=10.58 ps=21.16 $ 50 uA
+XMt3  tail3  fbref  vss    vss sky130_fd_pr__nfet_01v8   W=9  L=0.5  nf=2  ad=1.305 as=2.61 pd=9.58  ps=19.16 $ 47 uA
+XMt4  tail3  nbias  vss    vss sky130_fd_pr__nfet_01v8   W=12 L=0.5  nf=2  ad=1.74 as=3.48  pd=12.58 ps=25.16 $ 60 uA
 
 * Positive feedback is taken from the outputs, so the loop holds two gain
 * stages. A cross-coupled pair on the latch node alone reached a loop gain
 * of only about 2.7 within the input pair's headroom.
-XM3p  lat_n  out_p  tail3  vss sky130_fd_pr__nfet_01v8   W=6  L=0.25 nf=1  ad=1.74 as=1.74  pd=12.58 ps=12.58 $ gm/ID 14.5, 46 uA
+XM3p  lat_n  out_p  tail3  vss sky130_fd_pr__nfet_01v8   W=6  L=0.25 nf=1  ad=1.74 as=1.74  pd=12.58 ps=12.58 $ gm/ID 14, 53 uA
 XM3n  lat_p  out_n  tail3  vss sky130_fd_pr__nfet_01v8   W=6  L=0.25 nf=1  ad=1.74 as=1.74  pd=12.58 ps=12.58
 
 * latch loads, 1.25 V common mode
