@@ -37,14 +37,17 @@ table lists each point with the deck that showed it.
      - monitor bench, tt, ss and ff (runs outside CI), and a 150-clock run
        at ss
    * - preamp
-     - Offset sigma at the output is 6.3 mV from sizing alone, which leaves
-       the frontend_centre row at risk. Input capacitance is 124 fF per side.
-       Bandwidth at ss is 2.21 GHz against the 2 GHz needed.
-     - preamp_offset, preamp_ac; tt, ss, ff
+     - The offset loop brings the output offset to 1.4 mV rms over 30
+       samples at tt. The gain over the same samples spans 9.3 to 12.8 dB
+       against the 10 dB of the plan, because nbias_cml moves with the bias
+       block's own mismatch (0.734 to 0.753 V). The gain row holds nominal
+       devices at each corner, so this spread is listed in signoff/pending.
+     - frontend bench, 30 samples at tt (schematic core)
    * - hysteresis
-     - The window is 74 mV at tt and 70.5 mV at ss, below the 80 mV aimed
-       for, so that pulses of 60 mV still flip the latch at ss.
-     - hysteresis_window; tt, ss, ff
+     - With the feedback tail at 107 uA the window is 77 to 79 mV at tt, ss
+       and ff on the extracted core, near the 80 mV aimed for. It rises
+       steeply with that current (59 mV at 92 uA).
+     - hysteresis bench; tt, ss, ff
    * - ring
      - The integ step is 0.0209% at ff against 0.02%, and the ss band step
        is 3.39% against 3.5%. The ring bench loads ck0 to ck270 with
@@ -64,7 +67,8 @@ their samples from signoff, with no seed in the deck.
 3. Simulator traps not yet in the kit notes
 ===========================================
 
-Two ngspice traps were met while the clock path was measured. The kit notes
+Three ngspice traps were met while the clock path and the front end were
+measured. The kit notes
 are shared with other projects and are not edited here, so they are kept
 below until they are carried over.
 
@@ -85,3 +89,10 @@ below until they are carried over.
        another operating point (0.0733 against 0.0715 V on xbias.src) and
        moved the ring frequency by 0.036%. Every ring run of a bench takes
        signoff's environment.
+   * - compatibility mode and fingers
+     - signoff's start-up file sets ``ngbehavior=hsa``, and under it a
+       multi-finger kit device draws a different current (an nfet_01v8 of
+       W 10, L 0.25 in two fingers gave 114.8 uA without the mode and
+       109.3 uA with it, one finger the same in both). The hysteresis
+       window read 66.9 mV without the mode and 59.0 mV with it, so sizing
+       decks run by hand without the start-up file read optimistic windows.

@@ -14,7 +14,7 @@ XM1A  o1n   in_p  tail1 vss sky130_fd_pr__nfet_01v8 W=44  L=0.35 nf=4  ad=6.38 a
 XM1B  o1p   in_n  tail1 vss sky130_fd_pr__nfet_01v8 W=44  L=0.35 nf=4  ad=6.38 as=9.57 pd=45.16 ps=67.74
 XM1T  tail1 nbias vss   vss sky130_fd_pr__nfet_01v8 W=180 L=0.5  nf=18 ad=26.1 as=29   pd=185.2 ps=205.8
 
-* 520 ohm
+* 460 ohm at tt
 XR1P  vdd   o1p   vss sky130_fd_pr__res_high_po w=5.73 l=6.85
 XR1N  vdd   o1n   vss sky130_fd_pr__res_high_po w=5.73 l=6.85
 

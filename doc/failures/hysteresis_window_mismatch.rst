@@ -20,11 +20,15 @@ Cause
   and 59.0 mV with it.
 
 Fix
-  None in the hysteresis stage yet. Its window must be wider by at least
-  about 10 mV at tt for the mismatch run to hold 50 mV, for example with a
-  larger feedback tail. The row stays in signoff/pending.
+  The feedback tail went from 92 to 107 uA (Mt3 W 9, Mt4 W 12, nearly
+  the same blend of Rref and nbias current). The hysteresis bench then reads 78.8,
+  78.8 and 79.1 mV at tt, ss and ff on the extracted core, and 68.9 to
+  88.6 mV over the 30-sample run at tt, with the centre within -8.5 and
+  10.0 mV (runs hys_ext_tt30, hys_ext_ss and hys_ext_ff of signoff sim).
+  The window rises steeply with this current: 70.9 mV at 102 uA and
+  90.5 mV at 118 uA on the schematic.
 
 Source
-  Schematic figures from the hysteresis and frontend benches (signoff sim,
-  30 samples at tt, ss and ff), and the sizing deck hysteresis_window run
+  Before the fix, schematic figures from the hysteresis and frontend
+  benches (signoff sim, 30 samples at tt, ss and ff), and the sizing deck hysteresis_window run
   with and without signoff's start-up file.
