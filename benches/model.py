@@ -76,14 +76,16 @@ VOTE_CYCLES = 15
 
 # Band and fine grid of the ring table. The band DAC steps by two units from
 # band 16 up, and fine's weight steps at bands 8, 16 and 24, so the grid holds
-# both sides of each step. Between them the frequency bends by up to 0.17%
-# against a straight line over 128 fine codes, so fine is taken every 85
-# codes. integ is linear in its code, and 32 is the table's own point.
+# both sides of each step and is never read across one. Within a segment the
+# frequency bends over both codes, so the table is read as a parabola through
+# three fine codes and then through the segment's three bands. integ is
+# linear in its code, and 32 is the table's own point.
 RING_BANDS = [0, 4, 7, 8, 11, 15, 16, 19, 23, 24, 27, 31]
-RING_FINES = [0, 85, 170, 255]
+RING_BAND_STEPS = [8, 16, 24]
+RING_FINES = [0, 128, 255]
 RING_INTEG = [63]
 INTEG_MID = 32
-RING_PROBE = (16, 170)
+RING_PROBE = (16, 128)
 RING_SLOW_BANDS = 8
 RING_SLOW_STOP_S = 15e-9
 RING_CHECKS = [(5, 212), (21, 42)]
@@ -808,6 +810,7 @@ def ring_tables(pool, points, futures):
     nearest = min(table, key=lambda codes: abs(table[codes]["freq_hz"] - TARGET_HZ))
     ring = {
         "bands": RING_BANDS,
+        "band_steps": RING_BAND_STEPS,
         "fines": RING_FINES,
         "freq_hz": [[table[(band, fine)]["freq_hz"] for fine in RING_FINES] for band in RING_BANDS],
         "integ_codes": sorted(integ),
@@ -892,21 +895,46 @@ def ladder_thresholds(codes, values):
     return thresholds
 
 
-def table_frequency(ring, band, fine):
-    # Linear in both codes between the grid's neighbours, as the model reads it.
-    def bracket(codes, code):
-        if code < codes[0] or code > codes[-1]:
-            raise BenchError(f"code {code} lies outside the ring grid")
-        for index in range(len(codes) - 1):
-            if codes[index] <= code <= codes[index + 1]:
-                return index, (code - codes[index]) / (codes[index + 1] - codes[index])
-        return len(codes) - 2, 1.0
+def bend_reading(codes, values, code):
+    # Polynomial through the four grid codes around the code, or all of them
+    # when fewer, as the model reads its table.
+    if len(codes) != len(values) or not codes:
+        raise BenchError("ring grid codes and values differ in number")
+    if len(codes) == 1:
+        return values[0]
+    count = min(len(codes), 4)
+    upper = min(max(sum(1 for value in codes if value <= code), 1), len(codes) - 1)
+    first = min(max(upper - 2, 0), len(codes) - count)
+    total = 0.0
+    for i in range(first, first + count):
+        weight = 1.0
+        for j in range(first, first + count):
+            if j != i:
+                weight *= (code - codes[j]) / (codes[i] - codes[j])
+        total += weight * values[i]
+    return total
 
-    i, u = bracket(ring["bands"], band)
-    j, v = bracket(ring["fines"], fine)
-    f = ring["freq_hz"]
-    return ((1 - u) * (1 - v) * f[i][j] + u * (1 - v) * f[i + 1][j]
-            + (1 - u) * v * f[i][j + 1] + u * v * f[i + 1][j + 1])
+
+def table_frequency(ring, band, fine):
+    # Over fine in each grid band, then over the grid bands of the band's own
+    # segment, as the model reads it.
+    missing = [key for key in ("bands", "band_steps", "fines", "freq_hz") if key not in ring]
+    if missing:
+        raise BenchError(f"the ring table has no {', '.join(missing)}")
+    bands, fines, steps = ring["bands"], ring["fines"], ring["band_steps"]
+    if len(ring["freq_hz"]) != len(bands):
+        raise BenchError("the ring table needs one row a band")
+    if not isinstance(steps, list) or not all(isinstance(step, int) for step in steps):
+        raise BenchError(f"ring band_steps {steps!r} is not a list of codes")
+    if not bands[0] <= band <= bands[-1] or not fines[0] <= fine <= fines[-1]:
+        raise BenchError(f"codes {band}, {fine} lie outside the ring grid")
+
+    def segment(code):
+        return sum(1 for step in steps if step <= code)
+
+    picked = [index for index, code in enumerate(bands) if segment(code) == segment(band)]
+    column = [bend_reading(fines, ring["freq_hz"][index], fine) for index in picked]
+    return bend_reading([bands[index] for index in picked], column, band)
 
 
 # ----------------------------------------------------------------------------
@@ -1407,10 +1435,44 @@ def self_test():
         if abs(figures.get(name, -1) - value) > 1e-9:
             failures.append(f"{name} is {figures.get(name)} for {value}")
 
-    # table read between grid codes
-    ring = {"bands": [0, 4], "fines": [0, 100], "freq_hz": [[100.0, 200.0], [300.0, 500.0]]}
+    # two codes each way read bilinearly
+    ring = {"bands": [0, 4], "band_steps": [], "fines": [0, 100], "freq_hz": [[100.0, 200.0], [300.0, 500.0]]}
     if abs(table_frequency(ring, 1, 50) - (0.75 * 150.0 + 0.25 * 400.0)) > 1e-9:
-        failures.append("table_frequency does not read the grid bilinearly")
+        failures.append("table_frequency does not read a two-code grid bilinearly")
+
+    # A cubic over fine and a parabola over band in each segment come back
+    # exactly, and the upper segment, 10% higher, never enters the lower one.
+    def known(band, fine):
+        level = 700e6 + 4e6 * band + 0.2e6 * band * band
+        return (1.1 if band >= 8 else 1.0) * level * (1 + 4e-4 * fine - 1e-6 * fine * fine + 2e-9 * fine ** 3)
+
+    ring = {"bands": [0, 4, 7, 8, 11, 15], "band_steps": [8], "fines": [0, 85, 170, 255]}
+    ring["freq_hz"] = [[known(band, fine) for fine in ring["fines"]] for band in ring["bands"]]
+    for band, fine in ((5, 212), (7, 42), (8, 127), (13, 200), (2, 0)):
+        if abs(table_frequency(ring, band, fine) / known(band, fine) - 1) > 1e-12:
+            failures.append(f"table_frequency misreads band {band} and fine {fine}")
+    joined = dict(ring, band_steps=[])
+    if abs(table_frequency(joined, 6, 100) / known(6, 100) - 1) < 0.01:
+        failures.append("the band step does not separate the segments")
+    if abs(bend_reading([0, 100, 200], [4.0, 1.0, 4.0], 50) - 1.75) > 1e-12:
+        failures.append("bend_reading does not read three codes as a parabola")
+
+    # missing, short or outside
+    for broken, text in ((dict(ring, band_steps=None), "no band_steps"),
+                         ({key: value for key, value in ring.items() if key != "band_steps"}, "no band_steps"),
+                         (dict(ring, freq_hz=ring["freq_hz"][:-1]), "one row a band"),
+                         (dict(ring, freq_hz=[row[:-1] for row in ring["freq_hz"]]), "differ in number")):
+        try:
+            table_frequency(broken, 5, 100)
+            failures.append(f"a ring table with {text} was read")
+        except BenchError:
+            pass
+    for band, fine in ((16, 100), (5, 256), (-1, 0)):
+        try:
+            table_frequency(ring, band, fine)
+            failures.append(f"codes {band}, {fine} outside the grid were read")
+        except BenchError:
+            pass
     for failure in failures:
         print(f"model self-test: {failure}")
     return not failures

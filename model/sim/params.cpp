@@ -3,6 +3,7 @@
 // ============================================================================
 #include "params.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <sstream>
@@ -162,6 +163,21 @@ Params parse_params(const std::string& content) {
   const json& ring = member(root, "ring", "root");
   p.bands = codes(member(ring, "bands", "ring"), "ring.bands");
   p.fines = codes(member(ring, "fines", "ring"), "ring.fines");
+
+  // An older table without band_steps is read as one segment.
+  const bool stepped = ring.contains("band_steps") &&
+                       !(ring["band_steps"].is_array() && ring["band_steps"].empty());
+  if (stepped) {
+    p.band_steps = codes(ring["band_steps"], "ring.band_steps");
+    require(p.band_steps.front() > p.bands.front() && p.band_steps.back() <= p.bands.back(),
+            "ring.band_steps must lie within the grid's bands");
+    for (std::size_t i = 0; i <= p.band_steps.size(); ++i) {
+      const int low = i == 0 ? p.bands.front() : p.band_steps[i - 1];
+      const int high = i == p.band_steps.size() ? p.bands.back() + 1 : p.band_steps[i];
+      const auto held = std::count_if(p.bands.begin(), p.bands.end(), [&](int b) { return low <= b && b < high; });
+      require(held >= 2, "ring.band_steps leave a segment with fewer than two grid bands");
+    }
+  }
   const json& table = member(ring, "freq_hz", "ring");
   require(table.is_array() && table.size() == p.bands.size(), "ring.freq_hz needs one row per band");
   for (const auto& row : table) {

@@ -58,6 +58,9 @@ struct Params {
   double duty_pct = 0.0;
 
   std::vector<int> bands;
+  // First band of each segment after the first, where a DAC weight steps;
+  // the table is never read across one.
+  std::vector<int> band_steps;
   std::vector<int> fines;
   std::vector<std::vector<double>> freq_hz;
   std::vector<int> integ_codes;

@@ -18,6 +18,25 @@ double interpolate_codes(const std::vector<int>& codes, const std::vector<double
   return values[lower] + weight * (values[upper] - values[lower]);
 }
 
+double interpolate_bend(const std::vector<int>& codes, const std::vector<double>& values, double code) {
+  if (codes.size() != values.size() || codes.empty()) throw std::runtime_error("code table sizes differ");
+  if (codes.size() == 1) return values.front();
+  const std::size_t count = std::min<std::size_t>(codes.size(), 4);
+  std::size_t upper = std::upper_bound(codes.begin(), codes.end(), code) - codes.begin();
+  upper = std::clamp<std::size_t>(upper, 1, codes.size() - 1);
+  const std::size_t first = std::min(upper > 1 ? upper - 2 : 0, codes.size() - count);
+
+  // Lagrange form
+  double sum = 0.0;
+  for (std::size_t i = first; i < first + count; ++i) {
+    double weight = 1.0;
+    for (std::size_t j = first; j < first + count; ++j)
+      if (j != i) weight *= (code - codes[j]) / static_cast<double>(codes[i] - codes[j]);
+    sum += weight * values[i];
+  }
+  return sum;
+}
+
 // ----------------------------------------------------------------------------
 // Table
 // ----------------------------------------------------------------------------
@@ -30,10 +49,19 @@ RingTable::RingTable(const Params& params) : params_(params) {
 }
 
 double RingTable::frequency(double band, double fine) const {
-  std::vector<double> column(params_.bands.size());
-  for (std::size_t i = 0; i < params_.bands.size(); ++i)
-    column[i] = interpolate_codes(params_.fines, params_.freq_hz[i], fine);
-  return interpolate_codes(params_.bands, column, band);
+  const auto segment = [&](double code) {
+    return std::upper_bound(params_.band_steps.begin(), params_.band_steps.end(), code) -
+           params_.band_steps.begin();
+  };
+
+  std::vector<int> bands;
+  std::vector<double> column;
+  for (std::size_t i = 0; i < params_.bands.size(); ++i) {
+    if (segment(params_.bands[i]) != segment(band)) continue;
+    bands.push_back(params_.bands[i]);
+    column.push_back(interpolate_bend(params_.fines, params_.freq_hz[i], fine));
+  }
+  return interpolate_bend(bands, column, band);
 }
 
 double RingTable::integ_ratio(double integ) const {

@@ -13,11 +13,17 @@ namespace datcor {
 // segment beyond them.
 double interpolate_codes(const std::vector<int>& codes, const std::vector<double>& values, double code);
 
+// Polynomial through the four table points around the code (a cubic), or
+// through all of them when the table holds fewer, so that the bend between
+// points is followed. Beyond the table the end polynomial is extended.
+double interpolate_bend(const std::vector<int>& codes, const std::vector<double>& values, double code);
+
 class RingTable {
  public:
   explicit RingTable(const Params& params);
 
-  // ck0 frequency at integ 32 with up and dn low
+  // ck0 frequency at integ 32 with up and dn low, read over fine and then
+  // over the grid bands of the band's own segment
   double frequency(double band, double fine) const;
   double integ_ratio(double integ) const;
 

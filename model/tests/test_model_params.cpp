@@ -33,6 +33,7 @@ nlohmann::json nominal_json() {
 
 TEST_CASE("nominal parameter file loads with its values", "[model][params]") {
   const datcor::Params p = datcor::load_params(nominal);
+  CHECK(p.band_steps.empty());
   CHECK(p.corner_name == "nominal");
   CHECK_THAT(p.ui, WithinRel(1 / 1.5e9, 1e-9));
   CHECK_THAT(p.reference_hz, WithinRel(93.75e6, 1e-12));
@@ -107,6 +108,16 @@ TEST_CASE("missing or garbled parameter files fail", "[model][params]") {
                     ContainsSubstring("one value per fine"));
   CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["ring"]["bands"][4] = 2; })),
                     ContainsSubstring("strictly increasing"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["ring"]["band_steps"] = {8, 4}; })),
+                    ContainsSubstring("strictly increasing"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["ring"]["band_steps"] = "8"; })),
+                    ContainsSubstring("ring.band_steps"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["ring"]["band_steps"] = {0}; })),
+                    ContainsSubstring("within the grid"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["ring"]["band_steps"] = {8, 9}; })),
+                    ContainsSubstring("fewer than two"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["ring"]["band_steps"] = {31}; })),
+                    ContainsSubstring("fewer than two"));
   CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["monitor"]["threshold_v"].erase(63); })),
                     ContainsSubstring("64 values"));
   CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["summer"]["step"]["values"] = {0.0, 2.0}; })),

@@ -4,6 +4,9 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 
+#include <cmath>
+#include <vector>
+
 #include "detector.hpp"
 #include "params.hpp"
 #include "ring.hpp"
@@ -38,6 +41,64 @@ TEST_CASE("ring table interpolates in band and fine", "[model][ring]") {
   // beyond the table along the end segments
   CHECK_THAT(table.frequency(0, 150), WithinRel(730e6, 1e-12));
   CHECK_THAT(table.frequency(12, 0), WithinRel(820e6, 1e-12));
+}
+
+TEST_CASE("bend reading follows a cubic over fine", "[model][ring]") {
+  // f = 700 MHz + 0.5 MHz a code - 2 kHz a code^2 + 5 Hz a code^3
+  const auto cubic = [](double x) { return 700e6 + 0.5e6 * x - 2e3 * x * x + 5.0 * x * x * x; };
+  const std::vector<int> codes = {0, 85, 170, 255};
+  std::vector<double> values;
+  for (int code : codes) values.push_back(cubic(code));
+  for (double code : {0.0, 42.0, 127.0, 200.0, 212.0, 255.0})
+    CHECK_THAT(datcor::interpolate_bend(codes, values, code), WithinRel(cubic(code), 1e-12));
+
+  // three codes make a parabola, two a line, one a constant
+  CHECK_THAT(datcor::interpolate_bend({0, 100, 200}, {4.0, 1.0, 4.0}, 50), WithinRel(1.0 + 3.0 * 0.25, 1e-12));
+  CHECK_THAT(datcor::interpolate_bend({0, 100}, {700e6, 720e6}, 25), WithinRel(705e6, 1e-12));
+  CHECK_THAT(datcor::interpolate_bend({40}, {7e8}, 200), WithinRel(7e8, 1e-12));
+  CHECK_THROWS(datcor::interpolate_bend({0, 100}, {1.0}, 50));
+  CHECK_THROWS(datcor::interpolate_bend({}, {}, 50));
+}
+
+TEST_CASE("bend reading over many codes stays local", "[model][ring]") {
+  // A step in the last point must leave codes below the third point alone,
+  // because only the four points around the code take part.
+  const std::vector<int> codes = {0, 10, 20, 30, 40, 50};
+  const std::vector<double> line = {0, 10, 20, 30, 40, 50};
+  std::vector<double> stepped = line;
+  stepped.back() = 500;
+  CHECK_THAT(datcor::interpolate_bend(codes, stepped, 15), WithinRel(15.0, 1e-12));
+  CHECK_THAT(datcor::interpolate_bend(codes, stepped, 25), WithinRel(25.0, 1e-12));
+  CHECK(datcor::interpolate_bend(codes, stepped, 45) > 60);
+  CHECK_THAT(datcor::interpolate_bend(codes, line, 45), WithinRel(45.0, 1e-12));
+}
+
+TEST_CASE("ring table never reads across a band step", "[model][ring]") {
+  // Bands 0, 4 and 7 follow one parabola and bands 8, 11 and 15 another,
+  // 10% higher, as when a DAC weight steps at band 8.
+  const auto lower = [](double band) { return 700e6 + 4e6 * band + 0.2e6 * band * band; };
+  const auto upper = [](double band) { return 1.1 * (700e6 + 4e6 * band + 0.2e6 * band * band); };
+  datcor::Params p;
+  p.bands = {0, 4, 7, 8, 11, 15};
+  p.band_steps = {8};
+  p.fines = {0, 255};
+  for (int band : p.bands) {
+    const double base = band < 8 ? lower(band) : upper(band);
+    p.freq_hz.push_back({base, 1.02 * base});
+  }
+  p.integ_codes = {32, 63};
+  p.integ_ratio = {1.0, 1.01};
+  const datcor::RingTable table(p);
+  for (int band : {1, 5, 6, 7})
+    CHECK_THAT(table.frequency(band, 0), WithinRel(lower(band), 1e-12));
+  for (int band : {8, 9, 13, 14})
+    CHECK_THAT(table.frequency(band, 0), WithinRel(upper(band), 1e-12));
+  CHECK_THAT(table.lookup(5, 255, 32), WithinRel(1.02 * lower(5), 1e-12));
+
+  // read as one segment, band 6 mixes in the upper parabola
+  p.band_steps.clear();
+  const datcor::RingTable joined(p);
+  CHECK(std::fabs(joined.frequency(6, 0) / lower(6) - 1) > 0.01);
 }
 
 TEST_CASE("integ ratio interpolates and scales the lookup", "[model][ring]") {
