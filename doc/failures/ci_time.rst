@@ -142,4 +142,6 @@ Source
   model_ff_new1 (commit 2b7761b), the lane bench at ss on two jobs
   (lane_ss_new1) and the ring fault at tt (fault_tt_new1). The extra ring
   points ran through ring_runs with each run's header and netlist
-  (sweep_tt, sweep_ss and sweep_ff).
+  (sweep_tt, sweep_ss and sweep_ff). The fault's older table is the
+  parameter file of an earlier ring fault run at tt in /work/runs/fault/tt,
+  read by datcor_model with ring.band_steps added (fault_reader).
