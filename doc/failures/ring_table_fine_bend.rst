@@ -42,13 +42,11 @@ Cause
   reads low, so the band reading adds an error of the other sign there.
 
 Fix
-  Open. A cubic through the four fine codes that the grid already holds
-  (0, 85, 170 and 255) follows the bend to within 0.006% at band 15 without
-  another ring point. The band reading between grid bands needs the same
-  treatment within each segment between the fine weight's steps. It must replace the linear reading in the model's
-  ring table and in the bench's table_frequency together, because the lane
-  compares the ring with the table as the model reads it. More fine codes
-  in the grid would cost about 23 CPU seconds a point at every corner.
+  The table is now read along its bend over fine and over the grid bands
+  of each segment between the fine weight's steps, in the model and in the
+  bench's table_frequency alike, with fine taken at 0, 128 and 255. The
+  table's own check fell to 0.029, 0.026 and 0.036% at tt, ss and ff
+  (CI time failure note, which gives the runs).
 
 Source
   Schematic figures at tt from the model bench of commit b533ece

@@ -98,7 +98,7 @@ int main(int argc, char** argv) {
     integ_codes.push_back(c);
     integ_ratio.push_back(rounded(1 + 1.9e-4 * (c - 32)));
   }
-  root["ring"] = {{"bands", bands}, {"fines", fines}, {"freq_hz", table}, {"integ_codes", integ_codes},
+  root["ring"] = {{"bands", bands}, {"band_steps", Json::array()}, {"fines", fines}, {"freq_hz", table}, {"integ_codes", integ_codes},
                   {"integ_ratio", integ_ratio}, {"up_ratio", 1.0104}, {"dn_ratio", 0.9898}};
   root["bbpd"] = {{"latency_s", 1.773e-9}};
 

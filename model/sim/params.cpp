@@ -164,11 +164,11 @@ Params parse_params(const std::string& content) {
   p.bands = codes(member(ring, "bands", "ring"), "ring.bands");
   p.fines = codes(member(ring, "fines", "ring"), "ring.fines");
 
-  // An older table without band_steps is read as one segment.
-  const bool stepped = ring.contains("band_steps") &&
-                       !(ring["band_steps"].is_array() && ring["band_steps"].empty());
-  if (stepped) {
-    p.band_steps = codes(ring["band_steps"], "ring.band_steps");
+  // An empty band_steps reads the whole grid as one segment.
+  const json& steps = member(ring, "band_steps", "ring");
+  require(steps.is_array(), "ring.band_steps must be a list of codes");
+  if (!steps.empty()) {
+    p.band_steps = codes(steps, "ring.band_steps");
     require(p.band_steps.front() > p.bands.front() && p.band_steps.back() <= p.bands.back(),
             "ring.band_steps must lie within the grid's bands");
     for (std::size_t i = 0; i <= p.band_steps.size(); ++i) {

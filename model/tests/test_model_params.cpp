@@ -112,6 +112,8 @@ TEST_CASE("missing or garbled parameter files fail", "[model][params]") {
                     ContainsSubstring("strictly increasing"));
   CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["ring"]["band_steps"] = "8"; })),
                     ContainsSubstring("ring.band_steps"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["ring"].erase("band_steps"); })),
+                    ContainsSubstring("band_steps"));
   CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["ring"]["band_steps"] = {0}; })),
                     ContainsSubstring("within the grid"));
   CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["ring"]["band_steps"] = {8, 9}; })),

@@ -40,7 +40,7 @@ The ck0 frequency is
 
     f = F(band, fine) * G(integ) * P * scale
 
-F is interpolated linearly in band and in fine between table points (along the end segment beyond them), G is integ_ratio interpolated in integ, and scale is the table factor that the testbench sets or ramps. P is up_ratio while up is driven, dn_ratio while dn is driven, and 1 otherwise or while pd_en is low. The phase integrates f exactly between events, because f is constant between them.
+F is read along its bend: in each grid band as a polynomial through the table's fine codes (a parabola through three, a cubic through four), then the same way over the grid bands of the band's own segment, where a segment ends at each code of ring.band_steps and is never read across, G is integ_ratio interpolated in integ, and scale is the table factor that the testbench sets or ramps. P is up_ratio while up is driven, dn_ratio while dn is driven, and 1 otherwise or while pd_en is low. The phase integrates f exactly between events, because f is constant between them.
 
 ## 4. Phase detector
 
@@ -112,7 +112,7 @@ The file is one JSON object. Times are in seconds, voltages differential in volt
 | samplers | offset_v with d0, e0, d1, e1 and mon, aperture_s |
 | monitor | threshold_v, 64 values for mon_code 0 to 63 |
 | clocks | ck90_ui, ck180_ui, ck270_ui (rising edges after ck0's, in order within 2 UI), quadrature_error_ui, duty_pct |
-| ring | bands, fines (strictly increasing), freq_hz[band][fine], integ_codes, integ_ratio, up_ratio (above 1), dn_ratio (below 1) |
+| ring | bands, fines (strictly increasing), band_steps (codes where fine's weight steps, empty for one segment), freq_hz[band][fine], integ_codes, integ_ratio, up_ratio (above 1), dn_ratio (below 1) |
 | bbpd | latency_s, optional latency_e0_s and latency_e1_s for the two halves |
 
 ## 10. Nominal parameter file
