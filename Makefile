@@ -80,17 +80,23 @@ channel-fit:
 
 LANE_RUN ?= $(BUILD)/signoff/datcor/spec/lane/tt/lane
 
-plots: channel
+plots: channel gds
 	/usr/bin/python3 benches/plot_channel.py $(BUILD)/channel doc/channel_loss.png
 	/usr/bin/python3 benches/plot_lane.py $(LANE_RUN) doc/lane_eye_tt.png
+	$(PYTHON_EXE) doc/plot_core_layout.py
 
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
-.PHONY: layout
+.PHONY: gds layout
 
-layout:
+gds:
 	python3 layout/dualpath_core.py
+
+# draw, sign off the drawn core, then the lane on its extracted netlist
+layout: gds build
+	signoff run signoff/dualpath_core.toml
+	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Everything CI runs

@@ -3,7 +3,7 @@
 # plot_core_layout.py  picture of the drawn dual-path core
 # ============================================================================
 # Generates doc/dualpath_core_layout.png from build/gds/dualpath_core.gds
-# (make layout first). Run with $PYTHON_EXE, which has the klayout module.
+# (make gds first). Run with $PYTHON_EXE, which has the klayout module.
 
 import os
 import pathlib
@@ -22,7 +22,7 @@ HEIGHT = 520
 
 def main():
     if not GDS.is_file():
-        print(f"{GDS} is missing, run make layout", file=sys.stderr)
+        print(f"{GDS} is missing, run make gds", file=sys.stderr)
         return 1
     view = lay.LayoutView()
     view.load_layout(str(GDS), True)

@@ -34,7 +34,7 @@ stage monitor_runs_cases python3 benches/monitor_runs.py
 stage lint make lint
 stage logic_test make logic_test
 stage channel make channel
-stage layout make layout
+stage gds make gds
 for config in signoff/*.toml; do
   case $config in *.limits.toml) continue ;; esac
   stage "signoff $config" signoff run "$config"
