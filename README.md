@@ -19,7 +19,7 @@ The channel (driver, route and coupling) is the project's own model and is not p
 
 ## 2. Results
 
-The figures below come from the schematic, simulated in ngspice with junction areas and estimated wire loads. Each table names its run: the whole `signoff run signoff/datcor.toml` of commit e7e4a72 in a fresh clone by `.ci/run` (called the CI run below; a run of commit 99a84c7, whose code differs only in a deck comment, gave the same figures), or runs outside CI that are named where they appear. A transistor run proves no low error rate: it gives only the count of bits compared. Error counts from the model are estimates, with the jitter they assume.
+The figures below come from the schematic, simulated in ngspice with junction areas and estimated wire loads, except the dual-path core (hysteresis stage, linear stage and summer), which every bench simulates from its drawn layout as Magic extracts it (capacitance only). Each table names its run: the whole `signoff run` of each configuration of commit CIRUN in a fresh clone by `.ci/run` (called the CI run below), or runs outside CI that are named where they appear. A transistor run proves no low error rate: it gives only the count of bits compared. Error counts from the model are estimates, with the jitter they assume.
 
 ### 2.1 Transistor lane
 
@@ -53,7 +53,21 @@ The model bench measures the blocks at its corner, writes the model's parameter 
 
 The ring table is read bilinearly between 12 bands and 4 fine codes, so its check points sit up to 0.11% off; the lane's ring error, taken at the codes the logic found, stayed within 0.071%. On the nominal tables in tests/cases the model locks in 55.9 us from every band and tracks +-300 ppm with no error in 10^7 bits (estimate, same jitter), at about 5e5 bits a CPU second.
 
-### 2.3 Block benches
+### 2.3 Front end
+
+The preamp's offset loop filters its outputs through 1.1 Mohm onto 0.8 pF and feeds them back, through an aux pair and a correction pair, into the first stage's loads. The hysteresis bench ramps the core's input at 1 mV/ns both ways, at the preamp's output common mode, and reads the stage's flips inside the extracted core. The frontend bench starts the offset loop 30 mV off its answer at the filter, times its pull-in, then ramps the plates and refers the window centre to the hysteresis input, and runs an .ac of the preamp into the core. Mismatch runs take 30 fixed seeds at tt. The table gives both benches of the CI run.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Hysteresis window, nominal devices | 78.8 mV | 78.8 mV | 79.1 mV | 50 to 110 mV |
+| Hysteresis window, centre over 30 samples | 68.9 to 88.6 mV, -8.5 to 10.0 mV | | | 50 to 110 mV, within 20 mV |
+| Window centre referred to the hysteresis input, preamp in front, over 30 samples | -7.5 to 10.3 mV | | | within 20 mV |
+| Preamp gain, bandwidth into the core | 11.1 dB, 2.58 GHz | 11.8 dB, 2.14 GHz | 12.2 dB, 2.97 GHz | at least 10 dB and 2 GHz |
+| Offset loop corner, pull-in to 1 mV | 0.43 MHz, 1.78 us | 0.35 MHz, 2.17 us | 0.65 MHz, 1.25 us | at most 1.18 MHz and 5.6 us |
+
+The loop's corner stays a tenth below PRBS7's lowest line (11.8 MHz), and its pull-in a tenth below the model's 56 us lock. Over the 30 samples at tt the preamp's gain spans 9.3 to 12.8 dB, because nbias_cml follows the bias block's own mismatch, and this stands in signoff/pending.
+
+### 2.4 Block benches
 
 The block benches hold the ring over die temperature, the monitor's DAC, the phase detector with late samples and the demultiplexers' timing and current. The ring bench sweeps the die to -40, 27 and 105 °C at each corner's process and supply, and its lock follows the sequencer's search with fine held at code 100, the logic's FINE_HOLD after reset. The table gives the block benches of the CI run.
 
@@ -78,7 +92,7 @@ The integ step at ff misses its 0.02% by 0.0009% and stands in signoff/pending. 
 
 Each block's shortest bench was also run once outside CI at four crossed corners (slow and cold, fast and hot at 1.71 V, and both process corners with the other passives). doc/crossed_corners.rst gives the figures. The model's detector-latency run and the sequencer's frequency state were mended after those runs, and the ring's integ and fine steps, which miss there, are listed in signoff/pending.
 
-### 2.4 Logic
+### 2.5 Logic
 
 datcor_logic (rtl/, doc/logic.md) lints clean under `verilator --lint-only -Wall`. The Icarus reset test found no unknown output bit, and the logic bench around the model on nominal tables ran its cases with no failure, including the reference outside every band, which ends in a flagged time-out. The table gives the logic benches of the CI run.
 
@@ -89,6 +103,18 @@ datcor_logic (rtl/, doc/logic.md) lints clean under `verilator --lint-only -Wall
 
 Three planted faults, each a patch in tests/faults applied by signoff to a copy of the project, are caught in the CI run: up and dn swapped at the detector's outputs (bbpd bench), the vote sign reversed in the logic (logic bench), and band3 and band4 swapped at the ring's pins, which leaves the band table out of order so that the sequencer's search misses some targets (model lock). signoff/pending lists every row and part that is still open, with its reason.
 
+### 2.6 Drawn dual-path core
+
+layout/dualpath_core.py draws the core with gdstk as one cell of 205.7 by 69.6 um (14,322 um2): the 1 pF degeneration capacitor and the hysteresis loads on the left, then the hysteresis stage, the summer and the linear stage, each terminal taken up on metal 2 to one metal 3 track a net. doc/dualpath_core_layout.png shows it. signoff/dualpath_core.toml checks it with Magic DRC (full rules) and the kit's KLayout deck, netgen LVS (43 devices, 8 ports) and Magic's capacitance extraction, and its core bench reads the window at the core's input on the extracted netlist with a fixed 75 uA bias. A planted fault that draws the feedback pair's gates to the wrong outputs is refused by LVS. The table gives the core's configuration in the CI run.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| DRC errors, LVS | 0, match | | | 0, match |
+| Wiring capacitance, extracted | 493 fF | | | |
+| Window at the core's input, extracted | 84.4 mV | 83.7 mV | 82.6 mV | 50 to 110 mV |
+
+The extraction gives hys_p and hys_n about 24 fF each against the 5 fF once estimated, so the hysteresis stage's outputs were placed next to the summer.
+
 ## 3. Set-up
 
 These commands cover normal use:
@@ -96,13 +122,14 @@ These commands cover normal use:
 ```
 make lane             # transistor lane, codes from the logic on the model (CORNER=tt, ss or ff)
 make model            # block runs and the model (CORNER=ss BITS=10000000 PPM=-300 SJ=0.3,1e6 SCAN=margin)
-make blocks           # ring, monitor, bbpd and demux benches at CORNER
+make blocks           # ring, monitor, bbpd, demux, hysteresis and frontend benches at CORNER
+make layout           # draw the core, sign it off, then the lane on its extracted netlist (CORNER)
 make test             # every test, then signoff run on each configuration in signoff/
 ```
 
-`make deps` installs the Debian packages that the build uses (CMake, FFTW, Catch2, nlohmann-json, Verilator, Icarus Verilog, Matplotlib, NumPy, SciPy). `make lint`, `make logic_test`, `make logic_reset` and `make logic_bench` check the logic on its own. `make model-nominal` runs the model on the nominal tables in tests/cases, and `make nominal-params` rewrites that file from its generator. `make channel` runs the channel bench, `make channel-fit` prints the route's ladder values, and `make plots` redraws doc/channel_loss.png and doc/lane_eye_tt.png from the typical lane run of the last `make test`.
+`make deps` installs the Debian packages that the build uses (CMake, FFTW, Catch2, nlohmann-json, Verilator, Icarus Verilog, Matplotlib, NumPy, SciPy) and gdstk, which the layout script imports, from PyPI. `make gds` only draws the core into build/gds. `make lint`, `make logic_test`, `make logic_reset` and `make logic_bench` check the logic on its own. `make model-nominal` runs the model on the nominal tables in tests/cases, and `make nominal-params` rewrites that file from its generator. `make channel` runs the channel bench, `make channel-fit` prints the route's ladder values, and `make plots` redraws doc/channel_loss.png and doc/lane_eye_tt.png from the typical lane run of the last `make test`.
 
-The project needs these tools on the PATH: ngspice, Verilator, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` judges what the project builds. Only its last line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the PATH: ngspice, Verilator, Icarus Verilog, Magic and netgen (which signoff runs), the SKY130 PDK under `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE` for the layout picture, and `signoff`, the sign-off command of this machine. `signoff` judges what the project builds. Only its last line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
 
 CI (`.ci/run`) installs the packages, prints signoff/pending and runs `make test`. The model and lane benches run their block runs in a pool of DATCOR_JOBS ngspice processes (2 under `make test`, 3 by default), because signoff already runs several benches side by side.
 
@@ -114,11 +141,12 @@ The table lists the folders.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file, lane.spice (wiring), channel.spice (link model) |
-| benches/ | model and lane benches (model.py and its decks), ring, monitor, bbpd and demux benches, logic benches, channel bench, sizing decks, the crossed corners' configuration (benches/crossed) |
+| spice/ | one block a file, dualpath_core.spice (the drawn core's three stages), lane.spice (wiring), channel.spice (link model) |
+| layout/ | gdstk script of the dual-path core |
+| benches/ | model and lane benches (model.py and its decks), ring, monitor, bbpd, demux, hysteresis, frontend and core benches, logic benches, channel bench, sizing decks, the crossed corners' configuration (benches/crossed) |
 | rtl/ | datcor_logic, one module a file |
 | tb/ | Icarus reset test, PRBS test, logic test script, nominal table writer |
 | model/ | C++ measurements, the lane model around the Verilated logic (model/sim), the nominal parameter writer (model/gen), and their tests |
-| signoff/ | configuration, the locked limits copies, the pending list |
+| signoff/ | the lane's and the drawn core's configurations, the locked limits copies, the pending list |
 | doc/ | design review table, logic datasheet, model description, crossed corners, open findings, design failure notes, plots |
 | tests/ | netlist check, test cases, planted faults, the test runner |
