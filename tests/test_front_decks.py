@@ -3,7 +3,6 @@
 # test_front_decks.py  front-end deck measurements on behavioural cells
 # ============================================================================
 
-import cmath
 import math
 import pathlib
 import re
@@ -20,7 +19,7 @@ SETTLE_MAX_US = 5.6
 WINDOW_MIN_MV = 50
 CENTRE_MAX_MV = 20
 
-# Preamp output common mode and the core's output swing
+# Stand-in cell values
 COMMON_MODE = 1.3
 CORE_GAIN = 1e4
 CORE_TAU = 10e-12
@@ -58,7 +57,8 @@ def preamp_cell(gain, pole_hz, loop_gain, filter_tau, offset, step=0.0):
     return f"""
 .subckt preamp in_p in_n out_p out_n nbias vdd vss
 Vstep  step  vss pwl(0 0 {STEP_AT} 0 {STEP_AT + STEP_RISE} {step})
-Bdiff  diff  vss v = {gain} * v(in_p, in_n) + ({offset}) + v(step, vss) - {loop_gain} * v(fb_p, fb_n)
+Bdiff  diff  vss v = {gain} * v(in_p, in_n) + ({offset}) + v(step, vss)
++                    - {loop_gain} * v(fb_p, fb_n)
 Rpole  diff  pole 1k
 Cpole  pole  vss {1 / (2 * math.pi * 1e3 * pole_hz)}
 Bout_p out_p vss v = {COMMON_MODE} + v(pole, vss) / 2
@@ -115,8 +115,7 @@ def preamp_response(frequency, gain, pole_hz, loop_gain, filter_tau):
 
 
 def crossing_db(level_db, low, high, **preamp):
-    # bisection in log frequency, with the response falling through level_db
-    # towards high if it rises towards low
+    # bisection in log frequency for the one crossing between low and high
     def above(frequency):
         return 20 * math.log10(abs(preamp_response(frequency, **preamp))) > level_db
 
@@ -177,7 +176,8 @@ class HysteresisDeck(unittest.TestCase):
         window = 2 * core_threshold(half) * 1e3
         self.assertAlmostEqual(figure(figures, "window_mv"), window,
                                delta=WINDOW_TOLERANCE_MV)
-        self.assertAlmostEqual(figure(figures, "centre_mv"), centre * 1e3, delta=CENTRE_TOLERANCE_MV)
+        self.assertAlmostEqual(figure(figures, "centre_mv"), centre * 1e3,
+                               delta=CENTRE_TOLERANCE_MV)
 
     def test_wide_window_above_zero(self):
         self.check(0.005, 0.04)
@@ -222,7 +222,8 @@ class CoreDeck(unittest.TestCase):
         window = 2 * core_threshold(half) * 1e3
         self.assertAlmostEqual(figure(figures, "window_mv"), window,
                                delta=WINDOW_TOLERANCE_MV)
-        self.assertAlmostEqual(figure(figures, "centre_mv"), centre * 1e3, delta=CENTRE_TOLERANCE_MV)
+        self.assertAlmostEqual(figure(figures, "centre_mv"), centre * 1e3,
+                               delta=CENTRE_TOLERANCE_MV)
 
     def test_wide_window_above_zero(self):
         self.check(0.005, 0.04)
@@ -274,7 +275,8 @@ class FrontendDeck(unittest.TestCase):
     def test_bandwidth(self):
         level = 20 * math.log10(abs(preamp_response(100e6, **self.preamp))) - 3
         expected = crossing_db(level, 100e6, 20e9, **self.preamp) / 1e9
-        self.assertAlmostEqual(figure(self.figures, "preamp_bandwidth_ghz") / expected, 1, delta=0.02)
+        self.assertAlmostEqual(figure(self.figures, "preamp_bandwidth_ghz") / expected, 1,
+                               delta=0.02)
 
     def test_half_bandwidth(self):
         (code, figures, log), preamp = frontend_run(pole_hz=1.5e9)
@@ -357,7 +359,8 @@ class FrontendDeck(unittest.TestCase):
     def test_missing_loop_nets(self):
         preamp = preamp_cell(offset=0.0, **NOMINAL)
         preamp = preamp.replace("fb_p", "loop_p").replace("fb_n", "loop_n")
-        code, figures, log = run_deck("frontend.spice", core_cell(0.005, 0.04) + preamp + QUIET_CELLS)
+        cells = core_cell(0.005, 0.04) + preamp + QUIET_CELLS
+        code, figures, log = run_deck("frontend.spice", cells)
         self.assertTrue(voided(code, log))
         self.assertNotIn("settle_us", figures)
 
