@@ -16,6 +16,8 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?
 
 # Row bounds of the front-end figures
 SETTLE_MAX_US = 5.6
+BANDWIDTH_MIN_GHZ = 2
+CORNER_MAX_MHZ = 1.18
 WINDOW_MIN_MV = 50
 CENTRE_MAX_MV = 20
 
@@ -340,6 +342,14 @@ class FrontendDeck(unittest.TestCase):
         if voided(code, log) and "settle_us" not in figures:
             return
         self.assertGreater(figure(figures, "settle_us"), SETTLE_MAX_US)
+        self.assertGreater(figure(figures, "loop_corner_mhz"), CORNER_MAX_MHZ)
+
+    def test_bandwidth_beyond_the_sweep(self):
+        # a 50 GHz pole leaves no -3 dB point below the 20 GHz end
+        (code, figures, log), _ = frontend_run(pole_hz=50e9)
+        if voided(code, log) and "preamp_bandwidth_ghz" not in figures:
+            return
+        self.assertLess(figure(figures, "preamp_bandwidth_ghz"), BANDWIDTH_MIN_GHZ)
 
     def test_centre_without_offset(self):
         self.assertAlmostEqual(figure(self.figures, "centre_mv"), 5.0, delta=CENTRE_TOLERANCE_MV)
