@@ -43,10 +43,22 @@ tran 100p 420n
 
 let vin  = v(in_p) - v(in_n)
 let vhys = v(xcore.hys_p) - v(xcore.hys_n)
+* Both defaults sit at +1 V, so a lost flip fails the window.
+let up   = 1
+let down = 1
 meas tran up   find vin when vhys=0 rise=1
 meas tran down find vin when vhys=0 fall=1
+
+* state held at the end of each ramp
+meas tran high_level find vhys at=215n
+meas tran low_level  find vhys at=420n
+
 let window_mv = (up - down) * 1000
 let centre_mv = (up + down) / 2 * 1000
+if high_level < 0.1 or low_level > -0.1
+  let window_mv = 0
+  let centre_mv = 1e3
+end
 print window_mv centre_mv
 .endc
 .end

@@ -46,7 +46,10 @@ table lists each point with the deck that showed it.
    * - hysteresis
      - With the feedback tail at 107 uA the window is 77 to 79 mV at tt, ss
        and ff on the extracted core, near the 80 mV aimed for. It rises
-       steeply with that current (59 mV at 92 uA).
+       steeply with that current (59 mV at 92 uA). The hysteresis and
+       frontend benches step at most 1 ns on their 1 mV/ns ramps, so on the
+       stand-in stages of tests/test_front_decks.py a sharp flip reads up to
+       1 mV late and the frontend centre moves about 0.4 mV.
      - hysteresis bench; tt, ss, ff
    * - ring
      - The integ step is 0.0209% at ff against 0.02%, and the ss band step
