@@ -51,7 +51,7 @@ The model bench measures the blocks at its corner, writes the model's parameter 
 | Codes found (band, fine, integ) | 15, 127, 32 | 29, 116, 35 | 2, 117, 35 | |
 | Ring table against its own check points | 0.092% | 0.084% | 0.109% | |
 
-The ring table is read bilinearly between 12 bands and 4 fine codes, so its check points sit up to 0.11% off; the lane's ring error, taken at the codes the logic found, stayed within 0.071%. On the nominal tables in tests/cases the model locks in 55.9 us from every band and tracks +-300 ppm with no error in 10^7 bits (estimate, same jitter), at about 5e5 bits a CPU second.
+The ring table holds 12 bands by fine codes 0, 128 and 255 and is read along its bend, as a parabola over fine and then over the grid bands of the band's own segment, never across the steps of fine's weight at bands 8, 16 and 24. Against 66 to 78 extra ring points a corner, run outside CI, it reads within 0.088% (0.03 to 0.04% rms), against 0.177% for the bilinear reading of the earlier grid of 4 fine codes (CI time failure note). On the nominal tables in tests/cases the model locks in 55.9 us from every band and tracks +-300 ppm with no error in 10^7 bits (estimate, same jitter), at about 5e5 bits a CPU second.
 
 ### 2.3 Front end
 
