@@ -56,7 +56,7 @@ def ring():
         hold = 600e6 * 1.022 ** band
         table.append([rounded(hold * (1 + 7e-4 * (f - HOLD) + 2e-7 * (f - HOLD) ** 2)) for f in fines])
     codes = [min(code, 63) for code in range(0, 65, 8)]
-    return {"bands": list(range(32)), "fines": fines, "freq_hz": table, "integ_codes": codes,
+    return {"bands": list(range(32)), "band_steps": [], "fines": fines, "freq_hz": table, "integ_codes": codes,
             "integ_ratio": [rounded(1 + 1.9e-4 * (c - 32)) for c in codes],
             "up_ratio": 1.01, "dn_ratio": 0.99}
 
