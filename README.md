@@ -19,37 +19,37 @@ The channel (driver, route and coupling) is the project's own model and is not p
 
 ## 2. Results
 
-The figures below come from the schematic, simulated in ngspice with junction areas and estimated wire loads, except the dual-path core (hysteresis stage, linear stage and summer), which every bench simulates from its drawn layout as Magic extracts it (capacitance only). Each table names its run: the whole `signoff run` of each configuration of commit CIRUN in a fresh clone by `.ci/run` (called the CI run below), or runs outside CI that are named where they appear. A transistor run proves no low error rate: it gives only the count of bits compared. Error counts from the model are estimates, with the jitter they assume.
+The figures below come from the schematic, simulated in ngspice with junction areas and estimated wire loads, except the dual-path core (hysteresis stage, linear stage and summer), which every bench simulates from its drawn layout as Magic extracts it (capacitance only). Each table names its run: the whole `signoff run` of each configuration of commit f3bcf86 in a fresh clone by `.ci/run` (called the CI run below), or runs outside CI that are named where they appear. A transistor run proves no low error rate: it gives only the count of bits compared. Error counts from the model are estimates, with the jitter they assume.
 
 ### 2.1 Transistor lane
 
-The lane bench first runs the block runs of the model bench at its corner, lets the logic lock on the model, and hands the band, fine and integ codes that the logic found to the transistor deck. The ring starts 0.15 UI away from the eye centre that the model predicts, on the side from which the free ring drifts away, so only the phase detector can bring it back. The bench compares 127 PRBS7 bits after a 64-bit settling window, at the one bit order of the architecture (D0 first in each pair). The table gives the lane of the CI run at the three corners.
+The lane bench first runs the block runs of the model bench at its corner, lets the logic lock on the model, and hands the band, fine and integ codes that the logic found to the transistor deck. The ring starts 0.15 UI away from the eye centre that the model predicts, on the side from which the free ring drifts away, so only the phase detector can bring it back. The bench compares 127 PRBS7 bits after a 64-bit settling window, at the one bit order of the architecture (D0 first in each pair). The preamp drives the extracted core. The table gives the lane of the CI run at the three corners.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Errors / compared PRBS7 bits | 0 / 127 | 0 / 127 | 0 / 127 | 0 errors, at least 127 bits |
-| Summer eye width, height | 0.891 UI, 457 mVppd | 0.828 UI, 535 mVppd | 0.922 UI, 393 mVppd | at least 0.55 UI and 150 mVppd (ss) |
-| Model eye width against transistors | 0% | 1.9% | 1.7% | within 20% (tt) |
-| Energy of the analog lane with clock buffers | 10.0 pJ/bit (8.34 mA) | 9.4 pJ/bit | 10.7 pJ/bit | at most 40 pJ/bit (tt) |
-| Codes from the logic on the model (band, fine, integ) | 15, 127, 32 | 29, 116, 35 | 2, 117, 35 | |
-| Ring at those codes against the model's table | -0.071% | 0.064% | 0.062% | within 0.1% |
-| Phase error at the start (bit 2), at the first compared bit | 0.080 UI, 0.009 UI | 0.060 UI, -0.049 UI | 0.086 UI, 0.004 UI | first compared within 0.1 UI |
-| up and dn votes over the settling window | 15, 6 | 13, 7 | 13, 6 | |
+| Summer eye width, height | 0.859 UI, 474 mVppd | 0.813 UI, 560 mVppd | 0.891 UI, 407 mVppd | at least 0.55 UI and 150 mVppd (ss) |
+| Model eye width against transistors | 1.8% | 5.8% | 1.8% | within 20% (tt) |
+| Energy of the analog lane with clock buffers | 10.3 pJ/bit (8.57 mA) | 9.7 pJ/bit | 11.0 pJ/bit | at most 40 pJ/bit (tt) |
+| Codes from the logic on the model (band, fine, integ) | 15, 128, 32 | 29, 116, 32 | 2, 118, 32 | |
+| Ring at those codes against the model's table | 0% (a grid point) | -0.025% | 0.017% | within 0.1% |
+| Phase error at the start (bit 2), at the first compared bit | 0.057 UI, 0.015 UI | 0.014 UI, -0.038 UI | 0.058 UI, -0.013 UI | first compared within 0.1 UI |
+| up and dn votes over the settling window | 12, 8 | 13, 8 | 13, 7 | |
 | Quadrature error, duty cycle at the samplers | 0.016 UI, 50.1% | 0.019 UI, 50.8% | 0.013 UI, 50.4% | at most 0.02 UI, 50 +- 2% |
-| Errors at 150 mVppd plate pulses (driver) | 0 / 127 (0.471 Vppd) | 0 / 127 (0.455 Vppd) | 0 / 127 (0.493 Vppd) | stretch |
+| Errors at 150 mVppd plate pulses (driver) | 0 / 127 (0.471 Vppd) | 0 / 127 (0.456 Vppd) | 0 / 127 (0.492 Vppd) | stretch |
 
 ### 2.2 Model
 
-The model bench measures the blocks at its corner, writes the model's parameter file and runs the bit-by-bit model around the Verilated logic. The lock time is the worst over 34 runs: one at the corner's own reference, one with the target midway between each band and the next at fine's hold code, and one with the target in the top quarter of a band gap. A run that does not lock counts at the sequencer's 121 us time-out. Tracking runs use 10^7 bits each, with 0.3 UIpp of sinusoidal jitter at 1 MHz and 0.02 UI rms of random jitter assumed, and no other noise. The table gives the model bench of the CI run.
+The model bench measures the blocks at its corner, writes the model's parameter file and runs the bit-by-bit model around the Verilated logic. The lock time is the worst over 34 runs: one at the corner's own reference, one with the target midway between each band and the next at fine's hold code, and one with the target in the top quarter of a band gap. A run that does not lock counts at the sequencer's 121 us time-out. Tracking runs use 10^7 bits each, with 0.3 UIpp of sinusoidal jitter at 1 MHz and 0.02 UI rms of random jitter assumed, and no other noise. Its stage runs drive the extracted core. The table gives the model bench of the CI run.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Lock time, worst of 34 runs (failures) | 55.9 us (0) | 55.9 us (0) | 67.0 us (0) | at most 100 us |
 | Errors in 10^7 bits at +300 ppm, -300 ppm (estimate) | 0, 0 | 0, 0 | 0, 0 | 0 |
-| Jitter tolerance at 1 MHz (estimate, 10^6 bits a step) | 4.58 UIpp | 4.43 UIpp | 4.65 UIpp | at least 0.5 UIpp (stretch) |
-| Model summer eye width, height | 0.891 UI, 491 mV | 0.844 UI, 597 mV | 0.906 UI, 410 mV | |
-| Codes found (band, fine, integ) | 15, 127, 32 | 29, 116, 35 | 2, 117, 35 | |
-| Ring table against its own check points | 0.092% | 0.084% | 0.109% | |
+| Jitter tolerance at 1 MHz (estimate, 10^6 bits a step) | 4.58 UIpp | 4.43 UIpp | 4.61 UIpp | at least 0.5 UIpp (stretch) |
+| Model summer eye width, height | 0.875 UI, 490 mV | 0.859 UI, 590 mV | 0.906 UI, 414 mV | |
+| Codes found (band, fine, integ) | 15, 128, 32 | 29, 116, 32 | 2, 118, 32 | |
+| Ring table against its own check points | 0.029% | 0.026% | 0.036% | |
 
 The ring table holds 12 bands by fine codes 0, 128 and 255 and is read along its bend, as a parabola over fine and then over the grid bands of the band's own segment, never across the steps of fine's weight at bands 8, 16 and 24. Against 66 to 78 extra ring points a corner, run outside CI, it reads within 0.088% (0.03 to 0.04% rms), against 0.177% for the bilinear reading of the earlier grid of 4 fine codes (CI time failure note). On the nominal tables in tests/cases the model locks in 55.9 us from every band and tracks +-300 ppm with no error in 10^7 bits (estimate, same jitter), at about 5e5 bits a CPU second.
 
@@ -82,13 +82,13 @@ The block benches hold the ring over die temperature, the monitor's DAC, the pha
 | Drift headroom after a lock at any temperature | 7.7% | 6.5% | 4.2% | at least 0 |
 | Highest frequency | 1165 MHz | 872 MHz | 1465 MHz | at most 1600 MHz |
 | Quadrature error, duty at the samplers | 0.013 UI, 50.1% | 0.016 UI, 50.8% | 0.011 UI, 50.4% | 0.02 UI, 50 +- 2% |
-| Monitor span below and above zero, nonmonotonic steps | | 222 mV, 236 mV, 0 | | at least 180 mV each, 0 (ss) |
+| Monitor span below and above zero, nonmonotonic steps | | 223 mV, 238 mV, 0 | | at least 180 mV each, 0 (ss) |
 | bbpd wrong and lost votes of 18, at -40 and 105 C | 0, 0 | 0, 0 | 0, 0 | 0 |
 | bbpd latency | 2.25 ns | 2.31 to 2.32 ns | 2.21 ns | at most two ck0 periods |
 | demux setup, hold margin | 136 ps, 90 ps | 75 ps, 108 ps | 181 ps, 74 ps | at least 40 ps |
 | demux supply current, worst of five | 0.122 mA | 0.118 mA | 0.126 mA | at most 0.2 mA |
 
-The integ step at ff misses its 0.02% by 0.0009% and stands in signoff/pending. The monitor bench runs at ss only in CI. Its spans were 217 and 232 mV at tt and 214 and 245 mV at ff in runs outside CI.
+The integ step at ff misses its 0.02% by 0.0009% and stands in signoff/pending. The monitor bench runs at ss only in CI. Its spans were 217 and 232 mV at tt and 214 and 245 mV at ff in runs outside CI, made before the core was drawn. The monitor bench drives the summer alone, from its schematic, at the common modes that the extracted core gives its inputs.
 
 Each block's shortest bench was also run once outside CI at four crossed corners (slow and cold, fast and hot at 1.71 V, and both process corners with the other passives). doc/crossed_corners.rst gives the figures. The model's detector-latency run and the sequencer's frequency state were mended after those runs, and the ring's integ and fine steps, which miss there, are listed in signoff/pending.
 
@@ -101,7 +101,7 @@ datcor_logic (rtl/, doc/logic.md) lints clean under `verilator --lint-only -Wall
 | Logic bench failures, cases, time-out flagged | 0, 26, 1 | 0, at least 8, 1 |
 | Reset test unknown output bits, bits checked | 0, 267948 | 0, at least 32 |
 
-Three planted faults, each a patch in tests/faults applied by signoff to a copy of the project, are caught in the CI run: up and dn swapped at the detector's outputs (bbpd bench), the vote sign reversed in the logic (logic bench), and band3 and band4 swapped at the ring's pins, which leaves the band table out of order so that the sequencer's search misses some targets (model lock). signoff/pending lists every row and part that is still open, with its reason.
+Three planted faults of the lane's configuration, each a patch in tests/faults applied by signoff to a copy of the project, are caught in the CI run: up and dn swapped at the detector's outputs (bbpd bench), the vote sign reversed in the logic (logic bench), and band3 and band4 swapped at the ring's pins, which leaves the band table out of order so that the sequencer's search misses some targets (model lock). signoff/pending lists every row and part that is still open, with its reason.
 
 ### 2.6 Drawn dual-path core
 
@@ -133,7 +133,7 @@ The project needs these tools on the PATH: ngspice, Verilator, Icarus Verilog, M
 
 CI (`.ci/run`) installs the packages, prints signoff/pending and runs `make test`. The model and lane benches run their block runs in a pool of DATCOR_JOBS ngspice processes (2 under `make test`, 3 by default), because signoff already runs several benches side by side.
 
-The whole CI run of commit e7e4a72 in a fresh clone took 57 minutes on 8 cores and 321 CPU minutes, against the 30 minutes and 200 CPU minutes aimed at. The six lane runs (three corners and the 150 mVppd case at each) cost 27 to 30 CPU minutes each, of which about 12 are the block runs that the model bench also makes, the three model benches 12 to 13 CPU minutes each, the ring bench 7 to 8 a corner, the monitor bench about 11, and the three fault reruns 15 minutes of wall time. On a machine with 2 cores CI would take about 160 minutes, over its 120-minute limit. This stands in signoff/pending as ci_time.
+The whole CI run of commit f3bcf86 in a fresh clone took 66 minutes on 8 cores and 415 CPU minutes, against the 30 minutes and 200 CPU minutes aimed at. The six lane runs (three corners and the 150 mVppd case at each) cost 36 to 40 CPU minutes each on the loaded machine, of which about 17 are the block runs that the model bench also makes, 4 to 5 the 44-bit check run and 15 to 18 the lane deck with the extracted core; the three model benches cost 15 to 17 CPU minutes each, and the fault reruns, the front-end benches and the drawn core's configuration come on top. The ring table now needs 41 light ring points instead of 53, about 19 CPU minutes less over a whole run by estimate. On a machine with 2 cores CI would take well over its 120-minute limit. This stands in signoff/pending as ci_time.
 
 ## 4. Files
 
