@@ -171,9 +171,16 @@ def hysteresis_cells(centre, half):
     return core_cell(centre, half) + preamp_cell(4, 3e9, 4, 2e-6, 0) + QUIET_CELLS
 
 
-class HysteresisDeck(unittest.TestCase):
+class WindowCases:
+    """Known windows and centres, for a deck that reads the core's flips"""
+
+    deck = ""
+
+    def cells(self, centre, half):
+        raise NotImplementedError
+
     def check(self, centre, half):
-        code, figures, log = run_deck("hysteresis.spice", hysteresis_cells(centre, half))
+        code, figures, log = run_deck(self.deck, self.cells(centre, half))
         self.assertEqual(code, 0, log)
         window = 2 * core_threshold(half) * 1e3
         self.assertAlmostEqual(figure(figures, "window_mv"), window,
@@ -189,6 +196,13 @@ class HysteresisDeck(unittest.TestCase):
 
     def test_narrow_window(self):
         self.check(0.005, 0.02)
+
+
+class HysteresisDeck(WindowCases, unittest.TestCase):
+    deck = "hysteresis.spice"
+
+    def cells(self, centre, half):
+        return hysteresis_cells(centre, half)
 
     def test_stage_that_never_flips(self):
         # centre far beyond the 150 mV ramp, so the stage stays low
@@ -217,24 +231,11 @@ class HysteresisDeck(unittest.TestCase):
 # ----------------------------------------------------------------------------
 # Core deck
 # ----------------------------------------------------------------------------
-class CoreDeck(unittest.TestCase):
-    def check(self, centre, half):
-        code, figures, log = run_deck("core.spice", core_cell(centre, half) + QUIET_CELLS)
-        self.assertEqual(code, 0, log)
-        window = 2 * core_threshold(half) * 1e3
-        self.assertAlmostEqual(figure(figures, "window_mv"), window,
-                               delta=WINDOW_TOLERANCE_MV)
-        self.assertAlmostEqual(figure(figures, "centre_mv"), centre * 1e3,
-                               delta=CENTRE_TOLERANCE_MV)
+class CoreDeck(WindowCases, unittest.TestCase):
+    deck = "core.spice"
 
-    def test_wide_window_above_zero(self):
-        self.check(0.005, 0.04)
-
-    def test_wide_window_below_zero(self):
-        self.check(-0.005, 0.04)
-
-    def test_narrow_window(self):
-        self.check(0.005, 0.02)
+    def cells(self, centre, half):
+        return core_cell(centre, half) + QUIET_CELLS
 
     def test_stage_that_never_flips(self):
         code, figures, log = run_deck("core.spice", core_cell(0.3, 0.04) + QUIET_CELLS)
