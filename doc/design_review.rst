@@ -372,3 +372,194 @@ was then confirmed by a run.
        flops at every corner.
      - Demux bench rows demux_setup_margin and demux_hold_margin at every
        corner (*present*).
+
+5. Findings on the trained lane and the drawn core
+==================================================
+
+The project as it stood after the dual-path core was drawn was read again on
+copies of the project, by single benches at single corners, the logic bench
+with one rule removed at a time, an Icarus test and a stock OpenROAD run to
+clock-tree synthesis. A test marked *present* runs in CI. A test marked
+*later* comes with the named part, which stands in signoff/pending until it
+exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - A time-out during a re-acquisition set the sticky flag as on first
+       training, so a second pause of the far end (30 us in phase, or 80 us
+       from frequency) held the codes for good.
+     - high
+     - During a re-acquisition a phase time-out with fewer than 256 votes is
+       a pause and returns to the wait for transitions with the loss
+       reported. The other time-outs stay sticky (W1).
+     - Logic bench cases with two pauses after lock, the link returning each
+       time (*present*).
+   * - V2
+     - Entering band from locked, wait or a restart, the detector's start
+       rose on the edge where the old 1024-cycle window reported done, so
+       band judged a stale count of about 1000 and cleared band bit 4.
+     - medium
+     - A window that ends in the cycle in which a state starts a new one is
+       ignored.
+     - Logic bench case that leaves locked on the cycles around a window's
+       end (*present*).
+   * - V3
+     - word_run, integ_en, pd_en and lock were decoded from the 3-bit state,
+       so the change from phase to check or locked could glitch word_run
+       low or pulse lock and rx_valid.
+     - medium
+     - Every enable that crosses a domain or leaves the logic is a flop
+       output registered from the next state.
+     - Structural check of the synthesised netlist in the logic tests
+       (*present*).
+   * - V4
+     - A far end 6000 ppm off locked, railed integ, passed phase, skipped
+       check and left again, 8 times in 600 us, with no flag.
+     - low
+     - Exits from locked on a frequency error or a railed integ are counted,
+       and too many within a window set the lock-unstable flag.
+     - Logic bench case with the far end beyond the lock range
+       (*present*).
+   * - V5
+     - The logic bench passed with one rule removed at a time for nine rules
+       of the sequencer, among them the balance rule, the vote minimum, the
+       hold reload on band entry and the loss threshold, because the silent
+       cases give exactly zero votes.
+     - medium
+     - Every rule gets a case that fails when it is removed or reversed,
+       with sparse transitions on both sides of each vote threshold.
+     - Rule table of the logic datasheet, one patch a rule applied to a copy
+       (*present*, run once outside CI).
+   * - V6
+     - The stock flow maps adders to full- and half-adder cells of 1.0 to
+       1.2 ns at the slow corner, and left the word domain 2.84 ns short of
+       5 ns and the reference domain 3.54 ns short of 10.667 ns.
+     - high
+     - The error popcount, the run windows, the margin hits, the fine trim
+       and the word-domain clear are pipelined without changing what the
+       logic decides.
+     - Flow bench rows flow_setup_slow, flow_hold_slow, flow_setup_fast and
+       flow_hold_fast with a 5% derate (*present*); the logic bench before
+       and after, compared in the logic datasheet.
+   * - V7
+     - The model took the mean of the detector's two vote latencies (918 and
+       2251 ps at tt), and the latency run accepted up and dn in either
+       order.
+     - medium
+     - Each half of the votes acts after its own measured latency, and the
+       latency run judges the votes against their fixed order.
+     - Model bench latency run, which stops on a detector with its outputs
+       swapped (*present*).
+   * - V8
+     - The lane's start lay 0.15 UI from the model's eye centre, which is
+       0.09 to 0.16 UI from the transistor eye's, so the start error was
+       0.014 UI at ss and a dead detector stayed inside the 0.1 UI row.
+     - high
+     - The start is placed 0.15 UI from the transistor eye centre of the
+       check run, on the drift side.
+     - Lane rows on the start offset, the net votes and the model's centre
+       error (*later*, lane phase start).
+   * - V9
+     - The ring bench read band steps at 0 to 1 and 16 to 17 only. The step
+       from 23 to 24 is 4.35 to 5.04%, and the fine step at band 24 0.1004%
+       at ss and -40 C.
+     - high
+     - The band DAC's units at bands 8, 16 and 24 compensate the switched
+       diodes, and the bench reads every segment's first step and every
+       boundary.
+     - ring_band_step and ring_fine_lsb rows over those bands (*later*, ring
+       boundary steps).
+   * - V10
+     - With the linear stage's inputs swapped the summer eye at ss is
+       0.61 UI and 220 mVppd and passes both summer rows.
+     - medium
+     - A row on the linear stage's gain with its sign, and on its bandwidth,
+       on the extracted core.
+     - Front-end bench rows (*later*, linear stage rows).
+   * - V11
+     - The front-end benches never ran cold at ss or hot at ff. At ff,
+       1.71 V and 105 C the preamp gives 9.46 dB against 10 dB.
+     - medium
+     - The hysteresis and frontend benches run at both temperature ends at
+       every corner.
+     - Front-end rows at -40 and 105 C (*later*, front-end temperature and
+       supply ends).
+   * - V12
+     - Samplers printed only the mean of their two thresholds, hiding 10 to
+       14 mV of decision memory at ff and -40 C, and the model's monitor had
+       no memory, so its margin scan was optimistic.
+     - medium
+     - Both thresholds are printed and a row holds 10 mV resolving within
+       200 ps after the opposite decision. The model's monitor decides
+       against its rising or falling threshold.
+     - Sampler rows at every corner (*later*, sampler thresholds).
+   * - V13
+     - The model's stage decks drive through 50 ohm against sources of about
+       390 ohm and 1.2 kohm, and the core bench uses an ideal bias and a
+       300 ohm source.
+     - medium
+     - Every bench drives a block through its real previous stage or that
+       stage's measured impedance, with the real bias.
+     - Model agreement printed at every corner (*later*, real sources).
+   * - V14
+     - The drawn core needs 82 to 93 mV pulses against 62 mV for its
+       schematic, and no row sees pulses.
+     - low
+     - The core bench prints the smallest pulse that flips the extracted
+       core.
+     - Core bench row (*later*, core pulse row).
+   * - V15
+     - CI took 415 CPU minutes and 66 minutes on 8 cores, six lane runs
+       about 230 of them.
+     - high
+     - The ring fault aims at a row held at the typical corner, the
+       monitor's codes are measured only for a scan, the lane drops what no
+       lane row reads, and the lane deck's step comes from a convergence
+       study.
+     - CI's CPU and wall time by bench in the README (*later*, ci_time).
+   * - W1
+     - Sending every time-out of a re-acquisition to the wait would loop for
+       ever on a real fault, such as a ring outside every band or a far end
+       2% off.
+     - high
+     - Band and frequency time-outs stay sticky, only a phase time-out with
+       too few votes is a pause, and four time-outs in a row set the flag.
+     - Logic bench cases with the ring outside every band and a far end 2%
+       off after lock, each ending in a flagged time-out (*present*).
+   * - W2
+     - The cuts of V15 reach about 370 CPU minutes, not 300, and a lane run
+       stays a serial chain of 27 to 31 minutes on any number of cores.
+     - high
+     - The lane's ring table covers the band search's path and a local grid
+       only, and its check run stops once its figures are taken.
+     - CI's time by bench in the README (*later*, ci_time).
+   * - W3
+     - Compensating the band DAC at band 24 raises fine's step there to about
+       0.103 to 0.106%.
+     - medium
+     - The fine diode is rescaled with the compensation, which is sized at
+       fine's hold code.
+     - ring_fine_lsb rows at bands 24 and 31 (*later*, ring boundary
+       steps).
+   * - W4
+     - Runs at both temperature ends of the locked corners never reach ff at
+       1.71 V and 105 C.
+     - medium
+     - The front-end benches run at both supply ends too.
+     - Front-end rows at 1.71 and 1.89 V (*later*, front-end temperature and
+       supply ends).
+   * - W5
+     - A registered clear moves every 64-word window by a word, so the logic
+       bench's log cannot stay identical after the pipelining.
+     - low
+     - The same decisions and verdicts are required, with windows and times
+       within one word.
+     - The logic bench before and after, compared in the logic datasheet.
