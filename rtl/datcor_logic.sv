@@ -54,9 +54,9 @@ module datcor_logic (
   logic        scan_ones;
   logic [5:0]  scan_low;
   logic [5:0]  scan_high;
-  logic        fd_start;
+  logic        fd_start /*verilator public_flat_rd*/;
   logic [1:0]  fd_length;
-  logic        fd_done;
+  logic        fd_done  /*verilator public_flat_rd*/;
   logic [11:0] fd_count;
   logic        word_run;
   logic        integ_en;

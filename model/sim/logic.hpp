@@ -22,6 +22,10 @@ struct LogicOutputs {
   bool rx_valid     = false;
   std::uint16_t rx_word = 0;
   std::uint8_t reg_rdata = 0;
+
+  // frequency detector's start and done, read inside the netlist
+  bool window_start = false;
+  bool window_done  = false;
 };
 
 // Each call sets its inputs and evaluates at once, so a clock call acts as

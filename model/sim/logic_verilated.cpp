@@ -4,6 +4,7 @@
 #include <memory>
 
 #include "Vdatcor_logic.h"
+#include "Vdatcor_logic___024root.h"
 #include "logic.hpp"
 #include "verilated.h"
 
@@ -62,6 +63,8 @@ class VerilatedLogic : public Logic {
     out.rx_valid = top_->rx_valid;
     out.rx_word = top_->rx_word;
     out.reg_rdata = top_->reg_rdata;
+    out.window_start = top_->rootp->datcor_logic__DOT__fd_start;
+    out.window_done = top_->rootp->datcor_logic__DOT__fd_done;
     return out;
   }
 

@@ -40,6 +40,7 @@ constexpr int scan_open_lo = 0xA;
 constexpr int scan_open_hi = 0xB;
 constexpr int band         = 0xC;
 constexpr int fine         = 0xD;
+constexpr int votes        = 0xF;
 }  // namespace address
 
 namespace status {
@@ -49,6 +50,11 @@ constexpr int timeout   = 0x10;
 constexpr int loss      = 0x20;
 constexpr int reacquire = 0x40;
 }  // namespace status
+
+namespace control {
+constexpr int restart  = 0x01;
+constexpr int unstable = 0x10;
+}  // namespace control
 
 enum State { start = 0, band = 1, frequency = 2, phase = 3, check = 4, locked = 5, wait = 6 };
 
@@ -131,6 +137,12 @@ double code_error(const Simulation& lane) {
   const auto& out = lane.outputs();
   return lane.ring_table().lookup(out.band, out.fine, 32) * lane.table_scale() / target_hz - 1;
 }
+
+std::uint64_t bits_in(const Simulation& lane, double seconds) {
+  return static_cast<std::uint64_t>(std::ceil(seconds / lane.ui_sent()));
+}
+
+bool lock_unstable(Simulation& lane) { return (lane.read_register(address::control) & control::unstable) != 0; }
 
 // ----------------------------------------------------------------------------
 // Checker reference
@@ -412,6 +424,7 @@ void relock_on_payload(Case& c, const datcor::Params& params) {
   c.expect(again, "no lock again on payload");
   c.expect(!lane->outputs().timeout, "time-out");
   c.expect((read & status::reacquire) != 0, "STATUS shows no re-acquisition");
+  c.expect(!lock_unstable(*lane), "lock unstable set by one re-acquisition");
   c.note(format("lock again after %.1f us", (lane->time() - lost_at) * 1e6));
 }
 
@@ -433,6 +446,7 @@ void relock_after_drift(Case& c, const datcor::Params& params) {
   const bool again = lock_within(*lane, lock_limit_s);
   c.expect(again, "no lock again");
   c.expect(!lane->outputs().timeout, "time-out");
+  c.expect(!lock_unstable(*lane), "lock unstable set by one re-acquisition");
   c.note(format("fine %g, drifted to %g, lock again after %.1f us with fine %g", fine_locked, fine_drifted,
                 (lane->time() - lost_at) * 1e6, lane->outputs().fine));
 }
@@ -456,6 +470,228 @@ void silent_after_lock(Case& c, const datcor::Params& params) {
   c.expect(again, "no lock after transitions came back");
   c.expect(!lane->outputs().timeout, "time-out");
   c.note(format("left lock after %.2f us, lock again after %.1f us", left_us, (lane->time() - back_at) * 1e6));
+}
+
+// ============================================================================
+// Recovery
+// ============================================================================
+int state_of(Simulation& lane) { return lane.read_register(address::status) & status::state; }
+
+// STATUS polled every 0.2 us
+bool reach_state(Simulation& lane, int state, double limit_s) {
+  const int polls = static_cast<int>(std::ceil(limit_s / 0.2e-6));
+  for (int poll = 0; poll <= polls && !lane.outputs().timeout; ++poll) {
+    if (state_of(lane) == state) return true;
+    lane.run_for(0.2e-6);
+  }
+  return false;
+}
+
+// pd_en rises on the entry to phase
+bool reach_phase(Simulation& lane, double limit_s) {
+  lane.run_until([](const Simulation& s) { return s.outputs().pd_en || s.outputs().timeout; }, bits_in(lane, limit_s));
+  return lane.outputs().pd_en && !lane.outputs().timeout;
+}
+
+// Locked, silent until wait, then payload again with the loss cleared.
+std::unique_ptr<Simulation> waiting_lane(Case& c, const datcor::Params& params) {
+  auto lane = locked_lane(c, params, scale_in_band(params, 10, 0.5));
+  if (!lane) return nullptr;
+  lane->set_pattern(SourceMode::silent);
+  const bool waiting = reach_state(*lane, wait, 20e-6);
+  c.expect(waiting, "no wait within 20 us of silence");
+  if (!waiting) return nullptr;
+  lane->set_pattern(SourceMode::payload);
+  lane->write_register(address::status, status::loss);
+  return lane;
+}
+
+// The far end stops for pause_s. The phase time-out inside the pause must
+// return to wait with the loss shown, and payload must then lock again.
+void pause_and_return(Case& c, Simulation& lane, double pause_s) {
+  lane.set_pattern(SourceMode::silent);
+  lane.run_for(pause_s);
+  const int read = lane.read_register(address::status);
+  c.expect(!lane.outputs().timeout, "time-out during the pause");
+  c.expect((read & status::state) == wait, format("state %g at the end of the pause, not wait", read & status::state));
+  c.expect((read & status::loss) != 0, "STATUS shows no loss after the pause");
+  lane.set_pattern(SourceMode::payload);
+  const double back_at = lane.time();
+  const bool again = lock_within(lane, lock_limit_s);
+  c.expect(again, "no lock after the pause");
+  c.expect(!lane.outputs().timeout, "time-out");
+  c.expect(!lock_unstable(lane), "lock unstable set");
+  if (again) c.note(format("lock again %.1f us after the pause", (lane.time() - back_at) * 1e6));
+}
+
+void second_pause_in_phase(Case& c, const datcor::Params& params) {
+  auto lane = waiting_lane(c, params);
+  if (!lane) return;
+  const bool phase = reach_phase(*lane, lock_limit_s);
+  c.expect(phase, "re-acquisition did not reach phase");
+  if (phase) pause_and_return(c, *lane, 30e-6);
+}
+
+// Band and frequency count the free ring, so only phase times out.
+void second_pause_from_frequency(Case& c, const datcor::Params& params) {
+  auto lane = waiting_lane(c, params);
+  if (!lane) return;
+  const bool frequency_reached = reach_state(*lane, frequency, 20e-6);
+  c.expect(frequency_reached, "re-acquisition did not reach frequency");
+  if (frequency_reached) pause_and_return(c, *lane, 80e-6);
+}
+
+// Every re-acquisition meets a pause in phase. The first three return to
+// wait, and the fourth time-out in a row is flagged.
+void pauses_in_a_row(Case& c, const datcor::Params& params) {
+  auto lane = waiting_lane(c, params);
+  if (!lane) return;
+  for (int pause = 1; pause <= 4; ++pause) {
+    if (!reach_phase(*lane, lock_limit_s)) {
+      c.expect(false, format("re-acquisition %g did not reach phase", pause));
+      return;
+    }
+    lane->set_pattern(SourceMode::silent);
+    lane->run_for(30e-6);
+    const int state = state_of(*lane);
+    const bool flagged = lane->outputs().timeout;
+    if (pause < 4) {
+      c.expect(!flagged && state == wait, format("pause %g ended in state %g with time-out %g", pause, state, flagged));
+      lane->set_pattern(SourceMode::payload);
+    } else {
+      c.expect(flagged && state == phase, format("fourth pause ended in state %g with time-out %g", state, flagged));
+    }
+  }
+  lane->set_pattern(SourceMode::payload);
+  lane->run_for(20e-6);
+  c.expect(lane->outputs().timeout && !lane->outputs().lock, "flag not held after the fourth pause");
+}
+
+// After lock the ring halves, outside every band. The re-acquisition's first
+// frequency time-out must be flagged and held.
+void bands_lost_after_lock(Case& c, const datcor::Params& params) {
+  auto lane = locked_lane(c, params, scale_in_band(params, 10, 0.5));
+  if (!lane) return;
+  lane->set_table_scale(0.5);
+  lane->run_until([](const Simulation& s) { return !s.outputs().lock; }, bits_in(*lane, 20e-6));
+  c.expect(!lane->outputs().lock, "lock kept with the ring outside every band");
+  const double lost_at = lane->time();
+  bool relocked = false;
+  lane->run_until([&](const Simulation& s) {
+    relocked = relocked || s.outputs().lock;
+    return s.outputs().timeout;
+  }, bits_in(*lane, 200e-6));
+  const double after_us = (lane->time() - lost_at) * 1e6;
+  const auto out = lane->outputs();
+  const int state = state_of(*lane);
+  c.expect(out.timeout, "no time-out within 200 us");
+  c.expect(!relocked, "lock asserted");
+  c.expect(state == frequency, format("stopped in state %g, not frequency", state));
+  c.expect(after_us < 90, format("time-out %.1f us after the loss, not in the first frequency state", after_us));
+  c.expect(out.band == 31 && out.fine == 255, format("codes %g, %g, expected 31, 255", out.band, out.fine));
+  lane->set_pattern(SourceMode::payload);
+  lane->run_for(20e-6);
+  c.expect(lane->outputs().timeout && lane->outputs().band == 31 && lane->outputs().fine == 255,
+           "codes or flag not held after the time-out");
+  c.note(format("time-out %.1f us after the loss", after_us));
+}
+
+// After lock the far end moves 2% fast, beyond what the detector pulls in.
+// Votes arrive and never balance, so the phase time-out is flagged.
+void far_end_off_after_lock(Case& c, const datcor::Params& params) {
+  auto lane = locked_lane(c, params, scale_in_band(params, 10, 0.5));
+  if (!lane) return;
+  lane->set_ppm(20000);
+  lane->run_until([](const Simulation& s) { return !s.outputs().lock; }, bits_in(*lane, 40e-6));
+  c.expect(!lane->outputs().lock, "lock kept with the far end 2% off");
+  const double lost_at = lane->time();
+  bool relocked = false;
+  lane->run_until([&](const Simulation& s) {
+    relocked = relocked || s.outputs().lock;
+    return s.outputs().timeout;
+  }, bits_in(*lane, 300e-6));
+  const double after_us = (lane->time() - lost_at) * 1e6;
+  const int state = state_of(*lane);
+  c.expect(lane->outputs().timeout, "no time-out within 300 us");
+  c.expect(!relocked, "lock asserted");
+  c.expect(state == phase, format("stopped in state %g, not phase", state));
+  c.expect(after_us < 90, format("time-out %.1f us after the loss, not in the first phase state", after_us));
+  const int votes = lane->read_register(address::votes);
+  c.expect(votes >= 64, format("VOTES %g at the time-out, the far end looks silent", votes));
+  lane->run_for(20e-6);
+  c.expect(lane->outputs().timeout && !lane->outputs().lock, "flag not held after the time-out");
+  c.note(format("time-out %.1f us after the loss, VOTES %g", after_us, votes));
+}
+
+// Band is entered after a restart from locked, on each cycle from 3 before
+// to 3 after the end of the running 1024-cycle window. Band must never take
+// that window's count as its first decision.
+void band_entry_on_window_end(Case& c, const datcor::Params& params) {
+  const double cycle = 1.0 / params.reference_hz;
+  // from the rising edge on which the write is issued to band's first start
+  constexpr int restart_to_band = 97;
+  std::set<int> placed;
+  std::set<int> wrong;
+  int locked_band = -1;
+  for (int offset = -3; offset <= 3; ++offset) {
+    auto lane = locked_lane(c, params, scale_in_band(params, 23, 0.5));
+    if (!lane) return;
+    locked_band = lane->outputs().band;
+    const auto window = bits_in(*lane, 15e-6);
+    const auto start = [](const Simulation& s) { return s.outputs().window_start; };
+    const auto done = [](const Simulation& s) { return s.outputs().window_done; };
+
+    lane->run_until(start, window);
+    const double first_start = lane->time();
+    lane->run_until(done, window);
+    const long length = std::lround((lane->time() - first_start) / cycle);
+    lane->run_until(start, window);
+    const double window_end = lane->time() + length * cycle;
+    const double issue = window_end + (offset - restart_to_band) * cycle;
+    lane->run_until([&](const Simulation& s) { return s.time() >= issue - cycle / 4; }, window);
+    lane->write_register(address::control, control::restart);
+    lane->run_until(start, window);
+    const int at = static_cast<int>(std::lround((lane->time() - window_end) / cycle));
+    placed.insert(at);
+
+    lane->run_for(12e-6);
+    const int state = state_of(*lane);
+    const int band = lane->outputs().band;
+    c.expect(state == frequency, format("entry %+g: state %g 12 us later, not frequency", at, state));
+    if (band != locked_band) wrong.insert(at);
+    c.expect(band == locked_band, format("entry %+g: band %g, locked on %g", at, band, locked_band));
+  }
+  const std::set<int> every{-3, -2, -1, 0, 1, 2, 3};
+  c.expect(placed == every, "band entry not placed on every cycle from -3 to +3");
+  std::string text = "locked on band " + std::to_string(locked_band) + ", entries";
+  for (int at : placed) text += format(" %+g", at);
+  if (!wrong.empty()) text += ", a wrong band at some";
+  c.note(text);
+}
+
+// A far end 6000 ppm fast locks, rails integ and leaves, again and again.
+// Lock unstable must rise, and a write of 1 must clear it.
+void lock_unstable_far_end(Case& c, const datcor::Params& params) {
+  auto lane = lane_at(params, scale_in_band(params, 10, 0.5), 6000);
+  int exits = 0;
+  bool was_locked = false;
+  bool flagged = false;
+  const auto count_exits = [&](const Simulation& s) {
+    if (was_locked && !s.outputs().lock) ++exits;
+    was_locked = s.outputs().lock;
+    return false;
+  };
+  for (int poll = 0; poll < 1500 && !flagged; ++poll) {
+    lane->run_until(count_exits, bits_in(*lane, 1e-6));
+    flagged = lock_unstable(*lane);
+  }
+  const double flagged_us = since_release_us(*lane);
+  c.expect(flagged, format("lock unstable clear after %g exits from locked in 1.5 ms", exits));
+  c.expect(exits >= 4, format("only %g exits from locked", exits));
+  c.expect(!lane->outputs().timeout, "time-out");
+  lane->write_register(address::control, control::unstable);
+  c.expect(!lock_unstable(*lane), "a write of 1 left lock unstable set");
+  if (flagged) c.note(format("lock unstable at %.0f us, after %g exits", flagged_us, exits));
 }
 
 // ============================================================================
@@ -690,6 +926,13 @@ int main(int argc, char** argv) {
         {"relock_on_payload", [&](Case& c) { relock_on_payload(c, params); }},
         {"relock_after_drift", [&](Case& c) { relock_after_drift(c, params); }},
         {"silent_after_lock", [&](Case& c) { silent_after_lock(c, params); }},
+        {"second_pause_in_phase", [&](Case& c) { second_pause_in_phase(c, params); }},
+        {"second_pause_from_frequency", [&](Case& c) { second_pause_from_frequency(c, params); }},
+        {"pauses_in_a_row", [&](Case& c) { pauses_in_a_row(c, params); }},
+        {"bands_lost_after_lock", [&](Case& c) { bands_lost_after_lock(c, params); }},
+        {"far_end_off_after_lock", [&](Case& c) { far_end_off_after_lock(c, params); }},
+        {"band_entry_on_window_end", [&](Case& c) { band_entry_on_window_end(c, params); }},
+        {"lock_unstable_far_end", [&](Case& c) { lock_unstable_far_end(c, params); }},
         {"errors_read_while_counting", [&](Case& c) { errors_while_counting(c, params); }},
         {"margin_read_while_counting", [&](Case& c) { margin_while_counting(c, params); }},
         {"margin_sampler_offset", [&](Case& c) { margin_offset(c, params); }},
