@@ -45,6 +45,7 @@ module datcor_logic (
   // ------------------------------------------------------------------------
   logic        restart;
   logic        clear_loss;
+  logic        clear_unstable;
   logic [1:0]  prbs_order;
   logic        pattern;
   logic [7:0]  fine_hold;
@@ -64,6 +65,7 @@ module datcor_logic (
   logic        recentre_up;
   logic        recentre_down;
   logic        loss;
+  logic        unstable;
   logic        reacquire;
   logic [2:0]  state_code;
   logic        scan_request;
@@ -248,14 +250,14 @@ module datcor_logic (
 
   datcor_sequencer #(.FINE_RESET(FINE_HOLD)) sequencer (
     .clk(ref_clk), .rst_n(ref_rst_n),
-    .restart(restart), .clear_loss(clear_loss),
+    .restart(restart), .clear_loss(clear_loss), .clear_unstable(clear_unstable),
     .fine_hold(fine_hold), .fine_step(fine_step),
-    .fd_start(fd_start), .fd_length(fd_length), .fd_done(fd_done), .fd_count(fd_count),
+    .fd_start(fd_start), .fd_length(fd_length), .fd_finished(fd_done), .fd_count(fd_count),
     .stats_valid(stats_valid), .stats_votes(stats_votes), .stats_net(stats_net),
     .stats_integ(stats_integ), .check_clean(check_clean), .railed(railed),
     .band(band), .fine(fine), .pd_en(pd_en), .word_run(word_run), .integ_en(integ_en),
     .count_errors(count_errors), .recentre_up(recentre_up), .recentre_down(recentre_down),
-    .lock(lock), .timeout(timeout), .loss(loss), .reacquire(reacquire),
+    .lock(lock), .timeout(timeout), .loss(loss), .unstable(unstable), .reacquire(reacquire),
     .state_code(state_code)
   );
 
@@ -271,10 +273,11 @@ module datcor_logic (
   datcor_registers #(.FINE_HOLD_RESET(FINE_HOLD)) registers (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_write(reg_write), .reg_rdata(reg_rdata),
-    .restart(restart), .clear_loss(clear_loss), .prbs_order(prbs_order), .pattern(pattern),
+    .restart(restart), .clear_loss(clear_loss), .clear_unstable(clear_unstable),
+    .prbs_order(prbs_order), .pattern(pattern),
     .fine_hold(fine_hold), .fine_step(fine_step), .recentre_step(recentre_step),
     .scan_start(scan_start), .scan_ones(scan_ones), .scan_low(scan_low), .scan_high(scan_high),
-    .state_code(state_code), .lock(lock), .timeout(timeout), .loss(loss),
+    .state_code(state_code), .lock(lock), .timeout(timeout), .loss(loss), .unstable(unstable),
     .reacquire(reacquire), .count_errors(count_errors),
     .stats_valid(stats_valid), .stats_votes_quarter(stats_votes[10:2]), .stats_errors(stats_errors),
     .stats_integ(stats_integ),

@@ -15,6 +15,7 @@ module datcor_registers #(
 
   output logic        restart,
   output logic        clear_loss,
+  output logic        clear_unstable,
   output logic [1:0]  prbs_order,
   output logic        pattern,
   output logic [7:0]  fine_hold,
@@ -29,6 +30,7 @@ module datcor_registers #(
   input  logic        lock,
   input  logic        timeout,
   input  logic        loss,
+  input  logic        unstable,
   input  logic        reacquire,
   input  logic        count_errors,
   input  logic        stats_valid,
@@ -75,27 +77,30 @@ module datcor_registers #(
   // ------------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      restart       <= 1'b0;
-      clear_loss    <= 1'b0;
-      prbs_order    <= 2'd0;
-      pattern       <= 1'b0;
-      fine_hold     <= FINE_HOLD_RESET;
-      fine_step     <= FINE_STEP_RESET;
-      recentre_step <= RECENTRE_RESET;
-      scan_start    <= 1'b0;
-      scan_ones     <= 1'b0;
-      scan_low      <= 6'd0;
-      scan_high     <= 6'd63;
+      restart        <= 1'b0;
+      clear_loss     <= 1'b0;
+      clear_unstable <= 1'b0;
+      prbs_order     <= 2'd0;
+      pattern        <= 1'b0;
+      fine_hold      <= FINE_HOLD_RESET;
+      fine_step      <= FINE_STEP_RESET;
+      recentre_step  <= RECENTRE_RESET;
+      scan_start     <= 1'b0;
+      scan_ones      <= 1'b0;
+      scan_low       <= 6'd0;
+      scan_high      <= 6'd63;
     end else begin
-      restart    <= 1'b0;
-      clear_loss <= 1'b0;
-      scan_start <= 1'b0;
+      restart        <= 1'b0;
+      clear_loss     <= 1'b0;
+      clear_unstable <= 1'b0;
+      scan_start     <= 1'b0;
       if (reg_write) begin
         case (reg_addr)
           CONTROL: begin
-            restart    <= reg_wdata[0];
-            prbs_order <= reg_wdata[2:1];
-            pattern    <= reg_wdata[3];
+            restart        <= reg_wdata[0];
+            prbs_order     <= reg_wdata[2:1];
+            pattern        <= reg_wdata[3];
+            clear_unstable <= reg_wdata[4];
           end
           STATUS:       clear_loss    <= reg_wdata[5];
           FINE_HOLD:    fine_hold     <= reg_wdata;
@@ -145,7 +150,7 @@ module datcor_registers #(
       reg_rdata <= '0;
     end else begin
       case (reg_addr)
-        CONTROL:      reg_rdata <= {4'd0, pattern, prbs_order, 1'b0};
+        CONTROL:      reg_rdata <= {3'd0, unstable, pattern, prbs_order, 1'b0};
         STATUS:       reg_rdata <= {scan_busy, reacquire, loss, timeout, lock, state_code};
         FINE_HOLD:    reg_rdata <= fine_hold;
         FINE_STEP:    reg_rdata <= fine_step;

@@ -9,12 +9,13 @@ module datcor_sequencer #(
 
   input  logic        restart,
   input  logic        clear_loss,
+  input  logic        clear_unstable,
   input  logic [7:0]  fine_hold,
   input  logic [7:0]  fine_step,
 
   output logic        fd_start,
   output logic [1:0]  fd_length,
-  input  logic        fd_done,
+  input  logic        fd_finished,
   input  logic [11:0] fd_count,
 
   input  logic        stats_valid,
@@ -35,6 +36,7 @@ module datcor_sequencer #(
   output logic        lock,
   output logic        timeout,
   output logic        loss,
+  output logic        unstable,
   output logic        reacquire,
   output logic [2:0]  state_code
 );
@@ -69,6 +71,7 @@ module datcor_sequencer #(
   localparam logic [12:0] TRIM_SPAN         = 13'd1;
   localparam logic [5:0]  INTEG_HIGH        = 6'd48;
   localparam logic [5:0]  INTEG_LOW         = 6'd15;
+  localparam logic [1:0]  PAUSES_FLAGGED    = 2'd3;
 
   state_t             state;
   logic        [12:0] timer;
@@ -86,6 +89,8 @@ module datcor_sequencer #(
   logic        [1:0]  holdoff;
   logic        [11:0] votes_sum;
   logic signed [12:0] net_sum;
+  logic               votes_full;
+  logic        [1:0]  pauses;
 
   // ------------------------------------------------------------------------
   // Window arithmetic
@@ -101,6 +106,14 @@ module datcor_sequencer #(
   logic signed [12:0] net_next;
   logic        [12:0] net_magnitude;
   logic               balanced;
+  logic               votes_enough;
+  logic               fd_done;
+  logic               lock_lost;
+  logic               lock_exit;
+
+  // A window that ends in the cycle in which a state starts its own was
+  // started by the state before, so its count is ignored.
+  assign fd_done = fd_finished && !fd_start;
 
   // target minus count: positive while the ring is slow
   assign window_error = $signed(13'd1024) - $signed({1'b0, fd_count});
@@ -122,6 +135,32 @@ module datcor_sequencer #(
   assign net_next      = net_sum + $signed({stats_net[11], stats_net});
   assign net_magnitude = net_sum[12] ? 13'(-net_sum) : 13'(net_sum);
   assign balanced      = ({net_magnitude, 3'b000} <= {4'd0, votes_sum});
+  assign votes_enough  = votes_sum >= {1'b0, PHASE_VOTES};
+
+  assign lock_lost = railed || (fd_done && lock_error > LOCK_SPAN);
+  assign lock_exit = state == LOCKED && lock_lost && !restart && !timeout;
+
+  // ------------------------------------------------------------------------
+  // Transitions
+  // ------------------------------------------------------------------------
+  // The enables are registered from the next state. Decoded from the state,
+  // they could glitch on its way from 011 to 100 or 101, and they cross into
+  // the word domain or leave the logic.
+  task automatic enter(input state_t next);
+    state        <= next;
+    pd_en        <= next == PHASE || next == CHECK || next == LOCKED;
+    integ_en     <= next == PHASE || next == CHECK || next == LOCKED;
+    word_run     <= next == PHASE || next == CHECK || next == LOCKED || next == WAIT;
+    count_errors <= next == CHECK || next == LOCKED;
+    lock         <= next == LOCKED;
+  endtask
+
+  // Band and frequency hold every enable low, so they set the flag alone.
+  task automatic time_out();
+    timeout  <= 1'b1;
+    pd_en    <= 1'b0;
+    integ_en <= 1'b0;
+  endtask
 
   // ------------------------------------------------------------------------
   // State machine
@@ -144,6 +183,8 @@ module datcor_sequencer #(
       holdoff       <= '0;
       votes_sum     <= '0;
       net_sum       <= '0;
+      votes_full    <= 1'b0;
+      pauses        <= '0;
       band          <= 5'd16;
       fine          <= FINE_RESET;
       fd_start      <= 1'b0;
@@ -153,26 +194,32 @@ module datcor_sequencer #(
       timeout       <= 1'b0;
       loss          <= 1'b0;
       reacquire     <= 1'b0;
+      pd_en         <= 1'b0;
+      integ_en      <= 1'b0;
+      word_run      <= 1'b0;
+      count_errors  <= 1'b0;
+      lock          <= 1'b0;
     end else begin
       fd_start <= 1'b0;
       timer    <= timer + 13'd1;
       if (clear_loss) loss <= 1'b0;
 
       if (restart) begin
-        state     <= START;
+        enter(START);
         timer     <= '0;
         band      <= 5'd16;
         fine      <= fine_hold;
         timeout   <= 1'b0;
         loss      <= 1'b0;
         reacquire <= 1'b0;
+        pauses    <= '0;
       end else if (!timeout) begin
         case (state)
           START: begin
             band <= 5'd16;
             fine <= fine_hold;
             if (timer >= START_CYCLES) begin
-              state     <= BAND;
+              enter(BAND);
               timer     <= '0;
               bit_index <= 3'd4;
               fd_start  <= 1'b1;
@@ -187,7 +234,7 @@ module datcor_sequencer #(
             end else if (fd_done) begin
               if (fd_count >= 12'd128) band[bit_index] <= 1'b0;
               if (bit_index == 3'd0) begin
-                state     <= FREQUENCY;
+                enter(FREQUENCY);
                 timer     <= '0;
                 bit_index <= 3'd7;
                 trimming  <= 1'b0;
@@ -228,12 +275,13 @@ module datcor_sequencer #(
               fd_start <= 1'b1;
             end else if (fd_done) begin
               if (lock_error <= TRIM_SPAN) begin
-                state     <= PHASE;
-                timer     <= '0;
-                discard   <= 1'b1;
-                evaluate  <= 1'b0;
-                votes_sum <= '0;
-                net_sum   <= '0;
+                enter(PHASE);
+                timer      <= '0;
+                discard    <= 1'b1;
+                evaluate   <= 1'b0;
+                votes_sum  <= '0;
+                net_sum    <= '0;
+                votes_full <= 1'b0;
               end else begin
                 // Each reversal of the error halves the step, because a
                 // count error of two can lie under three fine steps from
@@ -249,20 +297,33 @@ module datcor_sequencer #(
           // balanced votes, and enough of them to rule out a silent link
           PHASE: begin
             if (timer >= PHASE_TIMEOUT) begin
-              timeout <= 1'b1;
+              // Too few votes in a re-acquisition is a pause of the far end,
+              // which waits for transitions again unless it ends the fourth
+              // re-acquisition in a row.
+              if (reacquire && !votes_full && !votes_enough && pauses != PAUSES_FLAGGED) begin
+                enter(WAIT);
+                loss    <= 1'b1;
+                discard <= 1'b1;
+                pauses  <= pauses + 2'd1;
+              end else begin
+                time_out();
+              end
             end else if (evaluate) begin
               evaluate <= 1'b0;
-              if (votes_sum >= {1'b0, PHASE_VOTES}) begin
-                votes_sum <= '0;
-                net_sum   <= '0;
+              if (votes_enough) begin
+                votes_sum  <= '0;
+                net_sum    <= '0;
+                votes_full <= 1'b1;
                 if (balanced) begin
-                  state <= CHECK;
                   timer <= '0;
                   if (reacquire) begin
-                    state     <= LOCKED;
+                    enter(LOCKED);
                     holdoff   <= 2'd0;
+                    pauses    <= '0;
                     fd_start  <= 1'b1;
                     fd_length <= WINDOW_1024;
+                  end else begin
+                    enter(CHECK);
                   end
                 end
               end
@@ -279,11 +340,12 @@ module datcor_sequencer #(
 
           CHECK: begin
             if (timer >= CHECK_TIMEOUT) begin
-              timeout <= 1'b1;
+              time_out();
             end else if (check_clean) begin
-              state     <= LOCKED;
+              enter(LOCKED);
               timer     <= '0;
               holdoff   <= 2'd0;
+              pauses    <= '0;
               fd_start  <= 1'b1;
               fd_length <= WINDOW_1024;
             end
@@ -291,8 +353,8 @@ module datcor_sequencer #(
 
           LOCKED: begin
             timer <= '0;
-            if (railed || (fd_done && lock_error > LOCK_SPAN)) begin
-              state     <= BAND;
+            if (lock_lost) begin
+              enter(BAND);
               reacquire <= 1'b1;
               band      <= 5'd16;
               fine      <= fine_hold;
@@ -300,7 +362,7 @@ module datcor_sequencer #(
               fd_start  <= 1'b1;
               fd_length <= WINDOW_128;
             end else if (stats_valid && stats_votes < LOSS_VOTES) begin
-              state   <= WAIT;
+              enter(WAIT);
               loss    <= 1'b1;
               discard <= 1'b1;
             end else begin
@@ -328,7 +390,7 @@ module datcor_sequencer #(
               if (discard) begin
                 discard <= 1'b0;
               end else if (stats_votes >= LOSS_VOTES) begin
-                state     <= BAND;
+                enter(BAND);
                 reacquire <= 1'b1;
                 band      <= 5'd16;
                 fine      <= fine_hold;
@@ -339,22 +401,44 @@ module datcor_sequencer #(
             end
           end
 
-          default: state <= START;
+          default: enter(START);
         endcase
       end
     end
   end
 
+  assign state_code = state;
+
   // ------------------------------------------------------------------------
-  // Outputs
+  // Lock stability
   // ------------------------------------------------------------------------
-  always_comb begin
-    state_code   = state;
-    lock         = (state == LOCKED) && !timeout;
-    pd_en        = (state == PHASE || state == CHECK || state == LOCKED) && !timeout;
-    integ_en     = pd_en;
-    word_run     = (state == PHASE || state == CHECK || state == LOCKED || state == WAIT);
-    count_errors = (state == CHECK || state == LOCKED);
+  // The first exit from locked opens a window of 2^16 cycles (699 us), and
+  // the fourth exit inside it sets unstable. A re-acquisition takes about
+  // 55 us and leaves locked once, while a far end just beyond the lock range
+  // leaves every 70 us or so.
+  localparam logic [2:0] UNSTABLE_EXITS = 3'd4;
+
+  logic [15:0] exit_window;
+  logic [2:0]  exits;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      exits       <= '0;
+      exit_window <= '0;
+      unstable    <= 1'b0;
+    end else if (restart || clear_unstable) begin
+      exits       <= '0;
+      exit_window <= '0;
+      unstable    <= 1'b0;
+    end else begin
+      if (exits == UNSTABLE_EXITS) unstable <= 1'b1;
+      if (lock_exit && exits != UNSTABLE_EXITS) begin
+        exits <= exits + 3'd1;
+      end else if (exit_window == 16'hffff) begin
+        exits <= '0;
+      end
+      exit_window <= (exits == 3'd0) ? 16'd0 : exit_window + 16'd1;
+    end
   end
 
 endmodule

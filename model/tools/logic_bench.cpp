@@ -631,7 +631,6 @@ void band_entry_on_window_end(Case& c, const datcor::Params& params) {
   // from the rising edge on which the write is issued to band's first start
   constexpr int restart_to_band = 97;
   std::set<int> placed;
-  std::set<int> wrong;
   int locked_band = -1;
   for (int offset = -3; offset <= 3; ++offset) {
     auto lane = locked_lane(c, params, scale_in_band(params, 23, 0.5));
@@ -658,14 +657,12 @@ void band_entry_on_window_end(Case& c, const datcor::Params& params) {
     const int state = state_of(*lane);
     const int band = lane->outputs().band;
     c.expect(state == frequency, format("entry %+g: state %g 12 us later, not frequency", at, state));
-    if (band != locked_band) wrong.insert(at);
     c.expect(band == locked_band, format("entry %+g: band %g, locked on %g", at, band, locked_band));
   }
   const std::set<int> every{-3, -2, -1, 0, 1, 2, 3};
   c.expect(placed == every, "band entry not placed on every cycle from -3 to +3");
   std::string text = "locked on band " + std::to_string(locked_band) + ", entries";
   for (int at : placed) text += format(" %+g", at);
-  if (!wrong.empty()) text += ", a wrong band at some";
   c.note(text);
 }
 
