@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# test_logic.sh  known answers of the reset test and PRBS
+# test_logic.sh  reset test, PRBS and enable flops
 # ============================================================================
 set -u
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -40,6 +40,15 @@ if iverilog -g2012 -o "$work/prbs_tb.vvp" -s datcor_prbs_tb "$root/tb/datcor_prb
 else
   expect built "not built" "PRBS testbench builds"
 fi
+
+# enables that cross into the word domain or leave the logic
+out=$(python3 "$root/tb/test_check_enable_flops.py" 2>&1); code=$?
+expect "$code" 0 "enable check cases"
+out=$(python3 "$root/tb/check_enable_flops.py" "$work/logic_netlist.json" --top datcor_logic \
+        --sources "$root"/rtl/*.sv --port pd_en --port lock --port rx_valid \
+        --feeds word_run:level_sync.d --feeds integ_en:level_sync.d 2>&1); code=$?
+echo "$out" | grep -E '^(ok|FAIL) |^check_enable_flops'
+expect "$code" 0 "enables are flop outputs"
 
 # the logic bench on a garbled and on a missing parameter file
 for name in logic_garbled.json logic_missing.json; do
