@@ -34,6 +34,8 @@ The table lists the ports of datcor_logic.
 | reg_addr, reg_wdata, reg_write | in | 4, 8, 1 | ref_clk | register port, write on the rising edge |
 | reg_rdata | out | 8 | ref_clk | register at reg_addr, registered on the rising edge |
 
+pd_en, lock and rx_valid are driven straight from flops, so they cannot glitch while the sequencer changes state.
+
 ## 3. Sequencer
 
 The sequencer starts after reset and after a restart from CONTROL. The table gives its states, with the code read in STATUS. Times are in reference cycles and microseconds at 93.75 MHz.
@@ -43,10 +45,10 @@ The sequencer starts after reset and after a restart from CONTROL. The table giv
 | 0 | start | band 16, fine at FINE_HOLD, word domain cleared, pd_en low | after 94 cycles (1 us) to band | |
 | 1 | band | band 16 and fine at FINE_HOLD on entry, then a binary search of band from bit 4 with 128-cycle windows, keeping a bit only while the count is below 128 | after bit 0 to frequency | 1875 (20 us) |
 | 2 | frequency | binary search of fine from bit 7 with 256-cycle windows, keeping a bit while the count is below 256, then 1024-cycle windows that each move fine by the count error times FINE_STEP, rounded, and by at least one code, halving that step at each reversal of the error's sign (down to an eighth) | on a 1024-cycle window within 1 count, to phase | 6563 (70 us) |
-| 3 | phase | pd_en high, word domain running, integ on. The first 64-word window is dropped, then windows are summed until they hold 256 votes | when the net votes are at most 1/8 of the votes, to check, or to locked on a re-acquisition. Otherwise the sums restart | 1875 (20 us) |
+| 3 | phase | pd_en high, word domain running, integ on. The first 64-word window is dropped, then windows are summed until they hold 256 votes | when the net votes are at most 1/8 of the votes, to check, or to locked on a re-acquisition. Otherwise the sums restart | 1875 (20 us), to wait on a re-acquisition that counted fewer than 256 votes |
 | 4 | check | checker running | after 64 error-free words, to locked | 938 (10 us) |
 | 5 | locked | 1024-cycle windows run on, integ is re-centred, checker errors count in ERRORS | to band (re-acquisition) on a window more than 4 counts off or integ at a rail for 16 words, and to wait on a 64-word window with fewer than 64 votes | |
-| 6 | wait | pd_en low, integ held, votes still counted, STATUS shows the loss of signal | to band (re-acquisition) on a window with at least 64 votes | |
+| 6 | wait | pd_en low, integ held, votes still counted, STATUS shows the loss of signal. The first 64-word window is dropped | to band (re-acquisition) on a window with at least 64 votes | |
 
 FINE_HOLD resets to 100, the fine code at which the ring bench places its bands, so the band search compares the same frequencies that the ring rows were met with.
 
@@ -54,19 +56,34 @@ A time-out sets the timeout flag and freezes the sequencer in its state with ban
 
 While locked, integ is re-centred into fine. When the integ of a 64-word window is 48 or more, fine steps up one code and integ steps down by RECENTRE codes, and at 15 or less the other way round. The next two windows are then ignored, which covers the crossing of the step to the word domain. A re-acquisition from locked or wait reloads band 16 and FINE_HOLD on entry to band and returns from phase straight to locked, because the far end keeps sending payload that the checker would reject. Checker errors never drop lock.
 
+A re-acquisition tells a pause of the far end from a fault. Band and frequency count the free ring against the reference, so a pause cannot cause their time-outs, and these are always flagged. A phase time-out in which fewer than 256 votes arrived is a pause. It returns to wait with the loss shown, and the link locks again once transitions come back. A phase time-out after 256 votes or more that never balanced is a fault and is flagged, as is the fourth re-acquisition in a row that ends in a time-out. A return to locked starts that count again.
+
+A frequency detector window that ends in the cycle in which a state raises its own start was started by the state before, and the sequencer ignores it. Band and frequency therefore judge only windows that they started.
+
+Every exit from locked to band, on a frequency error or a railed integ, is counted. The first exit opens a window of 65536 reference cycles (699 us), and the fourth exit inside it sets lock unstable (CONTROL bit 4). The flag stays set until it is cleared from CONTROL or the sequencer restarts. A re-acquisition after a ring step or a drift leaves locked once, while a far end beyond the lock range locks and leaves again and again. Exits to wait are not counted.
+
+pd_en, integ_en, word_run, lock and the enable of the error count are flops, set from the next state in the same cycle as the state, because a state decoded on its way from 011 to 100 or 101 can glitch. The logic tests synthesise the logic with Yosys (tb/check_enable_flops.py in tb/test_logic.sh) and fail unless pd_en, lock, rx_valid and the first synchroniser stage's inputs from word_run and integ_en are driven straight from flop outputs. The check was run once on a copy of the rtl folder of commit 61c38a4, where the enables were decoded, with the command below. It reported pd_en, lock, word_run and integ_en driven by gates ($_ANDNOT_, $_AND_, $_ORNOT_ and $_ANDNOT_) and exited 1.
+
+```
+python3 tb/check_enable_flops.py netlist.json --top datcor_logic --sources rtl/*.sv \
+  --port pd_en --port lock --port rx_valid \
+  --feeds word_run:level_sync.d --feeds integ_en:level_sync.d
+```
+
 ## 4. Registers
 
-The register map holds 16 addresses of 8 bits. Unlisted bits read 0. A write to a read-only address other than those named is ignored. A write to CONTROL sets the order and pattern bits as well, so a restart is written together with the values they should keep. The table lists the registers.
+The register map holds 16 addresses of 8 bits. Unlisted bits read 0. A write to a read-only address other than those named is ignored. A write to CONTROL sets the order and pattern bits as well, so a restart or a clear of lock unstable is written together with the values they should keep. The table lists the registers.
 
 | Address | Name | Bits | Reset | Access | Meaning |
 |---|---|---|---|---|---|
-| 0x0 | CONTROL | 0 | 0 | write 1 | restart the sequencer and clear timeout, loss and re-acquisition (reads 0) |
+| 0x0 | CONTROL | 0 | 0 | write 1 | restart the sequencer and clear timeout, loss, lock unstable and re-acquisition (reads 0) |
 | | | 2:1 | 0 | read/write | PRBS order of checker and generator: 0 PRBS7, 1 PRBS15, 2 or 3 PRBS31 |
 | | | 3 | 0 | read/write | rx_word carries the generator's pattern |
+| | | 4 | 0 | read, write 1 to clear | lock unstable, set by the fourth exit from locked to band within 699 us (section 3) |
 | 0x1 | STATUS | 2:0 | 0 | read | sequencer state (section 3) |
 | | | 3 | 0 | read | lock |
 | | | 4 | 0 | read | timeout |
-| | | 5 | 0 | read, write 1 to clear | loss of signal, set on leaving locked for wait |
+| | | 5 | 0 | read, write 1 to clear | loss of signal, set on entering wait from locked or from phase |
 | | | 6 | 0 | read | re-acquisition in progress or done since the last restart |
 | | | 7 | 0 | read | margin scan busy |
 | 0x2 | FINE_HOLD | 7:0 | 100 | read/write | fine code during start and band |
