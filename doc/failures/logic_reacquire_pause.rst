@@ -29,4 +29,9 @@ Source
   tests/cases/logic_nominal.json, cases second_pause_in_phase,
   second_pause_from_frequency, pauses_in_a_row, bands_lost_after_lock and
   far_end_off_after_lock. The first two and pauses_in_a_row failed at commit
-  1241890, before the repair, and all five pass at b257b46.
+  1241890, before the repair, and all five pass at b257b46. On copies of
+  commit 3ca1c23 with one rule removed at a time, far_end_off_after_lock
+  failed when every phase time-out of a re-acquisition returned to wait,
+  pauses_in_a_row failed without the count of time-outs in a row, and
+  bands_lost_after_lock failed when band and frequency time-outs of a
+  re-acquisition returned to wait.
