@@ -43,6 +43,7 @@ fi
 
 # enables that cross into the word domain or leave the logic
 out=$(python3 "$root/tb/test_check_enable_flops.py" 2>&1); code=$?
+[ "$code" -eq 0 ] || echo "$out" | tail -n 20
 expect "$code" 0 "enable check cases"
 out=$(python3 "$root/tb/check_enable_flops.py" "$work/logic_netlist.json" --top datcor_logic \
         --sources "$root"/rtl/*.sv --port pd_en --port lock --port rx_valid \

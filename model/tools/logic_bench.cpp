@@ -565,6 +565,7 @@ void pauses_in_a_row(Case& c, const datcor::Params& params) {
   lane->set_pattern(SourceMode::payload);
   lane->run_for(20e-6);
   c.expect(lane->outputs().timeout && !lane->outputs().lock, "flag not held after the fourth pause");
+  c.note(format("time-out at %.1f us, on the fourth pause", since_release_us(*lane) - 20));
 }
 
 // After lock the ring halves, outside every band. The re-acquisition's first
@@ -667,7 +668,7 @@ void band_entry_on_window_end(Case& c, const datcor::Params& params) {
 }
 
 // A far end 6000 ppm fast locks, rails integ and leaves, again and again.
-// Lock unstable must rise, and a write of 1 must clear it.
+// Lock unstable must rise, and a write of 1 or a restart must clear it.
 void lock_unstable_far_end(Case& c, const datcor::Params& params) {
   auto lane = lane_at(params, scale_in_band(params, 10, 0.5), 6000);
   int exits = 0;
@@ -689,6 +690,16 @@ void lock_unstable_far_end(Case& c, const datcor::Params& params) {
   lane->write_register(address::control, control::unstable);
   c.expect(!lock_unstable(*lane), "a write of 1 left lock unstable set");
   if (flagged) c.note(format("lock unstable at %.0f us, after %g exits", flagged_us, exits));
+
+  // set again, then cleared by a restart
+  bool again = false;
+  for (int poll = 0; poll < 1500 && !again; ++poll) {
+    lane->run_for(1e-6);
+    again = lock_unstable(*lane);
+  }
+  c.expect(again, "lock unstable not set again within 1.5 ms of the clear");
+  lane->write_register(address::control, control::restart);
+  c.expect(!lock_unstable(*lane), "a restart left lock unstable set");
 }
 
 // ============================================================================
