@@ -666,13 +666,64 @@ def vote_streams():
             "d1": (2, [int(n in d1) for n in cycles]), "e1": (3, [int(n in e1) for n in cycles])}
 
 
-# ck0 edge that takes each vote's last sample as the model groups them: the
-# next d0 after the transition
-VOTE_EDGES = {"e1": (4, 8), "e0": (11, 13)}
+def half_vote(before, edge, after):
+    late, early = before != edge, edge != after
+    if late and early:
+        raise BenchError("the detector's vote streams hold an edge sample unlike both its neighbours")
+    return "up" if late else "dn" if early else None
+
+
+def expected_votes():
+    # Each vote as the model groups it: its half, the ck0 edge that takes the
+    # next d0 (the model's latency reference) and up or dn, in edge order.
+    streams = {name: bits for name, (_, bits) in vote_streams().items()}
+    votes = []
+    for cycle in range(VOTE_CYCLES):
+        next_d0 = streams["d0"][cycle + 1] if cycle + 1 < VOTE_CYCLES else 0
+        halves = (("e0", streams["d0"][cycle], streams["e0"][cycle], streams["d1"][cycle]),
+                  ("e1", streams["d1"][cycle], streams["e1"][cycle], next_d0))
+        for half, before, edge, after in halves:
+            kind = half_vote(before, edge, after)
+            if kind:
+                votes.append((half, cycle + 1, kind))
+    return votes
+
+
+def detector_crossings(wave, level, stop):
+    clock = wave.crossings(wave.column("v(clk)"), level, True, 0, stop)
+    start = clock_source_edge(3)
+    up = wave.crossings(wave.column("v(up)"), level, True, start, stop)
+    dn = wave.crossings(wave.column("v(dn)"), level, True, start, stop)
+    return clock, up, dn
+
+
+def detector_latency(clock, up, dn):
+    # The streams fix which vote is up and which dn, so a detector that votes
+    # the other way round stops the bench instead of giving a latency.
+    expected = expected_votes()
+    votes = sorted([(t, "up") for t in up] + [(t, "dn") for t in dn])
+    wanted = [kind for _, _, kind in expected]
+    found = [kind for _, kind in votes]
+    if found != wanted:
+        raise BenchError(f"the detector voted {', '.join(found) or 'nothing'} where its samples call for "
+                         f"{', '.join(wanted)}")
+
+    delays = {"e0": [], "e1": []}
+    for (vote, _), (half, cycle, _) in zip(votes, expected):
+        edge = clock_source_edge(cycle)
+        reference = min(clock, key=lambda t: abs(t - edge), default=None)
+        if reference is None or abs(reference - edge) > CLOCK_PERIOD / 4:
+            raise BenchError(f"no detector clock edge near ck0 edge {cycle}")
+        delays[half].append(vote - reference)
+    if not all(delays.values()):
+        raise BenchError("the detector's vote streams leave a half without a vote")
+    latency = {half: sum(values) / len(values) for half, values in delays.items()}
+    if not all(0 < value < 2 * CLOCK_PERIOD for value in latency.values()):
+        raise BenchError(f"detector latency out of range: {latency}")
+    return {"e0_s": latency["e0"], "e1_s": latency["e1"]}
 
 
 def bbpd_latency(corner, runner):
-    half = corner.vdd / 2
     setup = corner.includes() + [
         f".param clock_delay = {CLOCK_DELAY_S}",
         f".param clock_edge = {CLOCK_EDGE_S}",
@@ -691,31 +742,7 @@ def bbpd_latency(corner, runner):
     setup.append(f".csparam bbpd_stop = {stop:.6g}")
     folder = runner.ngspice("bbpd.spice", corner.folder_for("bbpd"), setup)
     wave = Wave(folder / "bbpd_wave")
-
-    clock = wave.crossings(wave.column("v(clk)"), half, True, 0, stop)
-    start = clock_source_edge(3)
-    up = wave.crossings(wave.column("v(up)"), half, True, start, stop)
-    dn = wave.crossings(wave.column("v(dn)"), half, True, start, stop)
-    if len(up) != 2 or len(dn) != 2:
-        raise BenchError(f"the detector gave {len(up)} up and {len(dn)} dn votes for two of each")
-    votes = sorted(up + dn)
-    first_is_up = votes[0] in up
-    if [vote in up for vote in votes] != [first_is_up, not first_is_up, first_is_up, not first_is_up]:
-        raise BenchError("the detector's votes do not alternate as the edge samples do")
-    latency = {}
-    for half_name, vote_times in (("e1", votes[:2]), ("e0", votes[2:])):
-        values = []
-        for vote, cycle in zip(vote_times, VOTE_EDGES[half_name]):
-            reference = min(clock, key=lambda t: abs(t - clock_source_edge(cycle)))
-            values.append(vote - reference)
-        latency[half_name] = sum(values) / 2
-    if not all(0 < value < 2 * CLOCK_PERIOD for value in latency.values()):
-        raise BenchError(f"detector latency out of range: {latency}")
-
-    # The model applies one latency to a vote over d0, e0, d1, e1 and the
-    # next d0. The detector registers both halves on the same clock, so the
-    # e1 half arrives a period later than the e0 half, and the mean is given.
-    return {"latency_s": (latency["e0"] + latency["e1"]) / 2, "e0_s": latency["e0"], "e1_s": latency["e1"]}
+    return detector_latency(*detector_crossings(wave, corner.vdd / 2, stop))
 
 
 # ----------------------------------------------------------------------------
@@ -998,7 +1025,7 @@ def block_runs(corner, pool):
         "monitor": {"threshold_v": monitor},
         "clocks": clocks,
         "ring": ring,
-        "bbpd": {"latency_s": latency["latency_s"]},
+        "bbpd": {"latency_e0_s": latency["e0_s"], "latency_e1_s": latency["e1_s"]},
     }
     path = corner.folder / "params.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
@@ -1017,7 +1044,6 @@ def block_runs(corner, pool):
         "summer_lin_gain": stage_figures["lin_gain"],
         "sampler_offset_max_mv": max(abs(sampler["offset_v"][name]) for name in ("d0", "e0", "d1", "e1")) * 1e3,
         "sampler_aperture_ps": sampler["aperture_s"] * 1e12,
-        "bbpd_latency_ps": latency["latency_s"] * 1e12,
         "bbpd_latency_e0_ps": latency["e0_s"] * 1e12,
         "bbpd_latency_e1_ps": latency["e1_s"] * 1e12,
         "ring_table_check_pct": check_error,
@@ -1498,6 +1524,64 @@ def self_test():
             failures.append(f"codes {band}, {fine} outside the grid were read")
         except BenchError:
             pass
+    # detector latency, each half its own, up and dn apart by 20 ps
+    def vote_times(e0_s, e1_s, skew=10e-12):
+        clock = [clock_source_edge(cycle) + 25e-12 for cycle in range(VOTE_CYCLES + 1)]
+        up, dn = [], []
+        for half, cycle, kind in expected_votes():
+            delay = (e0_s if half == "e0" else e1_s) + (skew if kind == "up" else -skew)
+            (up if kind == "up" else dn).append(clock[cycle] + delay)
+        return clock, up, dn
+
+    clock, up, dn = vote_times(0.75e-9, 2.2e-9)
+    latency = detector_latency(clock, up, dn)
+    if abs(latency["e0_s"] - 0.75e-9) > 1e-15 or abs(latency["e1_s"] - 2.2e-9) > 1e-15:
+        failures.append(f"detector_latency reads {latency} for 0.75 and 2.2 ns")
+    latency = detector_latency(*vote_times(2.2e-9, 0.75e-9))
+    if abs(latency["e0_s"] - 2.2e-9) > 1e-15 or abs(latency["e1_s"] - 0.75e-9) > 1e-15:
+        failures.append(f"detector_latency reads {latency} for 2.2 and 0.75 ns")
+    for broken, text in (((clock, dn, up), "up and dn swapped"),
+                         ((clock, up[1:], dn), "an up vote missing"),
+                         ((clock, up, dn + [dn[-1] + CLOCK_PERIOD]), "an extra dn vote"),
+                         ((clock, up + [dn[0] + CLOCK_PERIOD / 2], dn), "an extra up vote between"),
+                         (([], up, dn), "no clock"),
+                         ((clock[:5], up, dn), "the clock stopped"),
+                         (vote_times(0.75e-9, 3.0e-9), "a latency beyond two periods")):
+        try:
+            detector_latency(*broken)
+            failures.append(f"detector_latency passes {text}")
+        except BenchError:
+            pass
+
+    # the same through a wave, and a wave without dn
+    def digital(times, end):
+        rows = [(0.0, 0.0)]
+        for t in sorted(times):
+            rows += [(t - 10e-12, 0.0), (t + 10e-12, 1.8), (t + 300e-12, 1.8), (t + 320e-12, 0.0)]
+        return rows + [(end, 0.0)]
+
+    stop = clock_source_edge(VOTE_CYCLES)
+    end = max(clock + up + dn) + 1e-9
+    signals = {"v(clk)": digital(clock, end), "v(up)": digital(up, end), "v(dn)": digital(dn, end)}
+    scale = sorted({t for rows in signals.values() for t, _ in rows})
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "bbpd_wave"
+        for names in (["v(clk)", "v(up)", "v(dn)"], ["v(clk)", "v(up)"]):
+            lines = [" ".join(["time"] + names)]
+            for t in scale:
+                values = [interpolate([s for s, _ in signals[name]], [v for _, v in signals[name]], t)
+                          for name in names]
+                lines.append(" ".join(f"{value:.15g}" for value in [t] + values))
+            path.write_text("\n".join(lines) + "\n")
+            try:
+                latency = detector_latency(*detector_crossings(Wave(path), 0.9, stop))
+                if "v(dn)" not in names:
+                    failures.append("detector_crossings reads a wave without v(dn)")
+                elif abs(latency["e0_s"] - 0.75e-9) > 1e-15 or abs(latency["e1_s"] - 2.2e-9) > 1e-15:
+                    failures.append(f"the detector wave reads {latency} for 0.75 and 2.2 ns")
+            except BenchError as error:
+                if "v(dn)" in names:
+                    failures.append(f"the detector wave fails: {error}")
     for failure in failures:
         print(f"model self-test: {failure}")
     return not failures

@@ -100,7 +100,9 @@ int main(int argc, char** argv) {
   }
   root["ring"] = {{"bands", bands}, {"band_steps", Json::array()}, {"fines", fines}, {"freq_hz", table}, {"integ_codes", integ_codes},
                   {"integ_ratio", integ_ratio}, {"up_ratio", 1.0104}, {"dn_ratio", 0.9898}};
-  root["bbpd"] = {{"latency_s", 1.773e-9}};
+  // The detector registers the e1 half of one period with the e0 half of the
+  // next, so the e1 half arrives one ck0 period later.
+  root["bbpd"] = {{"latency_e0_s", 0.92e-9}, {"latency_e1_s", 2.253e-9}};
 
   std::ofstream file(argv[1]);
   if (!file) {

@@ -195,11 +195,9 @@ Params parse_params(const std::string& content) {
   require(p.dn_ratio < 1 && p.dn_ratio > 0.8, "ring.dn_ratio must lie a little below 1");
 
   const json& bbpd = member(root, "bbpd", "root");
-  p.bbpd_latency = number(bbpd, "latency_s", "bbpd");
-  p.bbpd_latency_e0 = bbpd.contains("latency_e0_s") ? number(bbpd, "latency_e0_s", "bbpd") : p.bbpd_latency;
-  p.bbpd_latency_e1 = bbpd.contains("latency_e1_s") ? number(bbpd, "latency_e1_s", "bbpd") : p.bbpd_latency;
-  require(p.bbpd_latency >= 0 && p.bbpd_latency_e0 >= 0 && p.bbpd_latency_e1 >= 0,
-          "bbpd latencies must not be negative");
+  p.bbpd_latency_e0 = number(bbpd, "latency_e0_s", "bbpd");
+  p.bbpd_latency_e1 = number(bbpd, "latency_e1_s", "bbpd");
+  require(p.bbpd_latency_e0 >= 0 && p.bbpd_latency_e1 >= 0, "bbpd latencies must not be negative");
   return p;
 }
 

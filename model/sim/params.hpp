@@ -69,8 +69,7 @@ struct Params {
   double dn_ratio = 0.0;
 
   // From the ck0 edge that takes the next D0 to the ring, for the halves of
-  // a period's vote through e0 and e1; both latency_s unless given apart.
-  double bbpd_latency    = 0.0;
+  // a period's vote through e0 and e1
   double bbpd_latency_e0 = 0.0;
   double bbpd_latency_e1 = 0.0;
 };

@@ -59,18 +59,30 @@ TEST_CASE("nominal parameter file loads with its values", "[model][params]") {
   CHECK_THAT(p.dn_ratio, WithinRel(0.9898, 1e-12));
 }
 
-TEST_CASE("detector latencies of the two vote halves default to latency_s", "[model][params]") {
-  nlohmann::json root = nominal_json();
-  const datcor::Params same = datcor::parse_params(root.dump());
-  CHECK(same.bbpd_latency_e0 == same.bbpd_latency);
-  CHECK(same.bbpd_latency_e1 == same.bbpd_latency);
-  root["bbpd"]["latency_e0_s"] = 0.301e-9;
-  root["bbpd"]["latency_e1_s"] = 1.636e-9;
-  const datcor::Params apart = datcor::parse_params(root.dump());
-  CHECK_THAT(apart.bbpd_latency_e0, WithinRel(0.301e-9, 1e-12));
-  CHECK_THAT(apart.bbpd_latency_e1, WithinRel(1.636e-9, 1e-12));
-  root["bbpd"]["latency_e1_s"] = -1e-9;
-  CHECK_THROWS_WITH(datcor::parse_params(root.dump()), ContainsSubstring("latencies"));
+TEST_CASE("each detector vote half takes its own required latency", "[model][params]") {
+  const datcor::Params p = datcor::load_params(nominal);
+  CHECK_THAT(p.bbpd_latency_e0, WithinRel(0.92e-9, 1e-12));
+  CHECK_THAT(p.bbpd_latency_e1, WithinRel(2.253e-9, 1e-12));
+
+  for (auto [e0, e1] : {std::pair{0.301e-9, 1.636e-9}, std::pair{1.636e-9, 0.301e-9}}) {
+    nlohmann::json root = nominal_json();
+    root["bbpd"] = {{"latency_e0_s", e0}, {"latency_e1_s", e1}};
+    const datcor::Params apart = datcor::parse_params(root.dump());
+    CHECK_THAT(apart.bbpd_latency_e0, WithinRel(e0, 1e-12));
+    CHECK_THAT(apart.bbpd_latency_e1, WithinRel(e1, 1e-12));
+  }
+
+  // one latency for both halves is no longer read
+  for (const std::string half : {"latency_e0_s", "latency_e1_s"}) {
+    nlohmann::json root = nominal_json();
+    root["bbpd"].erase(half);
+    root["bbpd"]["latency_s"] = 1.773e-9;
+    CHECK_THROWS_WITH(datcor::parse_params(root.dump()), ContainsSubstring("missing key bbpd." + half));
+    root["bbpd"][half] = "1e-9";
+    CHECK_THROWS_WITH(datcor::parse_params(root.dump()), ContainsSubstring("bbpd." + half + " is not a number"));
+    root["bbpd"][half] = -1e-9;
+    CHECK_THROWS_WITH(datcor::parse_params(root.dump()), ContainsSubstring("latencies"));
+  }
 }
 
 TEST_CASE("sampled wave interpolates and holds its last value", "[model][params]") {

@@ -35,13 +35,12 @@ struct HeldLane {
   std::unique_ptr<datcor::Simulation> lane;
 };
 
-// The nominal file with the detector's halves at the latencies of the
-// transistor detector at tt (e1 one ck0 period after e0).
-const datcor::Params& split_latency() {
+// The nominal file with both halves of the detector at their mean latency,
+// so each period's two halves act together.
+const datcor::Params& same_latency() {
   static const datcor::Params params = [] {
     datcor::Params p = nominal();
-    p.bbpd_latency_e0 = 0.301e-9;
-    p.bbpd_latency_e1 = 1.636e-9;
+    p.bbpd_latency_e0 = p.bbpd_latency_e1 = (p.bbpd_latency_e0 + p.bbpd_latency_e1) / 2;
     return p;
   }();
   return params;
@@ -137,9 +136,60 @@ TEST_CASE("detector votes dn for an early clock and up for a late one", "[model]
   }
 }
 
+TEST_CASE("each detector half drives the ring after its own latency", "[model][lane]") {
+  const datcor::Params& nominal_params = nominal();
+  const datcor::SummerEye eye = datcor::summer_eye(nominal_params, 16);
+  const double period = 2 * nominal_params.ui;
+  const double centre = -(eye.centre_s - nominal_params.aperture) / period;
+  const double late = centre - std::floor(centre) - 0.1 + 1.0;
+
+  // Five ones after silence, the first on D0. Its rising edge is an e1 half
+  // vote, taken with that D0, and its falling edge an e0 half vote, taken
+  // three ck0 periods later with the D0 after it. Both are late, so up.
+  const std::uint64_t first = 400;
+  auto up_spans = [&](double e0, double e1) {
+    datcor::Params p = nominal_params;
+    p.bbpd_latency_e0 = e0;
+    p.bbpd_latency_e1 = e1;
+    auto [codes, lane] = held_lane(1.0, false, late, p);
+    lane->set_pattern(datcor::SourceMode::silent);
+    for (std::uint64_t bit = first; bit < first + 5; ++bit) lane->inject_error(bit);
+    lane->run_for(first * p.ui - 10e-9);
+
+    std::vector<std::pair<double, double>> spans;
+    bool any_dn = false;
+    const double step = 1e-12;
+    const double end = first * p.ui + 15e-9;
+    while (lane->time() < end) {
+      const bool was_up = lane->drive() == datcor::Drive::up;
+      lane->run_for(step);
+      const bool up = lane->drive() == datcor::Drive::up;
+      any_dn = any_dn || lane->drive() == datcor::Drive::dn;
+      if (up && !was_up) spans.push_back({lane->time(), 0.0});
+      if (!up && was_up) spans.back().second = lane->time();
+    }
+    CHECK_FALSE(any_dn);
+    return spans;
+  };
+
+  const auto at_once = up_spans(0.0, 0.0);
+  REQUIRE(at_once.size() == 2);
+  CHECK_THAT(at_once[1].first - at_once[0].first, WithinAbs(3 * period, 2e-12));
+  const double e1_edge = at_once[0].first;
+  const double e0_edge = at_once[1].first;
+
+  for (auto [e0, e1] : {std::pair{0.4e-9, 1.1e-9}, std::pair{1.1e-9, 0.4e-9}}) {
+    const auto spans = up_spans(e0, e1);
+    REQUIRE(spans.size() == 2);
+    CHECK_THAT(spans[0].first - e1_edge, WithinAbs(e1, 2e-12));
+    CHECK_THAT(spans[1].first - e0_edge, WithinAbs(e0, 2e-12));
+    for (const auto& [start, stop] : spans) CHECK_THAT(stop - start, WithinAbs(period, 2e-12));
+  }
+}
+
 TEST_CASE("detector pulls a ring 0.3% off in and holds it error-free", "[model][lane]") {
   for (auto [ratio, params] : {std::pair{1.003, &nominal()}, std::pair{0.997, &nominal()},
-                               std::pair{1.003, &split_latency()}, std::pair{0.997, &split_latency()}}) {
+                               std::pair{1.003, &same_latency()}, std::pair{0.997, &same_latency()}}) {
     auto [codes, lane] = held_lane(ratio, true, 0.37, *params);
     lane->run_bits(3000);
     lane->count_from(datcor::CountFrom::samplers);
