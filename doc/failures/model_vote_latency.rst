@@ -16,10 +16,15 @@ Cause
   period later. The model applies one latency to the whole vote.
 
 Fix
-  The bench gives the model the mean of the two halves (1584 ps at tt) and
-  prints both. A model that keeps the halves apart would follow the
-  transistor detector more closely.
+  At first the bench gave the model the mean of the two halves (1584 ps at
+  tt), which acted 0.67 ns late for the e0 half and as early for the e1
+  half. The bench now writes both latencies into the parameter file
+  (latency_e0_s and latency_e1_s, both required, and no latency_s), and the
+  model applies each half's votes after its own latency. It then pairs the
+  e1 half of one period with the e0 half of the next, as the detector does.
 
 Source
   Schematic figures from the detector deck of the model bench
-  (benches/model/bbpd.spice) at tt, outside CI.
+  (benches/model/bbpd.spice) at tt, outside CI. The fix was run in the
+  model bench at tt at commit 6474ffa (lane model, section 4.1), which
+  measured 902 ps for the e0 half and 2235 ps for the e1 half.

@@ -44,9 +44,42 @@ F is read along its bend: in each grid band as a polynomial through the table's 
 
 ## 4. Phase detector
 
-Each ck0 period gives two Alexander half votes, from (D0, E0, D1) and from (D1, E1, next D0). An edge sample that differs from the data before it marks the clock late, one that differs from the data after it marks it early. Each half reaches the ring a latency after the ck0 edge that takes the next D0 and holds until the next half of its kind. The ring is driven up while the two halves in hold are late and not early, dn while they are early and not late, and neither otherwise. pd_en gates the drive at once.
+Each ck0 period n gives two Alexander half votes, the e0 half from (D0, E0, D1) and the e1 half from (D1, E1, next D0). An edge sample that differs from the data before it marks the clock late, one that differs from the data after it marks it early. Both halves are formed at the ck0 edge t_n that takes the next D0, and each reaches the ring after its own latency:
 
-Both halves take latency_s unless the file gives latency_e0_s and latency_e1_s apart. With equal latencies each period's two halves act together. The transistor detector registers the e1 half of one period with the e0 half of the next, which the model follows when latency_e1_s is one ck0 period longer than latency_e0_s.
+    h0(t) = e0 half of the latest period n with t_n + latency_e0_s <= t
+    h1(t) = e1 half of the latest period n with t_n + latency_e1_s <= t
+
+The ring is driven up while h0 and h1 are late and not early, dn while they are early and not late, and neither otherwise. pd_en gates the drive at once.
+
+The transistor detector registers the e1 half of one period with the e0 half of the next, so its e1 half reaches the ring about one ck0 period after its e0 half. With the two measured latencies the model pairs the same halves, h1 from period n - 1 with h0 from period n.
+
+### 4.1 Latency run
+
+The model bench measures both latencies on the schematic detector driving the ring (benches/model/bbpd.spice). Four sample streams, each changing 0.2 ns after its own clock phase, give four votes in a fixed order. The table lists them with the ck0 edge, counted from the bench's first, that takes each vote's next D0.
+
+| Vote | Half | ck0 edge | Output |
+|---|---|---|---|
+| 1 | e1 | 4 | up |
+| 2 | e1 | 8 | dn |
+| 3 | e0 | 11 | up |
+| 4 | e0 | 13 | dn |
+
+A half's latency is the mean delay of its up and dn vote from the detector clock's rising edge nearest its ck0 edge. The bench stops when the detector's rising up and dn edges differ from the table in number or order, when a detector clock edge is missing, or when a latency lies outside 0 to two ck0 periods, so a detector with its outputs swapped stops the bench rather than handing the model a latency. The self-test of the bench (`python3 benches/model.py self-test`) reads known vote times and waves through the same functions.
+
+Both runs in the next table were made with `signoff sim signoff/datcor.toml model --corner tt` and DATCOR_JOBS=2 at commit 6474ffa, the first on a copy with tests/faults/bbpd_outputs_swapped.patch applied. Latencies come from the schematic detector, and the other figures from the model on the blocks measured in the same run. Error counts and jitter tolerance are estimates with the jitter of the bench (0.3 UIpp at 1 MHz, 0.02 UI rms). The last column gives the model bench of the CI run of f3bcf86 (DATCOR, section 2.2), in which the model took the mean of the two latencies.
+
+| Figure | Outputs swapped | Detector unchanged | CI run, mean latency |
+|---|---|---|---|
+| Result | stopped at the latency run: "the detector voted dn, up, dn, up where its samples call for up, dn, up, dn" | passed | passed |
+| Latency of the e0 half, the e1 half | none | 902 ps, 2235 ps | |
+| Lock time, worst of 34 runs (failures) | | 55.9 us (0) | 55.9 us (0) |
+| Errors in 10^7 bits at +300 ppm, -300 ppm | | 0, 0 | 0, 0 |
+| Jitter tolerance at 1 MHz, 10^6 bits a step | | 4.54 UIpp | 4.58 UIpp |
+| Model summer eye width, height | | 0.875 UI, 490 mV | 0.875 UI, 490 mV |
+| Codes found (band, fine, integ) | | 15, 128, 31 | 15, 128, 32 |
+| Run time, wall and CPU | 5.0 min, 9.6 CPU min | 6.1 min, 11.3 CPU min | |
+
+The e1 half arrives 1333.3 ps after the e0 half, one ck0 period within 0.1 ps, so the model pairs the halves as the detector does. The run with the outputs swapped stopped when the bench read the latency run's result, after the ring-table, front-end and monitor runs that the pool had started before it.
 
 ## 5. Far end
 
@@ -113,7 +146,7 @@ The file is one JSON object. Times are in seconds, voltages differential in volt
 | monitor | threshold_v, 64 values for mon_code 0 to 63 |
 | clocks | ck90_ui, ck180_ui, ck270_ui (rising edges after ck0's, in order within 2 UI), quadrature_error_ui, duty_pct |
 | ring | bands, fines (strictly increasing), band_steps (codes where fine's weight steps, empty for one segment), freq_hz[band][fine], integ_codes, integ_ratio, up_ratio (above 1), dn_ratio (below 1) |
-| bbpd | latency_s, optional latency_e0_s and latency_e1_s for the two halves |
+| bbpd | latency_e0_s, latency_e1_s, from the ck0 edge that takes the next D0 to the ring, for the e0 and e1 halves |
 
 ## 10. Nominal parameter file
 
@@ -128,9 +161,9 @@ tests/cases/model_nominal.json holds nominal tables set by hand for the model's 
 | samplers | offsets +2, -3, -1.5, +2.5 and +1 mV, aperture 15 ps |
 | clocks | ck90 0.505 UI, ck180 1.0 UI, ck270 1.51 UI |
 | ring | 32 bands from 640 to 900 MHz at fine 100 (about 1.1% apart), fine about 0.07% a code with slight curvature, integ 0.019% a code, up +1.04%, dn -1.02% |
-| bbpd | latency 1.773 ns (1.33 ck0 periods) |
+| bbpd | latency 0.92 ns for the e0 half, 2.253 ns for the e1 half (one ck0 period later) |
 
-The table gives the model's figures on this file from runs of datcor_model: `make model-nominal` with PPM=300 and with PPM=-300 SCAN=margin, and the tolerance and eye modes with the default arguments. They come from the model on nominal tables, not from a corner, and the error counts are estimates that assume 0.3 UIpp of sinusoidal jitter at 1 MHz and 0.02 UI rms of random jitter, with no other noise.
+The table gives the model's figures on this file from runs of datcor_model at commit 6474ffa: the all mode with the arguments of `make model-nominal` at PPM=300 and at PPM=-300 SCAN=margin, and the tolerance and eye modes with the default arguments. They come from the model on nominal tables, not from a corner, and the error counts are estimates that assume 0.3 UIpp of sinusoidal jitter at 1 MHz and 0.02 UI rms of random jitter, with no other noise.
 
 | Figure | Value |
 |---|---|
@@ -145,4 +178,4 @@ The table gives the model's figures on this file from runs of datcor_model: `mak
 
 ## 11. Speed and accuracy
 
-In the runs of section 10 the command ran 4.6e5 to 5.3e5 bits a CPU second while tracking around the logic and 4.6e5 to 5.1e5 over a whole `all` run (26 to 29 CPU s for 1e7 tracked bits and the lock runs, with the margin scan in one of them), against the 2e5 needed. The machine was shared with other jobs during these runs. The speed is printed by every run, met or not. A grid of 1/32 UI runs about 40% slower. Between grids of 1/16 and 1/64 UI the summer eye on the nominal file moves by one bin of 1/64 UI in width and by 5 ps in centre. With held codes and no jitter the locked lane samples 0.009 UI from the summer eye centre, with 0.024 UI rms of dither.
+In the two all runs of section 10 the command ran 5.1e5 and 4.4e5 bits a CPU second while tracking around the logic and 4.6e5 and 4.3e5 over the whole run (28 and 30 CPU s for 1e7 tracked bits and the lock runs, the margin scan in the second), against the 2e5 needed. The machine was shared with other jobs during these runs. The speed is printed by every run, met or not. A grid of 1/32 UI runs about 40% slower. Between grids of 1/16 and 1/64 UI the summer eye on the nominal file moves by one bin of 1/64 UI in width and by 5 ps in centre. With held codes and no jitter the locked lane samples 0.009 UI from the summer eye centre, with 0.024 UI rms of dither. The grid and dither figures come from earlier runs on the nominal file with one detector latency for both halves (1.773 ns), which were not repeated.
