@@ -155,6 +155,7 @@ TEST_CASE("each detector half drives the ring after its own latency", "[model][l
     lane->set_pattern(datcor::SourceMode::silent);
     for (std::uint64_t bit = first; bit < first + 5; ++bit) lane->inject_error(bit);
     lane->run_for(first * p.ui - 10e-9);
+    REQUIRE(lane->drive() == datcor::Drive::none);
 
     std::vector<std::pair<double, double>> spans;
     bool any_dn = false;
