@@ -80,7 +80,7 @@ def main():
         "clocks": {"ck90_ui": 0.505, "ck180_ui": 1.0, "ck270_ui": 1.51,
                    "quadrature_error_ui": 0.01, "duty_pct": 50.5},
         "ring": ring(),
-        "bbpd": {"latency_s": 1.8e-9},
+        "bbpd": {"latency_e0_s": 1.8e-9, "latency_e1_s": 1.8e-9},
     }
     output.write_text(json.dumps(root, indent=1) + "\n")
 
