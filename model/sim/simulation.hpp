@@ -89,6 +89,7 @@ class Simulation {
 
   // far end
   void set_pattern(SourceMode mode, int order = 7, std::uint64_t seed = 0x7F);
+  void set_runs(int length) { source_.set_runs(length); }
   void set_ppm(double ppm);
   void set_jitter(const Jitter& jitter) { source_.set_jitter(jitter); }
   void inject_error(std::uint64_t bit_index) { source_.inject_error(bit_index); }

@@ -39,11 +39,22 @@ DataSource::DataSource(double ui, std::uint64_t jitter_seed) : ui_(ui), jitter_r
 }
 
 void DataSource::set_pattern(SourceMode mode, int order, std::uint64_t seed) {
+  if (mode == SourceMode::runs) throw std::runtime_error("runs are set by their length");
   mode_ = mode;
   if (mode == SourceMode::prbs) lfsr_ = Lfsr(order, seed);
   if (mode == SourceMode::payload) payload_random_.seed(seed);
 
   // the bit already drawn is replaced
+  next_.intended = draw();
+  next_.sent = next_.intended ^ (inverted(next_.index) ? 1 : 0);
+}
+
+void DataSource::set_runs(int length) {
+  if (length < 1) throw std::runtime_error("run length must be at least 1, not " + std::to_string(length));
+  mode_ = SourceMode::runs;
+  run_length_ = length;
+  run_position_ = 0;
+  run_level_ = 0;
   next_.intended = draw();
   next_.sent = next_.intended ^ (inverted(next_.index) ? 1 : 0);
 }
@@ -72,6 +83,14 @@ int DataSource::draw() {
     case SourceMode::prbs:    return lfsr_.next();
     case SourceMode::payload: return static_cast<int>(payload_random_() >> 63);
     case SourceMode::silent:  return 0;
+    case SourceMode::runs: {
+      const int bit = run_level_;
+      if (++run_position_ == run_length_) {
+        run_position_ = 0;
+        run_level_ ^= 1;
+      }
+      return bit;
+    }
   }
   return 0;
 }

@@ -9,7 +9,7 @@
 
 namespace datcor {
 
-enum class SourceMode { prbs, payload, silent };
+enum class SourceMode { prbs, payload, silent, runs };
 
 // PRBS7, 15 or 31 one bit at a time, the same sequence as prbs_bits.
 class Lfsr {
@@ -37,6 +37,9 @@ class DataSource {
   DataSource(double ui, std::uint64_t jitter_seed);
 
   void set_pattern(SourceMode mode, int order, std::uint64_t seed);
+  // Runs of length zeros and ones in turn, so one transition every length
+  // bits, starting with a run of zeros.
+  void set_runs(int length);
   // The new UI applies from the next bit on.
   void set_ui(double ui);
   void set_jitter(const Jitter& jitter) {
@@ -75,6 +78,9 @@ class DataSource {
   SourceMode mode_ = SourceMode::prbs;
   Lfsr lfsr_{7, 0x7F};
   std::mt19937_64 payload_random_{1};
+  int run_length_ = 1;
+  int run_position_ = 0;
+  int run_level_ = 0;
   std::set<std::uint64_t> error_indices_;
   bool inverted(std::uint64_t index);
   Bit next_{};

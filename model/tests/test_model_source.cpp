@@ -4,6 +4,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <vector>
 
@@ -67,6 +68,37 @@ TEST_CASE("payload is seeded and is no PRBS, silent has no transitions", "[model
   datcor::DataSource silent(ui, 1);
   silent.set_pattern(datcor::SourceMode::silent, 0, 0);
   for (const auto& bit : draw(silent, 500)) CHECK(bit.sent == 0);
+}
+
+TEST_CASE("runs send one transition every run length", "[model][source]") {
+  for (int length : {1, 15, 17, 115}) {
+    datcor::DataSource source(ui, 1);
+    source.set_runs(length);
+    const auto bits = draw(source, 1024 * length);
+    std::size_t transitions = 0, ones = 0, longest = 0, run = 0;
+    for (std::size_t i = 0; i < bits.size(); ++i) {
+      ones += bits[i].sent;
+      if (i > 0 && bits[i].sent != bits[i - 1].sent) {
+        ++transitions;
+        run = 0;
+      }
+      longest = std::max(longest, ++run);
+    }
+    CHECK(bits.front().sent == 0);
+    CHECK(transitions == 1023);
+    CHECK(ones == 512 * static_cast<std::size_t>(length));
+    CHECK(longest == static_cast<std::size_t>(length));
+  }
+
+  // a switch from PRBS starts a fresh run of zeros at the next bit
+  datcor::DataSource source(ui, 1);
+  draw(source, 10);
+  source.set_runs(4);
+  std::vector<int> sent;
+  for (const auto& bit : draw(source, 12)) sent.push_back(bit.sent);
+  CHECK(sent == std::vector<int>{0, 0, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0});
+  CHECK_THROWS(source.set_runs(0));
+  CHECK_THROWS(source.set_pattern(datcor::SourceMode::runs, 7, 1));
 }
 
 TEST_CASE("jitter follows its seed, amplitude and rms", "[model][source]") {
