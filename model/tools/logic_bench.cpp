@@ -655,6 +655,438 @@ void generator_on_rx_word(Case& c, const datcor::Params& params) {
                 pattern_good, pairs));
 }
 
+
+// ============================================================================
+// Rules of the sequencer
+// ============================================================================
+constexpr int fine_step_address = 0x3;
+constexpr int recentre_address  = 0x4;
+constexpr int votes_address     = 0xF;
+constexpr double window_s       = 64 / 93.75e6;
+constexpr double phase_limit_s  = 20e-6;
+
+// Copy of the parameters with fine's span about the hold code scaled. The
+// copy must outlive every lane made from it.
+datcor::Params with_fine_span(const datcor::Params& params, double factor) {
+  datcor::Params scaled = params;
+  for (auto& row : scaled.freq_hz) {
+    const double hold = datcor::interpolate_bend(params.fines, row, datcor::fine_hold_code);
+    for (auto& value : row) value = hold + factor * (value - hold);
+  }
+  return scaled;
+}
+
+// Fraction of the target by which fine's span in the band misses it,
+// negative when the target lies inside the span.
+double fine_shortfall(const datcor::RingTable& table, double scale, int in_band) {
+  const double low = table.lookup(in_band, 0, 32) * scale / target_hz - 1;
+  const double high = table.lookup(in_band, 255, 32) * scale / target_hz - 1;
+  return std::max(low, -high);
+}
+
+// Band that a band search finds with fine held at the given code, with the
+// ring read high or low by the given fraction (one count of the 128-cycle
+// window is 1/128).
+int band_found(const datcor::RingTable& table, double scale, int fine, double misread) {
+  int found = 0;
+  for (int bit = 4; bit >= 0; --bit) {
+    const int trial = found | (1 << bit);
+    if (table.lookup(trial, fine, 32) * scale * (1 + misread) < target_hz) found = trial;
+  }
+  return found;
+}
+
+// Shortfall of fine in the band found, the worst over a misread of one
+// count either way.
+double search_shortfall(const datcor::RingTable& table, double scale, int fine) {
+  double worst = -1.0;
+  for (double misread : {-1.0 / 128, 0.0, 1.0 / 128})
+    worst = std::max(worst, fine_shortfall(table, scale, band_found(table, scale, fine, misread)));
+  return worst;
+}
+
+// Table scale that puts the target at the given fraction of the way from
+// band to band + 1, at the given fine code.
+double scale_at_fine(const datcor::Params& params, int in_band, double fraction, int fine) {
+  const datcor::RingTable table(params);
+  const double low = table.frequency(in_band, fine);
+  const double high = table.frequency(in_band + 1, fine);
+  return target_hz / (low + fraction * (high - low));
+}
+
+bool run_to_phase(Simulation& lane, double limit_s) {
+  lane.run_until([](const Simulation& s) { return s.outputs().pd_en || s.outputs().timeout; },
+                 static_cast<std::uint64_t>(std::ceil(limit_s / lane.ui_sent())));
+  return lane.outputs().pd_en && !lane.outputs().timeout;
+}
+
+int state_of(Simulation& lane) { return lane.read_register(address::status) & status::state; }
+
+// Polls STATUS every step while the state stays the one given.
+int run_while_state(Simulation& lane, int state, double limit_s, double step_s = 0.05e-6) {
+  int now = state_of(lane);
+  for (double waited = 0; now == state && waited < limit_s; waited += step_s) {
+    lane.run_for(step_s);
+    now = state_of(lane);
+  }
+  return now;
+}
+
+// Runs to the time-out, noting whether lock was ever asserted.
+bool run_to_timeout(Simulation& lane, double limit_s) {
+  bool ever_locked = false;
+  lane.run_until([&](const Simulation& s) {
+    ever_locked = ever_locked || s.outputs().lock;
+    return s.outputs().timeout;
+  }, static_cast<std::uint64_t>(std::ceil(limit_s / lane.ui_sent())));
+  return ever_locked;
+}
+
+// Far end moved to the ring's rate at its present codes, so that sparse
+// transitions are not spent on a frequency error.
+void match_far_end(Simulation& lane) { lane.set_ppm(code_error(lane) * 1e6); }
+
+// ----------------------------------------------------------------------------
+// Phase state
+// ----------------------------------------------------------------------------
+// Runs from the start, one vote each. Below about 9 votes a window the
+// phase state cannot collect 256 in its 20 us and must time out there;
+// above it the state must pass, and check then fails on the runs.
+void phase_votes(Case& c, const datcor::Params& params, int run_length, bool enough) {
+  auto lane = lane_at(params, scale_in_band(params, 10, 0.5));
+  lane->set_runs(run_length);
+  const bool reached = run_to_phase(*lane, lock_limit_s);
+  c.expect(reached, "phase state not reached");
+  if (!reached) return;
+  match_far_end(*lane);
+  const double entered = lane->time();
+  const bool ever_locked = run_to_timeout(*lane, phase_limit_s + 15e-6);
+  const int state = state_of(*lane);
+  const double votes = (phase_limit_s / window_s - 1) * 1024.0 / run_length;
+  const int expected = enough ? check : phase;
+  c.expect(lane->outputs().timeout && !ever_locked, "locked, or no time-out");
+  c.expect(state == expected, format("time-out in state %g, expected %g", state, expected));
+  c.note(format("runs of %g bits, about %.0f votes in 20 us, time-out %.1f us after phase entry", run_length,
+                votes, (lane->time() - entered) * 1e6));
+}
+
+// Far end beyond the lock range: the votes never balance, so the phase
+// state must end in its time-out.
+void beyond_lock_range(Case& c, const datcor::Params& params, double ppm) {
+  auto lane = lane_at(params, scale_in_band(params, 10, 0.5), ppm);
+  const bool reached = run_to_phase(*lane, lock_limit_s);
+  c.expect(reached, "phase state not reached");
+  if (!reached) return;
+  const bool ever_locked = run_to_timeout(*lane, phase_limit_s + 15e-6);
+  const int state = state_of(*lane);
+  c.expect(lane->outputs().timeout && !ever_locked, "locked, or no time-out");
+  c.expect(state == phase, format("time-out in state %g, expected phase", state));
+  c.note(format("far end %+g ppm, time-out at %.1f us in state %g", ppm, since_release_us(*lane), state));
+}
+
+// The first window of the phase state is dropped, so the state lasts at
+// least two windows even when the first one would pass.
+void first_window_dropped(Case& c, const datcor::Params& params) {
+  auto lane = lane_at(params, scale_in_band(params, 10, 0.5));
+  const bool reached = run_to_phase(*lane, lock_limit_s);
+  c.expect(reached, "phase state not reached");
+  if (!reached) return;
+  const double entered = lane->time();
+  const int next = run_while_state(*lane, phase, 5e-6, 0.02e-6);
+  const double windows = (lane->time() - entered) / window_s;
+  c.expect(next == check || next == locked, format("phase left to state %g, expected check", next));
+  c.expect(windows > 1.9, format("phase left after %.2f windows, expected at least two", windows));
+  c.note(format("phase left after %.2f windows", windows));
+}
+
+// ----------------------------------------------------------------------------
+// Frequency state
+// ----------------------------------------------------------------------------
+// At the end of the frequency state the codes must lie within one count
+// of 1024, plus one count of gating, at every target position tried.
+void frequency_one_count(Case& c, const datcor::Params& params) {
+  double worst = 0;
+  int lanes = 0;
+  for (double fraction : {0.1, 0.3, 0.5, 0.7, 0.9}) {
+    auto lane = lane_at(params, scale_in_band(params, 12, fraction));
+    if (!run_to_phase(*lane, lock_limit_s)) {
+      c.expect(false, format("phase state not reached at %g of the gap", fraction));
+      continue;
+    }
+    ++lanes;
+    const double counts = code_error(*lane) * 1024;
+    worst = std::max(worst, std::fabs(counts));
+    c.expect(std::fabs(counts) < 2, format("codes %+.2f counts off at %g of the gap", counts, fraction));
+  }
+  c.note(format("%g lanes, worst %.2f counts of 1024", lanes, worst));
+}
+
+// Fine's step is made about 1.3 counts, so a count error of two lies under
+// three fine steps from the answer and the full trim of three codes only
+// swaps its sign. The halving after a reversal must still end the search.
+void frequency_halving(Case& c, const datcor::Params& coarse, double fraction) {
+  auto lane = lane_at(coarse, scale_in_band(coarse, 12, fraction));
+  const bool locked = lock_within(*lane, lock_limit_s);
+  c.expect(locked, "no lock within 100 us");
+  c.expect(!lane->outputs().timeout, "time-out");
+  c.note(format("lock %.1f us, fine %g, codes %+.2f counts", since_release_us(*lane), lane->outputs().fine,
+                code_error(*lane) * 1024));
+}
+
+// ----------------------------------------------------------------------------
+// Locked state
+// ----------------------------------------------------------------------------
+struct Recentre {
+  double time;
+  int fine_step;
+  int integ_before;
+  int integ_after;
+};
+
+// The ring slows faster than re-centring can follow, so integ stays high
+// and fine steps as often as the hold-off allows. integ is read 0.3 us after
+// each step, once the step has crossed into the word domain.
+std::vector<Recentre> fast_drift(Case& c, const datcor::Params& params, int& fine_moved) {
+  const double scale = scale_in_band(params, 10, 0.5);
+  std::vector<Recentre> steps;
+  fine_moved = 0;
+  auto lane = locked_lane(c, params, scale);
+  if (!lane) return steps;
+  const int fine_start = lane->outputs().fine;
+  int fine_last = fine_start;
+  int integ_last = lane->outputs().integ;
+  lane->ramp_table_scale(scale * 0.994, 12e-6);
+  lane->run_until([&](const Simulation& s) {
+    const auto& out = s.outputs();
+    for (auto& step : steps)
+      if (step.integ_after < 0 && s.time() >= step.time + 0.3e-6) step.integ_after = out.integ;
+    if (out.fine != fine_last) steps.push_back({s.time(), out.fine - fine_last, integ_last, -1});
+    fine_last = out.fine;
+    integ_last = out.integ;
+    return !out.lock;
+  }, static_cast<std::uint64_t>(20e-6 / lane->ui_sent()));
+  c.expect(lane->outputs().lock, "lock lost during the drift");
+  c.expect(steps.size() >= 4, format("only %g re-centring steps", steps.size()));
+  fine_moved = lane->outputs().fine - fine_start;
+  return steps;
+}
+
+void recentre_direction(Case& c, const datcor::Params& params) {
+  int fine_moved = 0;
+  const auto steps = fast_drift(c, params, fine_moved);
+  int wrong_fine = 0;
+  int wrong_integ = 0;
+  for (const auto& step : steps) {
+    wrong_fine += step.fine_step != 1;
+    wrong_integ += step.integ_after < 0 || step.integ_after > step.integ_before - 2;
+  }
+  c.expect(wrong_fine == 0, format("%g of %g fine steps not one code up", wrong_fine, steps.size()));
+  c.expect(wrong_integ == 0, format("integ not moved back after %g of %g steps", wrong_integ, steps.size()));
+  c.note(format("%g steps, fine moved %+g", steps.size(), fine_moved));
+}
+
+void recentre_holdoff(Case& c, const datcor::Params& params) {
+  int fine_moved = 0;
+  const auto steps = fast_drift(c, params, fine_moved);
+  double closest = 1e9;
+  for (std::size_t i = 1; i < steps.size(); ++i) closest = std::min(closest, steps[i].time - steps[i - 1].time);
+  const double windows = closest / window_s;
+  c.expect(steps.size() >= 2 && windows > 2.5, format("fine steps %.2f windows apart, expected three", windows));
+  c.note(format("%g steps, closest %.2f windows apart", steps.size(), windows));
+}
+
+// With FINE_HOLD near the top and the target midway between bands at
+// that code, fine locks near 255. A ramp then takes fine to 255 and integ to its
+// rail, where the proportional path still tracks: locked must be left on
+// the railed integ alone.
+void railed_exit(Case& c, const datcor::Params& params) {
+  constexpr int hold = 230;
+  const double scale = scale_at_fine(params, 10, 0.5, hold);
+  auto lane = lane_at(params, scale);
+  lane->run_for(0.3e-6);
+  lane->write_register(address::fine_hold, hold);
+  const bool locked = lock_within(*lane, lock_limit_s);
+  c.expect(locked, "no first lock");
+  if (!locked) return;
+  lane->run_for(5e-6);
+  const int fine_locked = lane->outputs().fine;
+  const int locked_band = lane->outputs().band;
+
+  // ring 0.25% short of the target at fine 255 and integ 63
+  const double drift_start = lane->time();
+  lane->ramp_table_scale(target_hz * 0.9975 / lane->ring_table().lookup(locked_band, 255, 63), 100e-6);
+  int integ_high = 0;
+  int fine_high = 0;
+  const bool left = lane->run_until([&](const Simulation& s) {
+    integ_high = std::max(integ_high, s.outputs().integ);
+    if (s.outputs().lock) fine_high = std::max(fine_high, s.outputs().fine);
+    return !s.outputs().lock;
+  }, static_cast<std::uint64_t>(160e-6 / lane->ui_sent()));
+  c.expect(left, "still locked 160 us into the drift");
+  c.expect(integ_high == 63, format("integ reached %g only", integ_high));
+  c.expect(!lane->outputs().timeout, "time-out");
+  c.note(format("band %g, fine %g at lock and %g at most, lock left %.1f us into the drift", locked_band,
+                fine_locked, fine_high, (lane->time() - drift_start) * 1e6));
+}
+
+// Runs after lock: below 64 transitions a window the link counts as lost,
+// above it lock must be kept.
+void loss_votes_locked(Case& c, const datcor::Params& params, int run_length, bool lost) {
+  auto lane = locked_lane(c, params, scale_in_band(params, 10, 0.5));
+  if (!lane) return;
+  lane->set_runs(run_length);
+  const bool left = !hold_lock(*lane, 20e-6);
+  const int read = lane->read_register(address::status);
+  if (lost) {
+    c.expect(left, "still locked 20 us into the runs");
+    c.expect((read & status::state) == wait && (read & status::loss) != 0,
+             format("state %g without loss of signal, expected wait", read & status::state));
+  } else {
+    c.expect(!left, "lock lost on the runs");
+    c.expect((read & status::loss) == 0, "loss of signal shown");
+  }
+  c.note(format("runs of %g bits, %.1f votes a window", run_length, 1024.0 / run_length));
+}
+
+// In wait, runs below 64 transitions a window must not start a
+// re-acquisition, and runs above it must.
+void loss_votes_wait(Case& c, const datcor::Params& params, int run_length, bool leaves) {
+  auto lane = locked_lane(c, params, scale_in_band(params, 10, 0.5));
+  if (!lane) return;
+  lane->set_pattern(SourceMode::silent);
+  lane->run_for(5e-6);
+  c.expect(state_of(*lane) == wait, "not in wait after 5 us of silence");
+  lane->set_runs(run_length);
+  const int next = run_while_state(*lane, wait, 15e-6, 0.1e-6);
+  if (leaves)
+    c.expect(next != wait, "still in wait 15 us into the runs");
+  else
+    c.expect(next == wait, format("wait left for state %g", next));
+  c.note(format("runs of %g bits, %.1f votes a window", run_length, 1024.0 / run_length));
+}
+
+// ----------------------------------------------------------------------------
+// Re-acquisition
+// ----------------------------------------------------------------------------
+// On a table whose fine spans 2.4 band steps (0.02% a code, RECENTRE 1),
+// fine locks high and drifts at least 30 codes. The ring then steps, through
+// locked or while the far end is silent in wait, to where the hold code
+// answers the band search and the drifted code cannot. The re-acquisition
+// must enter band with band 16 and fine at its hold code, and lock.
+void relock_fine_hold(Case& c, const datcor::Params& params, bool through_wait) {
+  const datcor::Params narrow = with_fine_span(params, 0.29);
+  const datcor::RingTable table(narrow);
+  const double scale = scale_in_band(narrow, 10, 0.85);
+  auto lane = lane_at(narrow, scale);
+  lane->run_for(0.3e-6);
+  lane->write_register(recentre_address, 1);
+  const bool locked = lock_within(*lane, lock_limit_s);
+  c.expect(locked, "no first lock");
+  if (!locked) return;
+  lane->run_for(5e-6);
+  const int fine_locked = lane->outputs().fine;
+  lane->ramp_table_scale(scale * 0.992, 100e-6);
+  c.expect(hold_lock(*lane, 110e-6), "lock lost during the drift");
+  const int fine_drifted = lane->outputs().fine;
+  c.expect(fine_drifted - fine_locked >= 30, format("fine drifted %g codes only", fine_drifted - fine_locked));
+
+  // target placed 0.3% beyond fine's reach above the drifted code
+  const double drifted_scale = lane->table_scale();
+  double step = 0;
+  for (int trial = 0; trial < 31 && step == 0; ++trial) {
+    const double reach = table.lookup(trial, 255, 32) / table.lookup(trial, fine_drifted, 32);
+    const double next = target_hz / (table.lookup(trial, fine_drifted, 32) * (reach + 0.003));
+    const double ratio = next / drifted_scale;
+    if (std::fabs(ratio - 1) > 0.015 && std::fabs(ratio - 1) < 0.05 &&
+        search_shortfall(table, next, datcor::fine_hold_code) < -1e-3 &&
+        fine_shortfall(table, next, band_found(table, next, fine_drifted, 0.0)) > 1e-3)
+      step = ratio;
+  }
+  c.expect(step != 0, "no step puts the target out of the drifted code's reach");
+  if (step == 0) return;
+
+  if (through_wait) {
+    lane->set_pattern(SourceMode::silent);
+    lane->run_for(5e-6);
+    c.expect(state_of(*lane) == wait, "not in wait after 5 us of silence");
+    lane->set_table_scale(drifted_scale * step);
+    lane->run_for(2e-6);
+    lane->set_pattern(SourceMode::prbs);
+    run_while_state(*lane, wait, 10e-6, 0.02e-6);
+  } else {
+    lane->set_table_scale(drifted_scale * step);
+    lane->run_until([](const Simulation& s) { return !s.outputs().lock; },
+                    static_cast<std::uint64_t>(20e-6 / lane->ui_sent()));
+    c.expect(!lane->outputs().lock, "lock not lost on the step");
+  }
+  const int fine_read = lane->read_register(address::fine);
+  const int band_read = lane->read_register(address::band);
+  const int state = state_of(*lane);
+  c.expect(state == band, format("state %g, expected band", state));
+  c.expect(fine_read == datcor::fine_hold_code, format("fine read %g in band, expected the hold code", fine_read));
+  c.expect(band_read == 16, format("band read %g on entry, expected 16", band_read));
+  const double entered = lane->time();
+  const bool again = lock_within(*lane, lock_limit_s);
+  c.expect(again, "no lock again");
+  c.expect(!lane->outputs().timeout, "time-out");
+  c.note(format("fine %g, drifted to %g, ring stepped by %g, lock again after %.1f us", fine_locked, fine_drifted,
+                step, (lane->time() - entered) * 1e6));
+}
+
+// The word domain stays cleared through band and frequency: VOTES reads 0
+// on first training and integ reads 32 on a re-acquisition from an integ
+// far from mid-scale.
+void word_domain_cleared(Case& c, const datcor::Params& params) {
+  auto lane = lane_at(params, scale_in_band(params, 10, 0.5), 1950);
+  int votes_read = 0;
+  int integ_moved = 0;
+  int samples = 0;
+  auto watch = [&](Simulation& s) {
+    for (int poll = 0; poll < 800 && !s.outputs().pd_en && !s.outputs().timeout; ++poll) {
+      s.run_for(0.1e-6);
+      votes_read = std::max(votes_read, s.read_register(votes_address));
+      integ_moved += s.outputs().integ != 32;
+      ++samples;
+    }
+  };
+  watch(*lane);
+  const bool locked = lock_within(*lane, lock_limit_s);
+  c.expect(locked, "no first lock");
+  if (!locked) return;
+  lane->run_for(20e-6);
+  const int integ_locked = lane->outputs().integ;
+  lane->set_pattern(SourceMode::silent);
+  lane->run_for(5e-6);
+  lane->set_pattern(SourceMode::prbs);
+  run_while_state(*lane, wait, 10e-6, 0.02e-6);
+  const int first_samples = samples;
+  const int votes_first = votes_read;
+  watch(*lane);
+  c.expect(std::abs(integ_locked - 32) >= 4, format("integ %g at lock, too near mid-scale", integ_locked));
+  c.expect(votes_first == 0, format("VOTES read %g in band or frequency", votes_first));
+  c.expect(samples > first_samples + 100, "too few samples of the re-acquisition");
+  c.expect(integ_moved == 0, format("integ away from 32 in %g samples of band and frequency", integ_moved));
+  c.note(format("integ %g at lock, %g samples", integ_locked, samples));
+}
+
+// Payload through phase keeps the checker unclean. The far end then goes
+// silent in check, where the run rule alone stops the lock.
+void checker_runs(Case& c, const datcor::Params& params) {
+  auto lane = lane_at(params, scale_in_band(params, 10, 0.5));
+  lane->set_pattern(SourceMode::payload);
+  const bool reached = run_to_phase(*lane, lock_limit_s);
+  c.expect(reached, "phase state not reached");
+  if (!reached) return;
+  const int next = run_while_state(*lane, phase, phase_limit_s, 0.05e-6);
+  c.expect(next == check, format("phase left for state %g, expected check", next));
+  lane->set_pattern(SourceMode::silent);
+  const bool ever_locked = run_to_timeout(*lane, 15e-6);
+  const int state = state_of(*lane);
+  c.expect(lane->outputs().timeout && !ever_locked, "locked, or no time-out");
+  c.expect(state == check, format("time-out in state %g, expected check", state));
+  c.note(format("time-out at %.1f us", since_release_us(*lane)));
+}
+
 }  // namespace
 
 // ============================================================================
@@ -666,6 +1098,9 @@ int main(int argc, char** argv) {
     const datcor::Params params = datcor::load_params(args.text("params"));
     const std::string only = args.has("only") ? args.text("only") : "";
     if (!datcor::verilated_logic_built()) throw std::runtime_error("the model was built without datcor_logic");
+
+    // fine step of about 1.3 counts of 1024 for the halving case
+    const datcor::Params coarse = with_fine_span(params, 1.85);
 
     int flagged = 0;
     std::vector<std::pair<std::string, std::function<void(Case&)>>> cases{
@@ -695,6 +1130,23 @@ int main(int argc, char** argv) {
         {"margin_sampler_offset", [&](Case& c) { margin_offset(c, params); }},
         {"margin_count_ones", [&](Case& c) { margin_count_ones(c, params); }},
         {"generator_on_rx_word", [&](Case& c) { generator_on_rx_word(c, params); }},
+        {"phase_votes_below", [&](Case& c) { phase_votes(c, params, 115, false); }},
+        {"phase_votes_above", [&](Case& c) { phase_votes(c, params, 90, true); }},
+        {"phase_beyond_lock_range", [&](Case& c) { beyond_lock_range(c, params, 20000); }},
+        {"phase_first_window", [&](Case& c) { first_window_dropped(c, params); }},
+        {"frequency_one_count", [&](Case& c) { frequency_one_count(c, params); }},
+        {"frequency_halving", [&](Case& c) { frequency_halving(c, coarse, 0.5); }},
+        {"recentre_direction", [&](Case& c) { recentre_direction(c, params); }},
+        {"recentre_holdoff", [&](Case& c) { recentre_holdoff(c, params); }},
+        {"railed_exit", [&](Case& c) { railed_exit(c, params); }},
+        {"loss_votes_below", [&](Case& c) { loss_votes_locked(c, params, 17, true); }},
+        {"loss_votes_above", [&](Case& c) { loss_votes_locked(c, params, 15, false); }},
+        {"wait_votes_below", [&](Case& c) { loss_votes_wait(c, params, 17, false); }},
+        {"wait_votes_above", [&](Case& c) { loss_votes_wait(c, params, 15, true); }},
+        {"relock_fine_hold", [&](Case& c) { relock_fine_hold(c, params, false); }},
+        {"wait_fine_hold", [&](Case& c) { relock_fine_hold(c, params, true); }},
+        {"word_domain_cleared", [&](Case& c) { word_domain_cleared(c, params); }},
+        {"checker_run_length", [&](Case& c) { checker_runs(c, params); }},
     };
 
     int run = 0;
