@@ -749,9 +749,9 @@ void match_far_end(Simulation& lane) { lane.set_ppm(code_error(lane) * 1e6); }
 // ----------------------------------------------------------------------------
 // Phase state
 // ----------------------------------------------------------------------------
-// Runs from the start, one vote each. Below about 9 votes a window the
-// phase state cannot collect 256 in its 20 us and must time out there;
-// above it the state must pass, and check then fails on the runs.
+// Runs from the start give one vote each. Below about 9 votes a window the
+// phase state cannot collect 256 in its 20 us and must time out there.
+// Above it the state must pass, and check then fails on the runs.
 void phase_votes(Case& c, const datcor::Params& params, int run_length, bool enough) {
   auto lane = lane_at(params, scale_in_band(params, 10, 0.5));
   lane->set_runs(run_length);
@@ -759,15 +759,24 @@ void phase_votes(Case& c, const datcor::Params& params, int run_length, bool eno
   c.expect(reached, "phase state not reached");
   if (!reached) return;
   match_far_end(*lane);
+
+  // votes of the model's detector over the phase state's 20 us
   const double entered = lane->time();
-  const bool ever_locked = run_to_timeout(*lane, phase_limit_s + 15e-6);
+  const std::uint64_t votes_before = lane->votes_up() + lane->votes_dn();
+  std::uint64_t votes = 0;
+  bool ever_locked = false;
+  lane->run_until([&](const Simulation& s) {
+    ever_locked = ever_locked || s.outputs().lock;
+    if (s.time() - entered < phase_limit_s) votes = s.votes_up() + s.votes_dn() - votes_before;
+    return s.outputs().timeout;
+  }, static_cast<std::uint64_t>((phase_limit_s + 15e-6) / lane->ui_sent()));
   const int state = state_of(*lane);
-  const double votes = (phase_limit_s / window_s - 1) * 1024.0 / run_length;
   const int expected = enough ? check : phase;
   c.expect(lane->outputs().timeout && !ever_locked, "locked, or no time-out");
   c.expect(state == expected, format("time-out in state %g, expected %g", state, expected));
-  c.note(format("runs of %g bits, about %.0f votes in 20 us, time-out %.1f us after phase entry", run_length,
-                votes, (lane->time() - entered) * 1e6));
+  c.note(format("runs of %g bits, %g votes in 20 us, about %.0f after the dropped first window", run_length,
+                static_cast<double>(votes), votes * (1 - window_s / phase_limit_s)));
+  c.note(format("time-out %.1f us after phase entry", (lane->time() - entered) * 1e6));
 }
 
 // Far end beyond the lock range: the votes never balance, so the phase
@@ -821,11 +830,25 @@ void frequency_one_count(Case& c, const datcor::Params& params) {
   c.note(format("%g lanes, worst %.2f counts of 1024", lanes, worst));
 }
 
-// Fine's step is made about 1.3 counts, so a count error of two lies under
-// three fine steps from the answer and the full trim of three codes only
-// swaps its sign. The halving after a reversal must still end the search.
+// Fine's step is made about 1.3 counts of 1024, so a count error of two lies
+// under three fine steps from the answer, and the full trim of three codes
+// only swaps its sign. The halving after a reversal must end the search.
 void frequency_halving(Case& c, const datcor::Params& coarse, double fraction) {
   auto lane = lane_at(coarse, scale_in_band(coarse, 12, fraction));
+  const bool locked = lock_within(*lane, lock_limit_s);
+  c.expect(locked, "no lock within 100 us");
+  c.expect(!lane->outputs().timeout, "time-out");
+  c.note(format("lock %.1f us, fine %g, codes %+.2f counts", since_release_us(*lane), lane->outputs().fine,
+                code_error(*lane) * 1024));
+}
+
+// FINE_STEP is written at 10 (0.16 codes a count), so a trim of two or
+// three counts rounds to no code, and only the least step of one code can
+// move fine to the answer.
+void frequency_least_step(Case& c, const datcor::Params& params) {
+  auto lane = lane_at(params, scale_in_band(params, 12, 0.3));
+  lane->run_for(0.3e-6);
+  lane->write_register(fine_step_address, 10);
   const bool locked = lock_within(*lane, lock_limit_s);
   c.expect(locked, "no lock within 100 us");
   c.expect(!lane->outputs().timeout, "time-out");
@@ -855,7 +878,7 @@ std::vector<Recentre> fast_drift(Case& c, const datcor::Params& params, int& fin
   const int fine_start = lane->outputs().fine;
   int fine_last = fine_start;
   int integ_last = lane->outputs().integ;
-  lane->ramp_table_scale(scale * 0.994, 12e-6);
+  lane->ramp_table_scale(scale * 0.992, 16e-6);
   lane->run_until([&](const Simulation& s) {
     const auto& out = s.outputs();
     for (auto& step : steps)
@@ -864,7 +887,7 @@ std::vector<Recentre> fast_drift(Case& c, const datcor::Params& params, int& fin
     fine_last = out.fine;
     integ_last = out.integ;
     return !out.lock;
-  }, static_cast<std::uint64_t>(20e-6 / lane->ui_sent()));
+  }, static_cast<std::uint64_t>(26e-6 / lane->ui_sent()));
   c.expect(lane->outputs().lock, "lock lost during the drift");
   c.expect(steps.size() >= 4, format("only %g re-centring steps", steps.size()));
   fine_moved = lane->outputs().fine - fine_start;
@@ -895,9 +918,9 @@ void recentre_holdoff(Case& c, const datcor::Params& params) {
   c.note(format("%g steps, closest %.2f windows apart", steps.size(), windows));
 }
 
-// With FINE_HOLD near the top and the target midway between bands at
-// that code, fine locks near 255. A ramp then takes fine to 255 and integ to its
-// rail, where the proportional path still tracks: locked must be left on
+// With FINE_HOLD near the top and the target midway between bands at that
+// code, fine locks near 255. A ramp then takes fine to 255 and integ to its
+// rail, where the proportional path still tracks, so locked must be left on
 // the railed integ alone.
 void railed_exit(Case& c, const datcor::Params& params) {
   constexpr int hold = 230;
@@ -963,6 +986,23 @@ void loss_votes_wait(Case& c, const datcor::Params& params, int run_length, bool
   else
     c.expect(next == wait, format("wait left for state %g", next));
   c.note(format("runs of %g bits, %.1f votes a window", run_length, 1024.0 / run_length));
+}
+
+// The window in progress when the loss is declared began before it, so wait
+// drops it. With transitions back at once, wait must last two windows.
+void wait_first_window(Case& c, const datcor::Params& params) {
+  auto lane = locked_lane(c, params, scale_in_band(params, 10, 0.5));
+  if (!lane) return;
+  lane->set_pattern(SourceMode::silent);
+  lane->run_until([](const Simulation& s) { return !s.outputs().lock; }, static_cast<std::uint64_t>(10e-6 / lane->ui_sent()));
+  c.expect(!lane->outputs().lock, "still locked 10 us into the silence");
+  const double entered = lane->time();
+  lane->set_pattern(SourceMode::prbs);
+  const int next = run_while_state(*lane, wait, 5e-6, 0.02e-6);
+  const double windows = (lane->time() - entered) / window_s;
+  c.expect(next == band, format("wait left for state %g, expected band", next));
+  c.expect(windows > 1.5, format("wait left after %.2f windows, expected at least two", windows));
+  c.note(format("wait left after %.2f windows", windows));
 }
 
 // ----------------------------------------------------------------------------
@@ -1033,8 +1073,8 @@ void relock_fine_hold(Case& c, const datcor::Params& params, bool through_wait) 
                 step, (lane->time() - entered) * 1e6));
 }
 
-// The word domain stays cleared through band and frequency: VOTES reads 0
-// on first training and integ reads 32 on a re-acquisition from an integ
+// The word domain stays cleared through band and frequency. VOTES must read
+// 0 there on first training, and integ 32 on a re-acquisition from an integ
 // far from mid-scale.
 void word_domain_cleared(Case& c, const datcor::Params& params) {
   auto lane = lane_at(params, scale_in_band(params, 10, 0.5), 1950);
@@ -1136,6 +1176,7 @@ int main(int argc, char** argv) {
         {"phase_first_window", [&](Case& c) { first_window_dropped(c, params); }},
         {"frequency_one_count", [&](Case& c) { frequency_one_count(c, params); }},
         {"frequency_halving", [&](Case& c) { frequency_halving(c, coarse, 0.5); }},
+        {"frequency_least_step", [&](Case& c) { frequency_least_step(c, params); }},
         {"recentre_direction", [&](Case& c) { recentre_direction(c, params); }},
         {"recentre_holdoff", [&](Case& c) { recentre_holdoff(c, params); }},
         {"railed_exit", [&](Case& c) { railed_exit(c, params); }},
@@ -1143,6 +1184,7 @@ int main(int argc, char** argv) {
         {"loss_votes_above", [&](Case& c) { loss_votes_locked(c, params, 15, false); }},
         {"wait_votes_below", [&](Case& c) { loss_votes_wait(c, params, 17, false); }},
         {"wait_votes_above", [&](Case& c) { loss_votes_wait(c, params, 15, true); }},
+        {"wait_first_window", [&](Case& c) { wait_first_window(c, params); }},
         {"relock_fine_hold", [&](Case& c) { relock_fine_hold(c, params, false); }},
         {"wait_fine_hold", [&](Case& c) { relock_fine_hold(c, params, true); }},
         {"word_domain_cleared", [&](Case& c) { word_domain_cleared(c, params); }},
