@@ -147,3 +147,60 @@ The logic bench's cases are listed below. Every case starts from reset, away fro
 | generator_on_rx_word | with payload on the link, rx_word follows PRBS7 only once CONTROL puts the generator on it |
 
 The bench runs on the nominal tables only. It simulates no transistor corner and does not show timing, which the flow checks.
+
+## 7. Rule table
+
+Twenty-two rules of the sequencer and the checker's run rule each have a patch in tests/rules that removes or reverses the rule in the RTL. These patches are deliberate test bugs, applied only to copies of the project, and nothing in CI applies them. `tb/rule_table.sh RUNDIR` copies the committed project into RUNDIR once per patch, applies the patch, runs the logic bench there and prints the cases that fail. A copy without a patch runs first and must pass every case, and a patch that does not apply, a failed build or a bench that stops ends the script with an error. Two copies run at a time, each building with one job.
+
+The rule cases below run in the logic bench with the cases of section 6. Sparse transitions come from the model's source in runs of a set length, each run giving one transition and so one vote. A case may scale the ring table, move the far end's rate or write a register, but never changes the RTL.
+
+| Case | What it shows |
+|---|---|
+| phase_votes_below | runs of 115 bits (about 252 votes in the phase state's 20 us after its dropped first window) end in the phase time-out |
+| phase_votes_above | runs of 90 bits (about 322 votes) pass phase and end in the check time-out |
+| phase_beyond_lock_range | a far end 2% off the reference ends in the phase time-out without lock |
+| phase_first_window | the phase state lasts at least two windows |
+| frequency_one_count | the codes lie within 2 counts of 1024 (one of acceptance, one of gating) at the end of the frequency state, at five target positions in a band gap |
+| frequency_halving | on a table with fine's step made 1.3 counts, where the full trim of a 2-count error only swaps its sign, lock comes within 100 us |
+| frequency_least_step | with FINE_STEP written at 10, where trims of 2 and 3 counts round to no code, lock comes within 100 us |
+| recentre_direction | while the ring slows faster than re-centring follows, every re-centre steps fine one code up and moves integ back down |
+| recentre_holdoff | in the same drift, re-centres come at least three windows apart |
+| railed_exit | with fine at 255 and integ at its rail while the proportional path still tracks, locked is left |
+| loss_votes_below, loss_votes_above | after lock, runs of 17 bits (60 votes a window) lead to wait with the loss shown, and runs of 15 bits (68 votes) keep lock |
+| wait_votes_below, wait_votes_above | in wait, runs of 17 bits keep the sequencer waiting for 15 us, and runs of 15 bits start a re-acquisition |
+| wait_first_window | with transitions back as soon as lock is left, wait lasts two windows |
+| relock_fine_hold, wait_fine_hold | on a table with fine spanning 2.4 band steps, fine drifts at least 30 codes after lock, and the ring then steps to where only the hold code can answer the band search. The re-acquisition from locked, or from wait after a silence, enters band with band 16 and fine 100 and locks again |
+| word_domain_cleared | VOTES reads 0 through band and frequency on first training, and integ reads 32 through them on a re-acquisition from integ 41 |
+| checker_run_length | with payload through phase, a far end that goes silent in check ends in the check time-out |
+
+The table below gives, for each rule, the cases that fail on a copy without it. It comes from the model, from the run `tb/rule_table.sh /tmp/rules/table2` of commit 9b513b4, in which the unpatched copy passed all 45 cases. No rule was missed in that run, so no case is missing from the table.
+
+| Rule | Patch | Cases that fail without it |
+|---|---|---|
+| band search keeps a bit only while the count is below target | band_keep_bit | all 45 |
+| fine's binary search keeps a bit only while the count is below target | frequency_keep_bit | frequency_least_step, relock_fine_hold, wait_fine_hold |
+| frequency state accepts a window within 1 count (4 with the patch) | frequency_one_count | lock_band_09, lock_band_16, residual_edge_slow, frequency_one_count, word_domain_cleared |
+| fine trim halves its step at each reversal of the error | frequency_halving | frequency_halving |
+| fine trim moves fine by at least one code | frequency_least_step | frequency_least_step |
+| pd_en low in start, band and frequency | pd_en_in_search | 20 cases, among them pd_en_in_search and every lock_band case |
+| word domain held cleared, integ at 32, until the phase state | word_domain_clear | phase_first_window, word_domain_cleared |
+| phase passes only on balanced votes | phase_balance | phase_beyond_lock_range, word_domain_cleared |
+| phase judges its sums from 256 votes (1 with the patch) | phase_vote_minimum | phase_votes_below |
+| phase drops its first window | phase_first_window | phase_votes_below, phase_first_window |
+| a re-acquisition skips check | reacquire_skips_check | relock_on_payload, silent_after_lock |
+| a run of identical bits longer than the order is a checker error | checker_run_length | checker_run_length |
+| locked is left on a window more than 4 counts off | locked_frequency_exit | relock_on_payload, relock_after_drift, relock_fine_hold |
+| locked is left on a railed integ | railed_exit | railed_exit |
+| a re-centre steps fine toward integ | recentre_fine_direction | slow_ramp, relock_after_drift, recentre_direction, recentre_holdoff, relock_fine_hold, wait_fine_hold |
+| a re-centre moves integ back by the same frequency | recentre_integ_direction | recentre_direction, recentre_holdoff |
+| two windows are ignored after a re-centre | recentre_holdoff | recentre_holdoff |
+| locked is left below 64 votes in a window (8 with the patch) | loss_threshold_locked | loss_votes_below |
+| leaving locked for wait reports the loss of signal | loss_report | silent_after_lock, loss_votes_below |
+| wait returns to band from 64 votes in a window (8 with the patch) | loss_threshold_wait | wait_votes_below, word_domain_cleared |
+| wait drops its first window | wait_first_window | wait_first_window |
+| band 16 is reloaded on entry to band from locked or wait | band_entry_band_reload | relock_fine_hold, wait_fine_hold |
+| fine's hold code is reloaded on entry to band from locked or wait | band_entry_fine_reload | relock_fine_hold, wait_fine_hold |
+
+Eight rules are caught by one case each, so a change to any of those cases needs the table run again. The dropped first windows of phase and wait change only how long those states last here, so their cases check that time. The least trim step matters only when a trim rounds to no code, which no other case of the bench gives (its patch was missed in the run `tb/rule_table.sh /tmp/rules/table1` of commit 9b8cda4, as was the first window of wait), so its case writes FINE_STEP far below the ring's own step.
+
+The rule cases raise the logic bench's own run from 13 to 19 seconds (26 and 45 cases, `bash benches/logic_bench.sh` at commits 61c38a4 and 9b513b4 with the build already made), beside its build of about a minute. The table run above took 11 minutes on two cores.
