@@ -3,11 +3,8 @@
 # rule_table.sh  logic bench on copies with one rule removed
 # ============================================================================
 # Usage: tb/rule_table.sh RUNDIR [PATCH...]
-# Each patch (default tests/rules/*.patch) is applied to its own copy of the
-# committed project under RUNDIR, and benches/logic_bench.sh runs there. One
-# line is printed per patch with the cases that fail, or "missed". A copy
-# without a patch runs first and must pass every case. Two copies run at a
-# time, each building with one job.
+# PATCH defaults to every patch in tests/rules, and RUNDIR must lie outside
+# the project. One line is printed per patch: the cases that fail, or missed.
 set -eu
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -115,4 +112,4 @@ for name in "${names[@]}"; do
   printf '%-26s %s\n' "$name" "$result"
   case "$result" in ERROR*) errors=$((errors + 1)) ;; esac
 done
-[ "$errors" -eq 0 ] || fail "$errors patches gave no result"
+[ "$errors" -eq 0 ] || fail "$errors of ${#names[@]} patches gave no result"
