@@ -720,14 +720,12 @@ bool run_to_phase(Simulation& lane, double limit_s) {
   return lane.outputs().pd_en && !lane.outputs().timeout;
 }
 
-int state_of(Simulation& lane) { return lane.read_register(address::status) & status::state; }
-
 // Polls STATUS every step while the state stays the one given.
 int run_while_state(Simulation& lane, int state, double limit_s, double step_s = 0.05e-6) {
-  int now = state_of(lane);
+  int now = datcor::read_state(lane);
   for (double waited = 0; now == state && waited < limit_s; waited += step_s) {
     lane.run_for(step_s);
-    now = state_of(lane);
+    now = datcor::read_state(lane);
   }
   return now;
 }
@@ -770,7 +768,7 @@ void phase_votes(Case& c, const datcor::Params& params, int run_length, bool eno
     if (s.time() - entered < phase_limit_s) votes = s.votes_up() + s.votes_dn() - votes_before;
     return s.outputs().timeout;
   }, static_cast<std::uint64_t>((phase_limit_s + 15e-6) / lane->ui_sent()));
-  const int state = state_of(*lane);
+  const int state = datcor::read_state(*lane);
   const int expected = enough ? check : phase;
   c.expect(lane->outputs().timeout && !ever_locked, "locked, or no time-out");
   c.expect(state == expected, format("time-out in state %g, expected %g", state, expected));
@@ -787,7 +785,7 @@ void beyond_lock_range(Case& c, const datcor::Params& params, double ppm) {
   c.expect(reached, "phase state not reached");
   if (!reached) return;
   const bool ever_locked = run_to_timeout(*lane, phase_limit_s + 15e-6);
-  const int state = state_of(*lane);
+  const int state = datcor::read_state(*lane);
   c.expect(lane->outputs().timeout && !ever_locked, "locked, or no time-out");
   c.expect(state == phase, format("time-out in state %g, expected phase", state));
   c.note(format("far end %+g ppm, time-out at %.1f us in state %g", ppm, since_release_us(*lane), state));
@@ -978,7 +976,7 @@ void loss_votes_wait(Case& c, const datcor::Params& params, int run_length, bool
   if (!lane) return;
   lane->set_pattern(SourceMode::silent);
   lane->run_for(5e-6);
-  c.expect(state_of(*lane) == wait, "not in wait after 5 us of silence");
+  c.expect(datcor::read_state(*lane) == wait, "not in wait after 5 us of silence");
   lane->set_runs(run_length);
   const int next = run_while_state(*lane, wait, 15e-6, 0.1e-6);
   if (leaves)
@@ -1048,7 +1046,7 @@ void relock_fine_hold(Case& c, const datcor::Params& params, bool through_wait) 
   if (through_wait) {
     lane->set_pattern(SourceMode::silent);
     lane->run_for(5e-6);
-    c.expect(state_of(*lane) == wait, "not in wait after 5 us of silence");
+    c.expect(datcor::read_state(*lane) == wait, "not in wait after 5 us of silence");
     lane->set_table_scale(drifted_scale * step);
     lane->run_for(2e-6);
     lane->set_pattern(SourceMode::prbs);
@@ -1061,7 +1059,7 @@ void relock_fine_hold(Case& c, const datcor::Params& params, bool through_wait) 
   }
   const int fine_read = lane->read_register(address::fine);
   const int band_read = lane->read_register(address::band);
-  const int state = state_of(*lane);
+  const int state = datcor::read_state(*lane);
   c.expect(state == band, format("state %g, expected band", state));
   c.expect(fine_read == datcor::fine_hold_code, format("fine read %g in band, expected the hold code", fine_read));
   c.expect(band_read == 16, format("band read %g on entry, expected 16", band_read));
@@ -1121,7 +1119,7 @@ void checker_runs(Case& c, const datcor::Params& params) {
   c.expect(next == check, format("phase left for state %g, expected check", next));
   lane->set_pattern(SourceMode::silent);
   const bool ever_locked = run_to_timeout(*lane, 15e-6);
-  const int state = state_of(*lane);
+  const int state = datcor::read_state(*lane);
   c.expect(lane->outputs().timeout && !ever_locked, "locked, or no time-out");
   c.expect(state == check, format("time-out in state %g, expected check", state));
   c.note(format("time-out at %.1f us", since_release_us(*lane)));
