@@ -173,7 +173,7 @@ The rule cases below run in the logic bench with the cases of section 6. Sparse 
 | word_domain_cleared | VOTES reads 0 through band and frequency on first training, and integ reads 32 through them on a re-acquisition from integ 41 |
 | checker_run_length | with payload through phase, a far end that goes silent in check ends in the check time-out |
 
-The table below gives, for each rule, the cases that fail on a copy without it. It comes from the model, from the run `tb/rule_table.sh /tmp/rules/table2` of commit 9b513b4, in which the unpatched copy passed all 45 cases. No rule was missed in that run, so no case is missing from the table.
+The table below gives, for each rule, the cases that fail on a copy without it. It comes from the model, from the run `tb/rule_table.sh /tmp/rules/table3` of commit 3a087e4, in which the unpatched copy passed all 45 cases. No rule was missed in that run, so no case is missing from the table.
 
 | Rule | Patch | Cases that fail without it |
 |---|---|---|
@@ -203,4 +203,4 @@ The table below gives, for each rule, the cases that fail on a copy without it. 
 
 Eight rules are caught by one case each, so a change to any of those cases needs the table run again. The dropped first windows of phase and wait change only how long those states last here, so their cases check that time. The least trim step matters only when a trim rounds to no code, which no other case of the bench gives (its patch was missed in the run `tb/rule_table.sh /tmp/rules/table1` of commit 9b8cda4, as was the first window of wait), so its case writes FINE_STEP far below the ring's own step.
 
-The rule cases raise the logic bench's own run from 13 to 19 seconds (26 and 45 cases, `bash benches/logic_bench.sh` at commits 61c38a4 and 9b513b4 with the build already made), beside its build of about a minute. The table run above took 11 minutes on two cores.
+The rule cases raise the logic bench's own run from 13 to 19 seconds (26 and 45 cases, `bash benches/logic_bench.sh` at commits 61c38a4 and 9b513b4 with the build already made), beside its build of about a minute. The table run above took 10 minutes on two cores.
