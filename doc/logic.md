@@ -150,7 +150,7 @@ The bench runs on the nominal tables only. It simulates no transistor corner and
 
 ## 7. Rule table
 
-Twenty-two rules of the sequencer and the checker's run rule each have a patch in tests/rules that removes or reverses the rule in the RTL. These patches are deliberate test bugs, applied only to copies of the project, and nothing in CI applies them. `tb/rule_table.sh RUNDIR` copies the committed project into RUNDIR once per patch, applies the patch, runs the logic bench there and prints the cases that fail. A copy without a patch runs first and must pass every case, and a patch that does not apply, a failed build or a bench that stops ends the script with an error. Two copies run at a time, each building with one job.
+Twenty-two rules of the sequencer and the checker's run rule each have a patch in tests/rules that removes or reverses the rule in the RTL. These patches are deliberate test bugs, applied only to copies of the project, and nothing in CI applies them. `tb/rule_table.sh RUNDIR` copies the committed project into RUNDIR once per patch, applies the patch, runs the logic bench there and prints the cases that fail. A copy without a patch runs first and must pass every case, and a patch that does not apply, a failed build or a bench that stops ends the script with an error. Two copies run at a time, each building with one job. A patch is written against the RTL as it stands, so a change to the lines it edits means the patch must be rewritten.
 
 The rule cases below run in the logic bench with the cases of section 6. Sparse transitions come from the model's source in runs of a set length, each run giving one transition and so one vote. A case may scale the ring table, move the far end's rate or write a register, but never changes the RTL.
 
@@ -173,7 +173,7 @@ The rule cases below run in the logic bench with the cases of section 6. Sparse 
 | word_domain_cleared | VOTES reads 0 through band and frequency on first training, and integ reads 32 through them on a re-acquisition from integ 41 |
 | checker_run_length | with payload through phase, a far end that goes silent in check ends in the check time-out |
 
-The table below gives, for each rule, the cases that fail on a copy without it. It comes from the model, from the run `tb/rule_table.sh /tmp/rules/table3` of commit 3a087e4, in which the unpatched copy passed all 45 cases. No rule was missed in that run, so no case is missing from the table.
+The table below gives, for each rule, the cases that fail on a copy without it. It comes from the model, from the run `tb/rule_table.sh /tmp/rules/table3` of commit 3a087e4, in which the unpatched copy passed all 45 cases. No rule was missed in that run.
 
 | Rule | Patch | Cases that fail without it |
 |---|---|---|
