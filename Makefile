@@ -17,7 +17,7 @@ APT_PACKAGES := cmake g++ make pkg-config libfftw3-dev catch2 nlohmann-json3-dev
 # layout/dualpath_core.py imports gdstk, which Debian does not package
 PYTHON_PACKAGES := gdstk==1.0.2
 
-.PHONY: deps build unit lint logic_test logic_reset logic_bench blocks ring monitor bbpd demux \
+.PHONY: deps build unit lint logic_test logic_reset logic_bench flow blocks ring monitor bbpd demux \
         model model-nominal nominal-params lane channel channel-fit plots test clean
 
 # ----------------------------------------------------------------------------
@@ -46,6 +46,10 @@ logic_reset:
 
 logic_bench:
 	bash benches/logic_bench.sh $(BUILD)/logic/bench
+
+# stock OpenROAD flow, NUM_CORES threads (1 unless given)
+flow:
+	bash benches/flow.sh $(BUILD)/flow
 
 # ----------------------------------------------------------------------------
 # Benches

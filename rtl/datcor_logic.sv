@@ -150,7 +150,11 @@ module datcor_logic (
     end
   end
 
-  assign word_clear = !run_seen;
+  // The clear has its own register, so its wide fanout starts at a flop.
+  always_ff @(posedge word_clk or negedge word_rst_n) begin
+    if (!word_rst_n) word_clear <= 1'b1;
+    else             word_clear <= !run_seen;
+  end
 
   // ------------------------------------------------------------------------
   // Word domain

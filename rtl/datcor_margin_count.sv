@@ -26,18 +26,24 @@ module datcor_margin_count (
   // ------------------------------------------------------------------------
   // Hits per word
   // ------------------------------------------------------------------------
-  // Monitor bit i lines up with D0 bit i, which is bit 2i of the word.
-  always_comb begin
-    for (int i = 0; i < 8; i++)
-      hits[i] = count_ones ? word_mon[i] : (word_mon[i] ^ word_data[2 * i]);
+  // Monitor bit i lines up with D0 bit i, which is bit 2i of the word. The
+  // hits are registered before their count, so the counted words lag the
+  // request by one more word, which the settling words absorb.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      hits <= '0;
+    end else begin
+      for (int i = 0; i < 8; i++)
+        hits[i] <= count_ones ? word_mon[i] : (word_mon[i] ^ word_data[2 * i]);
+    end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       hit_count <= '0;
     end else begin
-      hit_count <= 4'(hits[0]) + 4'(hits[1]) + 4'(hits[2]) + 4'(hits[3]) +
-                   4'(hits[4]) + 4'(hits[5]) + 4'(hits[6]) + 4'(hits[7]);
+      hit_count <= ((4'(hits[0]) + 4'(hits[1])) + (4'(hits[2]) + 4'(hits[3]))) +
+                   ((4'(hits[4]) + 4'(hits[5])) + (4'(hits[6]) + 4'(hits[7])));
     end
   end
 

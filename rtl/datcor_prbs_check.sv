@@ -101,24 +101,36 @@ module datcor_prbs_check (
   // ------------------------------------------------------------------------
   // Counts
   // ------------------------------------------------------------------------
-  function automatic logic [4:0] ones16(input logic [15:0] bits);
-    logic [4:0] total;
-    total = '0;
-    for (int i = 0; i < 16; i++) total = total + {4'd0, bits[i]};
-    return total;
+  // Each half of the word is counted in a register of its own and the halves
+  // are added a word later, so error_count lags errors by two words.
+  function automatic logic [3:0] ones8(input logic [7:0] bits);
+    logic [1:0] pair [4];
+    logic [2:0] quad [2];
+    for (int i = 0; i < 4; i++) pair[i] = {1'b0, bits[2 * i]} + {1'b0, bits[2 * i + 1]};
+    for (int i = 0; i < 2; i++) quad[i] = {1'b0, pair[2 * i]} + {1'b0, pair[2 * i + 1]};
+    return {1'b0, quad[0]} + {1'b0, quad[1]};
   endfunction
+
+  logic [3:0] low_count;
+  logic [3:0] high_count;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      low_count   <= '0;
+      high_count  <= '0;
       error_count <= '0;
       clean_words <= '0;
       clean       <= 1'b0;
     end else if (clear) begin
+      low_count   <= '0;
+      high_count  <= '0;
       error_count <= '0;
       clean_words <= '0;
       clean       <= 1'b0;
     end else begin
-      error_count <= ones16(errors);
+      low_count   <= ones8(errors[7:0]);
+      high_count  <= ones8(errors[15:8]);
+      error_count <= {1'b0, low_count} + {1'b0, high_count};
       if (primed != 2'd3 || errors != 16'd0) begin
         clean_words <= '0;
         clean       <= 1'b0;

@@ -75,9 +75,11 @@ module datcor_sequencer #(
   logic        [2:0]  bit_index;
   logic               trimming;
   logic               trim_multiply;
+  logic               trim_scale;
   logic               trim_apply;
   logic signed [7:0]  trim_held;
   logic signed [15:0] trim_product;
+  logic signed [9:0]  trim_step;
   logic        [1:0]  trim_shift;
   logic               trim_sign;
   logic               trim_moved;
@@ -93,9 +95,10 @@ module datcor_sequencer #(
   logic signed [12:0] window_error;
   logic signed [12:0] lock_error;
   logic signed [7:0]  trim_error;
-  logic signed [15:0] trim_round;
-  logic signed [15:0] trim_delta;
-  logic signed [15:0] fine_sum;
+  logic signed [10:0] trim_scaled;
+  logic signed [9:0]  trim_round;
+  logic signed [9:0]  trim_delta;
+  logic signed [10:0] fine_sum;
   logic        [7:0]  fine_trimmed;
   logic        [11:0] votes_next;
   logic signed [12:0] net_next;
@@ -109,13 +112,16 @@ module datcor_sequencer #(
   assign trim_error = (window_error > 13'sd127)  ? 8'sd127 :
                       (window_error < -13'sd127) ? -8'sd127 : window_error[7:0];
 
-  // fine moves by error times step (Q2.6), rounded, and by at least one code
-  assign trim_round   = (trim_product + (16'sd32 <<< trim_shift)) >>> (6 + trim_shift);
-  assign trim_delta   = (trim_round != 16'sd0) ? trim_round :
-                        trim_product[15] ? -16'sd1 : 16'sd1;
-  assign fine_sum     = $signed({8'd0, fine}) + trim_delta;
-  assign fine_trimmed = (fine_sum > 16'sd255) ? 8'd255 :
-                        (fine_sum < 16'sd0)   ? 8'd0 : fine_sum[7:0];
+  // fine moves by error times step (Q2.6), rounded, and by at least one code.
+  // The product is shifted to one bit below the point before the rounding
+  // add, which keeps that add to 11 bits and gives the same result.
+  assign trim_scaled  = 11'(trim_product >>> (5 + trim_shift));
+  assign trim_round   = 10'((trim_scaled + 11'sd1) >>> 1);
+  assign trim_delta   = (trim_round != 10'sd0) ? trim_round :
+                        trim_product[15] ? -10'sd1 : 10'sd1;
+  assign fine_sum     = $signed({3'd0, fine}) + 11'(trim_step);
+  assign fine_trimmed = (fine_sum > 11'sd255) ? 8'd255 :
+                        (fine_sum < 11'sd0)   ? 8'd0 : fine_sum[7:0];
 
   // The sums of the phase state are judged a cycle after they are taken.
   assign votes_next    = votes_sum + {1'b0, stats_votes};
@@ -133,9 +139,11 @@ module datcor_sequencer #(
       bit_index     <= '0;
       trimming      <= 1'b0;
       trim_multiply <= 1'b0;
+      trim_scale    <= 1'b0;
       trim_apply    <= 1'b0;
       trim_held     <= '0;
       trim_product  <= '0;
+      trim_step     <= '0;
       trim_shift    <= '0;
       trim_sign     <= 1'b0;
       trim_moved    <= 1'b0;
@@ -203,6 +211,7 @@ module datcor_sequencer #(
 
           FREQUENCY: begin
             trim_multiply <= 1'b0;
+            trim_scale    <= 1'b0;
             trim_apply    <= 1'b0;
             if (timer >= FREQUENCY_TIMEOUT) begin
               timeout <= 1'b1;
@@ -211,9 +220,12 @@ module datcor_sequencer #(
               trim_sign  <= trim_held[7];
               trim_moved <= 1'b1;
               fd_start   <= 1'b1;
+            end else if (trim_scale) begin
+              trim_step  <= trim_delta;
+              trim_apply <= 1'b1;
             end else if (trim_multiply) begin
               trim_product <= trim_held * $signed({1'b0, fine_step});
-              trim_apply   <= 1'b1;
+              trim_scale   <= 1'b1;
             end else if (fd_done && !trimming) begin
               if (fd_count >= 12'd256) fine[bit_index] <= 1'b0;
               if (bit_index == 3'd0) begin

@@ -1,0 +1,56 @@
+#!/usr/bin/env bash
+# ============================================================================
+# run.sh  datcor_logic through the stock flow, then timing per corner
+# ============================================================================
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+rundir=${1:?usage: flow/run.sh RUNDIR}
+cores=${NUM_CORES:-1}
+
+fail() { echo "flow/run.sh: $*" >&2; exit 1; }
+
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold the stock flow"
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
+command -v openroad > /dev/null || fail "openroad is not on the PATH"
+command -v sta > /dev/null || fail "sta is not on the PATH"
+
+mkdir -p "$rundir"
+rundir=$(cd "$rundir" && pwd)
+case "$rundir/" in
+  "$root"/build/*) ;;
+  "$root"/*|"$FLOW_HOME"/*) fail "run folder $rundir lies inside the sources or the flow" ;;
+esac
+
+work=$rundir/orfs
+results=$work/results/sky130hd/datcor_logic/base
+rm -rf "$work" "$rundir/timing"
+mkdir -p "$work" "$rundir/timing"
+
+# ----------------------------------------------------------------------------
+# Stock flow
+# ----------------------------------------------------------------------------
+# abc keeps its scratch files in TMPDIR and hangs without a terminal type.
+export TMPDIR=/tmp TERM=${TERM:-dumb}
+( cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+    WORK_HOME="$work" NUM_CORES="$cores" ) > "$rundir/flow.log" 2>&1 \
+  || fail "the stock flow stopped, see $rundir/flow.log"
+
+for file in 6_final.v 6_final.spef 6_final.odb; do
+  [ -s "$results/$file" ] || fail "the flow wrote no $file"
+done
+
+# ----------------------------------------------------------------------------
+# Timing, one corner loaded at a time
+# ----------------------------------------------------------------------------
+lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+for corner in slow fast; do
+  case $corner in
+    slow) liberty=$lib/sky130_fd_sc_hd__ss_100C_1v60.lib ;;
+    fast) liberty=$lib/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
+  esac
+  CORNER=$corner LIBERTY=$liberty NETLIST=$results/6_final.v SPEF=$results/6_final.spef \
+    SDC=$root/flow/datcor_logic.sdc OUT=$rundir/timing \
+    sta -no_init -exit "$root/flow/timing.tcl" > "$rundir/timing/$corner.log" 2>&1 \
+    || fail "the $corner timing session stopped, see $rundir/timing/$corner.log"
+done
