@@ -19,6 +19,11 @@ export SYNTH_HDL_FRONTEND = slang
 # adders ahead of the flow's adder mapping.
 export SYNTH_ARGS = -noabc
 
+# The platform's full- and half-adder cells take 1.0 to 1.2 ns each at the
+# slow corner, so even a registered 8-input count misses 5 ns through them.
+# Adders are left to abc's gates instead.
+export ADDER_MAP_FILE :=
+
 # ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------

@@ -71,7 +71,8 @@ set_output_delay -clock ref_clk -min 0.0 $register_outputs
 # Ring, detector and monitor codes
 # ----------------------------------------------------------------------------
 # These drive DACs and the detector enable, which no clock captures. They are
-# bounded from their registers and have no hold check.
+# bounded by one word period from their registers' clock pins, latency
+# included, and have no hold check.
 set code_outputs [get_ports {band[*] fine[*] pd_en mon_code[*] integ[*]}]
-set_max_delay 4.0 -to $code_outputs
+set_max_delay $word_period -to $code_outputs
 set_false_path -hold -to $code_outputs

@@ -219,10 +219,13 @@ module datcor_sequencer #(
               fine       <= fine_trimmed;
               trim_sign  <= trim_held[7];
               trim_moved <= 1'b1;
-              fd_start   <= 1'b1;
             end else if (trim_scale) begin
+              // The next window starts a cycle ahead of its fine code, as it
+              // did before the step was registered. Its 16 settling cycles
+              // cover the late code.
               trim_step  <= trim_delta;
               trim_apply <= 1'b1;
+              fd_start   <= 1'b1;
             end else if (trim_multiply) begin
               trim_product <= trim_held * $signed({1'b0, fine_step});
               trim_scale   <= 1'b1;
