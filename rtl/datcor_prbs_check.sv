@@ -43,16 +43,21 @@ module datcor_prbs_check (
     return result;
   endfunction
 
-  function automatic logic [15:0] check(input logic [46:0] bits, input logic [15:0] quiet,
-                                        input int order, input int tap);
+  function automatic logic [15:0] taps(input logic [46:0] bits, input int order, input int tap);
+    logic [15:0] result;
+    for (int k = 0; k < 16; k++)
+      result[k] = bits[31 + k] ^ bits[31 + k - order] ^ bits[31 + k - tap];
+    return result;
+  endfunction
+
+  function automatic logic [15:0] runs(input logic [46:0] bits, input logic [15:0] quiet, input int order);
     logic [15:0] result;
     logic [15:0] changes;
     logic [15:0] mask;
     for (int i = 0; i < 16; i++) changes[i] = bits[31 + i] ^ bits[30 + i];
     for (int k = 0; k < 16; k++) begin
       for (int i = 0; i < 16; i++) mask[i] = (i >= 1 + k - order) && (i <= k);
-      result[k] = (bits[31 + k] ^ bits[31 + k - order] ^ bits[31 + k - tap]) |
-                  (quiet[k] & ~|(changes & mask));
+      result[k] = quiet[k] & ~|(changes & mask);
     end
     return result;
   endfunction
@@ -60,6 +65,11 @@ module datcor_prbs_check (
   logic [15:0] quiet7;
   logic [15:0] quiet15;
   logic [15:0] quiet31;
+  logic [15:0] tap_errors;
+  logic [15:0] runs7;
+  logic [15:0] runs15;
+  logic [15:0] runs31;
+  logic        judged;
   logic [15:0] found;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -74,11 +84,31 @@ module datcor_prbs_check (
     end
   end
 
+  // The taps and the runs of each word are registered before they are
+  // combined and selected, so errors lag the word by two words.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      tap_errors <= '0;
+      runs7      <= '0;
+      runs15     <= '0;
+      runs31     <= '0;
+    end else begin
+      case (order_select)
+        2'd0:    tap_errors <= taps(stream, 7, 6);
+        2'd1:    tap_errors <= taps(stream, 15, 14);
+        default: tap_errors <= taps(stream, 31, 28);
+      endcase
+      runs7  <= runs(stream, quiet7, 7);
+      runs15 <= runs(stream, quiet15, 15);
+      runs31 <= runs(stream, quiet31, 31);
+    end
+  end
+
   always_comb begin
     case (order_select)
-      2'd0:    found = check(stream, quiet7, 7, 6);
-      2'd1:    found = check(stream, quiet15, 15, 14);
-      default: found = check(stream, quiet31, 31, 28);
+      2'd0:    found = tap_errors | runs7;
+      2'd1:    found = tap_errors | runs15;
+      default: found = tap_errors | runs31;
     endcase
   end
 
@@ -86,15 +116,18 @@ module datcor_prbs_check (
     if (!rst_n) begin
       history <= '0;
       primed  <= '0;
+      judged  <= 1'b0;
       errors  <= '0;
     end else if (clear) begin
       history <= '0;
       primed  <= '0;
+      judged  <= 1'b0;
       errors  <= '0;
     end else begin
       history <= stream[46:16];
       if (primed != 2'd3) primed <= primed + 2'd1;
-      errors <= (primed == 2'd3) ? found : 16'd0;
+      judged <= (primed == 2'd3);
+      errors <= judged ? found : 16'd0;
     end
   end
 
