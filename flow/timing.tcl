@@ -25,4 +25,5 @@ report_worst_slack -max -digits 4 >> $report
 report_worst_slack -min -digits 4 >> $report
 report_checks -path_delay max -group_path_count 3 -fields {fanout cap slew} -digits 3 >> $report
 report_checks -path_delay min -group_path_count 3 -digits 3 >> $report
+report_checks -path_delay max -from [all_registers] -to [all_registers] -group_path_count 3 -digits 3 >> $report
 report_check_types -max_slew -max_capacitance -max_fanout -violators >> $report

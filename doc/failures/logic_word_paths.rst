@@ -21,7 +21,10 @@ Fix
   fine step is multiplied a cycle before it is applied. The same run then
   showed about 1.2 ns short in the word domain, on the checker's run windows,
   plus the unbuffered fanout of the word domain's clear and reset, which the
-  flow buffers. The reference domain met with 2 ns to spare.
+  flow buffers, and the reference domain met with 2 ns to spare. Both
+  figures came from synthesis alone and were wrong. The stock flow maps
+  adders to the platform's adder cells and adds the clock tree and the 5%
+  derate, and it left both domains short (logic flow timing failure note).
 
 Source
   Yosys synthesis with dfflibmap and abc to ss_100C_1v60, and OpenSTA
