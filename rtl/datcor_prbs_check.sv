@@ -28,14 +28,13 @@ module datcor_prbs_check (
   // A run of identical bits longer than the order counts as an error,
   // because a silent or stuck link would otherwise predict itself. A run is
   // a window of order + 1 bits with no transition in it. The part of each
-  // window that lies in the history is judged a word early and registered
-  // (quiet), so only the part in this word is left on the word-rate path.
-  // Each order has its own fixed network, and only the result is selected.
-  function automatic logic [15:0] history_quiet(input logic [46:0] bits, input int order);
+  // window that lies in the history (quiet) is taken from transitions
+  // registered a word early and is itself registered, so no word-rate path
+  // reduces more than one word. Each order has its own fixed network, and
+  // only the result is selected.
+  function automatic logic [15:0] history_quiet(input logic [29:0] changes, input int order);
     logic [15:0] result;
-    logic [29:0] changes;
     logic [29:0] mask;
-    for (int p = 1; p <= 30; p++) changes[p - 1] = bits[p + 16] ^ bits[p + 15];
     for (int k = 0; k < 16; k++) begin
       for (int p = 1; p <= 30; p++) mask[p - 1] = (p >= 32 + k - order);
       result[k] = ~|(changes & mask);
@@ -50,18 +49,19 @@ module datcor_prbs_check (
     return result;
   endfunction
 
-  function automatic logic [15:0] runs(input logic [46:0] bits, input logic [15:0] quiet, input int order);
+  function automatic logic [15:0] runs(input logic [46:0] bits, input int order);
     logic [15:0] result;
     logic [15:0] changes;
     logic [15:0] mask;
     for (int i = 0; i < 16; i++) changes[i] = bits[31 + i] ^ bits[30 + i];
     for (int k = 0; k < 16; k++) begin
       for (int i = 0; i < 16; i++) mask[i] = (i >= 1 + k - order) && (i <= k);
-      result[k] = quiet[k] & ~|(changes & mask);
+      result[k] = ~|(changes & mask);
     end
     return result;
   endfunction
 
+  logic [29:0] history_changes;
   logic [15:0] quiet7;
   logic [15:0] quiet15;
   logic [15:0] quiet31;
@@ -72,15 +72,20 @@ module datcor_prbs_check (
   logic        judged;
   logic [15:0] found;
 
+  // Transitions between bits 16 to 46 of the stream, which form the history
+  // of the next word. Their quiet windows are ready as the runs of that word
+  // are combined.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      quiet7  <= '0;
-      quiet15 <= '0;
-      quiet31 <= '0;
+      history_changes <= '0;
+      quiet7          <= '0;
+      quiet15         <= '0;
+      quiet31         <= '0;
     end else begin
-      quiet7  <= history_quiet(stream, 7);
-      quiet15 <= history_quiet(stream, 15);
-      quiet31 <= history_quiet(stream, 31);
+      for (int p = 1; p <= 30; p++) history_changes[p - 1] <= stream[p + 16] ^ stream[p + 15];
+      quiet7  <= history_quiet(history_changes, 7);
+      quiet15 <= history_quiet(history_changes, 15);
+      quiet31 <= history_quiet(history_changes, 31);
     end
   end
 
@@ -98,17 +103,17 @@ module datcor_prbs_check (
         2'd1:    tap_errors <= taps(stream, 15, 14);
         default: tap_errors <= taps(stream, 31, 28);
       endcase
-      runs7  <= runs(stream, quiet7, 7);
-      runs15 <= runs(stream, quiet15, 15);
-      runs31 <= runs(stream, quiet31, 31);
+      runs7  <= runs(stream, 7);
+      runs15 <= runs(stream, 15);
+      runs31 <= runs(stream, 31);
     end
   end
 
   always_comb begin
     case (order_select)
-      2'd0:    found = tap_errors | runs7;
-      2'd1:    found = tap_errors | runs15;
-      default: found = tap_errors | runs31;
+      2'd0:    found = tap_errors | (quiet7 & runs7);
+      2'd1:    found = tap_errors | (quiet15 & runs15);
+      default: found = tap_errors | (quiet31 & runs31);
     endcase
   end
 

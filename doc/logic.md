@@ -106,6 +106,8 @@ The table lists every signal that crosses between the two clocks.
 
 A frozen count is held from its request toggle until the acknowledge returns, which takes a few cycles against a window of 32 or 64 words. The toggles and the held data are not cleared with the word domain, so a clear never leaves a request and its acknowledge out of step.
 
+In the flow's constraints (section 7) every path between the two clocks is bounded by one word period, 5 ns, without clock latency, and has no hold check. This bound holds the Gray count to one step within the synchroniser's sampling window and keeps each synchroniser's first stage close to its source. rst_n is a false path to the reset synchronisers, and the recovery and removal checks of every register are timed from the synchronised resets. The word domain's clear is registered once more behind the run synchroniser, so it follows word_run one word later than the synchroniser alone.
+
 ## 6. Verification
 
 The logic is checked by lint, by synthesis, by an Icarus reset test and by the logic bench, which runs the Verilated logic inside the bit-by-bit lane model with the nominal parameter file tests/cases/logic_nominal.json (written by tb/logic_nominal.py, set by hand and not measured). The table gives the figures of the runs made with the sources as they stand.
@@ -147,3 +149,65 @@ The logic bench's cases are listed below. Every case starts from reset, away fro
 | generator_on_rx_word | with payload on the link, rx_word follows PRBS7 only once CONTROL puts the generator on it |
 
 The bench runs on the nominal tables only. It simulates no transistor corner and does not show timing, which the flow checks.
+
+## 7. Timing and flow
+
+The logic is taken from RTL to a routed layout by the stock OpenROAD flow on sky130hd. flow/run.sh runs the flow with flow/config.mk and the constraints in flow/datcor_logic.sdc, in a run folder of its own, and then times each corner alone in OpenSTA on the routed netlist with the flow's extracted parasitics and both clocks propagated. The flow bench (benches/flow.sh, `make flow`) reads its figures from those sessions and from the flow's route log. NUM_CORES sets the flow's threads (1 unless given).
+
+### 7.1 Set-up
+
+The table gives the flow's settings.
+
+| Item | Setting |
+|---|---|
+| ref_clk | 10.667 ns (93.75 MHz) |
+| word_clk | 5.0 ns (200 MHz) |
+| Corners | slow, sky130_fd_sc_hd__ss_100C_1v60; fast, sky130_fd_sc_hd__ff_n40C_1v95; both repaired by the flow |
+| Derate | 5% early and late, on cells and nets (set_timing_derate) |
+| Repair margins | setup 0.1 ns, hold 0.1 ns |
+| Synthesis | Yosys read_slang, the generic abc left out (-noabc), adders mapped to gates (ADDER_MAP_FILE empty) |
+| Floorplan | core utilisation 35%, placement density 0.55 |
+| Parasitics | the flow's OpenRCX extraction with the platform's rules, one set for both corners |
+
+The ports are constrained as the table gives. Every input is driven by sky130_fd_sc_hd__buf_2 and every output carries 20 fF.
+
+| Ports | Constraint |
+|---|---|
+| rx_data, rx_edge, rx_mon | input delay 1.0 ns (min) to 1.5 ns (max) after both edges of word_clk, the demux's change a quarter period after each edge with 0.25 ns either side |
+| rx_word, rx_valid | output delay 1.0 ns (max) and 0 (min) on word_clk |
+| reg_addr, reg_wdata, reg_write | input delay 0.5 ns (min) to 2.0 ns (max) on ref_clk |
+| reg_rdata, lock, timeout | output delay 2.0 ns (max) and 0 (min) on ref_clk |
+| band, fine, pd_en, mon_code, integ | set_max_delay of 5 ns from their registers, clock latency included, and no hold check, because no clock captures them |
+| rst_n | false path, with recovery and removal timed from the reset synchronisers |
+
+The two clocks are bounded against each other as section 5 describes. The input delays count from word_clk at the port, so the word clock's tree latency (about 1.7 ns at the slow corner) eats the hold side of the demux streams, and the flow's hold repair adds delay on them.
+
+### 7.2 Figures
+
+The table gives the flow bench's figures from `signoff sim signoff/datcor.toml flow` at commit FINAL_COMMIT, with NUM_CORES=3. The run took FINAL_WALL minutes and FINAL_CPU CPU minutes.
+
+| Figure | Value | Limit |
+|---|---|---|
+| flow.setup_slack_slow_ns | S_SLOW | at least 0 |
+| flow.hold_slack_slow_ns | H_SLOW | at least 0 |
+| flow.setup_slack_fast_ns | S_FAST | at least 0 |
+| flow.hold_slack_fast_ns | H_FAST | at least 0 |
+| flow.derate_pct | 5 | at least 5 |
+| flow.route_violations | 0 | at most 0 |
+| flow.antenna_violations | 0 | at most 0 |
+
+PATHS_TEXT
+
+### 7.3 Pipelining
+
+The word domain at 5 ns and the trim at 10.667 ns did not fit the flow's adder cells, as the logic flow timing failure note records. The table lists the registers added and what each moves. None of them changes a decision of the logic.
+
+| Change | Module | Effect |
+|---|---|---|
+| error count of each half word registered, halves added a word later | datcor_prbs_check | error_count two words after errors |
+| checker taps and runs registered before they are combined and selected | datcor_prbs_check | errors one word later |
+| margin hits registered before their count | datcor_margin_count | counted words one word later, inside the four settling words |
+| word-domain clear registered | datcor_logic | the word domain starts and clears one word later |
+| rounded fine step registered between multiply and add, sums narrowed to 11 bits | datcor_sequencer | fine takes its new code one reference cycle after the next detector window starts, inside its 16 settling cycles |
+
+BENCH_TEXT
