@@ -68,7 +68,7 @@ def read_derate(text, source):
         if not line.startswith("set_timing_derate"):
             continue
 
-        # instance derates name objects, which this design has none of
+        # a derate on named instances is not read, so it fails here
         match = DERATE.match(line)
         if not match:
             raise ReportError(f"{source}: unreadable derate line '{line}'")

@@ -28,15 +28,19 @@ module datcor_prbs_check (
   // A run of identical bits longer than the order counts as an error,
   // because a silent or stuck link would otherwise predict itself. A run is
   // a window of order + 1 bits with no transition in it. The part of each
-  // window that lies in the history (quiet) is taken from transitions
-  // registered a word early and is itself registered, so no word-rate path
-  // reduces more than one word. Each order has its own fixed network, and
-  // only the result is selected.
-  function automatic logic [15:0] history_quiet(input logic [29:0] changes, input int order);
+  // window that lies in the history (quiet) is judged over two words: the
+  // transitions in two parts of the older history and those in this word
+  // are reduced apart and registered, then combined, so no word-rate path
+  // reduces more than 16 transitions. Each order has its own fixed network,
+  // and only the result is selected.
+  function automatic logic [15:0] history_quiet(input logic [46:0] bits, input int order,
+                                                input int first, input int last);
     logic [15:0] result;
+    logic [29:0] changes;
     logic [29:0] mask;
+    for (int p = 1; p <= 30; p++) changes[p - 1] = bits[p + 16] ^ bits[p + 15];
     for (int k = 0; k < 16; k++) begin
-      for (int p = 1; p <= 30; p++) mask[p - 1] = (p >= 32 + k - order);
+      for (int p = 1; p <= 30; p++) mask[p - 1] = (p >= 32 + k - order) && (p >= first) && (p <= last);
       result[k] = ~|(changes & mask);
     end
     return result;
@@ -61,7 +65,11 @@ module datcor_prbs_check (
     return result;
   endfunction
 
-  logic [29:0] history_changes;
+  logic [15:0] oldest31;
+  logic [15:0] older31;
+  logic [15:0] recent7;
+  logic [15:0] recent15;
+  logic [15:0] recent31;
   logic [15:0] quiet7;
   logic [15:0] quiet15;
   logic [15:0] quiet31;
@@ -72,20 +80,27 @@ module datcor_prbs_check (
   logic        judged;
   logic [15:0] found;
 
-  // Transitions between bits 16 to 46 of the stream, which form the history
-  // of the next word. Their quiet windows are ready as the runs of that word
-  // are combined.
+  // Bits 16 to 46 of the stream form the history of the next word, whose
+  // quiet windows are ready as its runs are combined.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      history_changes <= '0;
-      quiet7          <= '0;
-      quiet15         <= '0;
-      quiet31         <= '0;
+      oldest31 <= '0;
+      older31  <= '0;
+      recent7  <= '0;
+      recent15 <= '0;
+      recent31 <= '0;
+      quiet7   <= '0;
+      quiet15  <= '0;
+      quiet31  <= '0;
     end else begin
-      for (int p = 1; p <= 30; p++) history_changes[p - 1] <= stream[p + 16] ^ stream[p + 15];
-      quiet7  <= history_quiet(history_changes, 7);
-      quiet15 <= history_quiet(history_changes, 15);
-      quiet31 <= history_quiet(history_changes, 31);
+      oldest31 <= history_quiet(stream, 31, 1, 7);
+      older31  <= history_quiet(stream, 31, 8, 14);
+      recent7  <= history_quiet(stream, 7, 15, 30);
+      recent15 <= history_quiet(stream, 15, 15, 30);
+      recent31 <= history_quiet(stream, 31, 15, 30);
+      quiet7   <= recent7;
+      quiet15  <= recent15;
+      quiet31  <= oldest31 & older31 & recent31;
     end
   end
 

@@ -165,7 +165,7 @@ The table gives the flow's settings.
 | Corners | slow, sky130_fd_sc_hd__ss_100C_1v60; fast, sky130_fd_sc_hd__ff_n40C_1v95; both repaired by the flow |
 | Derate | 5% early and late, on cells and nets (set_timing_derate) |
 | Repair margins | setup 0.1 ns, hold 0.1 ns |
-| Synthesis | Yosys read_slang, the generic abc left out (-noabc), adders mapped to gates (ADDER_MAP_FILE empty) |
+| Synthesis | Yosys read_slang, the generic abc left out (-noabc), adders mapped to gates (ADDER_MAP_FILE empty), abc's delay target 2.5 ns on the typical library |
 | Floorplan | core utilisation 35%, placement density 0.55 |
 | Parasitics | the flow's OpenRCX extraction with the platform's rules, one set for both corners |
 
@@ -210,4 +210,19 @@ The word domain at 5 ns and the trim at 10.667 ns did not fit the flow's adder c
 | word-domain clear registered | datcor_logic | the word domain starts and clears one word later |
 | rounded fine step registered between multiply and add, sums narrowed to 11 bits | datcor_sequencer | fine takes its new code one reference cycle after the next detector window starts, inside its 16 settling cycles |
 
-BENCH_TEXT
+### 7.4 Logic bench before and after
+
+The logic bench (`bash benches/logic_bench.sh DIR`) was run on the RTL of commit 61c38a4, before the pipelining, and of commit 09479fa, whose RTL the flow figures above were made with. Both runs pass all 26 cases with timeout_flagged 1. Every band and fine code, every state and every verdict is the same. The table lists the case lines that differ, and all others are identical.
+
+| Case | 61c38a4 | 09479fa |
+|---|---|---|
+| lock_band_09 | integ 35 | integ 34 |
+| lock_band_16 | integ 35 | integ 34 |
+| lock_gap_top_quarter | integ 30 | integ 29 |
+| residual_edge_fast | lock 58.6 us | lock 58.7 us |
+| residual_edge_slow | integ 21 30 us later | integ 20 30 us later |
+| errors_read_while_counting | final 48 | final 53 |
+
+A copy of the bench that prints times to 0.1 ns, built outside the project on the same two RTL versions, shows every lock and every time-out of the phase and check states exactly one reference cycle (10.67 ns, two words) later, for example lock_band_02 at 55.9093 and 55.9200 us. The registered clear ends the phase state's 64-word windows one word later, and the sequencer sees each end at its next reference edge. The band and frequency time-outs (78.8 us), silent_link's time-out (74.5 us) and the 1.12 us in which silent_after_lock leaves lock are unchanged. Note that times therefore move by one reference cycle, the sequencer's own step, rather than the single word that the architecture allows for. The integ of the lock cases is sampled at a fixed time after lock, so the later lock moves four of those samples by one code (64 net votes). errors_read_while_counting flips its 16 bits at fixed times, which now fall on other bits of the pattern. Its final count equals the software checker's count in both runs.
+
+The PRBS known answers of `make logic_test` still pass. Their silent-link counts are now 128, 123 and 114 errors at PRBS7, PRBS15 and PRBS31, against 146 to 160 before, because the count lags the checker by more words inside the test's 12 silent words.
