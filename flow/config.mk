@@ -24,11 +24,6 @@ export SYNTH_ARGS = -noabc
 # Adders are left to abc's gates instead.
 export ADDER_MAP_FILE :=
 
-# abc maps to the typical library, about twice as fast as the slow corner,
-# and takes no delay target from this SDC's two clocks. Without one it chains
-# the checker's wide reductions for area.
-export ABC_CLOCK_PERIOD_IN_PS = 2500
-
 # ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------
