@@ -26,21 +26,21 @@ Cause
   global routing, commit f94a3ac). Once the taps and runs were registered,
   the 29-transition quiet window of PRBS31 did (-0.20 ns, commit 0e897c7),
   and taking it from registered transitions made it worse (-2.71 ns after
-  the clock tree, commit 09479fa). abc had been mapping without a delay
-  target, because the flow takes it from the first period it finds in the
-  SDC text and found none in a period set from a variable, so it chained the
-  checker's reductions for area.
+  the clock tree, commit 09479fa). abc builds the sixteen overlapping
+  reductions of one order as one shared chain of OR gates. A delay target
+  for abc (ABC_CLOCK_PERIOD_IN_PS, commit c2a028b) left the netlist
+  unchanged, because the flow's abc script does not use it.
 
 Fix
   The error count is split into registered halves, the checker's taps and
   runs are registered before they are combined and selected, and its quiet
-  windows are taken from transitions registered a word early. Margin hits
+  windows are reduced in three registered parts of at most 16 transitions
+  and combined a word later. Margin hits
   are registered before their count, the word-domain clear has its own
   register, and the fine trim registers its rounded step between the
   multiply and the add, with the next detector window started as before.
-  The flow maps adders to gates (ADDER_MAP_FILE empty), abc is given a
-  delay target of 2.5 ns (ABC_CLOCK_PERIOD_IN_PS), and the code outputs are
-  bounded by one word period. The logic bench decides the same as before
+  The flow maps adders to gates (ADDER_MAP_FILE empty), and the code outputs
+  are bounded by one word period. The logic bench decides the same as before
   (logic datasheet, section 7). FINAL_SENTENCE
 
 Source
