@@ -165,7 +165,7 @@ The table gives the flow's settings.
 | Corners | slow, sky130_fd_sc_hd__ss_100C_1v60; fast, sky130_fd_sc_hd__ff_n40C_1v95; both repaired by the flow |
 | Derate | 5% early and late, on cells and nets (set_timing_derate) |
 | Repair margins | setup 0.1 ns, hold 0.1 ns |
-| Synthesis | Yosys read_slang, the generic abc left out (-noabc), adders mapped to gates (ADDER_MAP_FILE empty), abc's delay target 2.5 ns on the typical library |
+| Synthesis | Yosys read_slang, the generic abc left out (-noabc), adders mapped to gates (ADDER_MAP_FILE empty) |
 | Floorplan | core utilisation 35%, placement density 0.55 |
 | Parasitics | the flow's OpenRCX extraction with the platform's rules, one set for both corners |
 
@@ -184,19 +184,30 @@ The two clocks are bounded against each other as section 5 describes. The input 
 
 ### 7.2 Figures
 
-The table gives the flow bench's figures from `signoff sim signoff/datcor.toml flow` at commit FINAL_COMMIT, with NUM_CORES=3. The run took FINAL_WALL minutes and FINAL_CPU CPU minutes.
+The table gives the flow bench's figures from `NUM_CORES=3 signoff sim signoff/datcor.toml flow` at commit 794b413. The flow took 23 minutes and 50 CPU minutes, most of them in pin access and detailed routing.
 
 | Figure | Value | Limit |
 |---|---|---|
-| flow.setup_slack_slow_ns | S_SLOW | at least 0 |
-| flow.hold_slack_slow_ns | H_SLOW | at least 0 |
-| flow.setup_slack_fast_ns | S_FAST | at least 0 |
-| flow.hold_slack_fast_ns | H_FAST | at least 0 |
+| flow.setup_slack_slow_ns | 0.2531 | at least 0 |
+| flow.hold_slack_slow_ns | 0.2645 | at least 0 |
+| flow.setup_slack_fast_ns | 0.8796 | at least 0 |
+| flow.hold_slack_fast_ns | 0.1210 | at least 0 |
 | flow.derate_pct | 5 | at least 5 |
 | flow.route_violations | 0 | at most 0 |
 | flow.antenna_violations | 0 | at most 0 |
 
-PATHS_TEXT
+The worst setup path of the word domain at the slow corner is the demux input rx_edge[4] into capture.early_edge[4] (0.253 ns), which carries the flow's hold buffers, and the worst between its registers is integrator.pending into integrator.low (0.306 ns). The reference domain's is the trim multiply from fine_step into trim_product (1.93 ns), and pd_en meets its 5 ns bound by 0.43 ns. The worst hold check at both corners is the removal of the word reset at the checker's registers (0.26 ns slow, 0.12 ns fast).
+
+The table gives the worst setup slack at the slow corner of each run on the way, from the flow's stage reports or, where routed, from the flow bench.
+
+| Commit | Stage | Word domain | Reference domain |
+|---|---|---|---|
+| 61c38a4 | global route | -2.49 ns, 16-input error count (errors to error_count) | -0.15 ns, trim rounding and add (trim_shift to fine) |
+| 8cd5a77 | clock tree | -1.03 ns, 8-input count through adder cells (errors to high_count) | 0.17 ns, trim multiply; pd_en -0.41 ns against a 4 ns bound |
+| f94a3ac | routed | 0.172 ns, demux input | 1.36 ns, trim multiply |
+| 0e897c7 | global route | -0.20 ns, PRBS31 quiet window (word_data to quiet31) | 1.03 ns, trim multiply |
+| 09479fa | clock tree | -2.71 ns, PRBS31 quiet window from registered transitions | 1.24 ns, trim multiply |
+| 794b413 | routed | 0.253 ns, demux input | 1.93 ns, trim multiply |
 
 ### 7.3 Pipelining
 
@@ -206,15 +217,16 @@ The word domain at 5 ns and the trim at 10.667 ns did not fit the flow's adder c
 |---|---|---|
 | error count of each half word registered, halves added a word later | datcor_prbs_check | error_count two words after errors |
 | checker taps and runs registered before they are combined and selected | datcor_prbs_check | errors one word later |
+| checker quiet windows reduced in three registered parts of at most 16 transitions | datcor_prbs_check | none, the parts are ready as the runs of their word are combined |
 | margin hits registered before their count | datcor_margin_count | counted words one word later, inside the four settling words |
 | word-domain clear registered | datcor_logic | the word domain starts and clears one word later |
 | rounded fine step registered between multiply and add, sums narrowed to 11 bits | datcor_sequencer | fine takes its new code one reference cycle after the next detector window starts, inside its 16 settling cycles |
 
 ### 7.4 Logic bench before and after
 
-The logic bench (`bash benches/logic_bench.sh DIR`) was run on the RTL of commit 61c38a4, before the pipelining, and of commit 09479fa, whose RTL the flow figures above were made with. Both runs pass all 26 cases with timeout_flagged 1. Every band and fine code, every state and every verdict is the same. The table lists the case lines that differ, and all others are identical.
+The logic bench (`bash benches/logic_bench.sh DIR`) was run on the RTL of commit 61c38a4, before the pipelining, and of commit 94e0209, whose RTL the flow figures above were made with. Both runs pass all 26 cases with timeout_flagged 1. Every band and fine code, every state and every verdict is the same. The table lists the case lines that differ, and all others are identical.
 
-| Case | 61c38a4 | 09479fa |
+| Case | 61c38a4 | 94e0209 |
 |---|---|---|
 | lock_band_09 | integ 35 | integ 34 |
 | lock_band_16 | integ 35 | integ 34 |
@@ -223,6 +235,6 @@ The logic bench (`bash benches/logic_bench.sh DIR`) was run on the RTL of commit
 | residual_edge_slow | integ 21 30 us later | integ 20 30 us later |
 | errors_read_while_counting | final 48 | final 53 |
 
-A copy of the bench that prints times to 0.1 ns, built outside the project on the same two RTL versions, shows every lock and every time-out of the phase and check states exactly one reference cycle (10.67 ns, two words) later, for example lock_band_02 at 55.9093 and 55.9200 us. The registered clear ends the phase state's 64-word windows one word later, and the sequencer sees each end at its next reference edge. The band and frequency time-outs (78.8 us), silent_link's time-out (74.5 us) and the 1.12 us in which silent_after_lock leaves lock are unchanged. Note that times therefore move by one reference cycle, the sequencer's own step, rather than the single word that the architecture allows for. The integ of the lock cases is sampled at a fixed time after lock, so the later lock moves four of those samples by one code (64 net votes). errors_read_while_counting flips its 16 bits at fixed times, which now fall on other bits of the pattern. Its final count equals the software checker's count in both runs.
+The bench prints times to 0.1 us. A copy of it that prints them to 0.1 ns, built outside the project on the same two RTL versions, shows every lock and the check time-out of prbs_order_mismatch exactly one reference cycle (10.67 ns, two words) later, for example lock_band_02 at 55.9093 and 55.9200 us. The registered clear ends the phase state's 64-word windows one word later, and the sequencer sees each end at its next reference edge. The frequency time-outs (78.8 us), the phase time-out of silent_link (74.5 us) and the 1.12 us in which silent_after_lock leaves lock are unchanged. Note that times therefore move by one reference cycle, the sequencer's own step, rather than the single word that the architecture allows for. integ is sampled 20 us or 30 us after lock, so the later lock moves four of those samples by one code (64 net votes). errors_read_while_counting flips its 16 bits at fixed times, which now fall on other bits of the pattern. Its final count equals the software checker's count in both runs.
 
 The PRBS known answers of `make logic_test` still pass. Their silent-link counts are now 128, 123 and 114 errors at PRBS7, PRBS15 and PRBS31, against 146 to 160 before, because the count lags the checker by more words inside the test's 12 silent words.
