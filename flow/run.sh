@@ -15,12 +15,12 @@ fail() { echo "flow/run.sh: $*" >&2; exit 1; }
 command -v openroad > /dev/null || fail "openroad is not on the PATH"
 command -v sta > /dev/null || fail "sta is not on the PATH"
 
-mkdir -p "$rundir"
-rundir=$(cd "$rundir" && pwd)
+rundir=$(realpath -m "$rundir")
 case "$rundir/" in
   "$root"/build/*) ;;
-  "$root"/*|"$FLOW_HOME"/*) fail "run folder $rundir lies inside the sources or the flow" ;;
+  "$root"/*|"$(realpath -m "$FLOW_HOME")"/*) fail "run folder $rundir lies inside the sources or the flow" ;;
 esac
+mkdir -p "$rundir"
 
 work=$rundir/orfs
 results=$work/results/sky130hd/datcor_logic/base

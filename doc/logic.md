@@ -180,6 +180,8 @@ The ports are constrained as the table gives. Every input is driven by sky130_fd
 | band, fine, pd_en, mon_code, integ | set_max_delay of 5 ns from their registers, clock latency included, and no hold check, because no clock captures them |
 | rst_n | false path, with recovery and removal timed from the reset synchronisers |
 
+The timing sessions read the flow's final netlist, which leaves out the antenna diodes as physical cells, so their small loads are not timed. The drivers left without parasitics are the clock tree's dummy loads and the tie cells.
+
 The two clocks are bounded against each other as section 5 describes. The input delays count from word_clk at the port, so the word clock's tree latency (about 1.7 ns at the slow corner) eats the hold side of the demux streams, and the flow's hold repair adds delay on them.
 
 ### 7.2 Figures
