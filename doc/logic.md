@@ -123,6 +123,8 @@ The table lists every signal that crosses between the two clocks.
 
 A frozen count is held from its request toggle until the acknowledge returns, which takes a few cycles against a window of 32 or 64 words. The toggles and the held data are not cleared with the word domain, so a clear never leaves a request and its acknowledge out of step.
 
+In the flow's constraints (section 7) every path between the two clocks is bounded by one word period, 5 ns, without clock latency, and has no hold check. This bound holds the Gray count to one step within the synchroniser's sampling window and keeps each synchroniser's first stage close to its source. rst_n is a false path to the reset synchronisers, and the recovery and removal checks of every register are timed from the synchronised resets. The word domain's clear is registered once more behind the run synchroniser, so it follows word_run one word later than the synchroniser alone.
+
 ## 6. Verification
 
 The logic is checked by lint, by synthesis, by an Icarus reset test and by the logic bench, which runs the Verilated logic inside the bit-by-bit lane model with the nominal parameter file tests/cases/logic_nominal.json (written by tb/logic_nominal.py, set by hand and not measured). The table gives the figures of the runs made with the sources as they stand.
@@ -221,3 +223,94 @@ The table below gives, for each rule, the cases that fail on a copy without it. 
 Eight rules are caught by one case each, so a change to any of those cases needs the table run again. The dropped first windows of phase and wait change only how long those states last here, so their cases check that time. The least trim step matters only when a trim rounds to no code, which no other case of the bench gives (its patch was missed in the run `tb/rule_table.sh /tmp/rules/table1` of commit 9b8cda4, as was the first window of wait), so its case writes FINE_STEP far below the ring's own step.
 
 The rule cases raise the logic bench's own run from 13 to 19 seconds (26 and 45 cases, `bash benches/logic_bench.sh` at commits 61c38a4 and 9b513b4 with the build already made), beside its build of about a minute. The table run above took 10 minutes on two cores.
+
+## 8. Timing and flow
+
+The logic is taken from RTL to a routed layout by the stock OpenROAD flow on sky130hd. flow/run.sh runs the flow with flow/config.mk and the constraints in flow/datcor_logic.sdc, in a run folder of its own, and then times each corner alone in OpenSTA on the routed netlist with the flow's extracted parasitics and both clocks propagated. The flow bench (benches/flow.sh, `make flow`) reads its figures from those sessions and from the flow's route log. NUM_CORES sets the flow's threads (1 unless given).
+
+### 8.1 Set-up
+
+The table gives the flow's settings.
+
+| Item | Setting |
+|---|---|
+| ref_clk | 10.667 ns (93.75 MHz) |
+| word_clk | 5.0 ns (200 MHz) |
+| Corners | slow, sky130_fd_sc_hd__ss_100C_1v60; fast, sky130_fd_sc_hd__ff_n40C_1v95; both repaired by the flow |
+| Derate | 5% early and late, on cells and nets (set_timing_derate) |
+| Repair margins | setup 0.1 ns, hold 0.1 ns |
+| Synthesis | Yosys read_slang, the generic abc left out (-noabc), adders mapped to gates (ADDER_MAP_FILE empty) |
+| Floorplan | core utilisation 35%, placement density 0.55 |
+| Parasitics | the flow's OpenRCX extraction with the platform's rules, one set for both corners |
+
+The ports are constrained as the table gives. Every input is driven by sky130_fd_sc_hd__buf_2 and every output carries 20 fF.
+
+| Ports | Constraint |
+|---|---|
+| rx_data, rx_edge, rx_mon | input delay 1.0 ns (min) to 1.5 ns (max) after both edges of word_clk, the demux's change a quarter period after each edge with 0.25 ns either side |
+| rx_word, rx_valid | output delay 1.0 ns (max) and 0 (min) on word_clk |
+| reg_addr, reg_wdata, reg_write | input delay 0.5 ns (min) to 2.0 ns (max) on ref_clk |
+| reg_rdata, lock, timeout | output delay 2.0 ns (max) and 0 (min) on ref_clk |
+| band, fine, pd_en, mon_code, integ | set_max_delay of 5 ns from their registers, clock latency included, and no hold check, because no clock captures them |
+| rst_n | false path, with recovery and removal timed from the reset synchronisers |
+
+The timing sessions read the flow's final netlist, which leaves out the antenna diodes as physical cells, so their small loads are not timed. The drivers left without parasitics are the clock tree's dummy loads and the tie cells.
+
+The two clocks are bounded against each other as section 5 describes. The input delays count from word_clk at the port, so the word clock's tree latency (about 1.7 ns at the slow corner) eats the hold side of the demux streams, and the flow's hold repair adds delay on them.
+
+### 8.2 Figures
+
+The table gives the flow bench's figures from `NUM_CORES=3 signoff sim signoff/datcor.toml flow` at commit 794b413. The flow took 23 minutes and 50 CPU minutes, most of them in pin access and detailed routing.
+
+| Figure | Value | Limit |
+|---|---|---|
+| flow.setup_slack_slow_ns | 0.2531 | at least 0 |
+| flow.hold_slack_slow_ns | 0.2645 | at least 0 |
+| flow.setup_slack_fast_ns | 0.8796 | at least 0 |
+| flow.hold_slack_fast_ns | 0.1210 | at least 0 |
+| flow.derate_pct | 5 | at least 5 |
+| flow.route_violations | 0 | at most 0 |
+| flow.antenna_violations | 0 | at most 0 |
+
+The worst setup path of the word domain at the slow corner is the demux input rx_edge[4] into capture.early_edge[4] (0.253 ns), which carries the flow's hold buffers, and the worst between its registers is integrator.pending into integrator.low (0.306 ns). The reference domain's is the trim multiply from fine_step into trim_product (1.93 ns), and pd_en meets its 5 ns bound by 0.43 ns. The worst hold check at both corners is the removal of the word reset at the checker's registers (0.26 ns slow, 0.12 ns fast).
+
+The table gives the worst setup slack at the slow corner of each run on the way, from the flow's stage reports or, where routed, from the flow bench.
+
+| Commit | Stage | Word domain | Reference domain |
+|---|---|---|---|
+| 61c38a4 | global route | -2.49 ns, 16-input error count (errors to error_count) | -0.15 ns, trim rounding and add (trim_shift to fine) |
+| 8cd5a77 | clock tree | -1.03 ns, 8-input count through adder cells (errors to high_count) | 0.17 ns, trim multiply; pd_en -0.41 ns against a 4 ns bound |
+| f94a3ac | routed | 0.172 ns, demux input | 1.36 ns, trim multiply |
+| 0e897c7 | global route | -0.20 ns, PRBS31 quiet window (word_data to quiet31) | 1.03 ns, trim multiply |
+| 09479fa | clock tree | -2.71 ns, PRBS31 quiet window from registered transitions | 1.24 ns, trim multiply |
+| 794b413 | routed | 0.253 ns, demux input | 1.93 ns, trim multiply |
+
+### 8.3 Pipelining
+
+The word domain at 5 ns and the trim at 10.667 ns did not fit the flow's adder cells, as the logic flow timing failure note records. The table lists the registers added and what each moves. None of them changes a decision of the logic.
+
+| Change | Module | Effect |
+|---|---|---|
+| error count of each half word registered, halves added a word later | datcor_prbs_check | error_count two words after errors |
+| checker taps and runs registered before they are combined and selected | datcor_prbs_check | errors one word later |
+| checker quiet windows reduced in three registered parts of at most 16 transitions | datcor_prbs_check | none, the parts are ready as the runs of their word are combined |
+| margin hits registered before their count | datcor_margin_count | counted words one word later, inside the four settling words |
+| word-domain clear registered | datcor_logic | the word domain starts and clears one word later |
+| rounded fine step registered between multiply and add, sums narrowed to 11 bits | datcor_sequencer | fine takes its new code one reference cycle after the next detector window starts, inside its 16 settling cycles |
+
+### 8.4 Logic bench before and after
+
+The logic bench (`bash benches/logic_bench.sh DIR`) was run on the RTL of commit 61c38a4, before the pipelining, and of commit 94e0209, whose RTL the flow figures above were made with. Both runs pass all 26 cases with timeout_flagged 1. Every band and fine code, every state and every verdict is the same. The table lists the case lines that differ, and all others are identical.
+
+| Case | 61c38a4 | 94e0209 |
+|---|---|---|
+| lock_band_09 | integ 35 | integ 34 |
+| lock_band_16 | integ 35 | integ 34 |
+| lock_gap_top_quarter | integ 30 | integ 29 |
+| residual_edge_fast | lock 58.6 us | lock 58.7 us |
+| residual_edge_slow | integ 21 30 us later | integ 20 30 us later |
+| errors_read_while_counting | final 48 | final 53 |
+
+The bench prints times to 0.1 us. A copy of it that prints them to 0.1 ns, built outside the project on the same two RTL versions, shows every lock and the check time-out of prbs_order_mismatch exactly one reference cycle (10.67 ns, two words) later, for example lock_band_02 at 55.9093 and 55.9200 us. The registered clear ends the phase state's 64-word windows one word later, and the sequencer sees each end at its next reference edge. The frequency time-outs (78.8 us), the phase time-out of silent_link (74.5 us) and the 1.12 us in which silent_after_lock leaves lock are unchanged. Note that times therefore move by one reference cycle, the sequencer's own step, rather than the single word that the architecture allows for. integ is sampled 20 us or 30 us after lock, so the later lock moves four of those samples by one code (64 net votes). errors_read_while_counting flips its 16 bits at fixed times, which now fall on other bits of the pattern. Its final count equals the software checker's count in both runs.
+
+The PRBS known answers of `make logic_test` still pass. Their silent-link counts are now 128, 123 and 114 errors at PRBS7, PRBS15 and PRBS31, against 146 to 160 before, because the count lags the checker by more words inside the test's 12 silent words.
