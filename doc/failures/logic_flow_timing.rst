@@ -40,7 +40,7 @@ Fix
   its rounded step between the multiply and the add, with the next detector
   window started as before. The flow maps adders to gates (ADDER_MAP_FILE
   empty), and the code outputs are bounded by one word period. The logic
-  bench decides the same as before (logic datasheet, section 7). The routed
+  bench decides the same as before (logic datasheet, section 8). The routed
   logic of commit 794b413 meets both clocks at both corners, with 0.25 ns of
   setup slack at the slow corner and 0.12 ns of hold slack at the fast one.
 

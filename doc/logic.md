@@ -123,7 +123,7 @@ The table lists every signal that crosses between the two clocks.
 
 A frozen count is held from its request toggle until the acknowledge returns, which takes a few cycles against a window of 32 or 64 words. The toggles and the held data are not cleared with the word domain, so a clear never leaves a request and its acknowledge out of step.
 
-In the flow's constraints (section 7) every path between the two clocks is bounded by one word period, 5 ns, without clock latency, and has no hold check. This bound holds the Gray count to one step within the synchroniser's sampling window and keeps each synchroniser's first stage close to its source. rst_n is a false path to the reset synchronisers, and the recovery and removal checks of every register are timed from the synchronised resets. The word domain's clear is registered once more behind the run synchroniser, so it follows word_run one word later than the synchroniser alone.
+In the flow's constraints (section 8) every path between the two clocks is bounded by one word period, 5 ns, without clock latency, and has no hold check. This bound holds the Gray count to one step within the synchroniser's sampling window and keeps each synchroniser's first stage close to its source. rst_n is a false path to the reset synchronisers, and the recovery and removal checks of every register are timed from the synchronised resets. The word domain's clear is registered once more behind the run synchroniser, so it follows word_run one word later than the synchroniser alone.
 
 ## 6. Verification
 
