@@ -50,7 +50,7 @@ fi
   || fail "logic_bench stopped, see $rundir/logic_bench.log"
 grep '^case ' "$rundir/logic_bench.log" || fail "logic_bench ran no case, see $rundir/logic_bench.log"
 
-for name in failures cases timeout_flagged; do
+for name in failures cases timeout_flagged listed_misses; do
   line=$(grep -E "^$name = [0-9]+$" "$rundir/logic_bench.log" | tail -n 1)
   [ -n "$line" ] || fail "logic_bench printed no $name, see $rundir/logic_bench.log"
   echo "$line"
