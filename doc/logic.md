@@ -311,6 +311,6 @@ The logic bench (`bash benches/logic_bench.sh DIR`) was run on the RTL of commit
 | residual_edge_slow | integ 21 30 us later | integ 20 30 us later |
 | errors_read_while_counting | final 48 | final 53 |
 
-The bench prints times to 0.1 us. A copy of it that prints them to 0.1 ns, built outside the project on the same two RTL versions, shows every lock and the check time-out of prbs_order_mismatch exactly one reference cycle (10.67 ns, two words) later, for example lock_band_02 at 55.9093 and 55.9200 us. The registered clear ends the phase state's 64-word windows one word later, and the sequencer sees each end at its next reference edge. The frequency time-outs (78.8 us), the phase time-out of silent_link (74.5 us) and the 1.12 us in which silent_after_lock leaves lock are unchanged. Note that times therefore move by one reference cycle, the sequencer's own step, rather than the single word that the architecture allows for. integ is sampled 20 us or 30 us after lock, so the later lock moves four of those samples by one code (64 net votes). errors_read_while_counting flips its 16 bits at fixed times, which now fall on other bits of the pattern. Its final count equals the software checker's count in both runs.
+The bench prints times to 0.1 us. A copy of it that prints them to 0.1 ns, built outside the project on the same two RTL versions, shows every lock and the check time-out of prbs_order_mismatch exactly one reference cycle (10.67 ns, which is also one word period, because word_clk and ref_clk both run at 93.75 MHz) later, for example lock_band_02 at 55.9093 and 55.9200 us. The registered clear ends the phase state's 64-word windows one word later, and the sequencer sees each end at its next reference edge. The frequency time-outs (78.8 us), the phase time-out of silent_link (74.5 us) and the 1.12 us in which silent_after_lock leaves lock are unchanged. Times therefore move by one word, which the architecture allows. integ is sampled 20 us or 30 us after lock, so the later lock moves four of those samples by one code (64 net votes). errors_read_while_counting flips its 16 bits at fixed times, which now fall on other bits of the pattern. Its final count equals the software checker's count in both runs.
 
 The PRBS known answers of `make logic_test` still pass. Their silent-link counts are now 128, 123 and 114 errors at PRBS7, PRBS15 and PRBS31, against 146 to 160 before, because the count lags the checker by more words inside the test's 12 silent words.
