@@ -4,7 +4,11 @@
 # ============================================================================
 # Usage: tb/rule_table.sh RUNDIR [PATCH...]
 # PATCH defaults to every patch in tests/rules, and RUNDIR must lie outside
-# the project. One line is printed per patch: the cases that fail, or missed.
+# the project. One line is printed per patch: the verdict of the enable check
+# (tb/check_enable_flops.py, as tb/test_logic.sh calls it), then the cases
+# that fail, or missed. The unpatched copy must pass the bench (failures = 0)
+# and the enable check; a case that fails on it too (a listed miss of the
+# bench) is printed apart and never counts as catching a rule.
 set -eu
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -12,7 +16,7 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 fail() { echo "rule_table.sh: $*" >&2; exit 1; }
 
 [ $# -ge 1 ] || fail "usage: tb/rule_table.sh RUNDIR [PATCH...]"
-for tool in git tar cmake verilator; do
+for tool in git tar cmake verilator yosys python3; do
   command -v "$tool" > /dev/null || fail "$tool is not on the PATH"
 done
 mkdir -p "$1"
@@ -40,8 +44,9 @@ fi
 # One copy
 # ----------------------------------------------------------------------------
 # Writes NAME/result, a single line: the failing cases, "missed", or ERROR
-# with the reason. A patch that does not apply, a failed build or a bench
-# that stops is an ERROR, never a result.
+# with the reason, and NAME/enables, the enable check's verdict (ok or FAIL).
+# A patch that does not apply, a failed build, a bench that stops or an
+# enable check that cannot run is an ERROR, never a result.
 run_copy() {
   local name=$1 patch=$2
   local dir=$rundir/$name
@@ -81,6 +86,18 @@ run_copy() {
     error "$ran case lines against cases = $counted, see $log"; return
   fi
   failing=$(awk '$1 == "case" && $3 == "FAIL" { print $2 }' "$log" | paste -sd ' ' -)
+  sed -n 's/^failures = \([0-9]*\)$/\1/p' "$log" > "$dir/failures"
+
+  # enables that cross into the word domain or leave the logic
+  local code=0
+  python3 "$project/tb/check_enable_flops.py" "$dir/logic_netlist.json" --top datcor_logic \
+    --sources "$project"/rtl/*.sv --port pd_en --port lock --port rx_valid \
+    --feeds word_run:level_sync.d --feeds integ_en:level_sync.d > "$dir/enables.log" 2>&1 || code=$?
+  case $code in
+    0) echo ok > "$dir/enables" ;;
+    1) echo FAIL > "$dir/enables" ;;
+    *) error "the enable check did not run, see $dir/enables.log"; return ;;
+  esac
   echo "${failing:-missed}" > "$dir/result"
 }
 
@@ -90,8 +107,15 @@ run_copy() {
 echo "commit $commit"
 run_copy unpatched none
 baseline=$(cat "$rundir/unpatched/result")
-[ "$baseline" = missed ] || fail "the unpatched copy does not pass: $baseline"
-echo "unpatched  every case passes"
+case "$baseline" in ERROR*) fail "the unpatched copy gave no result: $baseline" ;; esac
+[ "$(cat "$rundir/unpatched/failures")" = 0 ] || fail "the unpatched copy fails the bench: $baseline"
+[ "$(cat "$rundir/unpatched/enables")" = ok ] || fail "the unpatched copy fails the enable check"
+[ "$baseline" = missed ] && baseline=
+if [ -n "$baseline" ]; then
+  echo "unpatched  enables ok, failures = 0, listed misses that fail (not counted): $baseline"
+else
+  echo "unpatched  enables ok, every case passes"
+fi
 
 names=()
 for patch in "${patches[@]}"; do
@@ -109,7 +133,14 @@ wait
 errors=0
 for name in "${names[@]}"; do
   result=$(cat "$rundir/$name/result" 2> /dev/null || echo "ERROR  no result")
-  printf '%-26s %s\n' "$name" "$result"
-  case "$result" in ERROR*) errors=$((errors + 1)) ;; esac
+  case "$result" in
+    ERROR*) errors=$((errors + 1)); printf '%-26s %s\n' "$name" "$result"; continue ;;
+  esac
+  # cases that fail on the unpatched copy too are dropped
+  caught=$(for c in $result; do
+             [ "$c" = missed ] && continue
+             case " $baseline " in *" $c "*) ;; *) echo "$c" ;; esac
+           done | paste -sd ' ' -)
+  printf '%-26s enables %-4s %s\n' "$name" "$(cat "$rundir/$name/enables")" "${caught:-missed}"
 done
 [ "$errors" -eq 0 ] || fail "$errors of ${#names[@]} patches gave no result"
