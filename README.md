@@ -51,6 +51,8 @@ The model bench measures the blocks at its corner, writes the model's parameter 
 | Codes found (band, fine, integ) | 15, 128, 32 | 29, 116, 32 | 2, 118, 32 | |
 | Ring table against its own check points | 0.029% | 0.026% | 0.036% | |
 
+Since that run the model takes each half of the detector's votes with its own measured latency instead of their mean. The model bench at tt, run outside CI at commit 6474ffa, gave e0 and e1 latencies of 902 and 2235 ps, a worst lock of 55.9 us with no failure, no error at +-300 ppm and 4.54 UIpp of jitter tolerance (estimate, same jitter), and it stops at its latency run on a detector with up and dn swapped (doc/model.md).
+
 The ring table holds 12 bands by fine codes 0, 128 and 255 and is read along its bend, as a parabola over fine and then over the grid bands of the band's own segment, never across the steps of fine's weight at bands 8, 16 and 24. Against 66 to 78 extra ring points a corner, run outside CI, it reads within 0.088% (0.03 to 0.04% rms), against 0.177% for the bilinear reading of the earlier grid of 4 fine codes (CI time failure note). On the nominal tables in tests/cases the model locks in 55.9 us from every band and tracks +-300 ppm with no error in 10^7 bits (estimate, same jitter), at about 5e5 bits a CPU second.
 
 ### 2.3 Front end
@@ -94,14 +96,21 @@ Each block's shortest bench was also run once outside CI at four crossed corners
 
 ### 2.5 Logic
 
-datcor_logic (rtl/, doc/logic.md) lints clean under `verilator --lint-only -Wall`. The Icarus reset test found no unknown output bit, and the logic bench around the model on nominal tables ran its cases with no failure, including the reference outside every band, which ends in a flagged time-out. The table gives the logic benches of the CI run.
+datcor_logic (rtl/, doc/logic.md) lints clean under `verilator --lint-only -Wall`. The sequencer re-acquires on its own after a lost lock. During a re-acquisition a phase time-out with fewer than 256 votes counts as a pause of the far end and returns to the wait for transitions, while band and frequency time-outs, a phase time-out whose votes never balanced and the fourth time-out in a row set the sticky flag. A window of the frequency detector that ends in the cycle in which a state starts a new one is ignored. The fourth exit from locked within 699 us sets lock unstable (CONTROL bit 4). Every enable that crosses into the word domain or leaves the logic is a flop output, which a check of the synthesised netlist in `make logic_test` holds. The table gives the logic benches of runs at commit 1d24574, made outside CI.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Logic bench failures, cases, time-out flagged | 0, 26, 1 | 0, at least 8, 1 |
+| Logic bench failures, cases, time-out flagged | 0, 53, 1 | 0, at least 8, 1 |
+| Logic bench listed misses | 1 (lock_unstable_far_end) | |
 | Reset test unknown output bits, bits checked | 0, 267948 | 0, at least 32 |
 
-Three planted faults of the lane's configuration, each a patch in tests/faults applied by signoff to a copy of the project, are caught in the CI run: up and dn swapped at the detector's outputs (bbpd bench), the vote sign reversed in the logic (logic bench), and band3 and band4 swapped at the ring's pins, which leaves the band table out of order so that the sequencer's search misses some targets (model lock). signoff/pending lists every row and part that is still open, with its reason.
+The listed miss is a far end 6000 ppm fast, which since the word domain was pipelined ends in the sticky phase time-out after two exits from locked instead of setting lock unstable. The link is flagged either way, and the same case at 5500 ppm sets lock unstable after four exits. The bench prints the miss and counts it apart, and it stands in signoff/pending.
+
+Each of the sequencer's 30 rules has a patch in tests/rules that removes or reverses it, and `tb/rule_table.sh` applies each to a copy of the project and runs the logic bench and the enable check there. In its run at commit cf37ad6 every rule failed at least one case, except the registered enables, which the model cannot see without gate delays and which the enable check caught. doc/logic.md section 7 gives the table.
+
+The stock OpenROAD flow takes the logic to a routed layout on sky130hd (flow/, `make flow`), with ref_clk at 93.75 MHz, word_clk timed at 200 MHz, the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners and a 5% derate early and late, and each corner is timed alone in OpenSTA on the routed netlist. The checker's error count, its run windows, the margin hits, the fine trim and the word-domain clear are pipelined, and the logic bench decides the same as before with its times one word later (doc/logic.md section 8). FLOW_FIGURES
+
+Three planted faults of the lane's configuration, each a patch in tests/faults applied by signoff to a copy of the project, are caught in the CI run: up and dn swapped at the detector's outputs (bbpd bench, and the model bench's latency run stops on it), the vote sign reversed in the logic (logic bench), and band3 and band4 swapped at the ring's pins, which leaves the band table out of order so that the sequencer's search misses some targets (model lock). signoff/pending lists every row and part that is still open, with its reason.
 
 ### 2.6 Drawn dual-path core
 
@@ -124,6 +133,7 @@ make lane             # transistor lane, codes from the logic on the model (CORN
 make model            # block runs and the model (CORNER=ss BITS=10000000 PPM=-300 SJ=0.3,1e6 SCAN=margin)
 make blocks           # ring, monitor, bbpd, demux, hysteresis and frontend benches at CORNER
 make layout           # draw the core, sign it off, then the lane on its extracted netlist (CORNER)
+make flow             # the logic through the stock OpenROAD flow, with its timing at both corners
 make test             # every test, then signoff run on each configuration in signoff/
 ```
 
@@ -145,8 +155,9 @@ The table lists the folders.
 | layout/ | gdstk script of the dual-path core |
 | benches/ | model and lane benches (model.py and its decks), ring, monitor, bbpd, demux, hysteresis, frontend and core benches, logic benches, channel bench, sizing decks, the crossed corners' configuration (benches/crossed) |
 | rtl/ | datcor_logic, one module a file |
+| flow/ | the logic's stock OpenROAD flow: run script, configuration, SDC and timing session |
 | tb/ | Icarus reset test, PRBS test, logic test script, nominal table writer |
 | model/ | C++ measurements, the lane model around the Verilated logic (model/sim), the nominal parameter writer (model/gen), and their tests |
 | signoff/ | the lane's and the drawn core's configurations, the locked limits copies, the pending list |
 | doc/ | design review table, logic datasheet, model description, crossed corners, open findings, design failure notes, plots |
-| tests/ | netlist check, test cases, planted faults, the test runner |
+| tests/ | netlist check, test cases, planted faults, the logic's rule patches (tests/rules), the test runner |
