@@ -123,6 +123,16 @@ bool hold_lock(Simulation& lane, double seconds) {
   return !lost;
 }
 
+// Runs to the time-out, noting whether lock was ever asserted.
+bool run_to_timeout(Simulation& lane, double limit_s) {
+  bool ever_locked = false;
+  lane.run_until([&](const Simulation& s) {
+    ever_locked = ever_locked || s.outputs().lock;
+    return s.outputs().timeout;
+  }, static_cast<std::uint64_t>(std::ceil(limit_s / lane.ui_sent())));
+  return ever_locked;
+}
+
 // Table scale that puts the target at the given fraction of the way from
 // band to band + 1, at the hold code.
 double scale_in_band(const datcor::Params& params, int band, double fraction) {
@@ -283,11 +293,7 @@ void prbs_order_mismatch(Case& c, const datcor::Params& params) {
   auto lane = lane_at(params, scale_in_band(params, 10, 0.5));
   lane->run_for(0.3e-6);
   lane->write_register(address::control, 0x4);
-  bool ever_locked = false;
-  lane->run_until([&](const Simulation& s) {
-    ever_locked = ever_locked || s.outputs().lock;
-    return s.outputs().timeout;
-  }, static_cast<std::uint64_t>(120e-6 / lane->ui_sent()));
+  const bool ever_locked = run_to_timeout(*lane, 120e-6);
   const int read = lane->read_register(address::status);
   c.expect(lane->outputs().timeout && !ever_locked, "locked, or no time-out");
   c.expect((read & status::state) == check, format("stopped in state %g, not check", read & status::state));
@@ -297,11 +303,7 @@ void prbs_order_mismatch(Case& c, const datcor::Params& params) {
 void outside_bands(Case& c, const datcor::Params& params, double scale, int rail_band, int rail_fine,
                    int& flagged) {
   auto lane = lane_at(params, scale);
-  bool ever_locked = false;
-  lane->run_until([&](const Simulation& s) {
-    ever_locked = ever_locked || s.outputs().lock;
-    return s.outputs().timeout;
-  }, static_cast<std::uint64_t>(120e-6 / lane->ui_sent()));
+  const bool ever_locked = run_to_timeout(*lane, 120e-6);
   const auto out = lane->outputs();
   const int read = lane->read_register(address::status);
   c.expect(out.timeout, "no time-out within 120 us");
@@ -324,11 +326,7 @@ void outside_bands(Case& c, const datcor::Params& params, double scale, int rail
 void silent_link(Case& c, const datcor::Params& params) {
   auto lane = lane_at(params, scale_in_band(params, 10, 0.5));
   lane->set_pattern(SourceMode::silent);
-  bool ever_locked = false;
-  lane->run_until([&](const Simulation& s) {
-    ever_locked = ever_locked || s.outputs().lock;
-    return s.outputs().timeout;
-  }, static_cast<std::uint64_t>(150e-6 / lane->ui_sent()));
+  const bool ever_locked = run_to_timeout(*lane, 150e-6);
   const int read = lane->read_register(address::status);
   c.expect(lane->outputs().timeout, "no time-out within 150 us");
   c.expect(!ever_locked, "a silent link was declared locked");
@@ -475,13 +473,12 @@ void silent_after_lock(Case& c, const datcor::Params& params) {
 // ============================================================================
 // Recovery
 // ============================================================================
-int state_of(Simulation& lane) { return lane.read_register(address::status) & status::state; }
 
 // STATUS polled every 0.2 us
 bool reach_state(Simulation& lane, int state, double limit_s) {
   const int polls = static_cast<int>(std::ceil(limit_s / 0.2e-6));
   for (int poll = 0; poll <= polls && !lane.outputs().timeout; ++poll) {
-    if (state_of(lane) == state) return true;
+    if (datcor::read_state(lane) == state) return true;
     lane.run_for(0.2e-6);
   }
   return false;
@@ -553,7 +550,7 @@ void pauses_in_a_row(Case& c, const datcor::Params& params) {
     }
     lane->set_pattern(SourceMode::silent);
     lane->run_for(30e-6);
-    const int state = state_of(*lane);
+    const int state = datcor::read_state(*lane);
     const bool flagged = lane->outputs().timeout;
     if (pause < 4) {
       c.expect(!flagged && state == wait, format("pause %g ended in state %g with time-out %g", pause, state, flagged));
@@ -577,14 +574,10 @@ void bands_lost_after_lock(Case& c, const datcor::Params& params) {
   lane->run_until([](const Simulation& s) { return !s.outputs().lock; }, bits_in(*lane, 20e-6));
   c.expect(!lane->outputs().lock, "lock kept with the ring outside every band");
   const double lost_at = lane->time();
-  bool relocked = false;
-  lane->run_until([&](const Simulation& s) {
-    relocked = relocked || s.outputs().lock;
-    return s.outputs().timeout;
-  }, bits_in(*lane, 200e-6));
+  const bool relocked = run_to_timeout(*lane, 200e-6);
   const double after_us = (lane->time() - lost_at) * 1e6;
   const auto out = lane->outputs();
-  const int state = state_of(*lane);
+  const int state = datcor::read_state(*lane);
   c.expect(out.timeout, "no time-out within 200 us");
   c.expect(!relocked, "lock asserted");
   c.expect(state == frequency, format("stopped in state %g, not frequency", state));
@@ -606,13 +599,9 @@ void far_end_off_after_lock(Case& c, const datcor::Params& params) {
   lane->run_until([](const Simulation& s) { return !s.outputs().lock; }, bits_in(*lane, 40e-6));
   c.expect(!lane->outputs().lock, "lock kept with the far end 2% off");
   const double lost_at = lane->time();
-  bool relocked = false;
-  lane->run_until([&](const Simulation& s) {
-    relocked = relocked || s.outputs().lock;
-    return s.outputs().timeout;
-  }, bits_in(*lane, 300e-6));
+  const bool relocked = run_to_timeout(*lane, 300e-6);
   const double after_us = (lane->time() - lost_at) * 1e6;
-  const int state = state_of(*lane);
+  const int state = datcor::read_state(*lane);
   c.expect(lane->outputs().timeout, "no time-out within 300 us");
   c.expect(!relocked, "lock asserted");
   c.expect(state == phase, format("stopped in state %g, not phase", state));
@@ -655,7 +644,7 @@ void band_entry_on_window_end(Case& c, const datcor::Params& params) {
     placed.insert(at);
 
     lane->run_for(12e-6);
-    const int state = state_of(*lane);
+    const int state = datcor::read_state(*lane);
     const int band = lane->outputs().band;
     c.expect(state == frequency, format("entry %+g: state %g 12 us later, not frequency", at, state));
     c.expect(band == locked_band, format("entry %+g: band %g, locked on %g", at, band, locked_band));
@@ -973,16 +962,6 @@ int run_while_state(Simulation& lane, int state, double limit_s, double step_s =
     now = datcor::read_state(lane);
   }
   return now;
-}
-
-// Runs to the time-out, noting whether lock was ever asserted.
-bool run_to_timeout(Simulation& lane, double limit_s) {
-  bool ever_locked = false;
-  lane.run_until([&](const Simulation& s) {
-    ever_locked = ever_locked || s.outputs().lock;
-    return s.outputs().timeout;
-  }, static_cast<std::uint64_t>(std::ceil(limit_s / lane.ui_sent())));
-  return ever_locked;
 }
 
 // Far end moved to the ring's rate at its present codes, so that sparse
