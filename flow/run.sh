@@ -32,7 +32,27 @@ mkdir -p "$work" "$rundir/timing"
 # ----------------------------------------------------------------------------
 # abc keeps its scratch files in TMPDIR and hangs without a terminal type.
 export TMPDIR=/tmp TERM=${TERM:-dumb}
-( cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+# The router spends about a third of its time in the C library's allocator;
+# jemalloc, where installed, takes a quarter off pin access.
+jemalloc=/lib/x86_64-linux-gnu/libjemalloc.so.2
+[ -f "$jemalloc" ] || jemalloc=
+
+# Global routing runs pin access and keeps the access points in the database
+# through its repairs, so the first detailed route takes them from there. A
+# diode that the antenna repair adds afterwards has none, so any later route
+# runs pin access again.
+cat > "$work/detail_route_pre.tcl" << 'TCL'
+rename detailed_route detailed_route_stock
+proc detailed_route {args} {
+  if {![info exists ::routed_once]} {
+    set ::routed_once 1
+    lappend args -no_pin_access
+  }
+  detailed_route_stock {*}$args
+}
+TCL
+
+( cd "$work" && LD_PRELOAD=$jemalloc PRE_DETAIL_ROUTE_TCL=$work/detail_route_pre.tcl make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" NUM_CORES="$cores" ) > "$rundir/flow.log" 2>&1 \
   || fail "the stock flow stopped, see $rundir/flow.log"
 
