@@ -4,7 +4,7 @@
 # ============================================================================
 # Usage: benches/flow.sh [RUNDIR]
 # RUNDIR defaults to $SIGNOFF_DIR, then build/flow. NUM_CORES sets the
-# flow's threads (1 unless given).
+# flow's threads (2 unless given).
 set -eu
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -18,7 +18,10 @@ mkdir -p "$rundir"
 # Flow
 # ----------------------------------------------------------------------------
 TIMEFORMAT='flow wall %R s, user %U s, system %S s'
-{ time NUM_CORES=${NUM_CORES:-1} bash "$root/flow/run.sh" "$rundir" 2> "$rundir/flow_run.err"; } \
+# The flow costs the same CPU time on two threads as on three, and most of
+# its steps use one, so a third thread saves little wall time beside other
+# benches.
+{ time NUM_CORES=${NUM_CORES:-2} bash "$root/flow/run.sh" "$rundir" 2> "$rundir/flow_run.err"; } \
   2> "$rundir/flow_time.txt" || fail "the flow run failed: $(tail -n 1 "$rundir/flow_run.err")"
 
 # ----------------------------------------------------------------------------
