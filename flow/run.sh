@@ -32,8 +32,8 @@ mkdir -p "$work" "$rundir/timing"
 # ----------------------------------------------------------------------------
 # abc keeps its scratch files in TMPDIR and hangs without a terminal type.
 export TMPDIR=/tmp TERM=${TERM:-dumb}
-# The router spends about a third of its time in the C library's allocator;
-# jemalloc, where installed, takes a quarter off pin access.
+# Pin access spends about half of its time in the C library's allocator;
+# jemalloc, where installed, takes a third off it.
 jemalloc=/lib/x86_64-linux-gnu/libjemalloc.so.2
 [ -f "$jemalloc" ] || jemalloc=
 
