@@ -52,7 +52,8 @@ proc detailed_route {args} {
 }
 TCL
 
-( cd "$work" && LD_PRELOAD=$jemalloc PRE_DETAIL_ROUTE_TCL=$work/detail_route_pre.tcl make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+( cd "$work" && LD_PRELOAD=$jemalloc PRE_DETAIL_ROUTE_TCL="$work/detail_route_pre.tcl" \
+    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" NUM_CORES="$cores" ) > "$rundir/flow.log" 2>&1 \
   || fail "the stock flow stopped, see $rundir/flow.log"
 
