@@ -52,7 +52,18 @@ proc detailed_route {args} {
 }
 TCL
 
+# Global routing's antenna repair passed a net that the check after detailed
+# routing failed, and the diode then added cost a second route with its own
+# pin access. A 20% ratio margin there leaves the later check nothing to fix.
+cat > "$work/global_route_pre.tcl" << 'TCL'
+rename repair_antennas repair_antennas_stock
+proc repair_antennas {args} {
+  repair_antennas_stock -ratio_margin 20 {*}$args
+}
+TCL
+
 ( cd "$work" && LD_PRELOAD=$jemalloc PRE_DETAIL_ROUTE_TCL="$work/detail_route_pre.tcl" \
+    PRE_GLOBAL_ROUTE_TCL="$work/global_route_pre.tcl" \
     make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" NUM_CORES="$cores" ) > "$rundir/flow.log" 2>&1 \
   || fail "the stock flow stopped, see $rundir/flow.log"
