@@ -41,9 +41,13 @@ Fix
   access points: with -no_pin_access on every route (trial T3) the second
   route stopped with DRT-0218 on the diode's net. The flow runs with
   jemalloc in place of the C library's allocator where it is installed
-  (/lib/x86_64-linux-gnu/libjemalloc.so.2, Debian libjemalloc2). The SDC,
-  clocks, corners, derate, margins, port constraints and floorplan are
-  unchanged.
+  (/lib/x86_64-linux-gnu/libjemalloc.so.2, Debian libjemalloc2). Global
+  routing's antenna repair runs with a 20% ratio margin (a second hook, as
+  PRE_GLOBAL_ROUTE_TCL), which is stricter than the rule: in T7 it added
+  six jumpers and four diodes where it had added one jumper, and the check
+  after detailed routing then found nothing, so no second route was needed.
+  The SDC, clocks, corners, derate, margins, port constraints and floorplan
+  are unchanged.
 
   The trials follow. Each made one change to the sources as merged, or to
   the trial that it names. Wall time is the bench's; CPU minutes are user
@@ -72,7 +76,8 @@ Fix
         the first route only,                       0, 0
         NUM_CORES=3
   T6    T5 on NUM_CORES=2           1125    31.6    the same as T5
-  T7    T5 with a 20% ratio margin  -       -       not finished
+  T7    T5 with a 20% ratio margin  743     24.5    0.063, 0.275, 0.862, 0.118;
+                                                    0, 0
         on the global router's
         antenna repair
   ===== =========================== ======= ======= ==============================
@@ -93,13 +98,15 @@ Fix
   threads cost the same CPU time (31.6 and 31.9 minutes), and the third
   saved 224 s of 1125 s of wall time, since most steps use one thread.
 
-  The aim of about 10 CPU minutes is not reached: the flow costs 32, four
-  times the bench's budget of 8. What remains is the detailed router's
-  first route (about 16 CPU minutes, mostly the first four iterations), pin
-  access in global routing (4 to 5), and the second route after an antenna
-  diode (5). Moving global routing off metal 1 with a per-layer adjustment
-  (a FASTROUTE_TCL of the project's own, in place of the platform's uniform
-  0.2) is the next trial and was not run. A run on one thread was not made.
+  The aim of about 10 CPU minutes is not reached: the flow as committed
+  (T7) costs 24.5 CPU minutes and 743 s on three threads, three times the
+  bench's budget of 8. T7 was not repeated on two threads. What remains is
+  the detailed router's route (14.4 CPU minutes, mostly its first four
+  iterations), global routing (5.3, pin access 3.7 of it) and the other
+  steps (about 4). Moving global routing off metal 1 with a per-layer
+  adjustment (a FASTROUTE_TCL of the project's own, in place of the
+  platform's uniform 0.2) is the next trial and was not run. A run on one
+  thread was not made.
 
 Source
   The baseline is the signoff run of the flow bench in
