@@ -12,7 +12,7 @@ SJ   ?= 0.3,1e6
 SCAN ?=
 
 APT_PACKAGES := cmake g++ make pkg-config libfftw3-dev catch2 nlohmann-json3-dev verilator iverilog \
-                python3-matplotlib python3-numpy python3-scipy
+                python3-matplotlib python3-numpy python3-scipy libjemalloc2
 
 # layout/dualpath_core.py imports gdstk, which Debian does not package
 PYTHON_PACKAGES := gdstk==1.0.2

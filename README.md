@@ -108,7 +108,7 @@ The listed miss is a far end 6000 ppm fast, which since the word domain was pipe
 
 Each of the sequencer's 30 rules has a patch in tests/rules that removes or reverses it, and `tb/rule_table.sh` applies each to a copy of the project and runs the logic bench and the enable check there. In its run at commit cf37ad6 every rule failed at least one case, except the registered enables, which the model cannot see without gate delays and which the enable check caught. doc/logic.md section 7 gives the table.
 
-The stock OpenROAD flow takes the logic to a routed layout on sky130hd (flow/, `make flow`), with ref_clk at 93.75 MHz, word_clk timed at 200 MHz, the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners and a 5% derate early and late, and each corner is timed alone in OpenSTA on the routed netlist. The checker's error count, its run windows, the margin hits, the fine trim and the word-domain clear are pipelined, and the logic bench decides the same as before with its times one word later (doc/logic.md section 8). FLOW_FIGURES
+The stock OpenROAD flow takes the logic to a routed layout on sky130hd (flow/, `make flow`), with ref_clk at 93.75 MHz, word_clk timed at 200 MHz, the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners and a 5% derate early and late, and each corner is timed alone in OpenSTA on the routed netlist. The checker's error count, its run windows, the margin hits, the fine trim and the word-domain clear are pipelined, and the logic bench decides the same as before with its times one word later (doc/logic.md section 8). In the last run of the flow bench outside CI, on the RTL as it stands (the flow runtime failure note's run T7), the slow corner's setup and hold slack were 0.063 and 0.275 ns and the fast corner's 0.862 and 0.118 ns, with the derate read back at 5% and no route or antenna violation. That run took 743 s on three threads and 24.5 CPU minutes, against the 8 CPU minutes planned, which stands in signoff/pending as flow_runtime.
 
 Three planted faults of the lane's configuration, each a patch in tests/faults applied by signoff to a copy of the project, are caught in the CI run: up and dn swapped at the detector's outputs (bbpd bench, and the model bench's latency run stops on it), the vote sign reversed in the logic (logic bench), and band3 and band4 swapped at the ring's pins, which leaves the band table out of order so that the sequencer's search misses some targets (model lock). signoff/pending lists every row and part that is still open, with its reason.
 

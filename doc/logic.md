@@ -241,7 +241,7 @@ Thirteen rules are caught by one case each, so a change to any of those cases ne
 
 ## 8. Timing and flow
 
-The logic is taken from RTL to a routed layout by the stock OpenROAD flow on sky130hd. flow/run.sh runs the flow with flow/config.mk and the constraints in flow/datcor_logic.sdc, in a run folder of its own, and then times each corner alone in OpenSTA on the routed netlist with the flow's extracted parasitics and both clocks propagated. The flow bench (benches/flow.sh, `make flow`) reads its figures from those sessions and from the flow's route log. NUM_CORES sets the flow's threads (1 unless given).
+The logic is taken from RTL to a routed layout by the stock OpenROAD flow on sky130hd. flow/run.sh runs the flow with flow/config.mk and the constraints in flow/datcor_logic.sdc, in a run folder of its own, and then times each corner alone in OpenSTA on the routed netlist with the flow's extracted parasitics and both clocks propagated. The flow bench (benches/flow.sh, `make flow`) reads its figures from those sessions and from the flow's route log. NUM_CORES sets the flow's threads (2 unless given).
 
 ### 8.1 Set-up
 
@@ -275,7 +275,7 @@ The two clocks are bounded against each other as section 5 describes. The input 
 
 ### 8.2 Figures
 
-The table gives the flow bench's figures from `NUM_CORES=3 signoff sim signoff/datcor.toml flow` at commit 794b413. The flow took 23 minutes and 50 CPU minutes, most of them in pin access and detailed routing.
+The table gives the flow bench's figures from `NUM_CORES=3 signoff sim signoff/datcor.toml flow` at commit 794b413. The flow took 23 minutes and 50 CPU minutes, most of them in pin access and detailed routing. The flow runtime failure note gives the cuts made since and the figures of their runs on the RTL as it stands (setup slack 0.063 ns at the slow corner in its last run).
 
 | Figure | Value | Limit |
 |---|---|---|
