@@ -19,7 +19,7 @@ The channel (driver, route and coupling) is the project's own model and is not p
 
 ## 2. Results
 
-The figures below come from the schematic, simulated in ngspice with junction areas and estimated wire loads, except the dual-path core (hysteresis stage, linear stage and summer), which every bench simulates from its drawn layout as Magic extracts it (capacitance only). Each table names its run: the whole `signoff run` of each configuration of commit f3bcf86 in a fresh clone by `.ci/run` (called the CI run below), or runs outside CI that are named where they appear. A transistor run proves no low error rate: it gives only the count of bits compared. Error counts from the model are estimates, with the jitter they assume.
+The figures below come from the schematic, simulated in ngspice with junction areas and estimated wire loads, except the dual-path core (hysteresis stage, linear stage and summer), which every bench simulates from its drawn layout as Magic extracts it (capacitance only). Each table names its run: the whole `signoff run` of each configuration of commit f3bcf86 in a fresh clone by `.ci/run` (called the CI run below), the CI run of commit 4023e7b where it is named, or runs outside CI that are named where they appear. A transistor run proves no low error rate: it gives only the count of bits compared. Error counts from the model are estimates, with the jitter they assume.
 
 ### 2.1 Transistor lane
 
@@ -96,7 +96,7 @@ Each block's shortest bench was also run once outside CI at four crossed corners
 
 ### 2.5 Logic
 
-datcor_logic (rtl/, doc/logic.md) lints clean under `verilator --lint-only -Wall`. The sequencer re-acquires on its own after a lost lock. During a re-acquisition a phase time-out with fewer than 256 votes counts as a pause of the far end and returns to the wait for transitions, while band and frequency time-outs, a phase time-out whose votes never balanced and the fourth time-out in a row set the sticky flag. A window of the frequency detector that ends in the cycle in which a state starts a new one is ignored. The fourth exit from locked within 699 us sets lock unstable (CONTROL bit 4). Every enable that crosses into the word domain or leaves the logic is a flop output, which a check of the synthesised netlist in `make logic_test` holds. The table gives the logic benches of runs at commit 1d24574, made outside CI.
+datcor_logic (rtl/, doc/logic.md) lints clean under `verilator --lint-only -Wall`. The sequencer re-acquires on its own after a lost lock. During a re-acquisition a phase time-out with fewer than 256 votes counts as a pause of the far end and returns to the wait for transitions, while band and frequency time-outs, a phase time-out whose votes never balanced and the fourth time-out in a row set the sticky flag. A window of the frequency detector that ends in the cycle in which a state starts a new one is ignored. The fourth exit from locked within 699 us sets lock unstable (CONTROL bit 4). Every enable that crosses into the word domain or leaves the logic is a flop output, which a check of the synthesised netlist in `make logic_test` holds. The table gives the logic benches of the CI run of commit 4023e7b.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -108,9 +108,9 @@ The listed miss is a far end 6000 ppm fast, which since the word domain was pipe
 
 Each of the sequencer's 30 rules has a patch in tests/rules that removes or reverses it, and `tb/rule_table.sh` applies each to a copy of the project and runs the logic bench and the enable check there. In its run at commit cf37ad6 every rule failed at least one case, except the registered enables, which the model cannot see without gate delays and which the enable check caught. doc/logic.md section 7 gives the table.
 
-The stock OpenROAD flow takes the logic to a routed layout on sky130hd (flow/, `make flow`), with ref_clk at 93.75 MHz, word_clk timed at 200 MHz, the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners and a 5% derate early and late, and each corner is timed alone in OpenSTA on the routed netlist. The checker's error count, its run windows, the margin hits, the fine trim and the word-domain clear are pipelined, and the logic bench decides the same as before with its times one word later (doc/logic.md section 8). In the last run of the flow bench outside CI, on the RTL as it stands (the flow runtime failure note's run T7), the slow corner's setup and hold slack were 0.063 and 0.275 ns and the fast corner's 0.862 and 0.118 ns, with the derate read back at 5% and no route or antenna violation. That run took 743 s on three threads and 24.5 CPU minutes, against the 8 CPU minutes planned, which stands in signoff/pending as flow_runtime.
+The stock OpenROAD flow takes the logic to a routed layout on sky130hd (flow/, `make flow`), with ref_clk at 93.75 MHz, word_clk timed at 200 MHz, the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners and a 5% derate early and late, and each corner is timed alone in OpenSTA on the routed netlist. The checker's error count, its run windows, the margin hits, the fine trim and the word-domain clear are pipelined, and the logic bench decides the same as before with its times one word later (doc/logic.md section 8). In the CI run of commit 4023e7b the slow corner's setup and hold slack were 0.063 and 0.275 ns and the fast corner's 0.862 and 0.118 ns, with the derate read back at 5% and no route or antenna violation, so every flow row is met. The flow took 1079 s on two threads and 28.4 CPU minutes there, against the 8 CPU minutes planned, which stands in signoff/pending as flow_runtime.
 
-Three planted faults of the lane's configuration, each a patch in tests/faults applied by signoff to a copy of the project, are caught in the CI run: up and dn swapped at the detector's outputs (bbpd bench, and the model bench's latency run stops on it), the vote sign reversed in the logic (logic bench), and band3 and band4 swapped at the ring's pins, which leaves the band table out of order so that the sequencer's search misses some targets (model lock). signoff/pending lists every row and part that is still open, with its reason.
+Three planted faults of the lane's configuration, each a patch in tests/faults applied by signoff to a copy of the project, are caught in the CI runs of f3bcf86 and 4023e7b: up and dn swapped at the detector's outputs (bbpd bench, and the model bench's latency run stops on it), the vote sign reversed in the logic (logic bench), and band3 and band4 swapped at the ring's pins, which leaves the band table out of order so that the sequencer's search misses some targets (model lock). signoff/pending lists every row and part that is still open, with its reason.
 
 ### 2.6 Drawn dual-path core
 
@@ -143,7 +143,7 @@ The project needs these tools on the PATH: ngspice, Verilator, Icarus Verilog, M
 
 CI (`.ci/run`) installs the packages, prints signoff/pending and runs `make test`. The model and lane benches run their block runs in a pool of DATCOR_JOBS ngspice processes (2 under `make test`, 3 by default), because signoff already runs several benches side by side.
 
-The whole CI run of commit f3bcf86 in a fresh clone took 66 minutes on 8 cores and 415 CPU minutes, against the 30 minutes and 200 CPU minutes aimed at. The six lane runs (three corners and the 150 mVppd case at each) cost 36 to 40 CPU minutes each on the loaded machine, of which about 17 are the block runs that the model bench also makes, 4 to 5 the 44-bit check run and 15 to 18 the lane deck with the extracted core; the three model benches cost 15 to 17 CPU minutes each, and the fault reruns, the front-end benches and the drawn core's configuration come on top. The ring table now needs 41 light ring points instead of 53, about 19 CPU minutes less over a whole run by estimate. On a machine with 2 cores CI would take well over its 120-minute limit. This stands in signoff/pending as ci_time.
+The whole CI run of commit 4023e7b in a fresh clone took 65 minutes on 8 cores and 360 CPU minutes (user and system time of the whole run), against the 30 minutes and 200 CPU minutes aimed at, with every configuration as described above. Its new bench, the logic's flow, took 28.4 CPU minutes of it. In the CI run of commit f3bcf86 (66 minutes, 415 CPU minutes), the six lane runs (three corners and the 150 mVppd case at each) cost 36 to 40 CPU minutes each on the loaded machine, of which about 17 are the block runs that the model bench also makes, 4 to 5 the 44-bit check run and 15 to 18 the lane deck with the extracted core, and the three model benches cost 15 to 17 CPU minutes each. On a machine with 2 cores CI would take well over its 120-minute limit. This stands in signoff/pending as ci_time.
 
 ## 4. Files
 

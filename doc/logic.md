@@ -275,7 +275,7 @@ The two clocks are bounded against each other as section 5 describes. The input 
 
 ### 8.2 Figures
 
-The table gives the flow bench's figures from `NUM_CORES=3 signoff sim signoff/datcor.toml flow` at commit 794b413. The flow took 23 minutes and 50 CPU minutes, most of them in pin access and detailed routing. The flow runtime failure note gives the cuts made since and the figures of their runs on the RTL as it stands (setup slack 0.063 ns at the slow corner in its last run).
+The table gives the flow bench's figures from `NUM_CORES=3 signoff sim signoff/datcor.toml flow` at commit 794b413. The flow took 23 minutes and 50 CPU minutes, most of them in pin access and detailed routing. The flow runtime failure note gives the cuts made since and the figures of their runs on the RTL as it stands (setup slack 0.063 ns at the slow corner in its last run). In the CI run of commit 4023e7b the flow bench read 0.0631, 0.2754, 0.8624 and 0.1184 ns, a 5% derate and no route or antenna violation, in 1079 s on two threads and 28.4 CPU minutes.
 
 | Figure | Value | Limit |
 |---|---|---|
