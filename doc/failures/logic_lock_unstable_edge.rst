@@ -30,6 +30,6 @@ Fix
 
 Source
   build/logic_bench/logic_bench --only lock_unstable_far_end on the merged
-  logic, with the far end at 4000 to 8000 ppm in a build made outside the
-  project, and the logic bench of the CI run of commit 4023e7b (53 cases,
+  logic, with the far end at 4000 to 8000 ppm in a temporary variant of the
+  case that was not kept, and the logic bench of the CI run of commit 4023e7b (53 cases,
   0 failures, 1 listed miss). Model only.
