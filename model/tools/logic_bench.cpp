@@ -565,29 +565,48 @@ void pauses_in_a_row(Case& c, const datcor::Params& params) {
   c.note(format("time-out at %.1f us, on the fourth pause", since_release_us(*lane) - 20));
 }
 
+// After a disturbance of a locked lane: lock must drop within lose_s, then
+// the re-acquisition runs to its time-out within timeout_s.
+struct LossEnd {
+  bool lost = false;
+  bool relocked = false;
+  bool timed_out = false;
+  double after_us = 0.0;
+  int state = -1;
+};
+
+LossEnd lose_to_timeout(Simulation& lane, double lose_s, double timeout_s) {
+  LossEnd end;
+  lane.run_until([](const Simulation& s) { return !s.outputs().lock; }, bits_in(lane, lose_s));
+  end.lost = !lane.outputs().lock;
+  const double lost_at = lane.time();
+  end.relocked = run_to_timeout(lane, timeout_s);
+  end.after_us = (lane.time() - lost_at) * 1e6;
+  end.timed_out = lane.outputs().timeout;
+  end.state = datcor::read_state(lane);
+  return end;
+}
+
 // After lock the ring halves, outside every band. The re-acquisition's first
 // frequency time-out must be flagged and held.
 void bands_lost_after_lock(Case& c, const datcor::Params& params) {
   auto lane = locked_lane(c, params, scale_in_band(params, 10, 0.5));
   if (!lane) return;
   lane->set_table_scale(0.5);
-  lane->run_until([](const Simulation& s) { return !s.outputs().lock; }, bits_in(*lane, 20e-6));
-  c.expect(!lane->outputs().lock, "lock kept with the ring outside every band");
-  const double lost_at = lane->time();
-  const bool relocked = run_to_timeout(*lane, 200e-6);
-  const double after_us = (lane->time() - lost_at) * 1e6;
+  const LossEnd end = lose_to_timeout(*lane, 20e-6, 200e-6);
   const auto out = lane->outputs();
-  const int state = datcor::read_state(*lane);
-  c.expect(out.timeout, "no time-out within 200 us");
-  c.expect(!relocked, "lock asserted");
-  c.expect(state == frequency, format("stopped in state %g, not frequency", state));
-  c.expect(after_us < 90, format("time-out %.1f us after the loss, not in the first frequency state", after_us));
+  c.expect(end.lost, "lock kept with the ring outside every band");
+  c.expect(end.timed_out, "no time-out within 200 us");
+  c.expect(!end.relocked, "lock asserted");
+  c.expect(end.state == frequency, format("stopped in state %g, not frequency", end.state));
+  c.expect(end.after_us < 90,
+           format("time-out %.1f us after the loss, not in the first frequency state", end.after_us));
   c.expect(out.band == 31 && out.fine == 255, format("codes %g, %g, expected 31, 255", out.band, out.fine));
   lane->set_pattern(SourceMode::payload);
   lane->run_for(20e-6);
   c.expect(lane->outputs().timeout && lane->outputs().band == 31 && lane->outputs().fine == 255,
            "codes or flag not held after the time-out");
-  c.note(format("time-out %.1f us after the loss", after_us));
+  c.note(format("time-out %.1f us after the loss", end.after_us));
 }
 
 // After lock the far end moves 2% fast, beyond what the detector pulls in.
@@ -596,21 +615,17 @@ void far_end_off_after_lock(Case& c, const datcor::Params& params) {
   auto lane = locked_lane(c, params, scale_in_band(params, 10, 0.5));
   if (!lane) return;
   lane->set_ppm(20000);
-  lane->run_until([](const Simulation& s) { return !s.outputs().lock; }, bits_in(*lane, 40e-6));
-  c.expect(!lane->outputs().lock, "lock kept with the far end 2% off");
-  const double lost_at = lane->time();
-  const bool relocked = run_to_timeout(*lane, 300e-6);
-  const double after_us = (lane->time() - lost_at) * 1e6;
-  const int state = datcor::read_state(*lane);
-  c.expect(lane->outputs().timeout, "no time-out within 300 us");
-  c.expect(!relocked, "lock asserted");
-  c.expect(state == phase, format("stopped in state %g, not phase", state));
-  c.expect(after_us < 90, format("time-out %.1f us after the loss, not in the first phase state", after_us));
+  const LossEnd end = lose_to_timeout(*lane, 40e-6, 300e-6);
+  c.expect(end.lost, "lock kept with the far end 2% off");
+  c.expect(end.timed_out, "no time-out within 300 us");
+  c.expect(!end.relocked, "lock asserted");
+  c.expect(end.state == phase, format("stopped in state %g, not phase", end.state));
+  c.expect(end.after_us < 90, format("time-out %.1f us after the loss, not in the first phase state", end.after_us));
   const int votes = lane->read_register(address::votes);
   c.expect(votes >= 64, format("VOTES %g at the time-out, the far end looks silent", votes));
   lane->run_for(20e-6);
   c.expect(lane->outputs().timeout && !lane->outputs().lock, "flag not held after the time-out");
-  c.note(format("time-out %.1f us after the loss, VOTES %g", after_us, votes));
+  c.note(format("time-out %.1f us after the loss, VOTES %g", end.after_us, votes));
 }
 
 // Band is entered after a restart from locked, on each cycle from 3 before
