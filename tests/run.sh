@@ -33,6 +33,8 @@ stage model_bench_cases python3 benches/model.py self-test
 stage monitor_runs_cases python3 benches/monitor_runs.py
 stage front_deck_cases python3 tests/test_front_decks.py
 stage flow_reader_cases python3 tests/test_flow_reader.py
+stage bbpd_bench_cases python3 tests/test_bbpd_bench.py
+stage model_reader_cases python3 tests/test_model_readers.py
 stage lint make lint
 stage logic_test make logic_test
 stage channel make channel
