@@ -91,6 +91,18 @@ class ReadWaves(unittest.TestCase):
             with self.assertRaises(REJECTED):
                 bbpd.read_waves(path)
 
+    # Listed miss: read_waves takes a time column that runs backwards, as two
+    # analyses written into one file would give, and value_at then searches
+    # an unsorted scale without notice.
+    @unittest.expectedFailure
+    def test_time_backwards(self):
+        rows = ramp_rows()
+        rows = rows[:100] + [(row[0] - 50e-9,) + row[1:] for row in rows[100:]]
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_table(folder, ["time", "v(up)", "v(dn)"], rows)
+            with self.assertRaises(REJECTED):
+                bbpd.read_waves(path)
+
 
 # ----------------------------------------------------------------------------
 # Crossings and values

@@ -247,6 +247,25 @@ class VoteCounts(unittest.TestCase):
             with self.assertRaises(BenchError):
                 model.Wave(path)
 
+    # Listed miss: Wave takes a time scale that runs backwards, as two
+    # analyses written into one file would give, and interpolate then
+    # searches an unsorted scale without notice.
+    @unittest.expectedFailure
+    def test_time_backwards(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_wave(folder, self.signals([2], [4]))
+            lines = path.read_text().split("\n")
+            rows = [line for line in lines[1:] if line.strip()]
+            half = len(rows) // 2
+            shifted = []
+            for line in rows[half:]:
+                fields = line.split()
+                fields[0] = repr(float(fields[0]) - 5e-9)
+                shifted.append(" ".join(fields))
+            path.write_text("\n".join([lines[0]] + rows[:half] + shifted) + "\n")
+            with self.assertRaises(BenchError):
+                model.Wave(path)
+
 
 if __name__ == "__main__":
     unittest.main()
