@@ -98,7 +98,8 @@ foreach copy fast slow
     end
     let end_ua = current[last]
     let end_pct = error[last] * 100
-    echo "$copy $output end $&end_ua uA, error $&end_pct %, settled $&settle_ns ns after the ramp"
+    echo "$copy $output end $&end_ua uA, error $&end_pct %"
+    echo "{$copy}_{$output}_start_ns = $&settle_ns"
     if settle_ns > start_ns
       let start_ns = settle_ns
     end

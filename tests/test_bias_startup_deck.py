@@ -85,6 +85,14 @@ class StartTime(unittest.TestCase):
     def test_slow_ring(self):
         self.check((50, 50, 100))
 
+    def test_each_output_and_ramp(self):
+        tau_ns = (50, 100, 25)
+        figures = self.check(tau_ns)
+        for name, tau in zip(("cml", "hys", "ring"), tau_ns):
+            for copy, ramp in (("fast", FAST_RAMP_NS), ("slow", SLOW_RAMP_NS)):
+                self.assertAlmostEqual(figure(figures, f"{copy}_{name}_start_ns"), after_ramp_ns(tau, ramp),
+                                       delta=START_TOLERANCE_NS, msg=f"{copy} {name}")
+
     def test_too_slow(self):
         figures = self.check((50, 150, 50))
         self.assertGreater(figure(figures, "start_ns"), START_MAX_NS)
