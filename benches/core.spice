@@ -31,9 +31,8 @@ Vramp   ramp       0          PWL(0 -0.15  10n -0.15  210n 0.15  220n 0.15  420n
 * 2 GHz pole for the preamp's bandwidth, so a unit step peaks at 0.612.
 * The heights below set that peak. The 300 ohm source takes about 2% of it,
 * so the figures use the peak measured at the core's pins. The shape is
-* 448 ps wide at half height, against 490 ps for the schematic preamp's
-* output in the model bench's pulse deck at tt, so it is slightly the
-* harder pulse to flip on.
+* 448 ps wide at half height. The schematic preamp's output in the model
+* bench's pulse deck is 490, 550 and 440 ps wide at tt, ss and ff.
 .param pulse_on   = 0
 .param rise_peak  = 0.1
 .param fall_peak  = 0.1
