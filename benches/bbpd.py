@@ -3,6 +3,7 @@
 # bbpd.py  phase detector votes behind real samplers
 # ============================================================================
 
+import math
 import pathlib
 import random
 import subprocess
@@ -90,7 +91,13 @@ def read_waves(path):
         if len(fields) != len(names):
             raise BenchError(f"{path} line {number} has {len(fields)} fields")
         for name, field in zip(names, fields):
-            columns[name].append(float(field))
+            value = float(field)
+            if not math.isfinite(value):
+                raise BenchError(f"{path} line {number} holds {field} in {name}")
+            columns[name].append(value)
+        time = columns["time"]
+        if len(time) > 1 and time[-1] < time[-2]:
+            raise BenchError(f"{path} line {number} goes back in time")
     if len(columns["time"]) < 100:
         raise BenchError(f"{path} holds only {len(columns['time'])} points")
     return columns

@@ -79,10 +79,8 @@ class ReadWaves(unittest.TestCase):
             with self.assertRaises(BenchError):
                 bbpd.read_waves(path)
 
-    # Listed miss: read_waves takes "nan" as a number, and every comparison
-    # with it is false, so a diverged output would count as neither wrong nor
-    # lost in the bench's vote judging.
-    @unittest.expectedFailure
+    # every comparison with nan is false, so a diverged output would count
+    # as neither wrong nor lost
     def test_nan_sample(self):
         rows = ramp_rows()
         rows[50] = (rows[50][0], "nan", rows[50][2])
@@ -91,10 +89,7 @@ class ReadWaves(unittest.TestCase):
             with self.assertRaises(REJECTED):
                 bbpd.read_waves(path)
 
-    # Listed miss: read_waves takes a time column that runs backwards, as two
-    # analyses written into one file would give, and value_at then searches
-    # an unsorted scale without notice.
-    @unittest.expectedFailure
+    # two analyses written into one file
     def test_time_backwards(self):
         rows = ramp_rows()
         rows = rows[:100] + [(row[0] - 50e-9,) + row[1:] for row in rows[100:]]
