@@ -33,6 +33,11 @@ Vdd    vdd   0 {vdd}
 Xbias  vdd 0 nbias_cml nbias_hys nbias_ring                  bias
 Cring  nbias_ring 0 2p
 
+* pulled to 1 ohm for the linear path's run, which turns the hysteresis
+* stage's tails off
+.param hold_ohm = 1e12
+Rhold  nbias_hys 0 {hold_ohm}
+
 * ----------------------------------------------------------------------------
 * Plate drive at the plate common mode, 50 ohm a side
 * ----------------------------------------------------------------------------
@@ -167,5 +172,49 @@ let corner_mhz = corner_hz / 1e6
 echo preamp_gain_db = $&gain_db
 echo preamp_bandwidth_ghz = $&bandwidth_ghz
 echo loop_corner_mhz = $&corner_mhz
+
+* ----------------------------------------------------------------------------
+* Linear path into the summer
+* ----------------------------------------------------------------------------
+
+* The operating point at zero input finds the latch balanced, where the
+* hysteresis path's gain is negative and larger than the linear path's, so
+* the hysteresis tails are turned off for this run.
+alterparam hold_ohm = 1
+reset
+ac dec 20 1e6 20e9
+let vin = v(pre_p) - v(pre_n)
+let stage = (v(xcore.lin_p) - v(xcore.lin_n)) / vin
+let summed = (v(sum_p) - v(sum_n)) / vin
+let held = (v(xcore.hys_p) - v(xcore.hys_n)) / vin
+let stage_real = re(stage)
+let summed_real = re(summed)
+let held_mag = mag(held)
+let stage_db = db(stage)
+
+* Defaults fail the rows, so a lost measure never passes.
+let stage_gain = -1e3
+let summed_gain = -1e3
+let held_gain = 1e3
+let stage_db_low = 0
+let linear_hz = 0
+meas ac stage_gain find stage_real at=100e6
+meas ac summed_gain find summed_real at=100e6
+meas ac held_gain find held_mag at=100e6
+meas ac stage_db_low find stage_db at=100e6
+let linear_cutoff = stage_db_low - 3
+meas ac linear_hz when stage_db=$&linear_cutoff fall=last
+let linear_bandwidth_ghz = linear_hz / 1e9
+
+* A hysteresis path still at work would read as the linear one.
+if held_gain > 0.05
+  let stage_gain = -1e3
+  let summed_gain = -1e3
+  let linear_bandwidth_ghz = 0
+end
+echo hysteresis_held_gain = $&held_gain
+echo linear_gain = $&stage_gain
+echo linear_summer_gain = $&summed_gain
+echo linear_bandwidth_ghz = $&linear_bandwidth_ghz
 .endc
 .end
