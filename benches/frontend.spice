@@ -206,8 +206,9 @@ let linear_cutoff = stage_db_low - 3
 meas ac linear_hz when stage_db=$&linear_cutoff fall=last
 let linear_bandwidth_ghz = linear_hz / 1e9
 
-* A hysteresis path still at work would read as the linear one.
-if held_gain > 0.05
+* A hysteresis path still at work would read as the linear one, and the
+* three figures are read together, so a lost stage measure voids them all.
+if held_gain > 0.05 or stage_gain < -999
   let stage_gain = -1e3
   let summed_gain = -1e3
   let linear_bandwidth_ghz = 0

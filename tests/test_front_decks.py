@@ -20,6 +20,8 @@ BANDWIDTH_MIN_GHZ = 2
 CORNER_MAX_MHZ = 1.18
 WINDOW_MIN_MV = 50
 CENTRE_MAX_MV = 20
+LINEAR_GAIN_MIN = 0
+LINEAR_BANDWIDTH_MIN_GHZ = 3
 
 # Stand-in cell values
 COMMON_MODE = 1.3
@@ -27,6 +29,12 @@ CORE_GAIN = 1e4
 CORE_TAU = 10e-12
 STEP_AT = 3e-6
 STEP_RISE = 10e-9
+LINEAR_GAIN = 1.4
+LINEAR_POLE = 4e9
+SUMMER_WEIGHT = 0.9
+HYSTERESIS_WEIGHT = 0.5
+HYSTERESIS_LEAK = 0.2
+BIAS_ON = 0.2
 
 # The decks step at up to 1 ns, so a flip this sharp can be read up to 1 mV
 # late on either edge. The core deck steps finer.
@@ -37,18 +45,32 @@ CENTRE_TOLERANCE_MV = 1.0
 # ----------------------------------------------------------------------------
 # Behavioural cells
 # ----------------------------------------------------------------------------
-def core_cell(centre, half, internal=("hys_p", "hys_n")):
-    # Schmitt stage with y = tanh(g (vin - centre + half y)), y at hys_p - hys_n
+def core_cell(centre, half, internal=("hys_p", "hys_n"), linear=("lin_p", "lin_n"),
+              linear_gain=LINEAR_GAIN, linear_pole=LINEAR_POLE, summer_weight=SUMMER_WEIGHT,
+              follows_bias=True):
+    # Schmitt stage with y = tanh(g (vin - centre + half y)), hys_p - hys_n at
+    # y plus a small share of the input, all switched off with nbias_hys;
+    # linear path with one pole, summed at the output
     high, low = internal
+    linear_p, linear_n = linear
+    enable = f"v(nbias_hys, vss) > {BIAS_ON} ? 1 : 0" if follows_bias else "1"
     return f"""
 .subckt dualpath_core in_p in_n out_p out_n nbias_hys nbias_cml vdd vss
 Bdrive drive vss v = tanh({CORE_GAIN} * (v(in_p, in_n) - ({centre}) + {half} * v(state, vss)))
 Rstate drive state 1k
 Cstate state vss {CORE_TAU / 1e3}
-B{high} {high} vss v = {COMMON_MODE} + v(state, vss) / 2
-B{low} {low} vss v = {COMMON_MODE} - v(state, vss) / 2
-Bout_p out_p vss v = {COMMON_MODE} + v(state, vss) / 4
-Bout_n out_n vss v = {COMMON_MODE} - v(state, vss) / 4
+Benable enable vss v = {enable}
+B{high} {high} vss v = {COMMON_MODE} + v(enable, vss) * (v(state, vss) + {HYSTERESIS_LEAK} * v(in_p, in_n)) / 2
+B{low} {low} vss v = {COMMON_MODE} - v(enable, vss) * (v(state, vss) + {HYSTERESIS_LEAK} * v(in_p, in_n)) / 2
+Blinear linear_drive vss v = {linear_gain} * v(in_p, in_n)
+Rlinear linear_drive linear 1k
+Clinear linear vss {1 / (2 * math.pi * 1e3 * linear_pole)}
+B{linear_p} {linear_p} vss v = {COMMON_MODE} + v(linear, vss) / 2
+B{linear_n} {linear_n} vss v = {COMMON_MODE} - v(linear, vss) / 2
+Bout_p out_p vss v = {COMMON_MODE} + ({HYSTERESIS_WEIGHT} * v({high}, {low})
++                    + {summer_weight} * v({linear_p}, {linear_n})) / 2
+Bout_n out_n vss v = {COMMON_MODE} - ({HYSTERESIS_WEIGHT} * v({high}, {low})
++                    + {summer_weight} * v({linear_p}, {linear_n})) / 2
 .ends
 """
 
@@ -76,7 +98,8 @@ Cfb_n  fb_n  vss {filter_tau / 1e6}
 QUIET_CELLS = """
 .subckt bias vdd vss nbias_cml nbias_hys nbias_ring
 Rcml  nbias_cml  vss 10k
-Rhys  nbias_hys  vss 10k
+Vhys  hys_source vss 0.7
+Rhys  hys_source nbias_hys 10k
 Rring nbias_ring vss 10k
 .ends
 
@@ -114,6 +137,16 @@ def core_threshold(half):
 def preamp_response(frequency, gain, pole_hz, loop_gain, filter_tau):
     s = 2j * math.pi * frequency
     return gain / (1 + s / (2 * math.pi * pole_hz) + loop_gain / (1 + s * filter_tau))
+
+
+def linear_response(frequency, gain=LINEAR_GAIN, pole=LINEAR_POLE):
+    return gain / (1 + 1j * frequency / pole)
+
+
+def linear_bandwidth(gain=LINEAR_GAIN, pole=LINEAR_POLE):
+    # -3 dB below the 100 MHz gain, one pole
+    level = abs(linear_response(100e6, gain, pole)) * 10 ** (-3 / 20)
+    return pole * math.sqrt((gain / level) ** 2 - 1)
 
 
 def crossing_db(level_db, low, high, **preamp):
@@ -162,6 +195,13 @@ def figure(figures, name):
 
 def voided(code, log):
     return code != 0 or re.search(r"error|failed", log, re.IGNORECASE) is not None
+
+
+def simulator_errors(log):
+    # error lines and failed measures only; figure names such as first_error
+    # would match a looser pattern
+    return [line for line in log.splitlines()
+            if re.match(r"\s*error\b", line, re.IGNORECASE) or line.rstrip().endswith("failed!")]
 
 
 # ----------------------------------------------------------------------------
@@ -256,10 +296,10 @@ class CoreDeck(WindowCases, unittest.TestCase):
 NOMINAL = dict(gain=4.0, pole_hz=3e9, loop_gain=4.0, filter_tau=2e-6)
 
 
-def frontend_run(centre=0.005, half=0.04, offset=0.0, step=0.0, **changes):
+def frontend_run(centre=0.005, half=0.04, offset=0.0, step=0.0, core=None, **changes):
     preamp = dict(NOMINAL, **changes)
-    cells = core_cell(centre, half) + preamp_cell(offset=offset, step=step, **preamp) \
-        + QUIET_CELLS
+    cells = core_cell(centre, half, **(core or {})) \
+        + preamp_cell(offset=offset, step=step, **preamp) + QUIET_CELLS
     return run_deck("frontend.spice", cells), preamp
 
 
@@ -380,6 +420,79 @@ class FrontendDeck(unittest.TestCase):
         if voided(code, log) and "centre_mv" not in figures:
             return
         self.assertGreater(abs(figure(figures, "centre_mv")), CENTRE_MAX_MV)
+
+
+# ----------------------------------------------------------------------------
+# Linear path on the front-end deck
+# ----------------------------------------------------------------------------
+class LinearPath(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        (cls.code, cls.figures, cls.log), _ = frontend_run()
+
+    def test_runs_clean(self):
+        self.assertEqual(self.code, 0, self.log)
+        self.assertEqual(simulator_errors(self.log), [])
+
+    def test_hysteresis_held(self):
+        self.assertLess(figure(self.figures, "hysteresis_held_gain"), 1e-3)
+
+    def test_gain(self):
+        expected = linear_response(100e6).real
+        self.assertAlmostEqual(figure(self.figures, "linear_gain") / expected, 1, delta=0.01)
+
+    def test_summer_gain(self):
+        expected = SUMMER_WEIGHT * linear_response(100e6).real
+        self.assertAlmostEqual(figure(self.figures, "linear_summer_gain") / expected, 1,
+                               delta=0.01)
+
+    def test_bandwidth(self):
+        expected = linear_bandwidth() / 1e9
+        self.assertAlmostEqual(figure(self.figures, "linear_bandwidth_ghz") / expected, 1,
+                               delta=0.02)
+
+    def test_double_gain(self):
+        (code, figures, log), _ = frontend_run(core=dict(linear_gain=2 * LINEAR_GAIN))
+        expected = linear_response(100e6, 2 * LINEAR_GAIN).real
+        self.assertAlmostEqual(figure(figures, "linear_gain") / expected, 1, delta=0.01)
+        self.assertAlmostEqual(figure(figures, "linear_bandwidth_ghz") * 1e9 / linear_bandwidth(),
+                               1, delta=0.02)
+
+    def test_half_bandwidth(self):
+        (code, figures, log), _ = frontend_run(core=dict(linear_pole=LINEAR_POLE / 2))
+        expected = linear_bandwidth(pole=LINEAR_POLE / 2) / 1e9
+        self.assertAlmostEqual(figure(figures, "linear_bandwidth_ghz") / expected, 1, delta=0.02)
+        self.assertLess(figure(figures, "linear_bandwidth_ghz"), LINEAR_BANDWIDTH_MIN_GHZ)
+
+    def test_reversed_stage(self):
+        (code, figures, log), _ = frontend_run(core=dict(linear_gain=-LINEAR_GAIN))
+        self.assertAlmostEqual(figure(figures, "linear_gain"),
+                               -linear_response(100e6).real, delta=0.02)
+        self.assertLess(figure(figures, "linear_gain"), LINEAR_GAIN_MIN)
+        self.assertLess(figure(figures, "linear_summer_gain"), LINEAR_GAIN_MIN)
+
+    def test_reversed_summer_pair(self):
+        (code, figures, log), _ = frontend_run(core=dict(summer_weight=-SUMMER_WEIGHT))
+        self.assertGreater(figure(figures, "linear_gain"), 1)
+        self.assertLess(figure(figures, "linear_summer_gain"), LINEAR_GAIN_MIN)
+
+    def test_hysteresis_not_held(self):
+        # a stage that ignores its bias keeps the gain of its input share
+        (code, figures, log), _ = frontend_run(core=dict(follows_bias=False))
+        self.assertAlmostEqual(figure(figures, "hysteresis_held_gain"), HYSTERESIS_LEAK,
+                               delta=0.01)
+        self.assertLess(figure(figures, "linear_gain"), LINEAR_GAIN_MIN)
+        self.assertLess(figure(figures, "linear_summer_gain"), LINEAR_GAIN_MIN)
+        self.assertLess(figure(figures, "linear_bandwidth_ghz"), LINEAR_BANDWIDTH_MIN_GHZ)
+
+    def test_missing_linear_nets(self):
+        (code, figures, log), _ = frontend_run(core=dict(linear=("path_p", "path_n")))
+        self.assertTrue(simulator_errors(log))
+        for name in ("linear_gain", "linear_summer_gain"):
+            for value in figures.get(name, []):
+                self.assertLess(value, LINEAR_GAIN_MIN)
+        for value in figures.get("linear_bandwidth_ghz", []):
+            self.assertLess(value, LINEAR_BANDWIDTH_MIN_GHZ)
 
 
 if __name__ == "__main__":
