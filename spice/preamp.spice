@@ -5,7 +5,7 @@
 .subckt preamp in_p in_n out_p out_n nbias vdd vss
 
 * ----------------------------------------------------------------------------
-* Stage 1, 1.25 mA
+* Stage 1, 1.2 mA
 * ----------------------------------------------------------------------------
 
 * gm/ID 11.7, fT 10 GHz. L 0.35 and 15 um2 a side keep the pair's offset

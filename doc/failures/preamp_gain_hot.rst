@@ -19,12 +19,14 @@ Cause
 
 Fix
   Stage 1, which sets the bandwidth, gets more current (tail W 180 to 250,
-  0.9 to 1.25 mA at tt) and shorter loads (460 to 373 ohm), which moves its
-  pole out without changing its gain. The bandwidth won is spent on stage
-  2, whose loads go from 288 to 373 ohm. Stage 3 and the offset loop are
-  unchanged, so the limiting level stays at stage 3's current times its
-  load. The preamp's current rises by 0.35 mA, from 2.4 to about 2.75 mA at
-  tt.
+  0.85 to 1.18 mA at tt) and shorter loads (460 to 373 ohm), which moves
+  its pole out without changing its gain. The bandwidth won is spent on
+  stage 2, whose loads go from 288 to 373 ohm. Stage 3 and the offset loop
+  are unchanged. The preamp draws 2.89 mA at tt, where it drew 2.57 mA
+  against the 2.4 mA of the plan (sum of its five tail currents in an
+  operating point at tt). The larger swing of stage 2 switches stage 3
+  harder, so the limiting level that the model bench reads at ss rose from
+  248 to 264 mV (half the output's span over a +-0.4 V input sweep).
 
   The table gives the trials. Each ran the deck that signoff had written
   for the frontend bench at four points, with the preamp cell replaced and
@@ -106,4 +108,12 @@ Result
 
   Over the 30-sample mismatch run at tt the gain spans 11.13 to 14.44 dB
   (mean 12.70 dB, sigma 0.80 dB), where it spanned 9.3 to 12.8 dB before.
-  No mismatch run was made at ff, 1.71 V, 105 C.
+  The same run gives a window of 72.8 to 91.3 mV and a centre of -7.6 to
+  11.3 mV referred to the hysteresis input. No mismatch run was made at
+  ff, 1.71 V, 105 C.
+
+  The hysteresis bench, which takes only the preamp's output common mode,
+  was run once with 30 mismatch samples at ss, 1.71 V and -40 C at the
+  same commit. The window spans 55.9 to 77.0 mV (mean 65.9 mV, sigma
+  4.6 mV, so the mean lies 3.4 sigma above 50 mV), and the
+  centre -7.6 to 9.6 mV.
