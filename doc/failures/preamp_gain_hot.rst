@@ -26,7 +26,10 @@ Fix
   against the 2.4 mA of the plan (sum of its five tail currents in an
   operating point at tt). The larger swing of stage 2 switches stage 3
   harder, so the limiting level that the model bench reads at ss rose from
-  248 to 264 mV (half the output's span over a +-0.4 V input sweep).
+  248 to 264 mV (half the output's span over a +-0.4 V input sweep). The
+  first figure comes from the model bench's preamp deck rerun with the
+  earlier cell and without signoff's start-up file, which reads the new
+  cell 0.9 mV lower than the bench.
 
   The table gives the trials. Each ran the deck that signoff had written
   for the frontend bench at four points, with the preamp cell replaced and
