@@ -47,7 +47,7 @@ table lists each point with the deck that showed it.
        each corner and at its ends, so the spread is listed in
        signoff/pending.
      - frontend bench, 30 samples at tt (schematic core before, extracted
-       core at commit 9f9684b), and the ends of every corner
+       core at commit 964eaa8), and the ends of every corner
    * - hysteresis
      - With the feedback tail at 107 uA the window is 77 to 79 mV at tt, ss
        and ff on the extracted core, near the 80 mV aimed for. It rises

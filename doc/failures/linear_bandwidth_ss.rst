@@ -27,7 +27,7 @@ Symptom
        - 1.25 to 1.27
 
   Over the 30-sample mismatch run at tt the bandwidth spans 3.25 to
-  3.79 GHz and the gain 1.17 to 1.43 V/V. Runs: frontend bench at commits 80447d6 and 9f9684b, both with
+  3.79 GHz and the gain 1.17 to 1.43 V/V. Runs: frontend bench at commits 141e988 and 964eaa8, both with
   the same figures for this stage, which the preamp change does not reach.
 
 Cause

@@ -30,7 +30,7 @@ Fix
      :widths: 40 30 30
 
      * - Figure at ss, 1.71 V, 105 C
-       - Design (commit 9f9684b)
+       - Design (commit 964eaa8)
        - Inputs swapped
      * - linear_gain (V/V)
        - 1.58

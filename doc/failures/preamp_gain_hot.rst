@@ -6,7 +6,7 @@ Symptom
   Once the frontend bench ran at -40 and 105 C and at 1.71 and 1.89 V at
   every corner, the preamp gave 9.46 dB at ff, 1.71 V and 105 C against
   10 dB, and 10.26 dB at ff, 1.89 V and 105 C (frontend bench at commit
-  80447d6, schematic preamp into the extracted core). Its bandwidth was
+  141e988, schematic preamp into the extracted core). Its bandwidth was
   lowest at ss, 1.71 V and 105 C, 2.14 GHz against 2 GHz.
 
 Cause
@@ -87,7 +87,7 @@ Fix
        - 13.51
 
 Result
-  The frontend bench at commit 9f9684b (schematic preamp, extracted core,
+  The frontend bench at commit 964eaa8 (schematic preamp, extracted core,
   nominal devices, each corner's own point and the four ends) gives the
   figures below. The settling and the loop corner stay within their rows
   (at most 2.28 us and 0.66 MHz).
