@@ -41,13 +41,12 @@ table lists each point with the deck that showed it.
        samples at tt. Before the first stage's current was raised, the
        gain over those samples spanned 9.3 to 12.8 dB against the 10 dB of
        the plan, because nbias_cml moves with the bias block's own mismatch
-       (0.734 to 0.753 V). It now spans 11.1 to 14.4 dB (sigma 0.8 dB). With
-       nominal devices its lowest point is 10.9 dB at ff, 1.71 V and 105 C,
-       where no mismatch run is made. The gain rows hold nominal devices at
-       each corner and at its ends, so the spread is listed in
-       signoff/pending.
+       (0.734 to 0.753 V). It now spans 11.8 to 15.0 dB (sigma 0.8 dB) at
+       tt, and 10.3 to 12.4 dB at ff, 1.71 V and 105 C, where the nominal
+       gain is lowest (11.4 dB). The gain rows hold nominal devices at each
+       corner and at its ends, so the spread is listed in signoff/pending.
      - frontend bench, 30 samples at tt (schematic core before, extracted
-       core at commit 964eaa8), and the ends of every corner
+       core now) and at ff, 1.71 V and 105 C, and the ends of every corner
    * - hysteresis
      - With the feedback tail at 107 uA the window is 77 to 79 mV at tt, ss
        and ff on the extracted core, near the 80 mV aimed for. It rises

@@ -5,21 +5,21 @@
 .subckt preamp in_p in_n out_p out_n nbias vdd vss
 
 * ----------------------------------------------------------------------------
-* Stage 1, 1.2 mA
+* Stage 1, 1.5 mA
 * ----------------------------------------------------------------------------
 
 * gm/ID 11.7, fT 10 GHz. L 0.35 and 15 um2 a side keep the pair's offset
 * near 1.4 mV sigma, at the cost of about 120 fF on each plate
 XM1A  o1n   in_p  tail1 vss sky130_fd_pr__nfet_01v8 W=44  L=0.35 nf=4  ad=6.38 as=9.57 pd=45.16 ps=67.74
 XM1B  o1p   in_n  tail1 vss sky130_fd_pr__nfet_01v8 W=44  L=0.35 nf=4  ad=6.38 as=9.57 pd=45.16 ps=67.74
-XM1T  tail1 nbias vss   vss sky130_fd_pr__nfet_01v8 W=250 L=0.5  nf=25 ad=34.8 as=37.7 pd=246.96 ps=267.54
+XM1T  tail1 nbias vss   vss sky130_fd_pr__nfet_01v8 W=320 L=0.5  nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
 
-* 373 ohm at tt. Stage 1 sets the bandwidth, so its current was raised and
+* 333 ohm at tt. Stage 1 sets the bandwidth, so its current was raised and
 * its loads shortened to move its pole out, and the bandwidth won was spent
-* on stage 2's gain. With 0.9 mA and 460 ohm the gain fell to 9.5 dB at ff,
-* 1.71 V and 105 C.
-XR1P  vdd   o1p   vss sky130_fd_pr__res_high_po w=5.73 l=5.3
-XR1N  vdd   o1n   vss sky130_fd_pr__res_high_po w=5.73 l=5.3
+* on stage 2's gain. With 0.85 mA and 460 ohm the gain fell to 9.5 dB at
+* ff, 1.71 V and 105 C.
+XR1P  vdd   o1p   vss sky130_fd_pr__res_high_po w=5.73 l=4.6
+XR1N  vdd   o1n   vss sky130_fd_pr__res_high_po w=5.73 l=4.6
 
 * ----------------------------------------------------------------------------
 * Stage 2, 0.8 mA
@@ -32,9 +32,9 @@ XM2A  o2n   o1p   tail2 vss sky130_fd_pr__nfet_01v8 W=30  L=0.15 nf=4  ad=4.35 a
 XM2B  o2p   o1n   tail2 vss sky130_fd_pr__nfet_01v8 W=30  L=0.15 nf=4  ad=4.35 as=6.525 pd=31.16 ps=46.74
 XM2T  tail2 nbias vss   vss sky130_fd_pr__nfet_01v8 W=160 L=0.5  nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 
-* 373 ohm, long for gain because this stage's pole lies near 6 GHz
-XR2P  vdd   o2p   vss sky130_fd_pr__res_high_po w=5.73 l=5.3
-XR2N  vdd   o2n   vss sky130_fd_pr__res_high_po w=5.73 l=5.3
+* 401 ohm, long for gain because this stage's pole lies near 6 GHz
+XR2P  vdd   o2p   vss sky130_fd_pr__res_high_po w=5.73 l=5.8
+XR2N  vdd   o2n   vss sky130_fd_pr__res_high_po w=5.73 l=5.8
 
 * ----------------------------------------------------------------------------
 * Stage 3, 0.7 mA, gain 1.3, limits near 400 mVppd
