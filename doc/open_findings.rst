@@ -46,7 +46,8 @@ table lists each point with the deck that showed it.
        gain is lowest (11.4 dB). The gain rows hold nominal devices at each
        corner and at its ends, so the spread is listed in signoff/pending.
      - frontend bench, 30 samples at tt (schematic core before, extracted
-       core now) and at ff, 1.71 V and 105 C, and the ends of every corner
+       core at commit ea1299d) and at ff, 1.71 V and 105 C, and the ends
+       of every corner
    * - hysteresis
      - With the feedback tail at 107 uA the window is 77 to 79 mV at tt, ss
        and ff on the extracted core, near the 80 mV aimed for. It rises

@@ -104,7 +104,7 @@ Fix
        - 14.08
 
 Result
-  The frontend bench on the chosen design (schematic preamp, extracted
+  The frontend bench at commit ea1299d (schematic preamp, extracted
   core, nominal devices, each corner's own point and the four ends) gives
   the figures below. The settling and the loop corner stay within their
   rows (at most 2.35 us and 0.63 MHz).
