@@ -26,9 +26,11 @@ Symptom
        - 3.76 to 4.84
        - 1.25 to 1.27
 
-  Over the 30-sample mismatch run at tt the bandwidth spans 3.25 to
-  3.79 GHz and the gain 1.17 to 1.43 V/V. Runs: frontend bench at commits 141e988 and 964eaa8, both with
-  the same figures for this stage, which the preamp change does not reach.
+  Over the 30-sample mismatch run at tt the bandwidth spans 3.24 to
+  3.79 GHz and the gain 1.17 to 1.43 V/V, and at ff, 1.71 V and 105 C
+  3.51 to 3.93 GHz. Runs: frontend bench at commits 141e988, 964eaa8 and
+  ea1299d, all with the same figures for this stage, which the preamp
+  changes between them do not reach.
 
 Cause
   Not isolated. The stage's poles sit on its 2.0 kohm latch loads and
