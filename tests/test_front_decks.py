@@ -20,7 +20,7 @@ BANDWIDTH_MIN_GHZ = 2
 CORNER_MAX_MHZ = 1.18
 WINDOW_MIN_MV = 50
 CENTRE_MAX_MV = 20
-LINEAR_GAIN_MIN = 0
+LINEAR_GAIN_MIN = 0.7
 LINEAR_BANDWIDTH_MIN_GHZ = 3
 
 # Stand-in cell values
@@ -468,6 +468,13 @@ class LinearPath(unittest.TestCase):
         (code, figures, log), _ = frontend_run(core=dict(linear_gain=-LINEAR_GAIN))
         self.assertAlmostEqual(figure(figures, "linear_gain"),
                                -linear_response(100e6).real, delta=0.02)
+        self.assertLess(figure(figures, "linear_gain"), LINEAR_GAIN_MIN)
+        self.assertLess(figure(figures, "linear_summer_gain"), LINEAR_GAIN_MIN)
+
+    def test_weak_stage(self):
+        (code, figures, log), _ = frontend_run(core=dict(linear_gain=LINEAR_GAIN / 3))
+        expected = linear_response(100e6, LINEAR_GAIN / 3).real
+        self.assertAlmostEqual(figure(figures, "linear_gain") / expected, 1, delta=0.01)
         self.assertLess(figure(figures, "linear_gain"), LINEAR_GAIN_MIN)
         self.assertLess(figure(figures, "linear_summer_gain"), LINEAR_GAIN_MIN)
 

@@ -18,7 +18,11 @@ Fix
   the core input to the linear stage's output (linear_gain) and to the
   summer output (linear_summer_gain), and the stage's -3 dB bandwidth. The
   rows frontend_linear_gain and frontend_linear_summer_gain require a
-  positive gain at each corner's own point and at its ends.
+  positive gain of at least 0.7 V/V, half the 1.4 V/V that the stage is
+  sized for, at each corner's own point and at its ends. Over the runs
+  made the stage reads 1.17 to 1.58 V/V and the path to the summer output
+  0.99 to 1.71 V/V (the low end from the 30-sample run at ff, 1.71 V and
+  105 C).
 
   The deliberate bug tests/faults/linear_inputs_swapped.patch swaps the
   pair's gates in the layout script and in the schematic alike. Applied to
