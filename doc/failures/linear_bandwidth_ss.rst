@@ -1,6 +1,6 @@
-=======================================
+=========================================
 Linear stage bandwidth short at ss, 105 C
-=======================================
+=========================================
 
 Symptom
   The frontend bench reads the linear stage's bandwidth from the core

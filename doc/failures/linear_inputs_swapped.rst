@@ -1,6 +1,6 @@
-==================================
+====================================
 Linear stage with its inputs swapped
-==================================
+====================================
 
 Symptom
   With the linear stage's input pair taking its gates the wrong way round,

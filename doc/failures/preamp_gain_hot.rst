@@ -1,6 +1,6 @@
-=====================================
+======================================
 Preamp gain short at ff, 1.71 V, 105 C
-=====================================
+======================================
 
 Symptom
   Once the frontend bench ran at -40 and 105 C and at 1.71 and 1.89 V at
