@@ -294,7 +294,6 @@ SUMMER_RESISTORS = [
     ("Rn", "vdd", "out_n", 2.85, 3.0),
 ]
 
-# outputs first, next to the summer
 LINEAR_FETS = [
     ("M2p",  "lin_p",    "l_lat_n",   "l_tail2", 12, 0.15, 2),
     ("M2n",  "lin_n",    "l_lat_p",   "l_tail2", 12, 0.15, 2),
@@ -316,15 +315,28 @@ LINEAR_RESISTORS = [
     ("Rref", "vdd", "l_fbref", 0.35, 53.2),
 ]
 
-# left to right, so that each stage's outputs stay short
+
+
+def pick(devices, *names):
+    """Devices of a table in the order named."""
+    table = {device[0]: device for device in devices}
+    return [table[name] for name in names]
+
+
+# Left to right, so that each stage's outputs stay short. The linear stage's
+# loads sit on both sides of its pairs and its tails go last, because every
+# micron of lin_p, lin_n and the latch nodes costs it bandwidth.
 SEGMENTS = [
     ("caps",      HYSTERESIS_CAPS),
     ("resistors", HYSTERESIS_RESISTORS),
     ("fets",      HYSTERESIS_FETS),
     ("fets",      SUMMER_FETS),
     ("resistors", SUMMER_RESISTORS),
-    ("fets",      LINEAR_FETS),
-    ("resistors", LINEAR_RESISTORS),
+    ("resistors", pick(LINEAR_RESISTORS, "R2p", "R2n")),
+    ("fets",      pick(LINEAR_FETS, "M2p", "M2n", "M3p", "M3n", "M1p", "M1n")),
+    ("resistors", pick(LINEAR_RESISTORS, "R1p", "R1n")),
+    ("fets",      pick(LINEAR_FETS, "Mt2", "Mt3", "Mt4", "Mref", "Mt1")),
+    ("resistors", pick(LINEAR_RESISTORS, "Rref")),
 ]
 
 PORTS = ["in_p", "in_n", "out_p", "out_n", "nbias_hys", "nbias_cml", "vdd", "vss",
