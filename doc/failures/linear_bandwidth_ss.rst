@@ -103,7 +103,9 @@ Fix
   4.46 GHz at tt and 5.04 to 6.12 GHz at ff, and the gain 1.20 to 1.43 V/V
   at tt. The core's own rows hold: the window is 84.4, 83.7 and 82.7 mV
   at tt, ss and ff, and the smallest flipping pulse 60.5, 68.1 and
-  55.1 mV.
+  55.1 mV. With the planted swap of the input pair's gates applied to the
+  new placement, the frontend bench at tt reads -1.31 V/V (-1.45 to
+  -1.21 V/V over the ends), so that fault still fails its row.
 
 Source
   Frontend bench at tt, ss and ff with their ends, hysteresis bench at ss
