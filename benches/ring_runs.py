@@ -23,6 +23,14 @@ MIN_PERIODS = 2
 CLOCK_PERIODS = 3
 STOP_S = 16e-9
 LONG_STOP_S = 32e-9
+
+# dn toggled by the detector, asserted in every other cycle of ck0 from the
+# release of the bias hold, read over whole toggling periods
+TOGGLE_START_S = 4e-9
+TOGGLE_FROM_S = 6e-9
+TOGGLE_EDGE_S = 40e-12
+TOGGLE_PERIODS = 12
+TOGGLE_STOP_S = 32e-9
 HELD_NODES = ("ctlp", "ctln", "fb", "ffb")
 HOLD_FARADS = 100e-12
 
@@ -167,8 +175,20 @@ def code_levels(point, vdd):
     return levels
 
 
-def deck_text(header, netlist, vdd, points, temp, stop, nbias=None):
-    # nbias None runs the loaded deck, a level the light one
+def toggle_source(vdd, period):
+    # dn high for one ring period, low for the next
+    if not (period > 4 * TOGGLE_EDGE_S and math.isfinite(period)):
+        raise RingRunError(f"dn toggling period {period} s is too short")
+    width = period / 2 - TOGGLE_EDGE_S
+    return (f"Vdn dn 0 PULSE(0 {vdd:.4f} {TOGGLE_START_S:g} {TOGGLE_EDGE_S:g} {TOGGLE_EDGE_S:g} "
+            f"{width:.9g} {period:.9g})")
+
+
+def deck_text(header, netlist, vdd, points, temp, stop, nbias=None, toggle=None):
+    # nbias None runs the loaded deck, a level the light one. toggle is the
+    # period of dn's toggling, for a session of one point.
+    if toggle is not None and len(points) != 1:
+        raise RingRunError("a toggled dn session runs one point")
     lines = ["* ring_runs  ring at fixed codes",
              f".include {header}",
              f".include {netlist}"]
@@ -187,7 +207,10 @@ def deck_text(header, netlist, vdd, points, temp, stop, nbias=None):
     # codes
     first = code_levels(points[0], vdd)
     for node, level in first.items():
-        lines.append(f"V{node} {node} 0 {level:.4f}")
+        if node == "dn" and toggle is not None:
+            lines.append(toggle_source(vdd, toggle))
+        else:
+            lines.append(f"V{node} {node} 0 {level:.4f}")
 
     # A ring at its symmetric operating point never starts, so the first
     # stage is pulled apart. The operating point is solved (no uic) because
@@ -207,7 +230,10 @@ def deck_text(header, netlist, vdd, points, temp, stop, nbias=None):
 
     # The run ends at the ck0 edge that completes the periods wanted.
     periods = MIN_PERIODS if nbias is not None else CLOCK_PERIODS
-    lines.append(f".meas tran ring_end WHEN v(ck0)={vdd / 2:.4f} RISE={periods + 1} TD={FROM_S:g}")
+    start = FROM_S
+    if toggle is not None:
+        periods, start = TOGGLE_PERIODS, TOGGLE_FROM_S
+    lines.append(f".meas tran ring_end WHEN v(ck0)={vdd / 2:.4f} RISE={periods + 1} TD={start:g}")
     lines.append(".options klu autostop")
     lines += [".control",
               "set num_threads=1",
@@ -216,7 +242,8 @@ def deck_text(header, netlist, vdd, points, temp, stop, nbias=None):
               "set numdgt=12"]
     for index, point in enumerate(points):
         for node, level in code_levels(point, vdd).items():
-            lines.append(f"alter v{node} dc = {level:.4f}")
+            if not (node == "dn" and toggle is not None):
+                lines.append(f"alter v{node} dc = {level:.4f}")
         lines += [f"tran {STEP_S:g} {stop:g} 0 {STEP_S:g}",
                   f"wrdata point_{index} " + " ".join(f"v({name})" for name in saved),
                   "set run_plot = $curplot",
@@ -291,6 +318,18 @@ def frequency(wave, vdd, start):
     # mean period of ck0 over the whole rising edges after start
     ck0 = clock_edges(wave, CLOCKS[0], vdd, start, MIN_PERIODS)
     figures = {"freq_hz": (len(ck0) - 1) / (ck0[-1] - ck0[0])}
+    if not math.isfinite(figures["freq_hz"]):
+        raise RingRunError("freq_hz is not finite")
+    return figures
+
+
+def toggled_frequency(wave, vdd, start):
+    # mean frequency of ck0 over an even count of periods, whole periods of
+    # dn's toggling
+    ck0 = clock_edges(wave, CLOCKS[0], vdd, start, TOGGLE_PERIODS)
+    count = len(ck0) - 1
+    count -= count % 2
+    figures = {"freq_hz": count / (ck0[count] - ck0[0]), "periods": count}
     if not math.isfinite(figures["freq_hz"]):
         raise RingRunError("freq_hz is not finite")
     return figures
@@ -445,6 +484,19 @@ def session(folder, header, netlist, vdd, points, temp, stop, nbias=None):
             raise RingRunError(f"point {index} {dict(point)}: {error}")
         results.append(figures)
     return results
+
+
+def toggled(folder, header, netlist, vdd, point, temp, period):
+    # One light point with dn toggled at the vote rate, period being the ring
+    # period times two.
+    folder = pathlib.Path(folder)
+    check_held_nodes(netlist)
+    nbias = bias_level(folder / "bias", header, netlist, float(vdd), temp)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "point_0").unlink(missing_ok=True)
+    run_ngspice(folder, "ring_toggled.spice",
+                deck_text(header, netlist, float(vdd), [point], temp, TOGGLE_STOP_S, nbias, toggle=period))
+    return toggled_frequency(read_wave(folder / "point_0"), float(vdd), TOGGLE_FROM_S)
 
 
 def measured(folder, header, netlist, vdd, points, temp, nbias):

@@ -29,6 +29,7 @@ stage netlist_check_cases python3 tests/test_check_netlist.py
 stage netlist_check python3 tests/check_netlist.py spice
 stage demux_current_cases python3 tests/test_demux_current.py
 stage ring_runs_cases python3 tests/test_ring_runs.py
+stage ring_bench_cases python3 tests/test_ring_bench.py
 stage model_bench_cases python3 benches/model.py self-test
 stage monitor_runs_cases python3 benches/monitor_runs.py
 stage front_deck_cases python3 tests/test_front_decks.py
