@@ -55,16 +55,23 @@ Xnunit   nunit  nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  n
 Xbase    bswb   nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1 m=19  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbswb    ctlp   vdd    bswb   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=19  ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* bits, 2^k units
+* bits, 2^k units less the boundary compensation
+* Band3 and band4 also switch units out of the fine and integ diodes, which
+* raises the feedback gain at fine's hold code by about 2.6, 3.4 and 5.3% of
+* the current across bands 7 to 8, 15 to 16 and 23 to 24. Band3 therefore
+* carries 7.5 units, band4 15 and the upper-half band3 bit 7, sized at the
+* hold code 100. The half unit is two units in series.
 Xband0   bsw0   nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbsw0    ctlp   band0  bsw0   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1       ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xband1   bsw1   nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1 m=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbsw1    ctlp   band1  bsw1   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=2   ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xband2   bsw2   nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1 m=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbsw2    ctlp   band2  bsw2   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=4   ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xband3   bsw3   nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1 m=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xband3   bsw3   nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1 m=7   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xband3h  bsw3   nunit  bsh3   vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xband3l  bsh3   nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbsw3    ctlp   band3  bsw3   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=8   ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xband4   bsw4   nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1 m=16  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xband4   bsw4   nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1 m=15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbsw4    ctlp   band4  bsw4   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=16  ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * upper-half bits, 2^k more units while band4 is set
@@ -80,7 +87,7 @@ Xbswv1   ctlp   band1  bswv1  vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 n
 Xbandu2  bswu2  nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1 m=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbswu2   bswv2  band4  bswu2  vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=4   ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xbswv2   ctlp   band2  bswv2  vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=4   ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xbandu3  bswu3  nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1 m=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbandu3  bswu3  nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1 m=7   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbswu3   bswv3  band4  bswu3  vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=8   ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xbswv3   ctlp   band3  bswv3  vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1 m=8   ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -105,15 +112,17 @@ Xfbsw3   fb     band3b fbs3   vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 n
 Xfb4     fbs4   fb     vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=58  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xfbsw4   fb     band4b fbs4   vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* fine diode, 109 units and more in the lower bands
+* fine diode, 121 units and more in the lower bands
 * The ring's frequency follows its current less closely at high current, so a
 * fixed fraction of the current moved the frequency by 0.084% at band 0 and
-* 0.035% at band 31 (tt). Band3 and band4 leave units out, which raises the
-* fine weight by 1.2, 1.5 and 2 times.
-Xff      ffb    ffb    vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=109 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xff3     ffs3   ffb    vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=37  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.035% at band 31 (tt). Band3 and band4 leave units out, 206, 181, 146 and
+* 121 over the four quarters of the band range. The top quarter's count keeps
+* fine's step under 0.1% at band 24 (ss, -40 C), where the boundary
+* compensation lowers the current, and over 0.05% at band 31 (ff, 105 C).
+Xff      ffb    ffb    vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=121 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xff3     ffs3   ffb    vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=25  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xffsw3   ffb    band3b ffs3   vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xff4     ffs4   ffb    vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=72  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xff4     ffs4   ffb    vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=60  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xffsw4   ffb    band4b ffs4   vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * band3 and band4 inverters
