@@ -25,12 +25,15 @@ STOP_S = 16e-9
 LONG_STOP_S = 32e-9
 
 # dn toggled by the detector, asserted in every other cycle of ck0 from the
-# release of the bias hold, read over whole toggling periods
+# release of the bias hold, read over whole toggling periods. The fine and
+# integ feedback follows the mean of dn with a time constant of about 25 ns
+# (ss, band 31), so the reading starts at 80 ns. Read from 6 ns, the mean
+# step was 0.08% of the frequency smaller than its settled value.
 TOGGLE_START_S = 4e-9
-TOGGLE_FROM_S = 6e-9
+TOGGLE_FROM_S = 80e-9
 TOGGLE_EDGE_S = 40e-12
-TOGGLE_PERIODS = 12
-TOGGLE_STOP_S = 32e-9
+TOGGLE_PERIODS = 16
+TOGGLE_STOP_S = 104e-9
 HELD_NODES = ("ctlp", "ctln", "fb", "ffb")
 HOLD_FARADS = 100e-12
 

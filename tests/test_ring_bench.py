@@ -244,28 +244,29 @@ def test_fine_search_falling_fine_fails():
 # dn toggled
 # ----------------------------------------------------------------------------
 def test_toggle_share_known():
-    near(ring.toggle_share(750e6, {"freq_hz": 746.25e6, "periods": 12}), -0.5, 1e-9, "half of -1%")
-    near(ring.toggle_share(750e6, {"freq_hz": 753.75e6, "periods": 12}), 0.5, 1e-9, "sign kept")
+    near(ring.toggle_share(750e6, {"freq_hz": 746.25e6, "periods": 16}), -0.5, 1e-9, "half of -1%")
+    near(ring.toggle_share(750e6, {"freq_hz": 753.75e6, "periods": 16}), 0.5, 1e-9, "sign kept")
 
 
 def test_toggle_share_garbled():
     raises(BenchError, lambda: ring.toggle_share(750e6, {"freq_hz": 746e6}), "no period count")
     raises(BenchError, lambda: ring.toggle_share(750e6, {"periods": 12}), "no frequency")
-    raises(BenchError, lambda: ring.toggle_share(750e6, {"freq_hz": 746e6, "periods": 11}), "odd periods")
+    raises(BenchError, lambda: ring.toggle_share(750e6, {"freq_hz": 746e6, "periods": 17}), "odd periods")
     raises(BenchError, lambda: ring.toggle_share(750e6, {"freq_hz": 746e6, "periods": 4}), "too few periods")
-    raises(BenchError, lambda: ring.toggle_share(0.0, {"freq_hz": 746e6, "periods": 12}), "no lock frequency")
+    raises(BenchError, lambda: ring.toggle_share(0.0, {"freq_hz": 746e6, "periods": 16}), "no lock frequency")
 
 
 def test_toggled_frequency_read(folder):
-    # a 750 MHz clock over 32 ns gives an even count of whole periods
-    path = clock_file(folder, "toggled", stop=32e-9, columns=("ck0",))
+    # a 750 MHz clock to the end of the toggled run gives an even count of
+    # whole periods
+    path = clock_file(folder, "toggled", stop=ring_runs.TOGGLE_STOP_S, columns=("ck0",))
     figures = ring_runs.toggled_frequency(ring_runs.read_wave(path), 1.8, ring_runs.TOGGLE_FROM_S)
     near(figures["freq_hz"], 750e6, 750e6 * 1e-7, "toggled frequency")
     if figures["periods"] % 2 or figures["periods"] < ring_runs.TOGGLE_PERIODS:
         raise AssertionError(f"read over {figures['periods']} periods")
 
     # a run that ends too soon has too few periods
-    short = clock_file(folder, "toggled_short", stop=14e-9, columns=("ck0",))
+    short = clock_file(folder, "toggled_short", stop=ring_runs.TOGGLE_FROM_S + 14e-9, columns=("ck0",))
     raises(ring_runs.RingRunError,
            lambda: ring_runs.toggled_frequency(ring_runs.read_wave(short), 1.8, ring_runs.TOGGLE_FROM_S),
            "a run shorter than the toggled periods")
@@ -273,7 +274,8 @@ def test_toggled_frequency_read(folder):
 
 def test_toggled_deck():
     code = ring.point(15, 127)
-    text = ring_runs.deck_text("h", "n", 1.8, [code], 27, 32e-9, nbias=0.7, toggle=2 / 750e6)
+    text = ring_runs.deck_text("h", "n", 1.8, [code], 27, ring_runs.TOGGLE_STOP_S, nbias=0.7,
+                              toggle=2 / 750e6)
     pulses = [line for line in text.splitlines() if line.startswith("Vdn ")]
     equal(len(pulses), 1, "one dn source")
     fields = pulses[0].replace("(", " ").replace(")", " ").split()
