@@ -439,10 +439,10 @@ def main():
     print(f"fine_lsb_max_pct = {lsb_max[-1]:.5f}")
     print(f"fine_lsb_max_band = {lsb_max[1]}")
     print(f"fine_lsb_max_temp = {lsb_max[0]:g}")
-    for band in LSB_BANDS:
-        at_band = [step for _, read, step in lsbs if read == band]
-        print(f"fine_lsb_{band}_min_pct = {min(at_band):.5f}")
-        print(f"fine_lsb_{band}_max_pct = {max(at_band):.5f}")
+    for read_band in LSB_BANDS:
+        at_band = [step for _, read, step in lsbs if read == read_band]
+        print(f"fine_lsb_{read_band}_min_pct = {min(at_band):.5f}")
+        print(f"fine_lsb_{read_band}_max_pct = {max(at_band):.5f}")
     print(f"integ_span_down_pct = {100.0 * (centre - integ_low) / centre:.4f}")
     print(f"integ_span_up_pct = {100.0 * (integ_high - centre) / centre:.4f}")
     print(f"integ_lsb_pct = {pct((integ_high / integ_low) ** (1.0 / INTEG_TOP)):.5f}")
