@@ -76,7 +76,7 @@ Xbsw4    ctlp   band4  bsw4   vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 n
 
 * upper-half bits, 2^k more units while band4 is set
 * The two switches in series form an AND, so bands 16 to 31 step by two
-* units. The relative step there stays under 3.3% and the span grows by a
+* units. The relative step there stays under 3.4% and the span grows by a
 * third, which the slow and fast corners need.
 Xbandu0  bswu0  nunit  vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.5  nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbswu0   bswv0  band4  bswu0  vss  sky130_fd_pr__nfet_01v8      W=0.5   L=0.15 nf=1       ad=0.145 as=0.145 pd=1.58 ps=1.58
