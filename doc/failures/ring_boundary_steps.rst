@@ -9,8 +9,8 @@ Symptom
   design review V9 gives 4.82, 5.04 and 4.35% from band 23 to 24 at tt, ss
   and ff (worst at -40 C), up to 3.99% from 7 to 8 and 3.68% from 15 to
   16, against 3.5%, and a fine step of 0.1004% at band 24 at ss and -40 C,
-  against 0.1%. A ring_runs session at ss and -40 C with the committed
-  ring read the figures of the first table.
+  against 0.1%. A ring_runs session at ss and -40 C with the ring as it
+  stood read the figures of the first table.
 
   ============  =========  =========
   Step          Band       Fine
@@ -51,6 +51,19 @@ Fix
   and stops if the logic's FINE_HOLD differs from the code that the units
   were sized at.
 
+  The bench's lock follows the logic's counts, so that it finds the codes
+  that the logic finds. Band is searched from band 16 at the hold code,
+  keeping a bit while the 128-cycle count of the word clock is below 128.
+  Fine's binary search over 256-cycle windows ends at the highest code
+  that counts below 256, which the bench finds by bracketing, because fine
+  rises with its code wherever the bench reads it. The trim then runs as
+  the sequencer's does, over 1024-cycle windows, moving fine by the count
+  error times FINE_STEP (83, in units of 1/64), halved at each reversal,
+  until a window is within one count. A frequency between two whole counts
+  is read as the nearer count, where the logic reads either one according
+  to the phase of its window. The settling cycles and time-outs are not
+  mirrored.
+
   The second table lists the attempts, each run at ss and -40 C in a
   ring_runs session with the same points as the first table.
 
@@ -63,7 +76,7 @@ Fix
   Half unit of two units in series,           2.42%    2.97%    3.36%    2.23%    0.0996%
   7.5, 15 and 6.5 units, fine 117
   Same, fine 121                                                         1.92%    0.0964%
-  Same, upper-half band3 7 units (committed)  2.42%    2.97%    3.36%    2.50%    0.0955%
+  Same, upper-half band3 7 units (committed)  2.28%    2.96%    3.36%    2.50%    0.0944%
   ==========================================  =======  =======  =======  =======  ===============
 
   The halved unit moved band 0 by 1.5% at ff and -40 C (697.6 to
@@ -71,7 +84,7 @@ Fix
   unit at a lower overdrive, so the lowest band would have risen above the
   698 MHz that coverage needs at ff and 105 C. The stacked half unit leaves
   every other unit as it was. The committed row's figures come from the
-  ring bench at ss, except the fine figure at band 24 (ring_runs session).
+  ring bench at ss (worst of three temperatures).
 
   The third table gives the ring bench with the committed ring, each figure
   the worst of -40, 27 and 105 C.
@@ -91,6 +104,7 @@ Fix
   (band, temperature)           16, -40   16, -40   16, -40
   fine step, smallest           0.0639%   0.0675%   0.0528%   0.05% min
   (band, temperature)           31, 105   31, 105   31, 105
+  fine step at band 24          0.0924%   0.0944%   0.0862%   0.1% max
   cover_low_worst_mhz           507.9     378.3     689.0     698 max
   cover_high_worst_mhz          1053.5    822.8     1311.9    804 min
   drift_headroom_pct            7.89      6.87      4.25      0 min
@@ -99,29 +113,34 @@ Fix
                                 0.625%    0.605%    0.654%
   up_step_pct, dn_step_pct      1.015,    0.978,    1.063,    0.8 to 1.2
                                 -1.003    -0.972    -1.044
+  dn_toggled_step_pct           -0.557    -0.509    -0.603    -0.4 to -0.6
   max_freq_mhz                  1133.6    845.1     1434.6    1600 max
   quadrature_error_ui           0.0130    0.0156    0.0107    0.02 max
   duty_pct                      50.09     50.76     50.37     48 to 52
   lock band, fine               15, 139   31, 118   2, 112
-  CPU                           16.5 min  17.3 min  17.2 min
+  CPU                           16.9 min  15.0 min  17.0 min
   ============================  ========  ========  ========  ==========
 
-  The integ step at ff (lock at band 2) is the one ring row missed, as
-  before the change (integ step and reach failure note). The lock now
+  Two ring rows miss at ff: the integ step (lock at band 2), as before the
+  change (integ step and reach failure note), and the new row on dn
+  toggled at the vote rate (proportional pulse failure note). The lock now
   follows the logic's counts, so the codes differ from earlier runs (15 and
   127 at tt, 30 and 110 at ss, 2 and 118 at ff).
 
   The bench reads 141 to 146 ring points a corner in 29 to 34 ngspice
-  runs, against 66 to 70 points before, and costs 16.5 to 17.3 CPU minutes
+  runs, against 66 to 70 points before, and costs 15.0 to 17.0 CPU minutes
   a corner against 7.1 to 7.7, where the plan gives 6. Most of the rise is
   the 37 points at each of three temperatures in its first batch (13 band
-  points at the hold code and 24 fine points), against 10.
+  points at the hold code and 24 fine points) against 10, and the toggled
+  dn point, which runs 104 ns. The first runs with the ring of commit
+  c7573c9 took 16.5, 17.3 and 17.2 CPU minutes at tt, ss and ff on the
+  same shared machine.
 
 Source
   Schematic figures. The first two tables come from ring_runs sessions
   with the bias block, ring, clock buffer, sampler and monitor netlists and
   the model header of benches/header.sh (/work/runs/ring/explore), outside
-  CI. The third comes from `signoff sim signoff/datcor.toml ring` at tt and
-  ss with the ring of commit c7573c9 (/work/runs/ring/b1_tt and b1_ss) and
-  at ff with commit 1db3732 (b2_ff), which changes only the reading of the
-  toggled dn point. CPU is the whole command's user time.
+  CI. The third comes from `signoff sim signoff/datcor.toml ring` at tt, ss
+  and ff with commit 8f8b9aa (/work/runs/ring/b4_tt, b4_ss and b4_ff),
+  whose ring is that of commit c7573c9; the earlier runs of c7573c9 are in
+  b1_tt, b1_ss and b2_ff. CPU is the whole command's user time.

@@ -15,9 +15,9 @@ Symptom
   ===============================  ==========  ==========  ==========
   Figure                           tt          ss          ff
   ===============================  ==========  ==========  ==========
-  dn_step_pct, held                TT_DN       SS_DN       -1.0441
-  dn_toggled_step_pct              TT_TOGGLE   SS_TOGGLE   -0.6034
-  toggled over held                TT_RATIO    SS_RATIO    0.578
+  dn_step_pct, held                -1.0025     -0.9716     -1.0441
+  dn_toggled_step_pct              -0.5570     -0.5092     -0.6034
+  toggled over held                0.556       0.524       0.578
   ===============================  ==========  ==========  ==========
 
 Cause
@@ -74,7 +74,7 @@ Fix
 
 Source
   Schematic figures from `signoff sim signoff/datcor.toml ring` at tt, ss
-  and ff (/work/runs/ring), and toggled ring_runs sessions at ss, 105 C,
+  and ff with commit 8f8b9aa (/work/runs/ring/b4_tt, b4_ss and b4_ff), and toggled ring_runs sessions at ss, 105 C,
   band 31 and fine 118 with the netlists and the header of
   benches/header.sh (/work/runs/ring/explore, tg_pulse_32, tg_mid_32 and
   tg_pulse_200), and at ff, -40 C, band 2 and fine 112 (tf_static,
