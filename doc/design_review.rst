@@ -475,23 +475,29 @@ exists.
      - The band DAC's units at bands 8, 16 and 24 compensate the switched
        diodes, and the bench reads every segment's first step and every
        boundary.
-     - ring_band_step and ring_fine_lsb rows over those bands (*later*, ring
-       boundary steps).
+     - ring_band_step, ring_fine_lsb_max and ring_fine_lsb_min read at bands
+       0, 7, 8, 15, 16, 23, 24, 30 and 31 at -40, 27 and 105 C, and
+       ring_dn_toggled_step with dn at the vote rate (*present*; the toggled
+       step misses at ff and is pending).
    * - V10
      - With the linear stage's inputs swapped the summer eye at ss is
        0.61 UI and 220 mVppd and passes both summer rows.
      - medium
      - A row on the linear stage's gain with its sign, and on its bandwidth,
        on the extracted core.
-     - Front-end bench rows (*later*, linear stage rows).
+     - frontend_linear_gain, frontend_linear_summer_gain and
+       frontend_linear_bandwidth with their _ends rows, and the fault
+       linear_inputs_swapped (*present*). The first bandwidth run found
+       2.92 GHz at ss, 105 C, which a new placement of the stage mended.
    * - V11
      - The front-end benches never ran cold at ss or hot at ff. At ff,
        1.71 V and 105 C the preamp gives 9.46 dB against 10 dB.
      - medium
      - The hysteresis and frontend benches run at both temperature ends at
        every corner.
-     - Front-end rows at -40 and 105 C (*later*, front-end temperature and
-       supply ends).
+     - The _ends rows of the hysteresis and frontend benches at -40 and
+       105 C and 1.71 and 1.89 V at every corner (*present*). The preamp's
+       first stage was raised to 1.5 mA and holds 11.4 dB at its worst end.
    * - V12
      - Samplers printed only the mean of their two thresholds, hiding 10 to
        14 mV of decision memory at ff and -40 C, and the model's monitor had
@@ -515,7 +521,8 @@ exists.
      - low
      - The core bench prints the smallest pulse that flips the extracted
        core.
-     - Core bench row (*later*, core pulse row).
+     - core_pulse in the core's configuration, at most 160 mV on the
+       extracted core (*present*).
    * - V15
      - CI took 415 CPU minutes and 66 minutes on 8 cores, six lane runs
        about 230 of them.
@@ -547,15 +554,15 @@ exists.
      - medium
      - The fine diode is rescaled with the compensation, which is sized at
        fine's hold code.
-     - ring_fine_lsb rows at bands 24 and 31 (*later*, ring boundary
-       steps).
+     - ring_fine_lsb rows at bands 24 and 31, and the ring bench stops if the
+       logic's hold code moves from the one the units were sized at
+       (*present*).
    * - W4
      - Runs at both temperature ends of the locked corners never reach ff at
        1.71 V and 105 C.
      - medium
      - The front-end benches run at both supply ends too.
-     - Front-end rows at 1.71 and 1.89 V (*later*, front-end temperature and
-       supply ends).
+     - The _ends rows at 1.71 and 1.89 V (*present*).
    * - W5
      - A registered clear moves every 64-word window by a word, so the logic
        bench's log cannot stay identical after the pipelining.
