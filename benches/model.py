@@ -1237,6 +1237,43 @@ def unit_phase(value):
     return (value + 0.5) % 1.0 - 0.5
 
 
+def drift_side(free_hz):
+    # Sign of the free ring's phase drift against the data, late positive.
+    # A fast ring's edges come earlier every period.
+    if not (math.isfinite(free_hz) and 0.5 * TARGET_HZ < free_hz < 2 * TARGET_HZ):
+        raise BenchError(f"free ring frequency {free_hz} Hz can't be read")
+    return -1.0 if free_hz > TARGET_HZ else 1.0
+
+
+def free_drift_ui(free_hz, periods):
+    return -2.0 * (free_hz / TARGET_HZ - 1) * periods
+
+
+def start_offset(start_error_ui, side):
+    # Start phase error signed toward the drift side, so a start on the side
+    # that the free ring drifts back from reads negative.
+    if side not in (-1.0, 1.0) or not math.isfinite(start_error_ui) or abs(start_error_ui) > 0.5:
+        raise BenchError(f"start phase error {start_error_ui} on side {side} can't be read")
+    return start_error_ui * side
+
+
+def votes_toward_centre(votes, start_error_ui):
+    # up speeds the ring, so it pulls a late clock toward the centre
+    up, dn = votes.get("up"), votes.get("dn")
+    if not all(isinstance(count, int) and count >= 0 for count in (up, dn)):
+        raise BenchError(f"vote counts {votes} can't be read")
+    if not math.isfinite(start_error_ui) or start_error_ui == 0:
+        raise BenchError(f"start phase error {start_error_ui} gives no side to pull toward")
+    return up - dn if start_error_ui > 0 else dn - up
+
+
+def centre_error(model_centre_s, transistor_latency_ui):
+    # model against transistors, modulo one UI, positive when the model is late
+    if not (math.isfinite(model_centre_s) and math.isfinite(transistor_latency_ui)):
+        raise BenchError("an eye centre is missing")
+    return unit_phase(model_centre_s / UI - transistor_latency_ui)
+
+
 def ring_check_job(job, corner, codes):
     def run():
         import ring_runs
@@ -1345,11 +1382,13 @@ def bench_lane(options, pool):
     if corner.plate_pulse_mvppd is not None:
         vppd = DRIVER_VPPD * corner.plate_pulse_mvppd / plate["swing_mvppd"]
 
-    # Start 0.15 UI from the model's eye centre on the side the free ring
-    # drifts toward, so a dead detector leaves the phase moving away.
-    side = -1.0 if free_hz > TARGET_HZ else 1.0
+    # Start 0.15 UI from the transistor eye centre of the check run, on the
+    # side toward which the free ring drifts, so a dead detector leaves the
+    # phase moving away. The model's centre lay 0.09 to 0.16 UI off and
+    # brought the start back near the centre.
+    side = drift_side(free_hz)
     first_bit = check["first_bit"]
-    target = first_bit + predicted["eye_centre_s"] + side * START_OFFSET_UI * UI
+    target = first_bit + (check_eye["latency_ui"] + side * START_OFFSET_UI) * UI
     rise = edges["ck0_first_rise_s"]
     capture = CHECK_SETTLE_S + ((rise - target) - CHECK_SETTLE_S) % UI
     state = corner.folder / "ring_state.spice"
@@ -1363,7 +1402,7 @@ def bench_lane(options, pool):
 
     eye = lane["eye"]
     width_error = abs(predicted["eye_width_ui"] - eye["eye_width_ui"]) / eye["eye_width_ui"] * 100
-    centre_error = unit_phase((predicted["eye_centre_s"] - check_eye["latency_ui"] * UI) / UI)
+    start_error = lane["start_phase"]["phase_error_ui"]
     figures = {
         "errors": lane["result"]["errors"],
         "compared_bits": lane["result"]["compared_bits"],
@@ -1373,15 +1412,20 @@ def bench_lane(options, pool):
         "model_eye_width_ui": predicted["eye_width_ui"],
         "model_eye_height_mv": predicted["eye_height_mv"],
         "eye_width_error_pct": width_error,
-        "eye_centre_error_ui": centre_error,
+        "eye_centre_error_ui": centre_error(predicted["eye_centre_s"], check_eye["latency_ui"]),
+        "model_eye_centre_ui": predicted["eye_centre_s"] / UI,
+        "check_eye_centre_ui": check_eye["latency_ui"],
         "energy_pj_per_bit": lane["energy"]["energy_pj_per_bit"],
         "supply_ma": lane["energy"]["supply_ma"],
         "phase_error_ui": lane["phase"]["phase_error_ui"],
-        "start_phase_error_ui": lane["start_phase"]["phase_error_ui"],
+        "start_phase_error_ui": start_error,
         "start_side": side,
+        "start_offset_ui": start_offset(start_error, side),
         "up_count": lane["votes"]["up"],
         "dn_count": lane["votes"]["dn"],
+        "votes_toward_centre": votes_toward_centre(lane["votes"], start_error),
         "settling_periods": lane["periods"],
+        "free_drift_ui": free_drift_ui(free_hz, lane["periods"]),
         "ring_error_pct": (ring_hz / table_hz - 1) * 100,
         "ring_table_mhz": table_hz / 1e6,
         "ring_check_mhz": ring_hz / 1e6,
@@ -1582,6 +1626,41 @@ def self_test():
             except BenchError as error:
                 if "v(dn)" in names:
                     failures.append(f"the detector wave fails: {error}")
+
+    # lane start: drift side, offset toward it, votes toward the centre
+    if drift_side(TARGET_HZ * 1.001) != -1.0 or drift_side(TARGET_HZ * 0.999) != 1.0:
+        failures.append("drift_side does not put a fast ring early and a slow one late")
+    if abs(free_drift_ui(TARGET_HZ * 1.001, 30) + 0.06) > 1e-12:
+        failures.append("free_drift_ui does not read 0.1% fast over 30 periods as 0.06 UI early")
+    for error, side, expected in ((0.15, 1.0, 0.15), (-0.15, -1.0, 0.15), (0.07, -1.0, -0.07),
+                                  (-0.13, 1.0, -0.13)):
+        if abs(start_offset(error, side) - expected) > 1e-12:
+            failures.append(f"start_offset reads {error} UI on side {side} as {start_offset(error, side)}")
+    for votes, error, expected in (({"up": 13, "dn": 3}, 0.15, 10), ({"up": 13, "dn": 3}, -0.15, -10),
+                                   ({"up": 3, "dn": 13}, -0.15, 10), ({"up": 3, "dn": 13}, 0.15, -10)):
+        if votes_toward_centre(votes, error) != expected:
+            failures.append(f"votes_toward_centre reads {votes} from {error} UI as "
+                            f"{votes_toward_centre(votes, error)}")
+    if abs(centre_error(3.30 * UI, 3.15) - 0.15) > 1e-9 or abs(centre_error(3.15 * UI, 3.30) + 0.15) > 1e-9:
+        failures.append("centre_error does not give the model's lead or lag with its sign")
+    if abs(centre_error(4.05 * UI, 2.95) - 0.1) > 1e-9:
+        failures.append("centre_error does not fold a whole UI")
+    for call, text in ((lambda: drift_side(float("nan")), "a missing frequency"),
+                       (lambda: drift_side(TARGET_HZ * 3), "a frequency three times off"),
+                       (lambda: start_offset(float("nan"), 1.0), "a missing start error"),
+                       (lambda: start_offset(0.15, 0.0), "no side"),
+                       (lambda: start_offset(0.8, 1.0), "a start error beyond half a UI"),
+                       (lambda: votes_toward_centre({"up": 5}, 0.15), "no dn count"),
+                       (lambda: votes_toward_centre({"up": -1, "dn": 2}, 0.15), "a negative count"),
+                       (lambda: votes_toward_centre({"up": 5.5, "dn": 2}, 0.15), "a count that is not whole"),
+                       (lambda: votes_toward_centre({"up": 5, "dn": 2}, 0.0), "a start at the centre"),
+                       (lambda: centre_error(float("nan"), 3.0), "a missing model centre")):
+        try:
+            call()
+            failures.append(f"the lane start passes {text}")
+        except BenchError:
+            pass
+
     for failure in failures:
         print(f"model self-test: {failure}")
     return not failures
