@@ -113,6 +113,7 @@ CHECK_BITS = 44
 CHECK_SETTLE_S = 10e-9
 EYE_SKIP_BITS = 10
 START_OFFSET_UI = 0.15
+PILOT_EXTRA_BITS = 8
 PLATE_TOLERANCE = 0.05
 MONITOR_LANE_CODE = 32
 
@@ -1308,6 +1309,32 @@ def check_job(job, corner, codes):
     return job.timed("check run", f"{CHECK_BITS} bits", run)
 
 
+def pilot_job(job, corner, codes, vppd, initial, centre):
+    # detector off, up to a few bits past the start
+    def run():
+        bits = START_BIT + PILOT_EXTRA_BITS
+        folder, _, first_bit, stop = lane_run(corner, job.runner, "pilot", codes, 0, bits, vppd, initial)
+        at = first_bit + centre + START_BIT * UI
+        if at > stop - UI:
+            raise BenchError("the pilot run stops before the start bit's eye centre")
+        return measure("phase_error", wave=folder / "lane_wave", clocks="v(xlane.ck0),v(xlane.ck180)",
+                       vth=corner.vdd / 2, centre=at, ui=UI)["phase_error_ui"]
+
+    return job.timed("pilot run", f"{START_BIT + PILOT_EXTRA_BITS} bits", run)
+
+
+def capture_time(rise, target):
+    # A state taken at the capture time puts a ck0 or ck180 edge at target.
+    return CHECK_SETTLE_S + ((rise - target) - CHECK_SETTLE_S) % UI
+
+
+def ring_state(corner, check, capture, name):
+    state = corner.folder / f"{name}.spice"
+    measure("state_at", wave=check["folder"] / "lane_state", time=capture, nodes=",".join(RING_STATE_NODES),
+            prefix="", out=state)
+    return state.read_text().splitlines()
+
+
 def lane_job(job, corner, codes, vppd, initial):
     def run():
         half = corner.vdd / 2
@@ -1388,13 +1415,19 @@ def bench_lane(options, pool):
     # brought the start back near the centre.
     side = drift_side(free_hz)
     first_bit = check["first_bit"]
-    target = first_bit + (check_eye["latency_ui"] + side * START_OFFSET_UI) * UI
+    centre = check_eye["latency_ui"] * UI
     rise = edges["ck0_first_rise_s"]
-    capture = CHECK_SETTLE_S + ((rise - target) - CHECK_SETTLE_S) % UI
-    state = corner.folder / "ring_state.spice"
-    measure("state_at", wave=check["folder"] / "lane_state", time=capture, nodes=",".join(RING_STATE_NODES),
-            prefix="", out=state)
-    initial = state.read_text().splitlines()
+    capture = capture_time(rise, first_bit + centre + side * START_OFFSET_UI * UI)
+    initial = ring_state(corner, check, capture, "ring_pilot_state")
+
+    # A ring started from its phases alone runs up to 1% fast for its first
+    # few periods, which took 0.06 UI off the start at ss, so a short pilot
+    # run with the detector off shows where the start lands and the capture
+    # moves by the difference.
+    pilot_error = pool.result(pool.submit(pilot_job, corner, codes, vppd, initial, centre))
+    shift = unit_phase(side * START_OFFSET_UI - pilot_error)
+    capture = capture_time(rise, first_bit + centre + (side * START_OFFSET_UI + shift) * UI)
+    initial = ring_state(corner, check, capture, "ring_state")
 
     # lane run
     lane = pool.result(pool.submit(lane_job, corner, codes, vppd, initial))
@@ -1418,6 +1451,8 @@ def bench_lane(options, pool):
         "energy_pj_per_bit": lane["energy"]["energy_pj_per_bit"],
         "supply_ma": lane["energy"]["supply_ma"],
         "phase_error_ui": lane["phase"]["phase_error_ui"],
+        "pilot_start_error_ui": pilot_error,
+        "start_shift_ui": shift,
         "start_phase_error_ui": start_error,
         "start_side": side,
         "start_offset_ui": start_offset(start_error, side),
@@ -1645,6 +1680,15 @@ def self_test():
         failures.append("centre_error does not give the model's lead or lag with its sign")
     if abs(centre_error(4.05 * UI, 2.95) - 0.1) > 1e-9:
         failures.append("centre_error does not fold a whole UI")
+    # the captured state puts an edge at the target, a later target captured earlier
+    for rise, target in ((11.0e-9, 2.7e-9), (10.2e-9, 3.1e-9), (12.3e-9, 2.2e-9)):
+        capture = capture_time(rise, target)
+        turns = (rise - capture - target) / UI
+        if not CHECK_SETTLE_S <= capture < CHECK_SETTLE_S + UI or abs(turns - round(turns)) > 1e-6:
+            failures.append(f"capture_time puts no edge at {target} s from a rise at {rise} s")
+        later = capture_time(rise, target + 0.1 * UI)
+        if abs(unit_phase((capture - later) / UI) - 0.1) > 1e-6:
+            failures.append("capture_time does not move the capture earlier for a later target")
     for call, text in ((lambda: drift_side(float("nan")), "a missing frequency"),
                        (lambda: drift_side(TARGET_HZ * 3), "a frequency three times off"),
                        (lambda: start_offset(float("nan"), 1.0), "a missing start error"),
