@@ -1310,10 +1310,10 @@ def check_job(job, corner, codes):
 
 
 def pilot_job(job, corner, codes, vppd, initial, centre):
-    # detector off, up to a few bits past the start
+    # the lane deck itself, stopped a few bits past the start
     def run():
         bits = START_BIT + PILOT_EXTRA_BITS
-        folder, _, first_bit, stop = lane_run(corner, job.runner, "pilot", codes, 0, bits, vppd, initial)
+        folder, _, first_bit, stop = lane_run(corner, job.runner, "pilot", codes, 1, bits, vppd, initial)
         at = first_bit + centre + START_BIT * UI
         if at > stop - UI:
             raise BenchError("the pilot run stops before the start bit's eye centre")
@@ -1420,10 +1420,10 @@ def bench_lane(options, pool):
     capture = capture_time(rise, first_bit + centre + side * START_OFFSET_UI * UI)
     initial = ring_state(corner, check, capture, "ring_pilot_state")
 
-    # A ring started from its phases alone runs up to 1% fast for its first
-    # few periods, which took 0.06 UI off the start at ss, so a short pilot
-    # run with the detector off shows where the start lands and the capture
-    # moves by the difference.
+    # The detector's flops leave the operating point with up asserted for
+    # the first two periods, which took 0.06 UI off the start at ss before
+    # any data arrived. A short pilot run of the same deck shows where the
+    # start lands, and the capture moves by the difference.
     pilot_error = pool.result(pool.submit(pilot_job, corner, codes, vppd, initial, centre))
     shift = unit_phase(side * START_OFFSET_UI - pilot_error)
     capture = capture_time(rise, first_bit + centre + (side * START_OFFSET_UI + shift) * UI)
