@@ -12,14 +12,14 @@ Symptom
   compared bit there (design review V8).
 
 Cause
-  The model's eye centre lies 0.07 to 0.16 UI from the transistor eye's,
-  and the start inherited that error. No row held the start offset, the
-  detector's votes or the model's centre.
+  The start inherited the model's error in the eye centre, which the runs
+  below read as -0.063 UI at tt and -0.070 UI at ss. No row held the start
+  offset, the detector's votes or the model's centre.
 
   With the start moved to the transistor eye centre a second cause showed.
   The detector's flops leave the operating point with up asserted, so the
-  ring runs 1% fast for its first two periods, before any data arrive, and
-  then answers the first real votes. At ss this took 0.055 UI off the start
+  ring runs about 1% fast for its first two periods, before any data
+  arrive. At ss this took 0.055 UI off the start
   by bit 2.
 
 Fix
@@ -71,6 +71,30 @@ Attempts
   run was stopped before its lane deck. The third run meets every lane row
   with no errors in 127 bits. It cost 26.3 CPU minutes (block runs 8.2,
   check run 3.5, pilot 2.1, lane deck 12.2).
+
+Other corners
+  At tt (1.8 V, 27 C) the same bench at commit ccbfd04 was run outside
+  signoff, with the header and netlist that signoff had written for the
+  tt corner, DATCOR_JOBS=1. Codes 15, 128 and 32 from the model, free ring
+  749.48 MHz (start late, drift 0.045 UI over the window), model eye centre
+  0.859 UI against the check run's 0.922 UI (-0.063 UI). The pilot landed
+  at 0.116 UI and moved the capture by 0.034 UI, and the start at bit 2 was
+  0.145 UI, with 16 up and 5 dn votes (11 toward the centre), 0.007 UI at
+  the first compared bit and no errors in 127 bits. The run cost 27.7 CPU
+  minutes. The figures of the two runs are given in the following table.
+
+  ==================== ========== ========== ==================
+  Row                  ss         tt         Limit
+  ==================== ========== ========== ==================
+  lane_start_offset    0.145 UI   0.145 UI   at least 0.12 UI
+  lane_pull_in_votes   11         11         at least 8
+  lane_centre_error    -0.070 UI  -0.063 UI  within 0.1 UI
+  lane_phase_error     -0.020 UI  0.007 UI   within 0.1 UI
+  ==================== ========== ========== ==================
+
+  A run at ff (1.89 V, -40 C) made the same way stopped in its sampler
+  block run, before the model, because D0 never turned over on the 10 mV
+  offset ramps. The start rows are therefore not yet shown at ff.
 
 Held detector
   A copy of the project at commit 4994df8 with
