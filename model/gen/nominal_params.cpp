@@ -65,12 +65,19 @@ int main(int argc, char** argv) {
   root["linear"] = {{"step", wave(dt, 3 * ui, [](double t) { return rise(t, 53e-12); })}};
   root["summer"] = {{"hys_gain", 1.2}, {"lin_gain", 0.5},
                     {"step", wave(dt, 3 * ui, [](double t) { return rise(t, 70e-12); })}};
-  root["samplers"] = {{"offset_v", {{"d0", 0.002}, {"e0", -0.003}, {"d1", -0.0015}, {"e1", 0.0025}, {"mon", 0.001}}},
+  // Samplers hold 6 mV of memory about their offsets, the monitor 20 mV
+  // about its ladder, as the schematic gives at tt.
+  root["samplers"] = {{"rising_v", {{"d0", 0.005}, {"e0", 0.0}, {"d1", 0.0015}, {"e1", 0.0055}}},
+                      {"falling_v", {{"d0", -0.001}, {"e0", -0.006}, {"d1", -0.0045}, {"e1", -0.0005}}},
                       {"aperture_s", 15e-12}};
 
-  Json thresholds = Json::array();
-  for (int code = 0; code < 64; ++code) thresholds.push_back(rounded(-0.252 + 0.008 * code));
-  root["monitor"] = {{"threshold_v", thresholds}};
+  Json rising_thresholds = Json::array();
+  Json falling_thresholds = Json::array();
+  for (int code = 0; code < 64; ++code) {
+    rising_thresholds.push_back(rounded(-0.241 + 0.008 * code));
+    falling_thresholds.push_back(rounded(-0.261 + 0.008 * code));
+  }
+  root["monitor"] = {{"rising_v", rising_thresholds}, {"falling_v", falling_thresholds}};
   root["clocks"] = {{"ck90_ui", 0.505}, {"ck180_ui", 1.0}, {"ck270_ui", 1.51},
                     {"quadrature_error_ui", 0.01}, {"duty_pct", 50.5}};
 

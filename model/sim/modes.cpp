@@ -177,7 +177,7 @@ MarginScan margin_scan(Simulation& lane, const Params& params) {
   scan.found = (scan.open_low & reg::scan_missing) == 0;
   scan.open_low &= 0x3F;
   scan.open_high &= 0x3F;
-  scan.margin_v = params.monitor_threshold[scan.open_high] - params.monitor_threshold[scan.open_low];
+  scan.margin_v = params.monitor_mean(scan.open_high) - params.monitor_mean(scan.open_low);
   return scan;
 }
 

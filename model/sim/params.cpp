@@ -24,6 +24,11 @@ double SampledWave::at(double t) const {
   return values[index] + weight * (values[index + 1] - values[index]);
 }
 
+double Params::monitor_mean(int code) const {
+  const int at = std::clamp(code, 0, 63);
+  return (monitor_rising[at] + monitor_falling[at]) / 2;
+}
+
 namespace {
 
 const json& member(const json& object, const std::string& key, const std::string& where) {
@@ -85,6 +90,18 @@ void require(bool condition, const std::string& message) {
   if (!condition) throw std::runtime_error(message);
 }
 
+// A latch holds its last decision, so its rising threshold lies above its
+// falling one. A few millivolts the other way are read as measurement
+// spread; more means the two were swapped.
+constexpr double memory_spread_v = 0.005;
+constexpr double memory_limit_v = 0.1;
+
+void require_memory(double rising, double falling, const std::string& where) {
+  require(rising - falling >= -memory_spread_v,
+          where + ": the falling threshold lies above the rising one (swapped?)");
+  require(rising - falling <= memory_limit_v, where + ": rising and falling thresholds lie over 100 mV apart");
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -139,15 +156,24 @@ Params parse_params(const std::string& content) {
 
   // samplers and monitor
   const json& samplers = member(root, "samplers", "root");
-  const json& offsets = member(samplers, "offset_v", "samplers");
-  const char* names[sampler_count] = {"d0", "e0", "d1", "e1", "mon"};
-  for (int i = 0; i < sampler_count; ++i) p.sampler_offset[i] = number(offsets, names[i], "samplers.offset_v");
+  const json& rising = member(samplers, "rising_v", "samplers");
+  const json& falling = member(samplers, "falling_v", "samplers");
+  const char* names[4] = {"d0", "e0", "d1", "e1"};
+  for (int i = 0; i < 4; ++i) {
+    p.sampler_rising[i] = number(rising, names[i], "samplers.rising_v");
+    p.sampler_falling[i] = number(falling, names[i], "samplers.falling_v");
+    require_memory(p.sampler_rising[i], p.sampler_falling[i], std::string("sampler ") + names[i]);
+  }
   p.aperture = number(samplers, "aperture_s", "samplers");
   require(std::fabs(p.aperture) < p.ui, "samplers.aperture_s must be below one UI");
 
-  p.monitor_threshold = numbers(member(member(root, "monitor", "root"), "threshold_v", "monitor"),
-                                "monitor.threshold_v");
-  require(p.monitor_threshold.size() == 64, "monitor.threshold_v needs 64 values");
+  const json& monitor = member(root, "monitor", "root");
+  p.monitor_rising = numbers(member(monitor, "rising_v", "monitor"), "monitor.rising_v");
+  p.monitor_falling = numbers(member(monitor, "falling_v", "monitor"), "monitor.falling_v");
+  require(p.monitor_rising.size() == 64, "monitor.rising_v needs 64 values");
+  require(p.monitor_falling.size() == 64, "monitor.falling_v needs 64 values");
+  for (int code = 0; code < 64; ++code)
+    require_memory(p.monitor_rising[code], p.monitor_falling[code], "monitor code " + std::to_string(code));
 
   // clocks
   const json& clocks = member(root, "clocks", "root");

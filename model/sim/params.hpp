@@ -47,9 +47,17 @@ struct Params {
   double lin_gain = 0.0;
   SampledWave summer_step;
 
-  std::array<double, sampler_count> sampler_offset{};
+  // Each sampler and each monitor code has two thresholds at the summer
+  // output: the rising one, met after a 0, and the falling one, after a 1.
+  // The monitor's thresholds hold its own offset, and its entries in the
+  // sampler arrays stay at zero.
+  std::array<double, sampler_count> sampler_rising{};
+  std::array<double, sampler_count> sampler_falling{};
   double aperture = 0.0;
-  std::vector<double> monitor_threshold;
+  std::vector<double> monitor_rising;
+  std::vector<double> monitor_falling;
+
+  double monitor_mean(int code) const;
 
   double ck90_ui  = 0.0;
   double ck180_ui = 0.0;
@@ -73,6 +81,11 @@ struct Params {
   double bbpd_latency_e0 = 0.0;
   double bbpd_latency_e1 = 0.0;
 };
+
+// Decision of a latch whose threshold follows its last decision
+inline int latch_decision(double input, double rising, double falling, int last) {
+  return input > (last ? falling : rising) ? 1 : 0;
+}
 
 // Throws on a missing file, bad JSON, a missing key or an implausible value.
 Params load_params(const std::string& path);

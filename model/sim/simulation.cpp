@@ -95,7 +95,6 @@ Simulation::Simulation(const Params& params, std::unique_ptr<Logic> logic, const
   edge_fraction_ = {0.0, params.ck90_ui / 2, params.ck180_ui / 2, params.ck270_ui / 2, 1.0};
   next_edge_ = 1;
   while (next_edge_ < 4 && edge_fraction_[next_edge_] <= ring_phase_.fraction()) ++next_edge_;
-  for (int i = 0; i < sampler_count; ++i) offset_[i] = params.sampler_offset[i];
   reference_half_ = 0.5 / params.reference_hz;
 
   logic_->set_reset(true);
@@ -246,9 +245,15 @@ void Simulation::analog_to(double time) {
 
 int Simulation::sample(Sampler sampler, double time) {
   analog_to(time + frontend_.dt());
-  double threshold = offset_[sampler];
-  if (sampler == Sampler::mon) threshold += params_.monitor_threshold[std::clamp(outputs_.mon_code, 0, 63)];
-  const int decision = frontend_.summer(time) > threshold ? 1 : 0;
+  double rising = params_.sampler_rising[sampler];
+  double falling = params_.sampler_falling[sampler];
+  if (sampler == Sampler::mon) {
+    const int code = std::clamp(outputs_.mon_code, 0, 63);
+    rising = params_.monitor_rising[code];
+    falling = params_.monitor_falling[code];
+  }
+  const int decision =
+      latch_decision(frontend_.summer(time) - offset_[sampler], rising, falling, decision_[sampler]);
   decision_[sampler] = decision;
   return decision;
 }

@@ -101,6 +101,7 @@ class Simulation {
   void set_table_scale(double factor);
   void ramp_table_scale(double target, double duration_s);
   double table_scale() const { return scale_; }
+  // shifts both thresholds of a sampler or the monitor
   void set_sampler_offset(Sampler sampler, double volts) { offset_[sampler] = volts; }
   double ring_frequency() const { return ring_phase_.frequency(); }
   double ring_phase() const { return ring_phase_.phase_at(time_); }

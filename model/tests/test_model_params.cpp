@@ -18,6 +18,7 @@
 #include "ring.hpp"
 
 using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::WithinAbs;
 using Catch::Matchers::WithinRel;
 
 namespace {
@@ -41,9 +42,15 @@ TEST_CASE("nominal parameter file loads with its values", "[model][params]") {
   CHECK_THAT(p.preamp_limit, WithinRel(0.2, 1e-12));
   CHECK_THAT(p.hys_upper, WithinRel(0.04, 1e-12));
   CHECK_THAT(p.hys_lower, WithinRel(-0.04, 1e-12));
-  CHECK_THAT(p.sampler_offset[datcor::e0], WithinRel(-0.003, 1e-12));
-  CHECK_THAT(p.sampler_offset[datcor::mon], WithinRel(0.001, 1e-12));
-  CHECK(p.monitor_threshold.size() == 64);
+  CHECK_THAT(p.sampler_rising[datcor::e0], WithinAbs(0.0, 1e-15));
+  CHECK_THAT(p.sampler_falling[datcor::e0], WithinRel(-0.006, 1e-12));
+  CHECK_THAT(p.sampler_rising[datcor::d1], WithinRel(0.0015, 1e-12));
+  CHECK(p.sampler_rising[datcor::mon] == 0.0);
+  CHECK(p.monitor_rising.size() == 64);
+  CHECK(p.monitor_falling.size() == 64);
+  CHECK_THAT(p.monitor_rising[32], WithinRel(0.015, 1e-9));
+  CHECK_THAT(p.monitor_falling[32], WithinRel(-0.005, 1e-9));
+  CHECK_THAT(p.monitor_mean(32), WithinRel(0.005, 1e-9));
   CHECK(p.bands.size() == 32);
   CHECK(p.fines.back() == 255);
   CHECK(p.fines[6] == 96);
@@ -132,12 +139,77 @@ TEST_CASE("missing or garbled parameter files fail", "[model][params]") {
                     ContainsSubstring("fewer than two"));
   CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["ring"]["band_steps"] = {31}; })),
                     ContainsSubstring("fewer than two"));
-  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["monitor"]["threshold_v"].erase(63); })),
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["monitor"]["rising_v"].erase(63); })),
                     ContainsSubstring("64 values"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["monitor"]["falling_v"].erase(0); })),
+                    ContainsSubstring("64 values"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["monitor"].erase("falling_v"); })),
+                    ContainsSubstring("missing key monitor.falling_v"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["monitor"]["rising_v"][5] = "x"; })),
+                    ContainsSubstring("monitor.rising_v"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["samplers"]["falling_v"].erase("e1"); })),
+                    ContainsSubstring("missing key samplers.falling_v.e1"));
+  CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["samplers"].erase("rising_v"); })),
+                    ContainsSubstring("missing key samplers.rising_v"));
   CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["summer"]["step"]["values"] = {0.0, 2.0}; })),
                     ContainsSubstring("settle to 1"));
   CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["ring"]["up_ratio"] = 0.99; })),
                     ContainsSubstring("up_ratio"));
   CHECK_THROWS_WITH(datcor::parse_params(broken([](auto& r) { r["clocks"]["ck90_ui"] = 1.2; })),
                     ContainsSubstring("clock positions"));
+}
+
+TEST_CASE("rising and falling thresholds are read both ways round", "[model][params]") {
+  // a known memory each way, and the same pair swapped, which must fail
+  for (auto [rising, falling] : {std::pair{0.012, -0.004}, std::pair{-0.004, -0.012}}) {
+    nlohmann::json root = nominal_json();
+    root["samplers"]["rising_v"]["d1"] = rising;
+    root["samplers"]["falling_v"]["d1"] = falling;
+    root["monitor"]["rising_v"][40] = rising + 0.05;
+    root["monitor"]["falling_v"][40] = falling + 0.05;
+    const datcor::Params p = datcor::parse_params(root.dump());
+    CHECK_THAT(p.sampler_rising[datcor::d1], WithinRel(rising, 1e-12));
+    CHECK_THAT(p.sampler_falling[datcor::d1], WithinRel(falling, 1e-12));
+    CHECK_THAT(p.monitor_rising[40], WithinRel(rising + 0.05, 1e-12));
+    CHECK_THAT(p.monitor_falling[40], WithinRel(falling + 0.05, 1e-12));
+    CHECK_THAT(p.monitor_mean(40), WithinRel((rising + falling) / 2 + 0.05, 1e-12));
+
+    root["samplers"]["rising_v"]["d1"] = falling;
+    root["samplers"]["falling_v"]["d1"] = rising;
+    CHECK_THROWS_WITH(datcor::parse_params(root.dump()), ContainsSubstring("sampler d1"));
+    root["samplers"]["rising_v"]["d1"] = rising;
+    root["samplers"]["falling_v"]["d1"] = falling;
+    root["monitor"]["rising_v"][40] = falling + 0.05;
+    root["monitor"]["falling_v"][40] = rising + 0.05;
+    CHECK_THROWS_WITH(datcor::parse_params(root.dump()), ContainsSubstring("monitor code 40"));
+  }
+
+  // a spread within 5 mV the other way is read, 100 mV of memory is not
+  nlohmann::json root = nominal_json();
+  root["samplers"]["rising_v"]["e0"] = -0.001;
+  root["samplers"]["falling_v"]["e0"] = 0.003;
+  CHECK_NOTHROW(datcor::parse_params(root.dump()));
+  root["samplers"]["rising_v"]["e0"] = 0.06;
+  root["samplers"]["falling_v"]["e0"] = -0.06;
+  CHECK_THROWS_WITH(datcor::parse_params(root.dump()), ContainsSubstring("over 100 mV"));
+}
+
+TEST_CASE("a latch decides against the threshold of its last decision", "[model][params]") {
+  // 6 mV of memory about +1 mV: rising at +4 mV, falling at -2 mV
+  const double rising = 0.004, falling = -0.002;
+  auto decide = [&](const std::vector<double>& inputs, int last) {
+    std::vector<int> decisions;
+    for (double input : inputs) decisions.push_back(last = datcor::latch_decision(input, rising, falling, last));
+    return decisions;
+  };
+
+  // up then down, and down then up
+  const std::vector<double> up_down = {-0.003, 0.001, 0.003, 0.005, 0.003, 0.0, -0.001, -0.003, 0.001};
+  CHECK(decide(up_down, 0) == std::vector<int>{0, 0, 0, 1, 1, 1, 1, 0, 0});
+  const std::vector<double> down_up = {0.005, 0.003, -0.001, -0.003, -0.001, 0.001, 0.003, 0.005, -0.001};
+  CHECK(decide(down_up, 0) == std::vector<int>{1, 1, 1, 0, 0, 0, 0, 1, 1});
+
+  // the start state decides the levels between the thresholds
+  CHECK(decide({0.001, 0.002, 0.0}, 0) == std::vector<int>{0, 0, 0});
+  CHECK(decide({0.001, 0.002, 0.0}, 1) == std::vector<int>{1, 1, 1});
 }

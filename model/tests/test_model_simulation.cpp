@@ -308,10 +308,70 @@ TEST_CASE("a sampler offset override moves its decisions", "[model][lane]") {
   // D1 now reads 0 on every bit, so about a quarter of all bits are wrong
   // and the counter never aligns
   CHECK(lane->errors().errors > 4000);
-  lane->set_sampler_offset(datcor::Sampler::d1, nominal().sampler_offset[datcor::d1]);
+  lane->set_sampler_offset(datcor::Sampler::d1, 0.0);
   lane->count_from(datcor::CountFrom::samplers);
   lane->run_bits(20000);
   CHECK(lane->errors().errors == 0);
+}
+
+namespace {
+
+// D0 and the monitor without memory about zero, so the monitor at its code
+// decides what D0 decides unless its own memory holds it.
+datcor::Params monitor_memory(double rising, double falling) {
+  datcor::Params p = nominal();
+  p.sampler_rising[datcor::d0] = p.sampler_falling[datcor::d0] = 0.0;
+  for (int code = 0; code < 64; ++code) {
+    p.monitor_rising[code] = rising;
+    p.monitor_falling[code] = falling;
+  }
+  return p;
+}
+
+struct Agreement {
+  int periods = 0, same = 0, ones = 0, changes = 0;
+};
+
+Agreement monitor_against_d0(const datcor::Params& p) {
+  auto [codes, lane] = held_lane(1.0, true, 0.37, p);
+  codes->held.mon_code = 20;
+  lane->run_bits(3000);
+  Agreement result;
+  int last = lane->decisions()[datcor::mon];
+  for (int period = 0; period < 2000; ++period) {
+    lane->run_bits(2);
+    const auto& decided = lane->decisions();
+    ++result.periods;
+    result.same += decided[datcor::mon] == decided[datcor::d0];
+    result.ones += decided[datcor::mon];
+    result.changes += decided[datcor::mon] != last;
+    last = decided[datcor::mon];
+  }
+  return result;
+}
+
+}  // namespace
+
+TEST_CASE("the monitor decides against the threshold of its last decision", "[model][lane]") {
+  // no memory: the monitor follows D0 on every period
+  const auto plain = monitor_against_d0(monitor_memory(0.0, 0.0));
+  CHECK(plain.same == plain.periods);
+  CHECK(plain.changes > 500);
+
+  // memory within the eye (20 mV each way): still every period
+  const auto inside = monitor_against_d0(monitor_memory(0.02, -0.02));
+  CHECK(inside.same == inside.periods);
+
+  // a rising threshold above the eye holds a 0 for ever, since the lane
+  // starts at 0 and the falling one is never used
+  const auto held_low = monitor_against_d0(monitor_memory(1.0, 0.0));
+  CHECK(held_low.ones == 0);
+  CHECK(held_low.changes == 0);
+
+  // a falling threshold below the eye holds the first 1 for ever
+  const auto held_high = monitor_against_d0(monitor_memory(0.0, -1.0));
+  CHECK(held_high.ones == held_high.periods);
+  CHECK(held_high.changes == 0);
 }
 
 TEST_CASE("trace records the states up to lock", "[model][logic]") {

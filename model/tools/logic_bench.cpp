@@ -815,7 +815,7 @@ void margin_while_counting(Case& c, const datcor::Params& params) {
 // The monitor's own offset moves the open region by offset / step codes,
 // down for a positive offset and up for a negative one.
 void margin_offset(Case& c, const datcor::Params& params) {
-  const double step = params.monitor_threshold[33] - params.monitor_threshold[32];
+  const double step = params.monitor_mean(33) - params.monitor_mean(32);
   const double offset = 4 * step;
   ScanResult plain, raised, lowered;
   auto lane = locked_lane(c, params, scale_in_band(params, 10, 0.5));
