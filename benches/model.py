@@ -96,6 +96,7 @@ RING_SESSION_POINTS = 9
 # monitor and a straight line between them give its 64 thresholds. All 64
 # through the monitor cost about ten CPU minutes a corner.
 MONITOR_CODES = [0, 16, 32, 48, 63]
+SAMPLER_NAMES = ("d0", "e0", "d1", "e1")
 
 # ----------------------------------------------------------------------------
 # Lane stage
@@ -586,8 +587,14 @@ def ramp_value(points, t):
 def threshold_from_ramp(levels, decisions, rising):
     # Midpoint between the last decision of the old sign and the first of the
     # new one; every later decision must agree.
+    if len(levels) != len(decisions) or len(levels) < 2:
+        raise BenchError("a ramp needs one decision a level and at least two levels")
+    steps = [after - before for before, after in zip(levels, levels[1:])]
+    moving = all(step > 0 for step in steps) if rising else all(step < 0 for step in steps)
+    if not moving:
+        raise BenchError(f"a {'rising' if rising else 'falling'} ramp's levels do not move that way")
     target = 1 if rising else 0
-    if not decisions or decisions[0] == target:
+    if decisions[0] == target:
         raise BenchError("a ramp starts past the sampler's threshold")
     for index in range(len(decisions)):
         if all(decision == target for decision in decisions[index:]) and index > 0:
@@ -609,7 +616,7 @@ def samplers(corner, runner, stage):
     folder = runner.ngspice("samplers.spice", corner.folder_for("samplers"), setup)
     wave = Wave(folder / "samplers_wave")
 
-    offsets = {}
+    rising_v, falling_v = {}, {}
     clocks = {"d0": ("v(ck0)", "v(d0)"), "e0": ("v(ck90)", "v(e0)"), "d1": ("v(ck180)", "v(d1)"),
               "e1": ("v(ck270)", "v(e1)")}
     for name, (clock, output) in clocks.items():
@@ -618,17 +625,13 @@ def samplers(corner, runner, stage):
         down = [t for t in rises if t > up_end]
         if len(up) < OFFSET_CYCLES - 2 or len(down) < OFFSET_CYCLES - 2:
             raise BenchError(f"clock {clock} has too few edges in the offset ramps")
-        thresholds = []
+        found = []
         for edges_in_ramp, rising in ((up, True), (down, False)):
             levels = [ramp_value(points, t) for t in edges_in_ramp]
             decisions = [1 if wave.at(wave.column(output), t + DECIDE_AFTER_S) > half else 0
                          for t in edges_in_ramp]
-            thresholds.append(threshold_from_ramp(levels, decisions, rising))
-        offsets[name] = sum(thresholds) / 2
-
-    # The monitor thresholds are taken through the monitor itself, so they
-    # hold its offset already.
-    offsets["mon"] = 0.0
+            found.append(threshold_from_ramp(levels, decisions, rising))
+        rising_v[name], falling_v[name] = found
 
     # aperture on d0: sign of each edge's sample against its position
     ck0 = wave.crossings(wave.column("v(ck0)"), half, True, edges[0][1] - 0.7e-9, stop)
@@ -646,7 +649,7 @@ def samplers(corner, runner, stage):
     if max(early) > min(late):
         raise BenchError("the aperture sweep gives no single sampling instant")
     aperture = (max(early) + min(late)) / 2
-    return {"offset_v": offsets, "aperture_s": aperture}
+    return {"rising_v": rising_v, "falling_v": falling_v, "aperture_s": aperture}
 
 
 # ----------------------------------------------------------------------------
@@ -870,13 +873,19 @@ def ring_clocks(result):
 
 
 def monitor_job(job, corner, codes, name, quick):
+    # Each code gives its rising and falling thresholds. The full sweep takes
+    # the falling ones only at MONITOR_CODES.
     import monitor_runs
 
     def run():
         job.runner.runs += 1
         try:
-            search = monitor_runs.quick_thresholds if quick else monitor_runs.thresholds
-            return list(search(corner.folder_for(name), corner.header, corner.netlist, corner.vdd, codes))
+            folder = corner.folder_for(name)
+            if quick:
+                return list(monitor_runs.quick_both(folder, corner.header, corner.netlist, corner.vdd, codes))
+            records = monitor_runs.sweep(folder, corner.header, corner.netlist, corner.vdd, codes,
+                                         [code for code in MONITOR_CODES if code in codes])
+            return [(record.rising, record.falling) for record in records]
         except monitor_runs.MonitorError as error:
             return error
 
@@ -896,29 +905,66 @@ def finite_values(values, count):
         all(isinstance(v, (int, float)) and math.isfinite(v) for v in values)
 
 
+def split_pairs(pairs, count):
+    # (rising, falling) pairs into two lists, each value finite
+    if not isinstance(pairs, list) or len(pairs) != count or \
+            not all(isinstance(pair, (tuple, list)) and len(pair) == 2 for pair in pairs):
+        raise BenchError("the monitor runs did not give a rising and a falling threshold for every code")
+    rising = [pair[0] for pair in pairs]
+    falling = [pair[1] for pair in pairs]
+    if not finite_values(rising, count):
+        raise BenchError("the monitor runs did not give a rising threshold for every code")
+    return rising, falling
+
+
 def monitor_thresholds(pool, corner, futures):
-    # A code that finds no threshold falls back on the full sweep of all 64
-    # codes.
-    values = []
+    # Rising and falling thresholds of all 64 codes, read along the ladder
+    # from MONITOR_CODES. A code that finds no threshold falls back on the
+    # full sweep, whose falling thresholds follow the rising ones with the
+    # memory read along the ladder.
+    pairs = []
     failure = None
     for future in futures:
         found = pool.result(future)
         if isinstance(found, Exception):
             failure = failure or found
         else:
-            values += found
+            pairs += found
     if failure is None:
-        if not finite_values(values, len(MONITOR_CODES)):
-            raise BenchError("the monitor runs did not give a threshold for every code")
-        return ladder_thresholds(MONITOR_CODES, values)
+        rising, falling = split_pairs(pairs, len(MONITOR_CODES))
+        if not finite_values(falling, len(MONITOR_CODES)):
+            raise BenchError("the monitor runs did not give a falling threshold for every code")
+        measured = {code: pair for code, pair in zip(MONITOR_CODES, zip(rising, falling))}
+        return ladder_thresholds(MONITOR_CODES, rising), ladder_thresholds(MONITOR_CODES, falling), measured
 
     progress("monitor thresholds", f"{failure}; sweeping all 64 codes")
-    values = pool.result(pool.submit(monitor_job, corner, list(range(64)), "monitor", False))
-    if isinstance(values, Exception):
-        raise BenchError(f"monitor sweep: {values}")
-    if not finite_values(values, 64):
-        raise BenchError("the monitor runs did not give a threshold for every code")
-    return values
+    found = pool.result(pool.submit(monitor_job, corner, list(range(64)), "monitor", False))
+    if isinstance(found, Exception):
+        raise BenchError(f"monitor sweep: {found}")
+    rising, falling = split_pairs(found, 64)
+    memory = [rising[code] - falling[code] for code in MONITOR_CODES]
+    if not finite_values(memory, len(MONITOR_CODES)):
+        raise BenchError("the monitor sweep did not give a falling threshold at every measured code")
+    memory = ladder_thresholds(MONITOR_CODES, memory)
+    measured = {code: (rising[code], falling[code]) for code in MONITOR_CODES}
+    return rising, [value - step for value, step in zip(rising, memory)], measured
+
+
+def worst_memory(sampler):
+    # largest rising minus falling threshold of the four samplers
+    return max(sampler["rising_v"][name] - sampler["falling_v"][name] for name in SAMPLER_NAMES)
+
+
+def threshold_figures(sampler, monitor):
+    # both thresholds of every sampler and of each measured monitor code, mV
+    figures = {}
+    for name in SAMPLER_NAMES:
+        figures[f"sampler_{name}_rising_mv"] = sampler["rising_v"][name] * 1e3
+        figures[f"sampler_{name}_falling_mv"] = sampler["falling_v"][name] * 1e3
+    for code, (rising, falling) in sorted(monitor.items()):
+        figures[f"monitor_code{code}_rising_mv"] = rising * 1e3
+        figures[f"monitor_code{code}_falling_mv"] = falling * 1e3
+    return figures
 
 
 def ladder_thresholds(codes, values):
@@ -1004,7 +1050,7 @@ def block_runs(corner, pool):
 
     pulse, plate_peak, preamp, stage_figures, summer_step, sampler = pool.result(front_end)
     latency = pool.result(detector)
-    monitor = monitor_thresholds(pool, corner, monitor_futures)
+    monitor_rising, monitor_falling, monitor_measured = monitor_thresholds(pool, corner, monitor_futures)
     ring, nearest, check_error = ring_tables(pool, points, ring_futures)
     clocks = ring_clocks(pool.result(pool.submit(ring_clock_job, corner, nearest)))
 
@@ -1022,7 +1068,7 @@ def block_runs(corner, pool):
         "summer": {"hys_gain": stage_figures["hys_gain"], "lin_gain": stage_figures["lin_gain"],
                    "step": wave_record(summer_step)},
         "samplers": sampler,
-        "monitor": {"threshold_v": monitor},
+        "monitor": {"rising_v": monitor_rising, "falling_v": monitor_falling},
         "clocks": clocks,
         "ring": ring,
         "bbpd": {"latency_e0_s": latency["e0_s"], "latency_e1_s": latency["e1_s"]},
@@ -1042,7 +1088,9 @@ def block_runs(corner, pool):
         "hysteresis_swing_mv": (stage_figures["high_v"] - stage_figures["low_v"]) * 1e3,
         "summer_hys_gain": stage_figures["hys_gain"],
         "summer_lin_gain": stage_figures["lin_gain"],
-        "sampler_offset_max_mv": max(abs(sampler["offset_v"][name]) for name in ("d0", "e0", "d1", "e1")) * 1e3,
+        "sampler_offset_max_mv": max(abs(sampler["rising_v"][name] + sampler["falling_v"][name]) / 2
+                                     for name in SAMPLER_NAMES) * 1e3,
+        "sampler_memory_max_mv": worst_memory(sampler) * 1e3,
         "sampler_aperture_ps": sampler["aperture_s"] * 1e12,
         "bbpd_latency_e0_ps": latency["e0_s"] * 1e12,
         "bbpd_latency_e1_ps": latency["e1_s"] * 1e12,
@@ -1050,6 +1098,7 @@ def block_runs(corner, pool):
         "ring_up_pct": (ring["up_ratio"] - 1) * 100,
         "ring_dn_pct": (ring["dn_ratio"] - 1) * 100,
     })
+    figures.update(threshold_figures(sampler, monitor_measured))
     return params, path, figures
 
 
@@ -1443,6 +1492,9 @@ class FakePool:
     def __init__(self, entries):
         self.entries = entries
 
+    def result(self, future):
+        return future
+
 
 def self_test():
     failures = []
@@ -1582,9 +1634,74 @@ def self_test():
             except BenchError as error:
                 if "v(dn)" in names:
                     failures.append(f"the detector wave fails: {error}")
+    failures += threshold_self_test()
     for failure in failures:
         print(f"model self-test: {failure}")
     return not failures
+
+
+def threshold_self_test():
+    failures = []
+
+    # a sampler with 7 mV of memory about +1 mV turns over at +4.5 mV going
+    # up and at -2.5 mV going down
+    up = [level * 1e-3 for level in range(-10, 11)]
+    down = list(reversed(up))
+    rising = threshold_from_ramp(up, [int(level > 0.0045) for level in up], True)
+    falling = threshold_from_ramp(down, [int(level > -0.0025) for level in down], False)
+    if abs(rising - 0.0045) > 1e-12 or abs(falling + 0.0025) > 1e-12:
+        failures.append(f"threshold_from_ramp reads {rising * 1e3:.2f} and {falling * 1e3:.2f} mV "
+                        f"for +4.5 and -2.5 mV")
+
+    # a swapped ramp, one that never or always turns, and a short record
+    for levels, decisions, direction, text in (
+            (down, [int(level > 0.0045) for level in down], True, "a falling ramp read as rising"),
+            (up, [int(level > -0.0025) for level in up], False, "a rising ramp read as falling"),
+            (up, [0] * len(up), True, "a ramp that never turns"),
+            (up, [1] * len(up), True, "a ramp that starts past the threshold"),
+            (up, [int(level > 0.0045) for level in up][:-1], True, "one decision short"),
+            ([0.001], [0], True, "a single level")):
+        try:
+            threshold_from_ramp(levels, decisions, direction)
+            failures.append(f"threshold_from_ramp passes {text}")
+        except BenchError:
+            pass
+
+    # the worst memory whichever sampler holds it
+    for first, second in ((0.004, 0.009), (0.009, 0.004)):
+        sampler = {"rising_v": {"d0": first, "e0": 0.001, "d1": second, "e1": 0.0},
+                   "falling_v": {"d0": 0.0, "e0": -0.002, "d1": 0.0, "e1": -0.001}}
+        if abs(worst_memory(sampler) - 0.009) > 1e-12:
+            failures.append(f"worst_memory reads {worst_memory(sampler)} for 9 mV")
+    figures = threshold_figures({"rising_v": {"d0": 0.004, "e0": 0.001, "d1": 0.002, "e1": 0.0},
+                                 "falling_v": {"d0": -0.003, "e0": -0.002, "d1": 0.0, "e1": -0.001}},
+                                {16: (-0.11, -0.13)})
+    if abs(figures["sampler_d0_falling_mv"] + 3) > 1e-9 or abs(figures["monitor_code16_rising_mv"] + 110) > 1e-9:
+        failures.append("threshold_figures misplaces a threshold")
+
+    # monitor pairs read along the ladder, each way its own
+    pairs = [[(-0.22 + 0.11 * index, -0.24 + 0.11 * index)] for index in range(len(MONITOR_CODES))]
+    rising, falling, measured = monitor_thresholds(FakePool([]), None, pairs)
+    if abs(rising[32] - 0.0) > 1e-12 or abs(falling[32] + 0.02) > 1e-12 or len(falling) != 64:
+        failures.append(f"monitor_thresholds reads {rising[32]} and {falling[32]} at code 32")
+    if abs(rising[8] - (-0.165)) > 1e-12 or measured[63] != pairs[-1][0]:
+        failures.append("monitor_thresholds does not read between its codes")
+    for broken, text in (([(0.1,)], "a pair missing its falling threshold"),
+                         ([(0.1, 0.09)] * 2, "too few codes"),
+                         ([(math.nan, 0.0)], "a rising threshold that is not finite")):
+        try:
+            split_pairs(broken, len(broken) if text != "too few codes" else 5)
+            failures.append(f"split_pairs passes {text}")
+        except BenchError:
+            pass
+    broken = [list(pair) for pair in pairs]
+    broken[2] = [(0.0, None)]
+    try:
+        monitor_thresholds(FakePool([]), None, broken)
+        failures.append("monitor_thresholds passes a code with no falling threshold")
+    except BenchError:
+        pass
+    return failures
 
 
 def main():

@@ -12,7 +12,7 @@ from bench_env import BenchError, environment  # noqa: E402
 
 CODES = list(range(64))
 MID_CODE = 32
-HYSTERESIS_CODES = [0, 32, 63]
+HYSTERESIS_CODES = [0, 16, 32, 48, 63]
 
 
 def main():

@@ -5,6 +5,7 @@
 import math
 import pathlib
 import subprocess
+import tempfile
 
 # Blocks that the decks instantiate, so a bench that calls thresholds() must
 # list them all in its cell and find them in its netlist.
@@ -569,6 +570,32 @@ def quick_thresholds(folder, header, netlist, vdd, codes):
         bench.close()
 
 
+def quick_both(folder, header, netlist, vdd, codes):
+    """(rising, falling) monitor thresholds at the summer output for each code.
+
+    The rising threshold comes from quick_search. The falling one is searched
+    below it in the same session, each test following a clear high decision.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = list(codes)
+    if not codes:
+        raise MonitorError("no mon_code given")
+    for code in codes:
+        if not isinstance(code, int) or not 0 <= code <= 63:
+            raise MonitorError(f"mon_code {code!r} is not an integer from 0 to 63")
+    bench = Bench(folder, pathlib.Path(header), pathlib.Path(netlist), float(vdd))
+    try:
+        found = []
+        for code in codes:
+            rising, rising_input, gain = quick_search(bench, code)
+            falling, _ = falling_search(bench, code, rising_input, gain)
+            found.append((rising, falling))
+        return found
+    finally:
+        bench.close()
+
+
 def thresholds(folder, header, netlist, vdd, codes):
     """Monitor threshold at the summer output (volts, differential) for each code.
 
@@ -583,22 +610,25 @@ def thresholds(folder, header, netlist, vdd, codes):
 # ----------------------------------------------------------------------------
 class KnownSwitch:
     """Stands in for Bench: the summer has a fixed gain and offset, and the
-    monitor decides high above a known output threshold, toggling in a band."""
+    monitor decides high above a known output threshold, toggling in a band.
+    After a high preset the threshold lies memory lower."""
 
-    def __init__(self, gain, threshold, band=0.0, inverted=False):
+    def __init__(self, gain, threshold, band=0.0, inverted=False, memory=0.0):
         self.gain, self.threshold, self.band, self.inverted = gain, threshold, band, inverted
+        self.memory = memory
         self.runs = 0
 
     def run(self, code, plan):
         self.runs += 1
         results = {"rising": [], "falling": []}
-        for index, level in enumerate(plan.rising):
-            output = self.gain * level + 0.004
-            if abs(output - self.threshold) < self.band / 2:
-                state = index % 2
-            else:
-                state = int(output > self.threshold)
-            results["rising"].append((level, output, 1 - state if self.inverted else state))
+        for kind, threshold in (("rising", self.threshold), ("falling", self.threshold - self.memory)):
+            for index, level in enumerate(getattr(plan, kind)):
+                output = self.gain * level + 0.004
+                if abs(output - threshold) < self.band / 2:
+                    state = index % 2
+                else:
+                    state = int(output > threshold)
+                results[kind].append((level, output, 1 - state if self.inverted else state))
         return results
 
 
@@ -617,6 +647,50 @@ def self_test():
         failures.append("decisions of the wrong sign gave a threshold")
     except MonitorError:
         pass
+
+    # falling thresholds 20 and 34 mV below the rising ones, within a search
+    # step (40 mV over 12 steps at the output)
+    for gain, threshold, memory in ((2.0, 0.123, 0.020), (1.5, -0.1, 0.034), (4.0, 0.2, 0.005)):
+        switch = KnownSwitch(gain, threshold, memory=memory)
+        code = int(round(threshold / 0.0071 + 31.5))
+        rising, rising_input, found_gain = quick_search(switch, code)
+        falling, _ = falling_search(switch, code, rising_input, found_gain)
+        if abs(falling - (threshold - memory)) > FALLING_SPAN_V / (FALLING_TESTS - 1):
+            failures.append(f"memory {memory * 1e3:.0f} mV: falling threshold {falling * 1e3:.2f} mV "
+                            f"for {(threshold - memory) * 1e3:.2f} mV")
+        if abs((rising - falling) - memory) > FALLING_SPAN_V / (FALLING_TESTS - 1):
+            failures.append(f"memory {memory * 1e3:.0f} mV read as {(rising - falling) * 1e3:.2f} mV")
+
+    # a falling search whose decisions have the wrong sign finds nothing
+    switch = KnownSwitch(2.0, 0.05, memory=0.02)
+    _, rising_input, found_gain = quick_search(switch, 38)
+    switch.inverted = True
+    try:
+        falling_search(switch, 38, rising_input, found_gain)
+        failures.append("falling decisions of the wrong sign gave a threshold")
+    except MonitorError:
+        pass
+
+    # a wave file with a missing value or no time column is refused
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "run.txt"
+        path.write_text("time v(clk) v(q)\n0 0 0\n1e-12 1.8\n")
+        try:
+            read_wave(path)
+            failures.append("a wave row with a missing value was read")
+        except MonitorError:
+            pass
+        path.write_text("v(clk) v(q)\n0 0\n1.8 1.8\n")
+        try:
+            read_wave(path)
+            failures.append("a wave with no time column was read")
+        except MonitorError:
+            pass
+        try:
+            read_wave(pathlib.Path(folder) / "none.txt")
+            failures.append("a missing wave file was read")
+        except MonitorError:
+            pass
     for failure in failures:
         print(f"monitor_runs self-test: {failure}")
     return not failures
