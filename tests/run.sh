@@ -31,6 +31,7 @@ stage demux_current_cases python3 tests/test_demux_current.py
 stage ring_runs_cases python3 tests/test_ring_runs.py
 stage model_bench_cases python3 benches/model.py self-test
 stage monitor_runs_cases python3 benches/monitor_runs.py
+stage sampler_bench_cases python3 benches/sampler.py self-test
 stage front_deck_cases python3 tests/test_front_decks.py
 stage flow_reader_cases python3 tests/test_flow_reader.py
 stage lint make lint

@@ -1,0 +1,45 @@
+=============================================================
+Sampler slow to resolve 10 mV after the opposite decision
+=============================================================
+
+Symptom
+  The sampler bench (benches/sampler.py) drives the four samplers and the
+  monitor from the summer's load resistor, behind clock_buffer, and gives
+  each sampler 10 mV after a 100 mV decision of the other sign. With the
+  NAND SR latch at 1 um pfets (the memory mend of the D0 clock-load failure
+  note) the samplers took up to 271.5 ps at ss and 105 C from their clock
+  to both outputs, against 200 ps. At ff and -40 C they took 170.0 ps, and
+  with the NAND latch at 2 um pfets 141.8 ps.
+
+Cause
+  At ss and 105 C the summer's common mode falls to 1.43 V. The StrongARM's
+  deciding nodes split by half the supply 132 ps after the clock, and the
+  NAND latch then took 84 ps to move its first output and 55 ps more to move
+  the second, because the second output only starts once the first has
+  crossed.
+
+Attempts
+  Each attempt was read at ss and 105 C on the sampler bench, and for its
+  memory at ff and -40 C on the model bench's ramps (D0, E0, D1, E1).
+
+  ====  ==================================================  ==========  =====================
+  No.   Change                                              ss, 105 C   memory at ff, -40 C
+  ====  ==================================================  ==========  =====================
+  1     low-threshold input pair, tail 8 to 12 um           267.4 ps    not read
+  2     NAND latch pfets back at 2 um (x precharge 2 um)    223.9 ps    14.1, 9.6, 9.1, 8.6 mV
+  3     1 with a latch whose outputs are pulled up from     179.0 ps    15.1, 24.6, 14.1,
+        their own side and down from the other side                    23.6 mV
+        through an inverter, 2 um pull-ups
+  4     3 with 1 um pull-ups                                see below   7.1, 12.6, 8.1, 11.6 mV
+  ====  ==================================================  ==========  =====================
+
+  Attempt 3 met the time at ss but decided one of its two 10 mV tests wrong
+  in E0 and in E1 at ff and -40 C (134.0 ps on the others), because its
+  memory of 24 mV put the edge samplers' rising threshold above 10 mV.
+
+Source
+  Schematic runs by hand outside CI, through benches/sampler.py with a copy
+  of the deck that also saved D0's inner nodes, on device headers for ss at
+  1.71 V and 105 C and ff at 1.89 V and -40 C written by hand rather than
+  signoff's, and the model bench's sampler deck for the memory as in the D0
+  clock-load failure note.

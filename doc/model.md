@@ -32,7 +32,7 @@ The summer output is computed only where a sampler asks for it.
 
 ## 2. Clocks and samplers
 
-The ring phase is counted in ck0 periods. ck0 rises at whole periods, and ck90, ck180 and ck270 rise at ck90_ui / 2, ck180_ui / 2 and ck270_ui / 2 of a period, so the measured quadrature and duty errors set the sampling instants. A sampler decides 1 when y(t_clock + aperture_s) lies above its offset. The monitor decides against its offset plus threshold_v[mon_code].
+The ring phase is counted in ck0 periods. ck0 rises at whole periods, and ck90, ck180 and ck270 rise at ck90_ui / 2, ck180_ui / 2 and ck270_ui / 2 of a period, so the measured quadrature and duty errors set the sampling instants. The threshold of every sampler and of the monitor moves with its last decision, so each has two thresholds at the summer output. The rising threshold is the one met after a 0 and the falling threshold the one met after a 1. A sampler decides 1 when y(t_clock + aperture_s) lies above the threshold of its last decision, and the monitor does the same with the two thresholds of mon_code. A margin scan therefore opens about half the monitor's memory less on each side than a monitor without it. The scan's margin in volts is read from the mean of the two thresholds at the open codes. The model bench measures each sampler's thresholds on slow ramps of -10 to +10 mV and back, and the monitor's at codes 0, 16, 32, 48 and 63, each test after a clear decision of the other sign, and reads the other codes along the ladder.
 
 ## 3. Ring
 
@@ -142,8 +142,8 @@ The file is one JSON object. Times are in seconds, voltages differential in volt
 | hysteresis | upper_v, lower_v (thresholds at the preamp output), low_v, high_v, step (wave of a flip to high from low_v) |
 | linear | step, wave for a 1 V step at the input |
 | summer | hys_gain, lin_gain, step (wave settling to 1, checked within 5%) |
-| samplers | offset_v with d0, e0, d1, e1 and mon, aperture_s |
-| monitor | threshold_v, 64 values for mon_code 0 to 63 |
+| samplers | rising_v and falling_v, each with d0, e0, d1 and e1, aperture_s |
+| monitor | rising_v and falling_v, 64 values each for mon_code 0 to 63 (a falling threshold more than 5 mV above its rising one, or 100 mV below it, is refused) |
 | clocks | ck90_ui, ck180_ui, ck270_ui (rising edges after ck0's, in order within 2 UI), quadrature_error_ui, duty_pct |
 | ring | bands, fines (strictly increasing), band_steps (codes where fine's weight steps, empty for one segment), freq_hz[band][fine], integ_codes, integ_ratio, up_ratio (above 1), dn_ratio (below 1) |
 | bbpd | latency_e0_s, latency_e1_s, from the ck0 edge that takes the next D0 to the ring, for the e0 and e1 halves |
@@ -158,7 +158,8 @@ tests/cases/model_nominal.json holds nominal tables set by hand for the model's 
 | preamp | limit 0.2 V, offset 3 mV |
 | hysteresis | thresholds +-40 mV, levels +-0.2 V, 60 ps rise |
 | linear, summer | gain 1 with 53 ps, summer 70 ps; hys_gain 1.2, lin_gain 0.5 |
-| samplers | offsets +2, -3, -1.5, +2.5 and +1 mV, aperture 15 ps |
+| samplers | thresholds 3 mV either side of +2, -3, -1.5 and +2.5 mV, aperture 15 ps |
+| monitor | -251 mV + 8 mV a code, rising 10 mV above and falling 10 mV below |
 | clocks | ck90 0.505 UI, ck180 1.0 UI, ck270 1.51 UI |
 | ring | 32 bands from 640 to 900 MHz at fine 100 (about 1.1% apart), fine about 0.07% a code with slight curvature, integ 0.019% a code, up +1.04%, dn -1.02% |
 | bbpd | latency 0.92 ns for the e0 half, 2.253 ns for the e1 half (one ck0 period later) |
