@@ -33,12 +33,17 @@ Cause
 
 Fix
   The sampler's memory itself was cut, so that the same clock load costs
-  less. The SR latch's pfets driven from the StrongARM went from 2 to
-  1 um and the x nodes' precharge pfets from 0.84 to 2 um. The memory
+  less. In the NAND SR latch the pfets driven from the StrongARM went from 2
+  to 1 um and the x nodes' precharge pfets from 0.84 to 2 um. The memory
   then read 7.1 mV for D0 and 5.6, 4.1 and 4.6 mV for E0, D1 and E1. The
   pfets alone gave 11.1, 5.6, 6.1 and 6.6 mV, the precharge alone 14.1,
-  9.6, 9.1 and 8.6 mV. The monitor's clock load is unchanged, so D0 keeps
-  1.5 to 3 mV more memory than the others.
+  9.6, 9.1 and 8.6 mV.
+
+  That sampler was too slow at ss and 105 C, and its latch was then replaced
+  by one that pulls each output up from its own side and down from the other
+  (sampler resolution failure note), with 1 um pull-ups and the 2 um
+  precharge kept. It reads 7.1, 12.6, 8.1 and 11.6 mV. The monitor's clock
+  load on ck0 is unchanged, and D0 now has less memory than E0 and E1.
 
 Source
   Schematic runs by hand outside CI, on the model bench's sampler deck

@@ -6,8 +6,8 @@ Symptom
   The sampler bench (benches/sampler.py) drives the four samplers and the
   monitor from the summer's load resistor, behind clock_buffer, and gives
   each sampler 10 mV after a 100 mV decision of the other sign. With the
-  NAND SR latch at 1 um pfets (the memory mend of the D0 clock-load failure
-  note) the samplers took up to 271.5 ps at ss and 105 C from their clock
+  NAND SR latch at 1 um pfets and 2 um x precharge (the memory mend of the
+  D0 clock-load failure note) the samplers took up to 271.5 ps at ss and 105 C from their clock
   to both outputs, against 200 ps. At ff and -40 C they took 170.0 ps, and
   with the NAND latch at 2 um pfets 141.8 ps.
 
@@ -20,7 +20,7 @@ Cause
 
 Attempts
   Each attempt was read at ss and 105 C on the sampler bench, and for its
-  memory at ff and -40 C on the model bench's ramps (D0, E0, D1, E1).
+  memory (D0, E0, D1, E1) at ff and -40 C on the model bench's ramps.
 
   ====  ==================================================  ==========  =====================
   No.   Change                                              ss, 105 C   memory at ff, -40 C
@@ -30,12 +30,24 @@ Attempts
   3     1 with a latch whose outputs are pulled up from     179.0 ps    15.1, 24.6, 14.1,
         their own side and down from the other side                    23.6 mV
         through an inverter, 2 um pull-ups
-  4     3 with 1 um pull-ups                                see below   7.1, 12.6, 8.1, 11.6 mV
+  4     3 with 1 um pull-ups                                206.5 ps    7.1, 12.6, 8.1, 11.6 mV
+  5     4 with 1.5 um pull-ups and a 16 um tail             186.5 ps    11.1, 26.6, 14.1,
+                                                                        25.6 mV
   ====  ==================================================  ==========  =====================
 
   Attempt 3 met the time at ss but decided one of its two 10 mV tests wrong
-  in E0 and in E1 at ff and -40 C (134.0 ps on the others), because its
-  memory of 24 mV put the edge samplers' rising threshold above 10 mV.
+  in E0 and in E1 at ff and -40 C, because its memory put the edge samplers'
+  rising threshold above 10 mV. Attempt 5 has the same memory and was not
+  run further. In attempt 4 at ss the output q, which carries the
+  demultiplexer, the detector and the wire, rose last, 56 ps after q_b fell.
+  At ff and -40 C attempt 4 took 140.6 ps with no wrong decision.
+
+Fix
+  Attempt 4 is kept. It misses 200 ps at ss and 105 C by a few picoseconds,
+  and the row stays listed as unmet with its figure. Faster pull-ups and a
+  wider tail both raise the edge samplers' memory at ff and -40 C past what
+  10 mV can overcome, so the next step is a StrongARM that splits sooner at
+  ss, or a lighter load on q.
 
 Source
   Schematic runs by hand outside CI, through benches/sampler.py with a copy

@@ -32,7 +32,7 @@ The summer output is computed only where a sampler asks for it.
 
 ## 2. Clocks and samplers
 
-The ring phase is counted in ck0 periods. ck0 rises at whole periods, and ck90, ck180 and ck270 rise at ck90_ui / 2, ck180_ui / 2 and ck270_ui / 2 of a period, so the measured quadrature and duty errors set the sampling instants. The threshold of every sampler and of the monitor moves with its last decision, so each has two thresholds at the summer output. The rising threshold is the one met after a 0 and the falling threshold the one met after a 1. A sampler decides 1 when y(t_clock + aperture_s) lies above the threshold of its last decision, and the monitor does the same with the two thresholds of mon_code. A margin scan therefore opens about half the monitor's memory less on each side than a monitor without it. The scan's margin in volts is read from the mean of the two thresholds at the open codes. The model bench measures each sampler's thresholds on slow ramps of -10 to +10 mV and back, and the monitor's at codes 0, 16, 32, 48 and 63, each test after a clear decision of the other sign, and reads the other codes along the ladder.
+The ring phase is counted in ck0 periods. ck0 rises at whole periods, and ck90, ck180 and ck270 rise at ck90_ui / 2, ck180_ui / 2 and ck270_ui / 2 of a period, so the measured quadrature and duty errors set the sampling instants. The threshold of every sampler and of the monitor moves with its last decision, so each has two thresholds at the summer output. The rising threshold is the one met after a 0 and the falling threshold the one met after a 1. A sampler decides 1 when y(t_clock + aperture_s) lies above the threshold of its last decision, and the monitor does the same with the two thresholds of mon_code. A margin scan therefore opens about half the monitor's memory less on each side than a monitor without it. The scan's margin in volts is read from the mean of the two thresholds at the open codes. The model bench measures each sampler's thresholds on slow ramps of -20 to +20 mV and back in 1 mV steps, and the monitor's at codes 0, 16, 32, 48 and 63, each test after a clear decision of the other sign, and reads the other codes along the ladder.
 
 ## 3. Ring
 
