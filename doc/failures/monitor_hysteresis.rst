@@ -22,10 +22,32 @@ Cause
 Fix
   None in the schematic yet. The bench places a clear low decision before
   every test, so its thresholds are those of a rising input, and it prints
-  the hysteresis at codes 0, 32 and 63. Its presets sit 50 mV from the tests
-  at the summer inputs (about 100 mV at the summer output), because 20 mV
-  did not give a clear decision at ff. With this definition the spans and
-  the monotonic count meet their rows at tt and ss.
+  the hysteresis at codes 0, 16, 32, 48 and 63. Its presets sit 50 mV from
+  the tests at the summer inputs (about 100 mV at the summer output),
+  because 20 mV did not give a clear decision at ff. With this definition
+  the spans and the monotonic count meet their rows at tt and ss.
+
+  The model bench measures both thresholds at the same five codes, each
+  test after a clear decision of the other sign, and the model's monitor
+  decides against the rising or the falling one according to its last
+  decision, so the margin scan carries the memory. In the logic bench, with
+  20 mV of memory in the nominal table, the scan cases still pass.
+
+  The model bench at ff (commit 25b58ae, schematic, the new sampler as D0)
+  read the monitor's rising and falling thresholds at the summer output as
+  the table gives. Its memory there is 42 to 50 mV, more than the 28 to
+  34 mV of the monitor bench's runs at ff above, which had the earlier
+  sampler as D0. The difference has not been looked into.
+
+  ====  ==========  ===========  ========
+  Code  Rising      Falling      Memory
+  ====  ==========  ===========  ========
+  0     -200.8 mV   -250.7 mV    49.9 mV
+  16    -87.3 mV    -131.2 mV    43.9 mV
+  32    20.2 mV     -21.5 mV     41.7 mV
+  48    136.6 mV    87.1 mV      49.5 mV
+  63    246.6 mV    198.4 mV     48.2 mV
+  ====  ==========  ===========  ========
 
 Source
   Schematic figures from the monitor bench (benches/monitor.py and
