@@ -43,14 +43,32 @@ Attempts
   At ff and -40 C attempt 4 took 140.6 ps with no wrong decision.
 
 Fix
-  Attempt 4 is kept. It misses 200 ps at ss and 105 C by a few picoseconds,
-  and the row stays listed as unmet with its figure. Faster pull-ups and a
+  Attempt 4 is kept. Through signoff's own corner headers it misses 200 ps
+  at ss at both temperature ends, most at -40 C, which the attempts above
+  did not read, and the row stays listed as unmet with its figure. Faster pull-ups and a
   wider tail both raise the edge samplers' memory at ff and -40 C past what
   10 mV can overcome, so the next step is a StrongARM that splits sooner at
   ss, or a lighter load on q.
 
+Results
+  The table gives the sampler bench on the kept sampler, run by signoff sim
+  on the schematic at commit 1851516 (ss) and 25b58ae (ff and tt), which
+  hold the same sampler and bench. Each run judges eight 10 mV tests and
+  twelve 100 mV decisions.
+
+  ======  =======  ==============  ===============  =============
+  Corner  Temp     Worst time      Wrong decisions  Common mode
+  ======  =======  ==============  ===============  =============
+  tt      -40 C    177.9 ps        0                1.607 V
+  tt      105 C    165.1 ps        0                1.511 V
+  ss      -40 C    244.4 ps        0                1.525 V
+  ss      105 C    211.2 ps        0                1.435 V
+  ff      -40 C    139.6 ps        0                1.685 V
+  ff      105 C    138.4 ps        0                1.582 V
+  ======  =======  ==============  ===============  =============
+
 Source
-  Schematic runs by hand outside CI, through benches/sampler.py with a copy
+  The attempts are schematic runs by hand outside CI, through benches/sampler.py with a copy
   of the deck that also saved D0's inner nodes, on device headers for ss at
   1.71 V and 105 C and ff at 1.89 V and -40 C written by hand rather than
   signoff's, and the model bench's sampler deck for the memory as in the D0
