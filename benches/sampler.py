@@ -438,6 +438,16 @@ def self_test():
     except BenchError:
         pass
 
+    # the rest run's common mode, and a log without it, twice or out of range
+    if abs(printed_common("ngspice 1 -> print common\ncommon = 1.595100e+00\n", vdd) - 1.5951) > 1e-9:
+        failures.append("printed_common misreads 1.5951 V")
+    for text in ("common = \n", "nothing here\n", "common = 1.5\ncommon = 1.6\n", "common = 0.4\n"):
+        try:
+            printed_common(text, vdd)
+            failures.append(f"printed_common passes {text!r}")
+        except (BenchError, ValueError):
+            pass
+
     # a missing column, a garbled file and a missing file fail
     waves = made_up_waves(vdd, changes, judged, delays, stop)
     del waves["v(e0_b)"]
