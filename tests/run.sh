@@ -32,6 +32,7 @@ stage ring_runs_cases python3 tests/test_ring_runs.py
 stage ring_bench_cases python3 tests/test_ring_bench.py
 stage model_bench_cases python3 benches/model.py self-test
 stage monitor_runs_cases python3 benches/monitor_runs.py
+stage sampler_bench_cases python3 benches/sampler.py self-test
 stage front_deck_cases python3 tests/test_front_decks.py
 stage flow_reader_cases python3 tests/test_flow_reader.py
 stage bbpd_bench_cases python3 tests/test_bbpd_bench.py
