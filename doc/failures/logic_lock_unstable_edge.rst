@@ -28,6 +28,14 @@ Fix
   holds the flag after four exits, and the rule table's lock_unstable patch
   fails it.
 
+  Once the model took each sampler's rising and falling thresholds, the
+  nominal table of the logic bench changed with it, and the case at
+  6000 ppm sets lock unstable after four exits again (at 287 us, logic
+  bench of the merge commit that brought the samplers' thresholds). It is
+  no longer a listed miss, so the bench fails if it stops again. The case
+  sits at the edge of the lock range, and a change of the nominal table can
+  move it either way.
+
 Source
   build/logic_bench/logic_bench --only lock_unstable_far_end on the merged
   logic, with the far end at 4000 to 8000 ppm in a temporary variant of the

@@ -1437,10 +1437,8 @@ int main(int argc, char** argv) {
         {"checker_run_length", [&](Case& c) { checker_runs(c, params); }},
     };
 
-    // Known misses still run and print, and are counted apart. Since the
-    // pipelining, a far end 6000 ppm fast ends in the phase time-out after
-    // two exits instead of setting lock unstable.
-    const std::set<std::string> listed_misses{"lock_unstable_far_end"};
+    // Known misses still run and print, and are counted apart.
+    const std::set<std::string> listed_misses{};
 
     int run = 0;
     int failed = 0;

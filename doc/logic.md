@@ -141,7 +141,7 @@ The reset test releases rst_n between clock edges, with word_clk 0.7% off ref_cl
 
 The enable check (tb/check_enable_flops.py) synthesises the logic with Yosys, flattens it and fails unless pd_en, lock and rx_valid are driven straight from a flop output and word_run and integ_en reach the D inputs of the level synchroniser straight from flop outputs. The logic bench cannot see a glitch on these nets, because the model has no gate delays.
 
-The logic bench's cases are listed below. Every case starts from reset, away from its answer, and a failing case is printed and counted. The bench holds one listed miss, lock_unstable_far_end: since the pipelining, a far end 6000 ppm fast ends in the phase time-out after two exits from locked instead of setting lock unstable. The bench still runs and prints that case, but counts it in listed_misses instead of failures, and the case at 5500 ppm passes.
+The logic bench's cases are listed below. Every case starts from reset, away from its answer, and a failing case is printed and counted. The bench prints listed_misses, the cases that are known to fail and are counted apart from failures, and holds none today. lock_unstable_far_end was one from the pipelining until the model took each sampler's rising and falling thresholds: with the old nominal table a far end 6000 ppm fast ended in the phase time-out after two exits from locked, and with the new one it sets lock unstable after four exits (logic failure note on the lock-unstable edge).
 
 | Case | What it shows |
 |---|---|
@@ -166,7 +166,7 @@ The logic bench's cases are listed below. Every case starts from reset, away fro
 | bands_lost_after_lock | after lock the ring halves, outside every band. The re-acquisition's first frequency time-out, within 90 us of the loss, is flagged with the codes at 31 and 255 and held |
 | far_end_off_after_lock | after lock the far end moves 2% fast. Votes arrive (VOTES at least 64) and never balance, so the re-acquisition's first phase time-out is flagged and held |
 | band_entry_on_window_end | a restart from locked enters band on each cycle from 3 before to 3 after the end of the running 1024-cycle window. Band never takes that window's count, and 12 us later the frequency state runs on the locked band |
-| lock_unstable_5500ppm, lock_unstable_far_end | a far end 5500 or 6000 ppm fast locks, rails integ and leaves again and again. Lock unstable rises within 1.5 ms after at least 4 exits with no time-out, a write of 1 clears it, and a restart clears it once it has risen again. The 6000 ppm case is the listed miss |
+| lock_unstable_5500ppm, lock_unstable_far_end | a far end 5500 or 6000 ppm fast locks, rails integ and leaves again and again. Lock unstable rises within 1.5 ms after at least 4 exits with no time-out, a write of 1 clears it, and a restart clears it once it has risen again. The 6000 ppm case sits at the edge of the lock range |
 | errors_read_while_counting | ERRORS read every 0.2 us while 16 flipped bits arrive never goes down and ends at the exact count |
 | margin_read_while_counting | every code's count reads the same each time during a scan, with counts above 0 at both ends and just outside the open region |
 | margin_sampler_offset | a monitor offset of plus and minus 4 DAC steps moves both edges of the open region by 4 codes the opposite way |
