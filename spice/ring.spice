@@ -165,16 +165,25 @@ Xisw5    ctlp   integ5 isw5   vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 n
 
 * proportional segments of 51 units, 1% each
 * The dn segment conducts while dn is low, so asserting dn removes 1%. Each
-* segment is steered between ctlp and a dump to vdd, never switched off: a
+* segment is steered between ctlp and a dump diode, never switched off: a
 * sink that only opens and closes discharges its drain while open and takes
 * the same charge back from ctlp at the next closing, so pulses of a few ns
 * moved the frequency by almost nothing.
 Xup      usw    fb     vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=51  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xusw     ctlp   up     usw    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xusd     vdd    upb    usw    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xusd     udmp   upb    usw    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdn      dsw    fb     vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 m=51  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdsw     ctlp   dnb    dsw    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdsd     vdd    dn     dsw    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdsd     ddmp   dn     dsw    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* dump diodes, one ctlp diode unit each
+* Both switches work as followers, so their drain voltage sets the sink's
+* drain level through DIBL. A dump drain at vdd left that node 33 mV above
+* its level on ctlp (ff, -40 C), and the sink then drew less from ctlp while
+* it discharged after each dn pulse. A diode holds the dump drain 0.07 to
+* 0.25 V above ctlp instead of 0.49 V.
+Xudmp    udmp   udmp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  W=1     L=0.35 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xddmp    ddmp   ddmp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  W=1     L=0.35 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * up and dn inverters
 Xuinvn   upb    up     vss    vss  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 nf=1       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
