@@ -465,8 +465,12 @@ exists.
      - high
      - The start is placed 0.15 UI from the transistor eye centre of the
        check run, on the drift side.
-     - Lane rows on the start offset, the net votes and the model's centre
-       error (*later*, lane phase start).
+     - lane_start_offset (at least 0.12 UI at bit 2), lane_pull_in_votes
+       (at least 8 net votes toward the centre) and lane_centre_error
+       (within 0.1 UI) (*present*). A short pilot run corrects for the
+       detector's flops, which leave the operating point with up asserted.
+       A copy with the detector's outputs held, run once at ss, failed
+       lane_phase_error and lane_pull_in_votes.
    * - V9
      - The ring bench read band steps at 0 to 1 and 16 to 17 only. The step
        from 23 to 24 is 4.35 to 5.04%, and the fine step at band 24 0.1004%
@@ -506,7 +510,12 @@ exists.
      - Both thresholds are printed and a row holds 10 mV resolving within
        200 ps after the opposite decision. The model's monitor decides
        against its rising or falling threshold.
-     - Sampler rows at every corner (*later*, sampler thresholds).
+     - The sampler bench's rows sampler_resolution, sampler_wrong_decisions
+       and sampler_weak_tests at every corner at -40 and 105 C, and the
+       model bench's printed rising and falling thresholds (*present*).
+       sampler_resolution misses at ss after five recorded attempts and is
+       pending. D0's larger memory came from the monitor's clock load on
+       ck0 acting through the sampler's latch, which a new latch mended.
    * - V13
      - The model's stage decks drive through 50 ohm against sources of about
        390 ohm and 1.2 kohm, and the core bench uses an ideal bias and a
