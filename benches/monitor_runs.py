@@ -377,14 +377,19 @@ def next_window(code, window, outcome, tests, tolerance):
     """
     lo, hi = window
     width = hi - lo
+
+    # The next window overlaps the last one by a quarter of its width. A switch
+    # within microvolts of a shared edge decided low as the last test of one
+    # staircase and high as the first of the next, so windows that met at that
+    # edge moved back and forth over it (code 48 at ss).
     if outcome == "above":
         if hi >= SEARCH_LIMIT_V:
             raise MonitorError(f"code {code}: no switch up to {hi:.3f} V at the summer inputs")
-        return (hi, min(hi + 2 * width, SEARCH_LIMIT_V)), None
+        return (hi - width / 4, min(hi + 2 * width, SEARCH_LIMIT_V)), None
     if outcome == "below":
         if lo <= -SEARCH_LIMIT_V:
             raise MonitorError(f"code {code}: no switch down to {lo:.3f} V at the summer inputs")
-        return (max(lo - 2 * width, -SEARCH_LIMIT_V), lo), None
+        return (max(lo - 2 * width, -SEARCH_LIMIT_V), lo + width / 4), None
     if outcome == "low end":
         return (lo - width / 2, hi), None
     if outcome == "high end":
@@ -647,6 +652,14 @@ def self_test():
         failures.append("decisions of the wrong sign gave a threshold")
     except MonitorError:
         pass
+
+    # a window with every test low or high moves on past its edge, and keeps
+    # that edge inside, where a switch lying on it shows as a switch
+    for outcome, edge, beyond in (("above", 0.03, 1.0), ("below", 0.02, -1.0)):
+        (lo, hi), point = next_window(40, (0.02, 0.03), outcome, [], RESOLUTION_V)
+        if point is not None or not lo < edge < hi or (hi - 0.03 if beyond > 0 else 0.02 - lo) < 0.015:
+            failures.append(f"after all tests {outcome} the window {lo:.4f} to {hi:.4f} V "
+                            f"does not move on past {edge} V and keep it inside")
 
     # falling thresholds 20 and 34 mV below the rising ones, within a search
     # step (40 mV over 12 steps at the output)
