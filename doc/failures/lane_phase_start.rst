@@ -94,7 +94,12 @@ Other corners
 
   A run at ff (1.89 V, -40 C) made the same way stopped in its sampler
   block run, before the model, because D0 never turned over on the 10 mV
-  offset ramps. The start rows are therefore not yet shown at ff.
+  offset ramps. With the sampler's new latch and its model bench ramps of
+  20 mV each way, the lane bench at ff (signoff sim at commit abf548f, before the
+  ring's dump diodes) met every start row:
+  0.149 UI at bit 2, 10 votes toward the centre, a centre error of
+  -0.063 UI (model 0.758 UI, check run 0.820 UI), -0.022 UI at the first
+  compared bit and no errors in 127 bits.
 
 Held detector
   A copy of the project at commit 4994df8 with
