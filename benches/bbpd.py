@@ -3,13 +3,12 @@
 # bbpd.py  phase detector votes behind real samplers
 # ============================================================================
 
-import math
 import pathlib
 import random
-import subprocess
 import sys
 
 from bench_env import BenchError, environment
+from wave_file import crossings, read_waves, run_deck, value_at  # noqa: F401
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "bbpd" / "bbpd.spice"
@@ -59,76 +58,7 @@ ENABLE_EDGE = 1.55
 
 
 def ngspice(folder):
-    deck = folder / DECK.name
-    deck.write_text(DECK.read_text())
-    log = folder / "bbpd.log"
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode}; see {log}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "timestep too small" in lowered \
-                or "simulation(s) aborted" in lowered:
-            raise BenchError(f"ngspice: {line.strip()}; see {log}")
-    return read_waves(folder / "waves")
-
-
-def read_waves(path):
-    if not path.exists():
-        raise BenchError(f"{path} was not written")
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    if not names or names[0] != "time":
-        raise BenchError(f"{path} has no header")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(names):
-            raise BenchError(f"{path} line {number} has {len(fields)} fields")
-        for name, field in zip(names, fields):
-            value = float(field)
-            if not math.isfinite(value):
-                raise BenchError(f"{path} line {number} holds {field} in {name}")
-            columns[name].append(value)
-        time = columns["time"]
-        if len(time) > 1 and time[-1] < time[-2]:
-            raise BenchError(f"{path} line {number} goes back in time")
-    if len(columns["time"]) < 100:
-        raise BenchError(f"{path} holds only {len(columns['time'])} points")
-    return columns
-
-
-# ----------------------------------------------------------------------------
-# Waveform reading
-# ----------------------------------------------------------------------------
-def crossings(time, values, level, rising):
-    found = []
-    for index in range(1, len(time)):
-        before, after = values[index - 1], values[index]
-        if (rising and before < level <= after) or (not rising and before > level >= after):
-            share = (level - before) / (after - before)
-            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
-    return found
-
-
-def value_at(time, values, when):
-    low, high = 0, len(time) - 1
-    if not time[low] <= when <= time[high]:
-        raise BenchError(f"{when:.4g} s lies outside the run")
-    while high - low > 1:
-        middle = (low + high) // 2
-        if time[middle] <= when:
-            low = middle
-        else:
-            high = middle
-    span = time[high] - time[low]
-    share = (when - time[low]) / span if span > 0 else 0.0
-    return values[low] + share * (values[high] - values[low])
+    return run_deck(folder, DECK, "bbpd.log")
 
 
 def extremes(time, values, start, stop):

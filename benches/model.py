@@ -154,7 +154,12 @@ class Wave:
             fields = line.split()
             if len(fields) != len(names):
                 raise BenchError(f"{path}: a row holds {len(fields)} fields for {len(names)} names")
-            rows.append([float(field) for field in fields])
+            row = [float(field) for field in fields]
+            if not all(math.isfinite(value) for value in row):
+                raise BenchError(f"{path}: a row holds a value that is not finite ({line.strip()})")
+            if rows and row[0] < rows[-1][0]:
+                raise BenchError(f"{path}: the scale goes back from {rows[-1][0]:.6g} to {row[0]:.6g}")
+            rows.append(row)
         if len(rows) < 2:
             raise BenchError(f"{path} holds fewer than two rows")
         self.columns = {name: [row[index] for row in rows] for index, name in enumerate(names)}

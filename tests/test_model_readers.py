@@ -233,9 +233,7 @@ class VoteCounts(unittest.TestCase):
             with self.assertRaises(BenchError):
                 model.Wave(path)
 
-    # Listed miss: Wave takes "nan" as a number, and a vote read from it is
-    # neither up nor dn, so a diverged lane would lose votes without a fault.
-    @unittest.expectedFailure
+    # a vote read from nan is neither up nor dn
     def test_nan_sample(self):
         with tempfile.TemporaryDirectory() as folder:
             path = write_wave(folder, self.signals([2], [4]))
@@ -247,10 +245,7 @@ class VoteCounts(unittest.TestCase):
             with self.assertRaises(BenchError):
                 model.Wave(path)
 
-    # Listed miss: Wave takes a time scale that runs backwards, as two
-    # analyses written into one file would give, and interpolate then
-    # searches an unsorted scale without notice.
-    @unittest.expectedFailure
+    # two analyses written into one file
     def test_time_backwards(self):
         with tempfile.TemporaryDirectory() as folder:
             path = write_wave(folder, self.signals([2], [4]))

@@ -67,6 +67,21 @@ Results
   ff      105 C    138.4 ps        0                1.582 V
   ======  =======  ==============  ===============  =============
 
+Offset spread
+  The low-threshold input pair of attempt 1, kept in attempt 4, widens the
+  sampler's offset spread. The sizing deck benches/sizing/sampler_offset.spice
+  (30 fixed mismatch seeds at tt, a rising ramp of 0.5 mV a clock, run by hand
+  outside CI) gives the table's figures. No row holds the offset yet, and it
+  stands in signoff/pending against the plan's 10 mV sigma.
+
+  ==========================================  ======  =======
+  Sampler                                     Mean    Sigma
+  ==========================================  ======  =======
+  NAND latch, standard pair (commit a53554a)  5.9 mV  9.1 mV
+  kept latch, low-threshold pair              1.0 mV  12.7 mV
+  kept latch, standard pair                   3.9 mV  9.1 mV
+  ==========================================  ======  =======
+
 Source
   The attempts are schematic runs by hand outside CI, through benches/sampler.py with a copy
   of the deck that also saved D0's inner nodes, on device headers for ss at

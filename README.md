@@ -23,7 +23,7 @@ The figures below come from the schematic, simulated in ngspice with junction ar
 
 ### 2.1 Transistor lane
 
-The lane bench first runs the block runs of the model bench at its corner, lets the logic lock on the model, and hands the band, fine and integ codes that the logic found to the transistor deck. The ring starts 0.15 UI away from the eye centre that the model predicts, on the side from which the free ring drifts away, so only the phase detector can bring it back. The bench compares 127 PRBS7 bits after a 64-bit settling window, at the one bit order of the architecture (D0 first in each pair). The preamp drives the extracted core. The table gives the lane of the CI run at the three corners.
+The lane bench first runs the block runs of the model bench at its corner, lets the logic lock on the model, and hands the band, fine and integ codes that the logic found to the transistor deck. A check run on transistors measures the summer eye's centre and the free ring's frequency at those codes, and the ring starts 0.15 UI from that centre, on the side to which the free ring drifts, so only the phase detector can bring it back. The detector's flops leave the operating point with up asserted for about 3 ns, which pulls the start in by up to 0.055 UI, so a short pilot run of the same deck measures where the start lands and moves the ring's captured state by the difference (lane start failure note). Rows hold the start offset at bit 2 (at least 0.12 UI), the net votes toward the centre over the settling window (at least 8, since each vote moves ck0 by 0.02 UI) and the model's eye centre against the transistor's (within 0.1 UI). A copy with the detector's outputs held, run once at ss, failed lane_phase_error (0.216 UI) and lane_pull_in_votes (0). The bench compares 127 PRBS7 bits after a 64-bit settling window, at the one bit order of the architecture (D0 first in each pair). The preamp drives the extracted core. The table gives the lane of the CI run at the three corners.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ The ring table holds 12 bands by fine codes 0, 128 and 255 and is read along its
 
 ### 2.3 Front end
 
-The preamp's offset loop filters its outputs through 1.1 Mohm onto 0.8 pF and feeds them back, through an aux pair and a correction pair, into the first stage's loads. The hysteresis bench ramps the core's input at 1 mV/ns both ways, at the preamp's output common mode, and reads the stage's flips inside the extracted core. The frontend bench starts the offset loop 30 mV off its answer at the filter, times its pull-in, then ramps the plates and refers the window centre to the hysteresis input, and runs an .ac of the preamp into the core. Mismatch runs take 30 fixed seeds at tt. The table gives both benches of the CI run.
+The preamp's offset loop filters its outputs through 1.1 Mohm onto 0.8 pF and feeds them back, through an aux pair and a correction pair, into the first stage's loads. The hysteresis bench ramps the core's input at 1 mV/ns both ways, at the preamp's output common mode, and reads the stage's flips inside the extracted core. The frontend bench starts the offset loop 30 mV off its answer at the filter, times its pull-in, then ramps the plates and refers the window centre to the hysteresis input, and runs an .ac of the preamp into the core. It also turns the hysteresis tails off for one .ac and reads the linear stage's signed gain and bandwidth from the core's input to lin_p and lin_n, and its gain on to the summer's output, on the extracted core. Mismatch runs take 30 fixed seeds at tt. Both benches also run at -40 and 105 °C with 1.71 and 1.89 V at every corner (the ends), and rows with the suffix _ends hold them there. The table gives both benches of the CI run.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
