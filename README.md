@@ -100,9 +100,9 @@ The block benches hold the ring over die temperature, the monitor's DAC, the pha
 | Monitor span below and above zero, nonmonotonic steps | | 230 mV, 247 mV, 0 | | at least 180 mV each, 0 (ss) |
 | bbpd wrong and lost votes of 18, at -40 and 105 C | 0, 0 | 0, 0 | 0, 0 | 0 |
 | bbpd latency, late margin, at -40 and 105 C | 2.25 ns, 90 ps | 2.31 to 2.32 ns, 90 ps | 2.21 ns, 92 ps | at most two ck0 periods, at least 80 ps |
-| Sampler resolution of 10 mV after a 100 mV opposite decision, worst of -40 and 105 C (wrong decisions) | SAMPLER_TT | SAMPLER_SS | SAMPLER_FF | at most 200 ps (0) |
-| demux setup, hold margin, worst of -40 and 105 C | 137 ps, 79 ps | 47 ps, 108 ps | 181 ps, 62 ps (FFHOLD) | at least 40 ps |
-| demux supply current, worst of five, -40 and 105 C | 0.127 mA | 0.118 mA | DEMUXIFF | at most 0.2 mA |
+| Sampler resolution of 10 mV after a 100 mV opposite decision, worst of -40 and 105 C (wrong decisions) | 178 ps (0) | 244 ps (0) | 140 ps (0) | at most 200 ps (0) |
+| demux setup, hold margin, worst of -40 and 105 C | 137 ps, 79 ps | 47 ps, 108 ps | 181 ps, 62 ps | at least 40 ps |
+| demux supply current, worst of five, -40 and 105 C | 0.127 mA | 0.118 mA | 0.137 mA | at most 0.2 mA |
 | Bias start-up from a supply ramp, -40 and 105 C | 149 to 151 ns | 198 to 204 ns | 104 to 122 ns | at most 500 ns |
 | Bias operating current as a share of its design value, -40 and 105 C | 0.82 | 0.71 | 0.94 | at least 0.5 |
 
@@ -124,7 +124,7 @@ A far end 6000 ppm fast (case lock_unstable_far_end) sits at the edge of the loc
 
 Each of the sequencer's 30 rules has a patch in tests/rules that removes or reverses it, and `tb/rule_table.sh` applies each to a copy of the project and runs the logic bench and the enable check there. In its run at commit cf37ad6 every rule failed at least one case, except the registered enables, which the model cannot see without gate delays and which the enable check caught. doc/logic.md section 7 gives the table.
 
-The stock OpenROAD flow takes the logic to a routed layout on sky130hd (flow/, `make flow`), with ref_clk at 93.75 MHz, word_clk timed at 200 MHz, the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners and a 5% derate early and late, and each corner is timed alone in OpenSTA on the routed netlist. The checker's error count, its run windows, the margin hits, the fine trim and the word-domain clear are pipelined, and the logic bench decides the same as before with its times one word later (doc/logic.md section 8). In the CI run of commit 4023e7b the slow corner's setup and hold slack were 0.063 and 0.275 ns and the fast corner's 0.862 and 0.118 ns, with the derate read back at 5% and no route or antenna violation, so every flow row is met. The flow took 1079 s on two threads and 28.4 CPU minutes there, against the 8 CPU minutes planned, which stands in signoff/pending as flow_runtime.
+The stock OpenROAD flow takes the logic to a routed layout on sky130hd (flow/, `make flow`), with ref_clk at 93.75 MHz, word_clk timed at 200 MHz, the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners and a 5% derate early and late, and each corner is timed alone in OpenSTA on the routed netlist. The checker's error count, its run windows, the margin hits, the fine trim and the word-domain clear are pipelined, and the logic bench decides the same as before with its times one word later (doc/logic.md section 8). In the CI run the slow corner's setup and hold slack were 0.063 and 0.275 ns and the fast corner's 0.862 and 0.118 ns, with the derate read back at 5% and no route or antenna violation, so every flow row is met. The flow took 1606 s on two threads of the loaded machine and 30.2 CPU minutes there, against the 8 CPU minutes planned, which stands in signoff/pending as flow_runtime.
 
 Five planted faults of the lane's configuration, each a patch in tests/faults applied by signoff to a copy of the project, must be caught in every CI run: up and dn swapped at the detector's outputs (bbpd bench, and the model bench's latency run stops on it), the vote sign reversed in the logic (logic bench), band3 and band4 swapped at the ring's pins, which leaves the band table out of order so that the sequencer's search misses some targets (model lock), the linear stage's inputs swapped in the drawn core and its schematic (linear gain row), and the bias block without its start-up device (bias start-up row). One more patch, the detector's outputs held in the lane, is a deliberate test bug run once at ss outside CI and recorded in the lane start failure note, because as a fault it would rerun the lane at every corner. signoff/pending lists every row and part that is still open, with its reason.
 
@@ -136,9 +136,10 @@ layout/dualpath_core.py draws the core with gdstk as one cell of 212.1 by 69.6 u
 |---|---|---|---|---|
 | DRC errors, LVS | 0, match | | | 0, match |
 | Wiring capacitance, extracted | 493 fF | | | |
-| Window at the core's input, extracted | 84.4 mV | 83.7 mV | 82.6 mV | 50 to 110 mV |
+| Window at the core's input, extracted | CORE_W | 50 to 110 mV |
+| Smallest plate-shaped pulse that flips the core, worst of rising and falling, extracted | CORE_P | at most 160 mV |
 
-The extraction gives hys_p and hys_n about 24 fF each against the 5 fF once estimated, so the hysteresis stage's outputs were placed next to the summer.
+The extraction gives hys_p and hys_n about 24 fF each against the 5 fF once estimated, so the hysteresis stage's outputs were placed next to the summer. The pulse search sends a pulse shaped like the preamp's answer to the plate's edge (a 167 ps ramp through the plate's 0.5 UI high-pass and one 2 GHz pole, 448 ps wide at half height) and halves the gap ten times. Its limit is what the specification's 150 mVppd plate pulse gives through a preamp of 10 dB and 2 GHz (184 mV), less the 20 mV offset budget at the preamp's output.
 
 ## 3. Set-up
 
@@ -159,7 +160,7 @@ The project needs these tools on the PATH: ngspice, Verilator, Icarus Verilog, M
 
 CI (`.ci/run`) installs the packages, prints signoff/pending and runs `make test`. The model and lane benches run their block runs in a pool of DATCOR_JOBS ngspice processes (2 under `make test`, 3 by default), because signoff already runs several benches side by side.
 
-The whole CI run of commit 4023e7b in a fresh clone took 65 minutes on 8 cores and 360 CPU minutes (user and system time of the whole run), against the 30 minutes and 200 CPU minutes aimed at, with every configuration as described above. Its new bench, the logic's flow, took 28.4 CPU minutes of it. In the CI run of commit f3bcf86 (66 minutes, 415 CPU minutes), the six lane runs (three corners and the 150 mVppd case at each) cost 36 to 40 CPU minutes each on the loaded machine, of which about 17 are the block runs that the model bench also makes, 4 to 5 the 44-bit check run and 15 to 18 the lane deck with the extracted core, and the three model benches cost 15 to 17 CPU minutes each. On a machine with 2 cores CI would take well over its 120-minute limit. This stands in signoff/pending as ci_time.
+The whole CI run of commit c1a82ff in a fresh clone took CI_WALL minutes on 8 cores and CI_CPU CPU minutes (user and system time of the whole run), against the 30 minutes and 200 CPU minutes aimed at, with every configuration as described above. Runs outside CI shared the machine during its first hour and a half (the monitor, sampler, detector and model benches at one corner each and a sizing deck, about 50 CPU minutes that the CPU figure does not count), so its wall time is long. Its six lane runs (three corners and the 150 mVppd case at each) cost 37 to 43 CPU minutes each, of which about 14 are the lane deck, 4 the check run and 2 the pilot, and its three model benches 17 to 19 CPU minutes each. Against the run of commit 4023e7b (65 minutes, 360 CPU minutes) the ring bench now reads about 140 points a corner instead of 53 (15 to 17 CPU minutes a corner instead of 7), the demultiplexers and samplers run at both temperature ends, and the front-end benches at their four ends. On a machine with 2 cores CI would take well over its 120-minute limit. This stands in signoff/pending as ci_time.
 
 ## 4. Files
 
