@@ -136,8 +136,8 @@ layout/dualpath_core.py draws the core with gdstk as one cell of 212.1 by 69.6 u
 |---|---|---|---|---|
 | DRC errors, LVS | 0, match | | | 0, match |
 | Wiring capacitance, extracted | 493 fF | | | |
-| Window at the core's input, extracted | CORE_W | 50 to 110 mV |
-| Smallest plate-shaped pulse that flips the core, worst of rising and falling, extracted | CORE_P | at most 160 mV |
+| Window at the core's input, extracted | 84.4 mV | 83.7 mV | 82.7 mV | 50 to 110 mV |
+| Smallest plate-shaped pulse that flips the core, worst of rising and falling, extracted | 60.5 mV | 68.1 mV | 55.1 mV | at most 160 mV |
 
 The extraction gives hys_p and hys_n about 24 fF each against the 5 fF once estimated, so the hysteresis stage's outputs were placed next to the summer. The pulse search sends a pulse shaped like the preamp's answer to the plate's edge (a 167 ps ramp through the plate's 0.5 UI high-pass and one 2 GHz pole, 448 ps wide at half height) and halves the gap ten times. Its limit is what the specification's 150 mVppd plate pulse gives through a preamp of 10 dB and 2 GHz (184 mV), less the 20 mV offset budget at the preamp's output.
 
@@ -160,7 +160,7 @@ The project needs these tools on the PATH: ngspice, Verilator, Icarus Verilog, M
 
 CI (`.ci/run`) installs the packages, prints signoff/pending and runs `make test`. The model and lane benches run their block runs in a pool of DATCOR_JOBS ngspice processes (2 under `make test`, 3 by default), because signoff already runs several benches side by side.
 
-The whole CI run of commit c1a82ff in a fresh clone took CI_WALL minutes on 8 cores and CI_CPU CPU minutes (user and system time of the whole run), against the 30 minutes and 200 CPU minutes aimed at, with every configuration as described above. Runs outside CI shared the machine during its first hour and a half (the monitor, sampler, detector and model benches at one corner each and a sizing deck, about 50 CPU minutes that the CPU figure does not count), so its wall time is long. Its six lane runs (three corners and the 150 mVppd case at each) cost 37 to 43 CPU minutes each, of which about 14 are the lane deck, 4 the check run and 2 the pilot, and its three model benches 17 to 19 CPU minutes each. Against the run of commit 4023e7b (65 minutes, 360 CPU minutes) the ring bench now reads about 140 points a corner instead of 53 (15 to 17 CPU minutes a corner instead of 7), the demultiplexers and samplers run at both temperature ends, and the front-end benches at their four ends. On a machine with 2 cores CI would take well over its 120-minute limit. This stands in signoff/pending as ci_time.
+The whole CI run of commit c1a82ff in a fresh clone took 115 minutes on 8 cores and 559 CPU minutes (user and system time of the whole run), against the 30 minutes and 200 CPU minutes aimed at, with every configuration as described above. Runs outside CI shared the machine during its first hour and a half (the monitor, sampler, detector and model benches at one corner each and a sizing deck, about 50 CPU minutes that the CPU figure does not count), so its wall time is long. Its six lane runs (three corners and the 150 mVppd case at each) cost 37 to 43 CPU minutes each, of which about 14 are the lane deck, 4 the check run and 2 the pilot, and its three model benches 17 to 19 CPU minutes each. Against the run of commit 4023e7b (65 minutes, 360 CPU minutes) the ring bench now reads about 140 points a corner instead of 53 (15 to 17 CPU minutes a corner instead of 7), the demultiplexers and samplers run at both temperature ends, and the front-end benches at their four ends. On a machine with 2 cores CI would take well over its 120-minute limit. This stands in signoff/pending as ci_time.
 
 ## 4. Files
 
