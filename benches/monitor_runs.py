@@ -558,8 +558,7 @@ def quick_search(bench, code):
     raise MonitorError(f"code {code}: no settled bracket within {FINE_LIMIT} runs")
 
 
-def quick_thresholds(folder, header, netlist, vdd, codes):
-    """Rising monitor threshold at the summer output for each code, by quick_search."""
+def open_bench(folder, header, netlist, vdd, codes):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     codes = list(codes)
@@ -568,7 +567,12 @@ def quick_thresholds(folder, header, netlist, vdd, codes):
     for code in codes:
         if not isinstance(code, int) or not 0 <= code <= 63:
             raise MonitorError(f"mon_code {code!r} is not an integer from 0 to 63")
-    bench = Bench(folder, pathlib.Path(header), pathlib.Path(netlist), float(vdd))
+    return Bench(folder, pathlib.Path(header), pathlib.Path(netlist), float(vdd)), codes
+
+
+def quick_thresholds(folder, header, netlist, vdd, codes):
+    """Rising monitor threshold at the summer output for each code, by quick_search."""
+    bench, codes = open_bench(folder, header, netlist, vdd, codes)
     try:
         return [quick_search(bench, code)[0] for code in codes]
     finally:
@@ -581,15 +585,7 @@ def quick_both(folder, header, netlist, vdd, codes):
     The rising threshold comes from quick_search. The falling one is searched
     below it in the same session, each test following a clear high decision.
     """
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    codes = list(codes)
-    if not codes:
-        raise MonitorError("no mon_code given")
-    for code in codes:
-        if not isinstance(code, int) or not 0 <= code <= 63:
-            raise MonitorError(f"mon_code {code!r} is not an integer from 0 to 63")
-    bench = Bench(folder, pathlib.Path(header), pathlib.Path(netlist), float(vdd))
+    bench, codes = open_bench(folder, header, netlist, vdd, codes)
     try:
         found = []
         for code in codes:
