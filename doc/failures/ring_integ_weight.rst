@@ -33,16 +33,43 @@ Cause
   the fixed diode moved the frequency 1.5 times less, and the window between
   the two bounds is only 3% wide.
 
+Analysis
+  Integ has six bits and rests at mid-scale, so it reaches 31 steps up and
+  32 down. A reach of 0.6% on each side needs a step of at least
+  0.6% / 31 = 0.01935%, and the step may be at most 0.02%. Both bounds hold
+  only while the step lies in a window 3.3% wide. The step at the lock codes
+  of the CI run of commit c1a82ff (ring bench, schematic) was 0.01997% at tt,
+  0.01935% at ss and 0.02087% at ff, a spread of 7.9% between corners with
+  the diode already switched by band. The spread comes from the lock band
+  moving from 2 at ff to 30 at ss and from the ring's gain at the corner, and
+  no single count per band group puts every corner inside a 3.3% window.
+  Meeting both bounds needs a seventh integ bit or a per-corner trim, which
+  the specification's ports do not have.
+
+Attempts
+  Attempt 1
+    A fixed diode of 143 units. The step was 0.0224% at tt (band 10, fine
+    113) against 0.02%.
+
+  Attempt 2
+    A fixed diode of 163 units. The step was 0.0202% at tt (band 15, fine 127)
+    and 0.0130% at ss (band 30, fine 110), where the reach fell to 0.41%.
+
+  Attempt 3
+    The diode switched by band3 and band4 like the fine diode: 199 units below
+    band 8, 166 up to band 15, 141 up to band 23 and 108 above. Both bounds
+    hold at tt and ss, with the reach at ss right on its bound. At ff the lock
+    sits at band 2 and the step is 0.0209% (0.02087% in the CI run of commit
+    c1a82ff).
+
 Fix
-  The integ and proportional diode is switched by band3 and band4 like the
-  fine diode, with its own counts: 199 units below band 8, 166 up to band 15,
-  141 up to band 23 and 108 above. Both bounds then hold at tt and ss, with
-  the reach at ss right on its bound. At ff the lock sits at band 2 and the
-  step is 0.0209%, so the step bound stays unmet at ff after three attempts.
-  The reach holds at every corner.
+  The switched diode of attempt 3 stands. The reach holds at every corner and
+  the step holds at tt and ss. The step at ff stays unmet, and the row
+  ring_integ_lsb carries out_of_reach with the three attempts above.
 
 Source
-  Schematic figures. The first three rows come from ring bench runs at tt and
-  ss (benches/ring.py under signoff sim). The last two come from ring_runs
-  sessions at the same lock codes with the switched diode (build/clock/t),
-  and the ff row from the ring bench run at ff with that diode, outside CI.
+  Schematic figures. The first three rows of the table come from ring bench
+  runs at tt and ss (benches/ring.py under signoff sim). The next two come
+  from ring_runs sessions at the same lock codes with the switched diode, and
+  the ff row from the ring bench run at ff with that diode, outside CI. The
+  analysis's figures come from the CI run of commit c1a82ff.
