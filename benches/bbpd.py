@@ -7,7 +7,7 @@ import pathlib
 import random
 import sys
 
-from bench_env import BenchError, environment
+from bench_env import BenchError, environment, print_cost
 from wave_file import crossings, read_waves, run_deck, value_at  # noqa: F401
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -297,6 +297,7 @@ def main():
     ]
     for name, value in report:
         print(f"{name} = {value:.6g}")
+    print_cost()
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import pathlib
 import resource
 import sys
 import time
@@ -30,3 +31,45 @@ def progress(stage, text=""):
 def child_cpu_s():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+# ----------------------------------------------------------------------------
+# Cost of a bench run
+# ----------------------------------------------------------------------------
+def process_cost(pid="self", proc="/proc", ticks=None):
+    # utime, stime, cutime and cstime count the process and every child it
+    # has waited for, so a bench must reap its workers before it asks.
+    ticks = ticks or os.sysconf("SC_CLK_TCK")
+    root = pathlib.Path(proc)
+    try:
+        stat = (root / str(pid) / "stat").read_text()
+        uptime = float((root / "uptime").read_text().split()[0])
+        fields = stat[stat.rindex(")") + 2:].split()
+        user, system, child_user, child_system = (int(field) for field in fields[11:15])
+        start = int(fields[19])
+    except (OSError, ValueError, IndexError) as error:
+        raise BenchError(f"no resource usage for process {pid}: {error}") from error
+
+    cpu = (user + system + child_user + child_system) / ticks
+    wall = uptime - start / ticks
+    if wall < 0:
+        raise BenchError(f"process {pid} started after the clock it is read against")
+    return cpu, wall
+
+
+def print_cost(pid="self"):
+    cpu, wall = process_cost(pid)
+    print(f"cpu_total_s = {cpu:.6g}")
+    print(f"wall_total_s = {wall:.6g}")
+
+
+if __name__ == "__main__":
+    # Shell benches call this with their own $$ as their last step.
+    if len(sys.argv) != 3 or sys.argv[1] != "cost":
+        print("usage: bench_env.py cost PID", file=sys.stderr)
+        sys.exit(2)
+    try:
+        print_cost(sys.argv[2])
+    except BenchError as error:
+        print(f"bench_env: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -13,7 +13,7 @@ import re
 import subprocess
 import sys
 
-from bench_env import BenchError, environment
+from bench_env import BenchError, environment, print_cost
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "demux"
@@ -490,6 +490,7 @@ def main():
         report.append((f"current_{stream}_ma", current_ma[stream]))
     for name, value in report:
         print(f"{name} = {value:.6g}")
+    print_cost()
 
 
 if __name__ == "__main__":

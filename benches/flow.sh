@@ -28,3 +28,4 @@ TIMEFORMAT='flow wall %R s, user %U s, system %S s'
 # Figures
 # ----------------------------------------------------------------------------
 python3 "$root/benches/flow_report.py" "$rundir" || fail "the flow's reports could not be read"
+python3 "$root/benches/bench_env.py" cost $$

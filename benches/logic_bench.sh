@@ -55,3 +55,4 @@ for name in failures cases timeout_flagged listed_misses; do
   [ -n "$line" ] || fail "logic_bench printed no $name, see $rundir/logic_bench.log"
   echo "$line"
 done
+python3 "$root/benches/bench_env.py" cost $$

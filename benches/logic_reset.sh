@@ -45,3 +45,4 @@ checked=$(figure outputs_checked)
 
 echo "unknown_outputs = $unknown"
 echo "outputs_checked = $checked"
+python3 "$root/benches/bench_env.py" cost $$

@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import monitor_runs  # noqa: E402
-from bench_env import BenchError, environment  # noqa: E402
+from bench_env import BenchError, environment, print_cost  # noqa: E402
 
 CODES = list(range(64))
 MID_CODE = 32
@@ -44,6 +44,7 @@ def main():
         report.append((f"toggle_band_code{code}_mv", records[code].toggle_band * 1e3))
     for name, value in report:
         print(f"{name} = {value:.6g}")
+    print_cost()
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import ring_runs  # noqa: E402
-from bench_env import BenchError, environment  # noqa: E402
+from bench_env import BenchError, environment, print_cost  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Codes and plan
@@ -463,6 +463,7 @@ def main():
     print(f"ck270_ui = {clocks['ck270_ui']:.5f}")
     print(f"ngspice_runs = {runs.sessions()}")
     print(f"ring_points = {runs.points}")
+    print_cost()
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import sys
 import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from bench_env import BenchError, environment  # noqa: E402
+from bench_env import BenchError, environment, print_cost  # noqa: E402
 from wave_file import crossings, read_waves, run_deck, value_at  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -256,6 +256,7 @@ def main():
     check_inputs(results)
     for name, value in report(results) + [("summer_common_v", common)]:
         print(f"{name} = {value:.6g}")
+    print_cost()
 
 
 # ----------------------------------------------------------------------------
