@@ -1,0 +1,1 @@
+cd spec/hysteresis/tt_sample_2 && stdbuf -oL ngspice -b run.sp
