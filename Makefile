@@ -18,7 +18,7 @@ APT_PACKAGES := cmake g++ make pkg-config libfftw3-dev catch2 nlohmann-json3-dev
 PYTHON_PACKAGES := gdstk==1.0.2
 
 .PHONY: deps build unit lint logic_test logic_reset logic_bench flow blocks ring monitor bbpd demux \
-        model model-nominal nominal-params lane channel channel-fit plots test clean
+        model model-nominal nominal-params lane channel channel-fit plots cost datasheet test clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -101,6 +101,18 @@ gds:
 layout: gds build
 	signoff run signoff/dualpath_core.toml
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Records of a whole signoff run
+# ----------------------------------------------------------------------------
+RUN       ?= $(BUILD)/signoff
+COST_ARGS ?=
+
+cost:
+	python3 benches/run_cost.py $(COST_ARGS) $(RUN)/datcor $(RUN)/dualpath_core
+
+datasheet:
+	python3 benches/datasheet.py --run $(RUN) --runs doc/runs.toml --out doc/datasheet.md
 
 # ----------------------------------------------------------------------------
 # Everything CI runs
