@@ -108,6 +108,7 @@ layout: gds build
 RUN       ?= $(BUILD)/signoff
 COST_ARGS ?=
 
+# a run made before every command bench printed its CPU needs COST_ARGS=--unprinted
 cost:
 	python3 benches/run_cost.py $(COST_ARGS) $(RUN)/datcor $(RUN)/dualpath_core
 

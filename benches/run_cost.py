@@ -10,7 +10,7 @@ import re
 import sys
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^(cpu_total_s|wall_total_s)\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"^(cpu_total_s|wall_total_s)\b\s*=?\s*(.*?)\s*$")
 AT_ENDS = re.compile(r"_(temp|vdd)_[-+0-9.]+")
 SAMPLE = re.compile(r"_sample_\d+$")
 

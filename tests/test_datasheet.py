@@ -160,7 +160,7 @@ class BadInput(unittest.TestCase):
         self.broken(lambda project: (project / "run/datcor/report.json").write_text("{"))
 
     def test_row_without_bench(self):
-        self.broken(lambda project: self.edit(project / "signoff/datcor.limits.toml",
+        self.broken(lambda project: self.edit(project / "signoff/rows.toml",
                                               'name   = "ring_integ_lsb"', 'name   = "ring_other"'))
 
     def test_missing_config(self):

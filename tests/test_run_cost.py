@@ -129,6 +129,10 @@ class BadInput(unittest.TestCase):
         self.broken(lambda root: (root / "spec/ring/ss/command.log").write_text(
             "cpu_total_s = 3.0.1\nwall_total_s = 470\n"))
 
+    def test_cpu_with_unit(self):
+        self.broken(lambda root: (root / "spec/ring/ss/command.log").write_text(
+            "cpu_total_s = 300 s\nwall_total_s = 470\n"))
+
     def test_lone_cpu(self):
         self.broken(lambda root: (root / "spec/model/tt/command.log").write_text("cpu_total_s = 600\n"))
 

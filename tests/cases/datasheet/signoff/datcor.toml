@@ -1,7 +1,7 @@
 # ============================================================================
 # datcor.toml  rows of a small configuration for the datasheet cases
 # ============================================================================
-include = "signoff/datcor.limits.toml"
+include = "signoff/rows.toml"
 
 [[spec]]
 name   = "hysteresis_window"

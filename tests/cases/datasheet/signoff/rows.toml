@@ -1,5 +1,5 @@
 # ============================================================================
-# datcor.limits.toml  included rows for the datasheet cases
+# rows.toml  included rows for the datasheet cases
 # ============================================================================
 [[spec]]
 name   = "model_lock"
