@@ -393,7 +393,7 @@ def figures_section(rows_by_config, benches_by_config, pending_keys, commit):
                              corner_words(row["corners"]), source_of(row, bench), status])
             lines += [f"### 3.{section} {bench} bench, {config}", "",
                       f"The table gives the rows of the {bench} bench in the {config} "
-                      f"configuration, from the whole run of commit {commit}.", ""]
+                      f"configuration, from the whole signoff run of commit {commit}.", ""]
             lines += table(["Row", "Figure", "Limit", "Worst", "Worst at", "Range", "Points",
                             "Source", "Status"], body)
             lines.append("")

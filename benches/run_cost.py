@@ -205,8 +205,8 @@ def summary(config):
     faults = config["check_seconds"].get("faults", 0.0)
     return (f"{config['name']}: {total['runs']} runs, {minutes(total['cpu'])} CPU minutes "
             f"from the benches, {minutes(total['wall'])} minutes of run wall time, "
-            f"{minutes(total['span'])} minutes from the first run's start to the last run's end; "
-            f"report: spec {minutes(spec)}, faults {minutes(faults)} minutes")
+            f"{minutes(total['span'])} minutes from the first run's start to the last run's end. "
+            f"The report gives {minutes(spec)} minutes to spec and {minutes(faults)} to faults.")
 
 
 # ----------------------------------------------------------------------------

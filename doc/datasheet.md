@@ -101,7 +101,7 @@ Each row is held at every point listed in its points column. The source column s
 
 ### 3.1 lane bench, datcor
 
-The table gives the rows of the lane bench in the datcor configuration, from the whole run of commit c1a82ff.
+The table gives the rows of the lane bench in the datcor configuration, from the whole signoff run of commit c1a82ff.
 
 | Row                   | Figure                                                                                                                                                              | Limit                         | Worst         | Worst at                 | Range                     | Points                                 | Source    | Status        |
 |-----------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------|-------------------------------|---------------|--------------------------|---------------------------|----------------------------------------|-----------|---------------|
@@ -124,7 +124,7 @@ The table gives the rows of the lane bench in the datcor configuration, from the
 
 ### 3.2 hysteresis bench, datcor
 
-The table gives the rows of the hysteresis bench in the datcor configuration, from the whole run of commit c1a82ff.
+The table gives the rows of the hysteresis bench in the datcor configuration, from the whole signoff run of commit c1a82ff.
 
 | Row                         | Figure                                                                                      | Limit                       | Worst      | Worst at             | Range                  | Points                                                           | Source    | Status |
 |-----------------------------|---------------------------------------------------------------------------------------------|-----------------------------|------------|----------------------|------------------------|------------------------------------------------------------------|-----------|--------|
@@ -136,7 +136,7 @@ The table gives the rows of the hysteresis bench in the datcor configuration, fr
 
 ### 3.3 frontend bench, datcor
 
-The table gives the rows of the frontend bench in the datcor configuration, from the whole run of commit c1a82ff.
+The table gives the rows of the frontend bench in the datcor configuration, from the whole signoff run of commit c1a82ff.
 
 | Row                                | Figure                                                                                                                                                                | Limit                       | Worst       | Worst at             | Range                  | Points                                                           | Source    | Status |
 |------------------------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------|-----------------------------|-------------|----------------------|------------------------|------------------------------------------------------------------|-----------|--------|
@@ -159,7 +159,7 @@ The table gives the rows of the frontend bench in the datcor configuration, from
 
 ### 3.4 ring bench, datcor
 
-The table gives the rows of the ring bench in the datcor configuration, from the whole run of commit c1a82ff.
+The table gives the rows of the ring bench in the datcor configuration, from the whole signoff run of commit c1a82ff.
 
 | Row                    | Figure                                                                                                                                                                                                                  | Limit                         | Worst      | Worst at | Range                | Points        | Source    | Status          |
 |------------------------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|-------------------------------|------------|----------|----------------------|---------------|-----------|-----------------|
@@ -183,7 +183,7 @@ The table gives the rows of the ring bench in the datcor configuration, from the
 
 ### 3.5 monitor bench, datcor
 
-The table gives the rows of the monitor bench in the datcor configuration, from the whole run of commit c1a82ff.
+The table gives the rows of the monitor bench in the datcor configuration, from the whole signoff run of commit c1a82ff.
 
 | Row                 | Figure                                                                       | Limit           | Worst     | Worst at | Range     | Points | Source    | Status |
 |---------------------|------------------------------------------------------------------------------|-----------------|-----------|----------|-----------|--------|-----------|--------|
@@ -193,7 +193,7 @@ The table gives the rows of the monitor bench in the datcor configuration, from 
 
 ### 3.6 model bench, datcor
 
-The table gives the rows of the model bench in the datcor configuration, from the whole run of commit c1a82ff.
+The table gives the rows of the model bench in the datcor configuration, from the whole signoff run of commit c1a82ff.
 
 | Row                       | Figure                                                                | Limit                | Worst       | Worst at | Range                 | Points        | Source                             | Status        |
 |---------------------------|-----------------------------------------------------------------------|----------------------|-------------|----------|-----------------------|---------------|------------------------------------|---------------|
@@ -207,7 +207,7 @@ The table gives the rows of the model bench in the datcor configuration, from th
 
 ### 3.7 logic_bench bench, datcor
 
-The table gives the rows of the logic_bench bench in the datcor configuration, from the whole run of commit c1a82ff.
+The table gives the rows of the logic_bench bench in the datcor configuration, from the whole signoff run of commit c1a82ff.
 
 | Row              | Figure                                                               | Limit              | Worst      | Worst at | Range      | Points | Source                 | Status |
 |------------------|----------------------------------------------------------------------|--------------------|------------|----------|------------|--------|------------------------|--------|
@@ -217,7 +217,7 @@ The table gives the rows of the logic_bench bench in the datcor configuration, f
 
 ### 3.8 logic_reset bench, datcor
 
-The table gives the rows of the logic_reset bench in the datcor configuration, from the whole run of commit c1a82ff.
+The table gives the rows of the logic_reset bench in the datcor configuration, from the whole signoff run of commit c1a82ff.
 
 | Row                   | Figure                                                | Limit            | Worst           | Worst at | Range           | Points | Source        | Status |
 |-----------------------|-------------------------------------------------------|------------------|-----------------|----------|-----------------|--------|---------------|--------|
@@ -226,7 +226,7 @@ The table gives the rows of the logic_reset bench in the datcor configuration, f
 
 ### 3.9 flow bench, datcor
 
-The table gives the rows of the flow bench in the datcor configuration, from the whole run of commit c1a82ff.
+The table gives the rows of the flow bench in the datcor configuration, from the whole signoff run of commit c1a82ff.
 
 | Row               | Figure                                                                | Limit                | Worst        | Worst at | Range        | Points | Source       | Status |
 |-------------------|-----------------------------------------------------------------------|----------------------|--------------|----------|--------------|--------|--------------|--------|
@@ -240,7 +240,7 @@ The table gives the rows of the flow bench in the datcor configuration, from the
 
 ### 3.10 bbpd bench, datcor
 
-The table gives the rows of the bbpd bench in the datcor configuration, from the whole run of commit c1a82ff.
+The table gives the rows of the bbpd bench in the datcor configuration, from the whole signoff run of commit c1a82ff.
 
 | Row                   | Figure                                                                                                                                    | Limit            | Worst     | Worst at    | Range               | Points                                       | Source    | Status |
 |-----------------------|-------------------------------------------------------------------------------------------------------------------------------------------|------------------|-----------|-------------|---------------------|----------------------------------------------|-----------|--------|
@@ -252,7 +252,7 @@ The table gives the rows of the bbpd bench in the datcor configuration, from the
 
 ### 3.11 demux bench, datcor
 
-The table gives the rows of the demux bench in the datcor configuration, from the whole run of commit c1a82ff.
+The table gives the rows of the demux bench in the datcor configuration, from the whole signoff run of commit c1a82ff.
 
 | Row                  | Figure                                                                                                            | Limit            | Worst      | Worst at    | Range                 | Points                                       | Source    | Status |
 |----------------------|-------------------------------------------------------------------------------------------------------------------|------------------|------------|-------------|-----------------------|----------------------------------------------|-----------|--------|
@@ -264,7 +264,7 @@ The table gives the rows of the demux bench in the datcor configuration, from th
 
 ### 3.12 bias_startup bench, datcor
 
-The table gives the rows of the bias_startup bench in the datcor configuration, from the whole run of commit c1a82ff.
+The table gives the rows of the bias_startup bench in the datcor configuration, from the whole signoff run of commit c1a82ff.
 
 | Row                      | Figure                                                                                                                                                                                                 | Limit          | Worst        | Worst at    | Range                      | Points                                       | Source    | Status |
 |--------------------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|----------------|--------------|-------------|----------------------------|----------------------------------------------|-----------|--------|
@@ -275,7 +275,7 @@ The table gives the rows of the bias_startup bench in the datcor configuration, 
 
 ### 3.13 sampler bench, datcor
 
-The table gives the rows of the sampler bench in the datcor configuration, from the whole run of commit c1a82ff.
+The table gives the rows of the sampler bench in the datcor configuration, from the whole signoff run of commit c1a82ff.
 
 | Row                       | Figure                                                                                                                   | Limit               | Worst       | Worst at    | Range              | Points                                       | Source    | Status          |
 |---------------------------|--------------------------------------------------------------------------------------------------------------------------|---------------------|-------------|-------------|--------------------|----------------------------------------------|-----------|-----------------|
@@ -285,7 +285,7 @@ The table gives the rows of the sampler bench in the datcor configuration, from 
 
 ### 3.14 core bench, dualpath_core
 
-The table gives the rows of the core bench in the dualpath_core configuration, from the whole run of commit c1a82ff.
+The table gives the rows of the core bench in the dualpath_core configuration, from the whole signoff run of commit c1a82ff.
 
 | Row           | Figure                                                                                                                                                                                                                                                                     | Limit                       | Worst     | Worst at | Range               | Points        | Source           | Status |
 |---------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|-----------------------------|-----------|----------|---------------------|---------------|------------------|--------|
