@@ -265,8 +265,8 @@ BLOCKS = [
     ("clock_buffer", "Ring phases to full-swing ck0, ck90, ck180 and ck270"),
     ("bbpd", "Half-rate bang-bang phase detector driving up and dn"),
     ("divider", "Divides ck0 by 2, 4 and 8 for the demultiplexers and word_clk"),
-    ("demux", "Five 1:4 demultiplexers, one for each stream"),
-    ("bias", "Constant-gm and temperature-weighted currents with start-up"),
+    ("demux", "1:4 demultiplexer, one for each of the five streams"),
+    ("bias", "Constant-gm currents and the ring's temperature-weighted current, with start-up"),
     ("datcor_logic", "Sequencer, frequency detector, integral loop, PRBS and margin scan"),
 ]
 
@@ -288,7 +288,7 @@ def design_section():
     lines = ["## 1. Design", "",
              "DATCOR is the receiver of a capacitively coupled die-to-die link on SKY130. It takes "
              "one differential lane from the receive plates to 16-bit words at 1.5 Gb/s NRZ, from a "
-             "1.8 V supply over -40 to 105 °C. Only edge pulses cross the 80 fF coupling "
+             "1.8 V supply (±5%) over -40 to 105 °C. Only edge pulses cross the 80 fF coupling "
              "capacitors, so a dual-path front end restores NRZ. A half-rate ring CDR, trained by "
              "its own logic against a 93.75 MHz reference, clocks four samplers, and the "
              "demultiplexers hand the bits to the logic.", "",
@@ -436,7 +436,8 @@ def cost_section(ci, costs):
              "corner, from its run folders. Wall time runs from a run's command line file to its "
              "last log, and the ends of temperature and supply are counted with their process "
              "corner. CPU time is the cpu_total_s that a command bench prints. A deck that signoff "
-             "runs itself has ngspice on one thread, so its wall time stands for its CPU time. Fault "
+             "runs itself has ngspice on one thread, so its wall time stands for its CPU time, and "
+             "overstates it on a loaded machine. Fault "
              "reruns carry the name of their fault.", ""]
     for number, (name, config) in enumerate(costs.items(), 1):
         total = run_cost.totals(config["runs"])

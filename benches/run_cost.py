@@ -159,7 +159,8 @@ def unprinted_runs(runs):
 # ----------------------------------------------------------------------------
 SOURCE_WORDS = {"printed": "bench", "wall": "wall", "not printed": "not printed"}
 NOTE = ("CPU from: bench, the cpu_total_s that the command bench prints; wall, a deck that "
-        "signoff runs in one ngspice thread, whose wall time stands for its CPU time; not "
+        "signoff runs in one ngspice thread, whose wall time stands for its CPU time (more "
+        "than its CPU time on a loaded machine); not "
         "printed, a command bench that printed no CPU figure, left out of the CPU total.")
 
 
