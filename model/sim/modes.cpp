@@ -181,4 +181,91 @@ MarginScan margin_scan(Simulation& lane, const Params& params) {
   return scan;
 }
 
+// ----------------------------------------------------------------------------
+// Bathtub
+// ----------------------------------------------------------------------------
+BathtubStep bathtub_step(const Params& params, const LaneSetup& setup, const Jitter& jitter,
+                         double offset_ui, std::uint64_t bits) {
+  constexpr std::uint64_t align_bits = 1024;
+  constexpr std::uint64_t settle_bits = 512;
+
+  BathtubStep step;
+  step.offset_ui = offset_ui;
+  auto lane = make_lane(params, setup, 1.0);
+  step.locked = run_to_lock(*lane, sequencer_timeout_s).locked;
+  if (!step.locked) return step;
+
+  // The count aligns before the samplers move, so a step past half a UI
+  // cannot realign on the next bit and read as open.
+  if (jitter.sj_uipp > 0) {
+    const double zero = std::ceil(lane->time() * jitter.sj_hz + 1e-9) / jitter.sj_hz;
+    lane->run_for(zero - lane->time());
+  }
+  lane->set_jitter(jitter);
+  lane->count_from(CountFrom::samplers);
+  lane->run_bits(align_bits);
+  if (!lane->errors().aligned()) throw std::runtime_error("bathtub: the samplers did not align at the centre");
+
+  lane->set_data_phase_offset(offset_ui * params.ui);
+  lane->run_bits(settle_bits);
+  const std::uint64_t errors_before = lane->errors().errors;
+  const std::uint64_t compared_before = lane->errors().compared;
+  lane->run_bits(bits);
+  step.errors = lane->errors().errors - errors_before;
+  step.compared = lane->errors().compared - compared_before;
+  return step;
+}
+
+std::vector<double> bathtub_offsets(double step_ui, double reach_ui) {
+  if (!(step_ui > 0) || !(reach_ui >= step_ui) || reach_ui > 0.75)
+    throw std::runtime_error("bathtub needs a positive step no wider than its reach of at most 0.75 UI");
+  const int count = static_cast<int>(std::floor(reach_ui / step_ui + 1e-9));
+  std::vector<double> offsets;
+  for (int i = -count; i <= count; ++i) offsets.push_back(i * step_ui);
+  return offsets;
+}
+
+BathtubOpening bathtub_opening(const std::vector<BathtubStep>& steps) {
+  BathtubOpening opening;
+  std::size_t centre = steps.size();
+  for (std::size_t i = 0; i < steps.size(); ++i) {
+    if (i > 0 && !(steps[i].offset_ui > steps[i - 1].offset_ui)) throw std::runtime_error("bathtub steps are not sorted");
+    if (std::fabs(steps[i].offset_ui) < 1e-12) centre = i;
+  }
+  if (centre == steps.size()) throw std::runtime_error("bathtub has no step at the centre");
+
+  auto open = [](const BathtubStep& step) { return step.locked && step.compared > 0 && step.errors == 0; };
+  if (!open(steps[centre])) return opening;
+  std::size_t low = centre;
+  while (low > 0 && open(steps[low - 1])) --low;
+  std::size_t high = centre;
+  while (high + 1 < steps.size() && open(steps[high + 1])) ++high;
+  opening.low_ui = steps[low].offset_ui;
+  opening.high_ui = steps[high].offset_ui;
+  return opening;
+}
+
+// ----------------------------------------------------------------------------
+// Monitor counts
+// ----------------------------------------------------------------------------
+std::vector<int> monitor_counts(Simulation& lane) {
+  std::vector<int> counts;
+  for (int code = 0; code < 64; ++code) {
+    lane.write_register(reg::scan_low, code);
+    lane.write_register(reg::scan_high, code);
+    lane.write_register(reg::scan_control, 0x1);
+
+    // one code of 16 settling cycles and 36 words, with margin
+    bool done = false;
+    for (int poll = 0; poll < 40 && !done; ++poll) {
+      lane.run_bits(100);
+      const int control = lane.read_register(reg::scan_control);
+      done = (control & reg::scan_busy) == 0 && (control & reg::scan_done) != 0;
+    }
+    if (!done) throw std::runtime_error("monitor scan of code " + std::to_string(code) + " did not finish");
+    counts.push_back(lane.read_register(reg::scan_count));
+  }
+  return counts;
+}
+
 }  // namespace datcor

@@ -111,4 +111,30 @@ struct MarginScan {
 // The logic's scan of mon_code 0 to 63 against D0 on a locked lane.
 MarginScan margin_scan(Simulation& lane, const Params& params);
 
+struct BathtubStep {
+  double offset_ui = 0.0;
+  bool locked      = false;
+  std::uint64_t errors   = 0;
+  std::uint64_t compared = 0;
+};
+
+// Locks with the data samplers on their edges, aligns the sampler count,
+// then moves d0 and d1 by offset_ui and counts bits at the samplers.
+BathtubStep bathtub_step(const Params& params, const LaneSetup& setup, const Jitter& jitter,
+                         double offset_ui, std::uint64_t bits);
+
+// Offsets from -reach_ui to +reach_ui in steps of step_ui, centre included.
+std::vector<double> bathtub_offsets(double step_ui, double reach_ui);
+
+// Widest run of error-free offsets around the centre, in UI (0 when the
+// centre itself has errors). Steps must be sorted by offset.
+struct BathtubOpening {
+  double low_ui  = 0.0;
+  double high_ui = 0.0;
+};
+BathtubOpening bathtub_opening(const std::vector<BathtubStep>& steps);
+
+// Disagreements of the monitor with d0 at each code, one code a scan.
+std::vector<int> monitor_counts(Simulation& lane);
+
 }  // namespace datcor

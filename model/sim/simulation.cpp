@@ -117,6 +117,11 @@ void Simulation::set_ppm(double ppm) {
   source_.set_ui(1.0 / (16 * params_.reference_hz * (1 + ppm * 1e-6)));
 }
 
+void Simulation::set_data_phase_offset(double seconds) {
+  if (!(std::fabs(seconds) <= 0.75 * params_.ui)) throw std::runtime_error("data phase offset must lie within 0.75 UI");
+  data_phase_offset_ = seconds;
+}
+
 void Simulation::set_table_scale(double factor) {
   if (!(factor > 0)) throw std::runtime_error("table scale must be positive");
   scale_ = factor;
@@ -267,7 +272,7 @@ void Simulation::clock_edge(int which, double time) {
     next_edge_ = 1;
     ++ck0_edges_;
     Period next;
-    next.d0 = sample(Sampler::d0, at);
+    next.d0 = sample(Sampler::d0, at + data_phase_offset_);
     next.mon = sample(Sampler::mon, at);
 
     // the period just ended votes with the new d0
@@ -295,7 +300,7 @@ void Simulation::clock_edge(int which, double time) {
   }
 
   if (which == 1) current_.e0 = sample(Sampler::e0, at);
-  if (which == 2) current_.d1 = sample(Sampler::d1, at);
+  if (which == 2) current_.d1 = sample(Sampler::d1, at + data_phase_offset_);
   if (which == 3) current_.e1 = sample(Sampler::e1, at);
   ++next_edge_;
 }

@@ -103,6 +103,9 @@ class Simulation {
   double table_scale() const { return scale_; }
   // shifts both thresholds of a sampler or the monitor
   void set_sampler_offset(Sampler sampler, double volts) { offset_[sampler] = volts; }
+  // moves d0 and d1 from their clock edges, the edge samplers and monitor stay
+  void set_data_phase_offset(double seconds);
+  double data_phase_offset() const { return data_phase_offset_; }
   double ring_frequency() const { return ring_phase_.frequency(); }
   double ring_phase() const { return ring_phase_.phase_at(time_); }
   const RingTable& ring_table() const { return table_; }
@@ -181,6 +184,7 @@ class Simulation {
   bool ramping_ = false;
 
   std::array<double, sampler_count> offset_{};
+  double data_phase_offset_ = 0.0;
   std::array<int, sampler_count> decision_{};
   struct Period { int d0 = 0, e0 = 0, d1 = 0, e1 = 0, mon = 0; };
   Period current_, previous_;

@@ -1,5 +1,5 @@
 // ============================================================================
-// datcor_model.cpp  lane model runs: lock, track, tolerance, eye
+// datcor_model.cpp  lane model runs: lock, track, tolerance, eye, bathtub
 // ============================================================================
 #include <algorithm>
 #include <cmath>
@@ -25,6 +25,7 @@ struct Settings {
   datcor::Jitter jitter;
   std::uint64_t bits = 1000000;
   std::uint64_t step_bits = 1000000;
+  double offset_step_ui = 1.0 / 32;
 };
 
 // CPU time and bits over every lane run of the command, from the start of
@@ -166,6 +167,36 @@ void margin_figures(datcor::Simulation& lane, const datcor::Params& params) {
   print_figure("margin_mv", scan.found ? scan.margin_v * 1e3 : 0.0);
 }
 
+void bathtub_mode(const datcor::Params& params, const Settings& settings, Speed& speed, bool scan) {
+  constexpr double reach_ui = 0.5;
+  std::vector<datcor::BathtubStep> steps;
+  for (double offset : datcor::bathtub_offsets(settings.offset_step_ui, reach_ui)) {
+    const std::clock_t start = std::clock();
+    steps.push_back(datcor::bathtub_step(params, settings.setup, settings.jitter, offset, settings.step_bits));
+    speed.add(static_cast<double>(steps.back().compared),
+              static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC);
+    std::cout << "bathtub_step = " << offset << ',' << steps.back().errors << ',' << steps.back().compared << ','
+              << (steps.back().locked ? 1 : 0) << '\n';
+  }
+  const datcor::BathtubOpening opening = datcor::bathtub_opening(steps);
+  print_figure("bathtub_open_low_ui", opening.low_ui);
+  print_figure("bathtub_open_high_ui", opening.high_ui);
+  print_figure("bathtub_steps", static_cast<double>(steps.size()));
+  print_figure("step_bits", static_cast<double>(settings.step_bits));
+  print_figure("sj_uipp", settings.jitter.sj_uipp);
+  print_figure("sj_hz", settings.jitter.sj_hz);
+  print_figure("rj_ui_rms", settings.jitter.rj_ui_rms);
+  if (!scan) return;
+
+  // monitor codes on a lane locked without sinusoidal jitter
+  speed.begin();
+  auto lane = datcor::make_lane(params, settings.setup, 1.0);
+  if (!datcor::run_to_lock(*lane, lock_limit_s).locked) throw std::runtime_error("the lane did not lock before the monitor scan");
+  const std::vector<int> counts = datcor::monitor_counts(*lane);
+  speed.add(*lane);
+  for (std::size_t code = 0; code < counts.size(); ++code) std::cout << "monitor_step = " << code << ',' << counts[code] << '\n';
+}
+
 // "AMP_UIPP,FREQ_HZ"
 void parse_sj(const datcor::Args& args, datcor::Jitter& jitter) {
   if (!args.has("sj")) return;
@@ -190,10 +221,11 @@ int main(int argc, char** argv) {
   // arguments
   try {
     const datcor::Args args(argc, argv,
-                            {"params", "mode", "bits", "ppm", "sj", "rj", "seed", "scan", "step-bits", "trace"});
+                            {"params", "mode", "bits", "ppm", "sj", "rj", "seed", "scan", "step-bits", "trace",
+                             "offset-step"});
     mode = args.text("mode");
-    if (mode != "lock" && mode != "track" && mode != "tolerance" && mode != "eye" && mode != "all")
-      throw std::runtime_error("--mode must be lock, track, tolerance, eye or all");
+    if (mode != "lock" && mode != "track" && mode != "tolerance" && mode != "eye" && mode != "bathtub" && mode != "all")
+      throw std::runtime_error("--mode must be lock, track, tolerance, eye, bathtub or all");
     params = datcor::load_params(args.text("params"));
     for (const char* key : {"bits", "step-bits"}) {
       if (!args.has(key)) continue;
@@ -219,6 +251,12 @@ int main(int argc, char** argv) {
       scan = true;
     }
     if (args.has("trace")) settings.setup.trace_path = args.text("trace");
+    if (args.has("offset-step")) {
+      if (mode != "bathtub") throw std::runtime_error("--offset-step needs --mode bathtub");
+      settings.offset_step_ui = args.number("offset-step");
+      if (!(settings.offset_step_ui >= 1.0 / 256 && settings.offset_step_ui <= 0.5))
+        throw std::runtime_error("--offset-step must lie in 1/256 to 0.5 UI");
+    }
   } catch (const std::exception& error) {
     std::cerr << "datcor_model: " << error.what() << '\n';
     return 2;
@@ -232,6 +270,7 @@ int main(int argc, char** argv) {
     if (mode == "track") ok = track_mode(params, settings, speed);
     if (mode == "tolerance") tolerance_mode(params, settings, speed);
     if (mode == "eye") ok = eye_mode(params, settings, speed);
+    if (mode == "bathtub") bathtub_mode(params, settings, speed, scan);
     if (mode == "all") {
       lock_mode(params, settings, speed);
       std::unique_ptr<datcor::Simulation> lane;
