@@ -82,12 +82,32 @@ channel: build
 channel-fit:
 	/usr/bin/python3 benches/channel_fit.py
 
-LANE_RUN ?= $(BUILD)/signoff/datcor/spec/lane/tt/lane
+# plot inputs: a whole signoff run, or single run folders named here
+SIGNOFF_RUN ?= $(BUILD)/signoff/datcor/spec
+LANE_TT     ?= $(SIGNOFF_RUN)/lane/tt/lane
+LANE_SS     ?= $(SIGNOFF_RUN)/lane/ss/lane
+LANE_FF     ?= $(SIGNOFF_RUN)/lane/ff/lane
+MODEL_SS    ?= $(SIGNOFF_RUN)/model/ss
+MODEL_TT    ?= $(SIGNOFF_RUN)/model/tt
+PLOT_RUN    ?= $(BUILD)/plots
+PLOT_RUNS   := doc/plot_runs.csv
 
-plots: channel gds
+# Inputs are checked before the channel bench and the model runs start.
+plots: build gds
+	@for folder in $(LANE_TT) $(LANE_SS) $(LANE_FF) $(MODEL_SS) $(MODEL_TT); do \
+	  test -d $$folder || { echo "plots: run folder $$folder is missing"; exit 1; }; done
+	$(MAKE) channel
+	rm -f $(PLOT_RUNS)
 	/usr/bin/python3 benches/plot_channel.py $(BUILD)/channel doc/channel_loss.png
-	/usr/bin/python3 benches/plot_lane.py $(LANE_RUN) doc/lane_eye_tt.png
+	/usr/bin/python3 benches/plot_runs.py $(PLOT_RUNS) channel_loss.png schematic none $(BUILD)/channel \
+	  "Insertion loss of the package route model, one side between 50 ohm ports, from the channel bench's AC run"
+	/usr/bin/python3 benches/plot_lane.py $(LANE_TT) tt doc/lane_eye_tt.png $(PLOT_RUNS)
+	/usr/bin/python3 benches/plot_lane.py $(LANE_SS) ss doc/lane_eye_ss.png $(PLOT_RUNS)
+	/usr/bin/python3 benches/plot_lane.py $(LANE_FF) ff doc/lane_eye_ff.png $(PLOT_RUNS)
+	/usr/bin/python3 benches/plot_model.py $(MODEL_SS) $(MODEL_TT) $(PLOT_RUN) doc $(PLOT_RUNS)
 	$(PYTHON_EXE) doc/plot_core_layout.py
+	/usr/bin/python3 benches/plot_runs.py $(PLOT_RUNS) dualpath_core_layout.png layout none build/gds/dualpath_core.gds \
+	  "Drawn dual-path core (hysteresis, linear stage and summer) as one cell, all drawn layers"
 
 # ----------------------------------------------------------------------------
 # Layout
