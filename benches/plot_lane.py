@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from model import COMPARED_BITS, FIRST_BIT_S, SETTLE_BITS, UI  # noqa: E402
-from plot_runs import PlotError, record, run_name  # noqa: E402
+from plot_runs import PlotError, record, run_name, save_png  # noqa: E402
 
 COLUMNS = ("time", "vxlanesum_p", "vxlanesum_n", "vxlaneup", "vxlanedn")
 
@@ -73,7 +73,7 @@ def draw(folder, corner, output):
     eye.set_xlim(0, 2)
     eye.set_xlabel("Time (UI)")
     eye.set_ylabel("Summer output (mV, differential)")
-    eye.set_title(f"Summer eye at {corner}, {COMPARED_BITS} compared bits: "
+    eye.set_title(f"Transistor lane summer eye at {corner}, {COMPARED_BITS} compared bits: "
                   f"{eye_figures['eye_width_ui']:.2f} UI, {eye_figures['eye_height_mv']:.0f} mV")
     eye.grid(True, alpha=0.3)
 
@@ -84,11 +84,12 @@ def draw(folder, corner, output):
                   color="tab:green", alpha=0.1)
     trace.set_xlabel("Time (ns)")
     trace.set_ylabel("up - dn")
+    trace.set_title("Detector output, compared bits shaded", fontsize=9)
     trace.set_yticks([-1, 0, 1])
     trace.grid(True, alpha=0.3)
 
     figure.tight_layout()
-    figure.savefig(output, dpi=64)
+    save_png(figure, output, 72)
     plt.close(figure)
     return eye_figures
 

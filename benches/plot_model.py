@@ -21,7 +21,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from model import RJ_UI_RMS, SEED, SJ_HZ, SJ_UIPP, STEP_BITS  # noqa: E402
-from plot_runs import PlotError, commit_of, record  # noqa: E402
+from plot_runs import PlotError, commit_of, record, save_png  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -57,6 +57,31 @@ def plans(model_ss, model_tt):
     return runs
 
 
+def described_commit():
+    """Commit of this checkout, marked dirty when the model's sources differ
+    from it. The figures in doc are left out, because make plots rewrites them."""
+    commit = commit_of(ROOT)
+    if not commit:
+        return "an unknown commit"
+    changed = subprocess.run(["git", "-C", str(ROOT), "diff", "--quiet", "HEAD", "--", "model", "rtl", "benches"])
+    return commit if changed.returncode == 0 else f"{commit} with uncommitted changes"
+
+
+def run_commit(folder):
+    path = folder / "commands.txt"
+    lines = path.read_text().splitlines() if path.is_file() else []
+    if not lines or not lines[0].startswith("commit = "):
+        raise PlotError(f"{path} is missing or names no commit, run without --draw-only")
+    return lines[0].split(" = ", 1)[1]
+
+
+def hertz(frequency):
+    for scale, unit in ((1e9, "GHz"), (1e6, "MHz"), (1e3, "kHz")):
+        if frequency >= scale:
+            return f"{frequency / scale:g} {unit}"
+    return f"{frequency:g} Hz"
+
+
 def run_all(model_ss, model_tt, folder):
     tool = pathlib.Path(os.environ.get("DATCOR_BIN", ROOT / "build" / "model")) / "datcor_model"
     if not tool.is_file():
@@ -70,7 +95,7 @@ def run_all(model_ss, model_tt, folder):
         if result.returncode != 0:
             raise PlotError(f"datcor_model failed ({result.returncode}) for {name}: {result.stderr.strip()}")
     (folder / "commands.txt").write_text(
-        "".join(f"{name}: {' '.join(f'--{key} {value}' for key, value in arguments)}\n"
+        f"commit = {described_commit()}\n" + "".join(f"{name}: {' '.join(f'--{key} {value}' for key, value in arguments)}\n"
                 for name, arguments in plans(model_ss, model_tt).items()))
 
 
@@ -150,7 +175,7 @@ def lock_time_us(trace):
 # ----------------------------------------------------------------------------
 def finish(figure, path):
     figure.tight_layout()
-    figure.savefig(path, dpi=72)
+    save_png(figure, path, 72)
     plt.close(figure)
     print(f"wrote {path}")
 
@@ -174,7 +199,7 @@ def draw_bathtub(figures, table, path):
     axes.set_title(f"Model bathtub at ss: open from {figures['bathtub_open_low_ui']:+.3f} to "
                    f"{figures['bathtub_open_high_ui']:+.3f} UI ({width:.2f} UI)")
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="lower right", fontsize=8)
+    axes.legend(loc="upper center", fontsize=8)
     finish(figure, path)
     return width
 
@@ -221,9 +246,10 @@ def draw_training(trace, path):
     locked_us = lock_time_us(trace)
     figure, panels = plt.subplots(4, 1, figsize=(7, 6), sharex=True,
                                   gridspec_kw={"height_ratios": [1, 1, 1, 1.2]})
-    for axes, name, label in zip(panels, ("band", "fine", "integ"), ("band", "fine", "integ")):
+    for axes, name in zip(panels, ("band", "fine", "integ")):
         axes.step(time, trace[name], where="post", color="tab:blue", linewidth=1)
-        axes.set_ylabel(f"{label} (code)")
+        axes.set_ylabel(f"{name} (code)")
+        axes.set_ylim(trace[name].min() - 4, trace[name].max() + 4)
         axes.grid(True, alpha=0.3)
     known = trace["state"] >= 0
     panels[3].step(time[known], trace["state"][known], where="post", color="tab:purple", linewidth=1)
@@ -257,7 +283,11 @@ def draw_tolerance(results, path):
     axes.set_title(f"Model jitter tolerance at ss, {STEP_BITS:.0e} bits a step with {RJ_UI_RMS} UI rms RJ"
                    .replace("e+0", "e"))
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="lower left", fontsize=8)
+    ticks = [0.25, 0.5, 1, 2, 4, 8]
+    axes.set_yticks(ticks)
+    axes.set_yticklabels([f"{tick:g}" for tick in ticks])
+    axes.set_ylim(0.2, 12)
+    axes.legend(loc="upper right", fontsize=8)
     finish(figure, path)
 
 
@@ -270,7 +300,7 @@ def draw_all(model_ss, model_tt, folder, doc, runs_csv):
     except (OSError, ValueError) as error:
         raise PlotError(f"cannot read {model_ss / 'params.json'}: {error}") from None
 
-    code = commit_of(ROOT) or "an unknown commit"
+    code = run_commit(folder)
     source_ss = f"{model_ss / 'params.json'} at {commit_of(model_ss) or 'an unknown commit'}"
     source_tt = f"{model_tt / 'params.json'} at {commit_of(model_tt) or 'an unknown commit'}"
     where = f"datcor_model at {code} in {folder}"
@@ -279,7 +309,7 @@ def draw_all(model_ss, model_tt, folder, doc, runs_csv):
     width = draw_bathtub(figures, table, doc / "model_bathtub_ss.png")
     record(runs_csv, "model_bathtub_ss.png", "model", "ss", f"{source_ss}, {where}",
            f"Model error ratio against the data samplers' phase offset from the locked position at ss, "
-           f"{figures['step_bits']:.0f} bits a step with {SJ_UIPP} UIpp sinusoidal jitter at {SJ_HZ:g} Hz and "
+           f"{figures['step_bits']:.0f} bits a step with {SJ_UIPP} UIpp sinusoidal jitter at {hertz(SJ_HZ)} and "
            f"{RJ_UI_RMS} UI rms random jitter, open {width:.2f} UI")
 
     eye, _ = read_output(folder / "eye_ss.txt")
@@ -305,8 +335,9 @@ def draw_all(model_ss, model_tt, folder, doc, runs_csv):
         results.append((frequency, tolerance["jitter_tolerance_uipp"]))
     draw_tolerance(results, doc / "model_jitter_tolerance_ss.png")
     record(runs_csv, "model_jitter_tolerance_ss.png", "model", "ss", f"{source_ss}, {where}",
-           f"Model jitter tolerance against sinusoidal jitter frequency at ss, {STEP_BITS} bits a step, "
-           f"{len(TOLERANCE_HZ)} frequencies from {TOLERANCE_HZ[0]:g} to {TOLERANCE_HZ[-1]:g} Hz")
+           f"Model jitter tolerance against sinusoidal jitter frequency at ss, {STEP_BITS} bits a step with "
+           f"{RJ_UI_RMS} UI rms random jitter, {len(TOLERANCE_HZ)} frequencies from {hertz(TOLERANCE_HZ[0])} to "
+           f"{hertz(TOLERANCE_HZ[-1])}, a pass at the search's {TOLERANCE_CAP:g} UIpp ceiling drawn as a triangle")
 
 
 def main(argv):

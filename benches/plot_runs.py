@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ============================================================================
-# plot_runs.py  run list of the figures in doc
+# plot_runs.py  run list and PNG output of the doc figures
 # ============================================================================
 # Usage: plot_runs.py CSV FILE KIND CORNER RUN_FOLDER CAPTION
 
 import csv
+import io
 import pathlib
 import subprocess
 import sys
@@ -58,6 +59,18 @@ def record(path, file, kind, corner, run, caption):
         writer = csv.DictWriter(table, fieldnames=COLUMNS, lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
+
+
+def save_png(figure, path, dpi):
+    """Saves a figure on a 64-colour palette, which keeps a plot of many
+    anti-aliased traces to a few tens of kB."""
+    from PIL import Image
+
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=dpi)
+    buffer.seek(0)
+    image = Image.open(buffer).convert("RGB")
+    image.quantize(colors=64, method=Image.Quantize.MEDIANCUT).save(path, optimize=True)
 
 
 def main(argv):
