@@ -58,12 +58,12 @@ def plans(model_ss, model_tt):
 
 
 def described_commit():
-    """Commit of this checkout, marked dirty when the model's sources differ
-    from it. The figures in doc are left out, because make plots rewrites them."""
+    """Commit of this checkout, marked when the model's or the logic's
+    sources differ from it."""
     commit = commit_of(ROOT)
     if not commit:
         return "an unknown commit"
-    changed = subprocess.run(["git", "-C", str(ROOT), "diff", "--quiet", "HEAD", "--", "model", "rtl", "benches"])
+    changed = subprocess.run(["git", "-C", str(ROOT), "diff", "--quiet", "HEAD", "--", "model", "rtl"])
     return commit if changed.returncode == 0 else f"{commit} with uncommitted changes"
 
 
@@ -87,6 +87,7 @@ def run_all(model_ss, model_tt, folder):
     if not tool.is_file():
         raise PlotError(f"{tool} is missing, run make build")
     folder.mkdir(parents=True, exist_ok=True)
+    commit = described_commit()
     for name, arguments in plans(model_ss, model_tt).items():
         command = [str(tool)] + [item for key, value in arguments for item in (f"--{key}", str(value))]
         print(f"plot_model.py: {name}", flush=True)
@@ -95,7 +96,7 @@ def run_all(model_ss, model_tt, folder):
         if result.returncode != 0:
             raise PlotError(f"datcor_model failed ({result.returncode}) for {name}: {result.stderr.strip()}")
     (folder / "commands.txt").write_text(
-        f"commit = {described_commit()}\n" + "".join(f"{name}: {' '.join(f'--{key} {value}' for key, value in arguments)}\n"
+        f"commit = {commit}\n" + "".join(f"{name}: {' '.join(f'--{key} {value}' for key, value in arguments)}\n"
                 for name, arguments in plans(model_ss, model_tt).items()))
 
 
@@ -189,11 +190,11 @@ def draw_bathtub(figures, table, path):
     axes.semilogy(offset, ratio, color="tab:blue", linewidth=1)
     axes.semilogy(offset[~clean], ratio[~clean], "o", color="tab:blue", markersize=4, label="errors counted")
     axes.semilogy(offset[clean], ratio[clean], "v", color="tab:green", markersize=5,
-                  label=f"no errors in {bits.min():.0f} bits")
+                  label=f"no errors in {bits[clean].min():.0f} bits")
     axes.axvspan(figures["bathtub_open_low_ui"], figures["bathtub_open_high_ui"], color="tab:green", alpha=0.1)
     axes.set_xlim(offset[0], offset[-1])
     axes.set_ylim(0.3 / bits.max(), 1.5)
-    axes.set_xlabel("Data sampler offset from the locked phase (UI)")
+    axes.set_xlabel("Data sampler offset from the locked phase (UI, positive is later)")
     axes.set_ylabel("Error ratio")
     width = figures["bathtub_open_high_ui"] - figures["bathtub_open_low_ui"]
     axes.set_title(f"Model bathtub at ss: open from {figures['bathtub_open_low_ui']:+.3f} to "
@@ -310,19 +311,21 @@ def draw_all(model_ss, model_tt, folder, doc, runs_csv):
     record(runs_csv, "model_bathtub_ss.png", "model", "ss", f"{source_ss}, {where}",
            f"Model error ratio against the data samplers' phase offset from the locked position at ss, "
            f"{figures['step_bits']:.0f} bits a step with {SJ_UIPP} UIpp sinusoidal jitter at {hertz(SJ_HZ)} and "
-           f"{RJ_UI_RMS} UI rms random jitter, open {width:.2f} UI")
+           f"{RJ_UI_RMS} UI rms random jitter, open {width:.2f} UI. Offset data samples also vote in the detector, so past "
+           f"the edges the loop can slip and the ratio can exceed 0.5")
 
     eye, _ = read_output(folder / "eye_ss.txt")
     need(eye, ["eye_height_mv"], folder / "eye_ss.txt")
     open_codes = draw_margin(params, monitor, eye["eye_height_mv"], doc / "model_margin_ss.png")
     record(runs_csv, "model_margin_ss.png", "model", "ss", f"{source_ss}, {where}",
            f"Model monitor thresholds and the logic's count of disagreements with d0 at each code at ss, "
-           f"{open_codes.size} of 64 codes open")
+           f"{open_codes.size} of 64 codes open, with the inner height of the model's summer eye")
 
     trace = read_trace(folder / "trace_tt.csv")
     locked_us = draw_training(trace, doc / "model_training_tt.png")
     record(runs_csv, "model_training_tt.png", "model", "tt", f"{source_tt}, {where}",
-           f"Model training at tt from reset to lock at {locked_us:.1f} us and tracking after it. The state "
+           f"Model training at tt from reset to lock at {locked_us:.1f} us, then {TRACE_BITS} tracked bits with "
+           f"{SJ_UIPP} UIpp sinusoidal jitter at {hertz(SJ_HZ)}. The state "
            f"is read every 64 reference cycles, so the short check state may not show")
 
     results = []

@@ -103,7 +103,7 @@ class Simulation {
   double table_scale() const { return scale_; }
   // shifts both thresholds of a sampler or the monitor
   void set_sampler_offset(Sampler sampler, double volts) { offset_[sampler] = volts; }
-  // moves d0 and d1 from their clock edges, the edge samplers and monitor stay
+  // shifts d0 and d1 from their clock edges, but not e0, e1 or the monitor
   void set_data_phase_offset(double seconds);
   double data_phase_offset() const { return data_phase_offset_; }
   double ring_frequency() const { return ring_phase_.frequency(); }
