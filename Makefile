@@ -94,8 +94,9 @@ PLOT_RUNS   := doc/plot_runs.csv
 
 # Inputs are checked before the channel bench and the model runs start.
 plots: build gds
-	@for folder in $(LANE_TT) $(LANE_SS) $(LANE_FF) $(MODEL_SS) $(MODEL_TT); do \
-	  test -d $$folder || { echo "plots: run folder $$folder is missing"; exit 1; }; done
+	@for input in $(LANE_TT)/lane_wave $(LANE_SS)/lane_wave $(LANE_FF)/lane_wave \
+	    $(MODEL_SS)/params.json $(MODEL_TT)/params.json; do \
+	  test -f $$input || { echo "plots: $$input is missing"; exit 1; }; done
 	$(MAKE) channel
 	rm -f $(PLOT_RUNS)
 	/usr/bin/python3 benches/plot_channel.py $(BUILD)/channel doc/channel_loss.png

@@ -103,6 +103,16 @@ def run_all(model_ss, model_tt, folder):
 # ----------------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------------
+def read_params(folder):
+    try:
+        params = json.loads((folder / "params.json").read_text())
+    except (OSError, ValueError) as error:
+        raise PlotError(f"cannot read {folder / 'params.json'}: {error}") from None
+    if not isinstance(params, dict):
+        raise PlotError(f"{folder / 'params.json'} is not a parameter object")
+    return params
+
+
 def read_output(path):
     """Figures and step rows of one datcor_model output."""
     if not path.is_file():
@@ -189,8 +199,9 @@ def draw_bathtub(figures, table, path):
     figure, axes = plt.subplots(figsize=(7, 4.2))
     axes.semilogy(offset, ratio, color="tab:blue", linewidth=1)
     axes.semilogy(offset[~clean], ratio[~clean], "o", color="tab:blue", markersize=4, label="errors counted")
-    axes.semilogy(offset[clean], ratio[clean], "v", color="tab:green", markersize=5,
-                  label=f"no errors in {bits[clean].min():.0f} bits")
+    if clean.any():
+        axes.semilogy(offset[clean], ratio[clean], "v", color="tab:green", markersize=5,
+                      label=f"no errors in {bits[clean].min():.0f} bits")
     axes.axvspan(figures["bathtub_open_low_ui"], figures["bathtub_open_high_ui"], color="tab:green", alpha=0.1)
     axes.set_xlim(offset[0], offset[-1])
     axes.set_ylim(0.3 / bits.max(), 1.5)
@@ -296,10 +307,7 @@ def draw_tolerance(results, path):
 # Main
 # ----------------------------------------------------------------------------
 def draw_all(model_ss, model_tt, folder, doc, runs_csv):
-    try:
-        params = json.loads((model_ss / "params.json").read_text())
-    except (OSError, ValueError) as error:
-        raise PlotError(f"cannot read {model_ss / 'params.json'}: {error}") from None
+    params = read_params(model_ss)
 
     code = run_commit(folder)
     source_ss = f"{model_ss / 'params.json'} at {commit_of(model_ss) or 'an unknown commit'}"
@@ -356,6 +364,10 @@ def main(argv):
         for folder in (options.model_ss, options.model_tt):
             if not (folder / "params.json").is_file():
                 raise PlotError(f"model run folder {folder} has no params.json")
+        monitor = read_params(options.model_ss).get("monitor", {})
+        if len(monitor.get("rising_v", [])) != 64 or len(monitor.get("falling_v", [])) != 64:
+            raise PlotError(f"{options.model_ss / 'params.json'} holds no monitor thresholds, "
+                            f"run the model bench at ss with SCAN=margin")
         if not options.draw_only:
             run_all(options.model_ss.resolve(), options.model_tt.resolve(), options.run_folder)
         draw_all(options.model_ss, options.model_tt, options.run_folder, options.doc, options.runs_csv)

@@ -165,6 +165,20 @@ class ModelOutputs(Folder):
             plot_model.draw_margin(thresholds, counts[:63], 500.0, output)
 
 
+    def test_parameters_without_monitor_thresholds_stop_before_any_run(self):
+        (self.folder / "ss").mkdir()
+        (self.folder / "ss" / "params.json").write_text('{"corner": "ss", "monitor": {"rising_v": [0.1]}}')
+        (self.folder / "bad").mkdir()
+        (self.folder / "bad" / "params.json").write_text("{corner")
+        runs = self.folder / "runs"
+        for model_ss in ("ss", "bad"):
+            with self.subTest(model_ss):
+                arguments = [str(self.folder / model_ss), str(self.folder / "ss"), str(runs),
+                             str(self.folder), str(self.folder / "runs.csv")]
+                self.assertEqual(plot_model.main(["plot_model.py"] + arguments), 1)
+                self.assertFalse(runs.exists())
+
+
 # ----------------------------------------------------------------------------
 # Lane outputs
 # ----------------------------------------------------------------------------
