@@ -6,6 +6,7 @@
 
 #include <sys/wait.h>
 
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <map>
@@ -143,6 +144,55 @@ TEST_CASE("bathtub steps are clean at the centre and grow toward both edges", "[
     CHECK(inner.errors == 0);
     CHECK(edge.errors > inner.errors);
     CHECK(edge.errors > bits / 100);
+  }
+}
+
+// With equal thresholds on every sampler, d0 moved by ck90_ui decides at
+// e0's own instant in the same ring cycle, and d0 moved back by
+// 2 - ck270_ui decides at e1's instant in the cycle before. Each pair must
+// agree in nearly every window where both hold those decisions, which fails
+// for a swapped sign or an offset read in ring periods. A few may differ,
+// because the proportional step moves the ring period by 1% between the
+// two instants while the edge sampler sits on the crossing.
+TEST_CASE("data phase offset moves d0 onto the edge samplers' instants", "[model][bathtub][logic]") {
+  REQUIRE(datcor::verilated_logic_built());
+  datcor::Params params = datcor::load_params(nominal_path);
+  for (int sampler : {datcor::d0, datcor::e0, datcor::d1, datcor::e1}) {
+    params.sampler_rising[sampler] = 0.0;
+    params.sampler_falling[sampler] = 0.0;
+  }
+  const double e0_fraction = params.ck90_ui / 2;
+  const double e1_fraction = params.ck270_ui / 2;
+
+  struct Case {
+    double offset_ui;
+    int partner;
+    double from, to;   // ring cycle fractions where d0 and its partner hold the same instant
+  };
+  const Case cases[] = {{params.ck90_ui, datcor::e0, e0_fraction + 0.01, 0.99},
+                        {params.ck270_ui - 2.0, datcor::e1, 0.01, e1_fraction - 0.01}};
+  for (const Case& item : cases) {
+    INFO("offset " << item.offset_ui << " UI");
+    auto lane = datcor::make_lane(params, datcor::LaneSetup{}, 1.0);
+    REQUIRE(datcor::run_to_lock(*lane, datcor::sequencer_timeout_s).locked);
+    lane->set_data_phase_offset(item.offset_ui * params.ui);
+    lane->run_bits(64);
+
+    int checked = 0, same = 0, other_same = 0;
+    const int other = item.partner == datcor::e0 ? datcor::e1 : datcor::e0;
+    for (int i = 0; i < 4000; ++i) {
+      lane->run_for(0.37 * params.ui);
+      const double fraction = lane->ring_phase() - std::floor(lane->ring_phase());
+      if (fraction < item.from || fraction > item.to) continue;
+      const auto& decision = lane->decisions();
+      ++checked;
+      same += decision[datcor::d0] == decision[item.partner] ? 1 : 0;
+      other_same += decision[datcor::d0] == decision[other] ? 1 : 0;
+    }
+    REQUIRE(checked > 1000);
+    UNSCOPED_INFO("same " << same << ", other " << other_same << " of " << checked);
+    CHECK(same >= checked * 99 / 100);
+    CHECK(other_same < checked * 3 / 4);
   }
 }
 
