@@ -33,6 +33,8 @@ TRACE_BITS    = 60000
 OFFSET_STEP   = 1.0 / 32
 STATE_NAMES   = ("start", "band", "frequency", "phase", "check", "locked", "wait")
 JITTER        = [("sj", f"{SJ_UIPP},{SJ_HZ:g}"), ("rj", RJ_UI_RMS), ("seed", SEED)]
+
+# ceiling of datcor_model's tolerance search
 TOLERANCE_CAP = 8.0
 
 
