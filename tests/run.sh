@@ -41,6 +41,7 @@ stage core_pulse_cases python3 tests/test_core_pulse.py
 stage bias_startup_cases python3 tests/test_bias_startup_deck.py
 stage run_cost_cases python3 tests/test_run_cost.py
 stage datasheet_cases python3 tests/test_datasheet.py
+stage plot_reader_cases /usr/bin/python3 tests/test_plot_readers.py
 stage lint make lint
 stage logic_test make logic_test
 stage channel make channel
