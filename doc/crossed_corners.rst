@@ -56,6 +56,36 @@ model lock, errors at +-300 ppm 67.0 us,   56.6 us,   55.9 us,         stopped  
                                 0, 0       0, 0       0, 0             (samplers)
 =============================== ========== ========== ================ ================ ================
 
+The ring bench was run again at the four crossings at commit 33b86eb, after
+the band DAC's boundary compensation, the fine diode's new counts and the
+dump diode of the proportional segments. It reads the band step from bands
+0, 7, 8, 15, 16, 23, 24 and 30 and the fine step at bands 0, 7, 8, 15, 16,
+23, 24 and 31, at -40, 27 and 105 C. The table gives its figures, the worst
+over those temperatures except the integ figures, which are read at the lock
+codes at the crossing's own temperature. ss_cold differs from the locked ss
+corner only in its temperature, which the bench sweeps, so its worst figures
+equal those of ss.
+
+=============================== ========== ========== ================ ================ ================
+Figure                          ss_cold    ff_hot_low ss_passives_low  ff_passives_high Limit
+=============================== ========== ========== ================ ================ ================
+ring span, worst temperature    378 to     630 to     426 to           626 to           698 to 804 MHz
+                                823 MHz    1168 MHz   863 MHz          1271 MHz
+ring largest band step          3.39%      2.97%      3.29%            3.09%            at most 3.5%
+ring fine step                  0.0675 to  0.0482 to  0.0537 to        0.0662 to        0.05 to 0.1%
+                                0.0955%    0.0873%    0.0841%          0.1066%
+ring integ step                 0.0213%    0.0182%    0.0193%          0.0210%          at most 0.02%
+ring integ reach down, up       0.674,     0.576,     0.613,           0.667,           at least 0.6%
+                                0.668%     0.567%     0.602%           0.658%
+ring up, dn step                +1.08,     +0.92,     +0.97,           +1.07,           0.8 to 1.2%
+                                -1.07%     -0.91%     -0.97%           -1.05%
+ring dn in every other cycle    -0.493%    -0.458%    -0.460%          -0.518%          -0.4 to -0.6%
+ring drift headroom             6.87%      1.49%      5.52%            3.43%            at least 0
+ring quadrature, duty           0.016 UI,  0.013 UI,  0.015 UI,        0.011 UI,        0.02 UI, 48-52%
+                                50.4%      50.6%      50.8%            50.4%
+CPU time of the bench           19.8 min   18.9 min   18.8 min         20.8 min
+=============================== ========== ========== ================ ================ ================
+
 2. What failed
 ==============
 
@@ -66,9 +96,13 @@ Ring integ and fine steps
   about 8% between the crossings. At ff_hot_low the step is 0.0177% and the
   reach 0.55 to 0.56%; at ss_passives_low the reach up is 0.598%; at
   ff_passives_high the step is 0.0210%, as at the locked ff corner. The
-  fine step at ff_hot_low is 0.0497% against 0.05%. Not mended: the integ
-  and fine currents need a reference that tracks the ring's own current
-  over the passives' corner. Listed in signoff/pending as crossed_ring_steps.
+  fine step at ff_hot_low is 0.0497% against 0.05%. In the rerun at commit
+  33b86eb the integ step is 0.0213% at ss_cold (the lock codes at -40 C)
+  and 0.0210% at ff_passives_high, the reach at ff_hot_low 0.567 to 0.576%,
+  and the fine step 0.0482% at ff_hot_low and 0.1066% at ff_passives_high.
+  Not mended: the integ and fine currents need a reference that tracks the
+  ring's own current over the passives' corner. Listed in signoff/pending
+  as crossed_ring_steps.
 
 Model bench's detector run at ss_cold
   The first model bench at ss_cold stopped in its detector latency run,
