@@ -18,7 +18,7 @@ APT_PACKAGES := cmake g++ make pkg-config libfftw3-dev catch2 nlohmann-json3-dev
 PYTHON_PACKAGES := gdstk==1.0.2
 
 .PHONY: deps build unit lint logic_test logic_reset logic_bench flow blocks ring monitor bbpd demux \
-        model model-nominal nominal-params lane channel channel-fit plots test clean
+        model model-nominal nominal-params lane channel channel-fit plots sizing test clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -88,6 +88,15 @@ plots: channel gds
 	/usr/bin/python3 benches/plot_channel.py $(BUILD)/channel doc/channel_loss.png
 	/usr/bin/python3 benches/plot_lane.py $(LANE_RUN) doc/lane_eye_tt.png
 	$(PYTHON_EXE) doc/plot_core_layout.py
+
+# ----------------------------------------------------------------------------
+# Sizing decks
+# ----------------------------------------------------------------------------
+# one deck at a time, each in build/sizing/CORNER/DECK; DECKS picks some
+DECKS ?=
+
+sizing:
+	python3 benches/sizing_runs.py --corner $(CORNER) --out $(BUILD)/sizing $(DECKS)
 
 # ----------------------------------------------------------------------------
 # Layout

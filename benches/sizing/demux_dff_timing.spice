@@ -33,15 +33,21 @@ set vhalf = "$&vh"
 destroy all
 
 * setup: data rises s before the test edge
-echo "setup_ps  tcq_ps  qb_end_v"
+echo "setup_ps  tcq_ps  qb_end_v (missed: no capture)"
 foreach s 300 200 150 120 100 80 70 60 50 40 30 20 10 0 -10
   let tdat = 1.8333e-9 - $s*1e-12 - 20e-12
   alter @vdat[pulse] = [ 0 $vsup $&tdat 40p 40p 5n 10n ]
   tran 1p 2.6n
-  meas tran tcq trig v(clk) val=$vhalf rise=2 targ v(qb) val=$vhalf fall=1
   meas tran qend find v(qb) at=2.59n
-  let tcqps = tcq*1e12
-  echo "$s $&tcqps $&qend"
+
+  * A flop that missed the edge has no clock-to-q to measure.
+  if qend < $vhalf
+    meas tran tcq trig v(clk) val=$vhalf rise=2 targ v(qb) val=$vhalf fall=1
+    let tcqps = tcq*1e12
+    echo "$s $&tcqps $&qend"
+  else
+    echo "$s missed $&qend"
+  end
 
   destroy all
 end
@@ -52,7 +58,8 @@ foreach h 100 60 40 30 20 10 0 -10 -20 -30 -40
   let tfall = 1.8333e-9 + $h*1e-12 - 20e-12
   let width = tfall - 1.0e-9 - 40e-12
   alter @vdat[pulse] = [ 0 $vsup 1.0n 40p 40p $&width 10n ]
-  tran 1p 3.0n
+  * A stop at 3.0 ns ends every run with a time step too small at the stop.
+  tran 1p 3.2n
   meas tran qmax max v(qb) from=2.35n to=2.99n
   meas tran qend find v(qb) at=2.99n
   echo "$h $&qmax $&qend"
