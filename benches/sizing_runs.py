@@ -31,7 +31,8 @@ set ngbehavior=hsa
 # ----------------------------------------------------------------------------
 # Each deck maps to the lines it must print, as (pattern, count). In a
 # pattern "#" stands for one number and every other word must match exactly,
-# from the start of the line.
+# from the start of the line. A scalar printed after a loop carries the name
+# of its plot (tran30.window_mean, const.window_min), which is skipped.
 def printed(*names, count=1):
     return [(f"{name} = #", count) for name in names]
 
@@ -129,7 +130,7 @@ def pattern(text):
     if not words:
         raise SizingError("an empty output pattern")
     parts = [NUMBER if word == "#" else re.escape(word) for word in words]
-    return re.compile(r"^\s*" + r"\s+".join(parts) + r"(?=\s|$)")
+    return re.compile(r"^\s*(?:[a-z]+\d*\.)?" + r"\s+".join(parts) + r"(?=\s|$)")
 
 
 def errors(text):
@@ -176,6 +177,14 @@ def child_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
+def read_deck(deck, folder):
+    log = folder / "run.log"
+    if not log.is_file():
+        return "FAIL", ["no run.log"]
+    problems = judge(log.read_text(errors="replace"), 0, EXPECTED[deck])
+    return ("pass" if not problems else "FAIL"), problems
+
+
 def run_deck(deck, corner, folder, model_header):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(model_header)
@@ -219,6 +228,8 @@ def main():
     parser = argparse.ArgumentParser(description="Run the sizing decks at one corner.")
     parser.add_argument("--corner", default="tt", choices=CORNERS)
     parser.add_argument("--out", default=str(ROOT / "build" / "sizing"))
+    parser.add_argument("--reread", action="store_true",
+                        help="judge the logs of an earlier run again, without simulating")
     parser.add_argument("decks", nargs="*", help="decks to run (default: every deck)")
     options = parser.parse_args()
 
@@ -237,7 +248,11 @@ def main():
     rows = []
     for deck in decks:
         print(f"[{time.strftime('%H:%M:%S')}] {deck} at {options.corner}", file=sys.stderr, flush=True)
-        result, problems, cpu_s, wall_s = run_deck(deck, options.corner, corner_folder / deck, model_header)
+        if options.reread:
+            result, problems = read_deck(deck, corner_folder / deck)
+            cpu_s = wall_s = 0.0
+        else:
+            result, problems, cpu_s, wall_s = run_deck(deck, options.corner, corner_folder / deck, model_header)
         rows.append((deck, result, cpu_s, wall_s))
         for problem in problems[:5]:
             print(f"  {problem}", file=sys.stderr)
@@ -249,7 +264,7 @@ def main():
     lines.append(f"{options.corner}: {len(rows) - failed} passed, {failed} failed, "
                  f"{sum(row[2] for row in rows) / 60:.1f} CPU minutes")
     summary = "\n".join(lines) + "\n"
-    if not options.decks:
+    if not options.decks and not options.reread:
         (corner_folder / "summary.txt").write_text(summary)
     print(summary, end="")
     return 1 if failed else 0

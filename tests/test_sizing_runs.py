@@ -58,6 +58,12 @@ class Patterns(unittest.TestCase):
         self.assertTrue(compiled.search("stream d0: errors 0 in 48 bits, word taken 5 clk cycles"))
         self.assertFalse(compiled.search("stream d0 errors 0 in 48 bits, word taken 5"))
 
+    def test_plot_prefix(self):
+        compiled = pattern("window_mean = #")
+        self.assertTrue(compiled.search("tran30.window_mean = 8.9688195333e+01"))
+        self.assertTrue(compiled.search("const.window_mean = 8.9"))
+        self.assertFalse(compiled.search("tran30.window_sigma = 2.49"))
+
     def test_empty_pattern(self):
         with self.assertRaises(SizingError):
             pattern("   ")
@@ -204,6 +210,15 @@ class Runs(unittest.TestCase):
         self.assertEqual(self.main({"ring_bands": RING}), 0)
         (self.logs / "ring_bands.log").write_text("")
         self.assertEqual(self.main({"ring_bands": RING}), 1)
+
+    def test_reread_judges_the_kept_log(self):
+        self.deck("ring_bands", RING_LOG)
+        self.assertEqual(self.main({"ring_bands": RING}), 0)
+        log = self.folder / "out" / "tt" / "ring_bands" / "run.log"
+        log.write_text(RING_LOG.replace("band 2", "band two"))
+        self.assertEqual(self.main({"ring_bands": RING}, "--reread"), 1)
+        log.unlink()
+        self.assertEqual(self.main({"ring_bands": RING}, "--reread"), 1)
 
     def test_unknown_deck_is_refused(self):
         self.deck("ring_bands", RING_LOG)

@@ -173,13 +173,13 @@ end
 
 * first shift tap against the last rising div4, modulo one clk period
 * (hold margin of the output register, setup margin is the period less this)
-meas tran tr_d0 when v(xdx_d0.t1)=$vhalf cross=1 from=30n
+meas tran tr_d0 when v(xdx_d0.s1)=$vhalf cross=1 from=30n
 meas tran te_d0 when v(div4)=$vhalf rise=1 from=30n
 let gap_d0 = ((tr_d0 - te_d0) - floor((tr_d0 - te_d0)/tclk)*tclk)*1e12
-meas tran tr_e0 when v(xdx_e0.t1)=$vhalf cross=1 from=30n
+meas tran tr_e0 when v(xdx_e0.s1)=$vhalf cross=1 from=30n
 meas tran te_e0 when v(div4)=$vhalf rise=1 from=30n
 let gap_e0 = ((tr_e0 - te_e0) - floor((tr_e0 - te_e0)/tclk)*tclk)*1e12
-meas tran tr_e1 when v(xdx_e1.t1)=$vhalf cross=1 from=30n
+meas tran tr_e1 when v(xdx_e1.s1)=$vhalf cross=1 from=30n
 meas tran te_e1 when v(div4)=$vhalf rise=1 from=30n
 let gap_e1 = ((tr_e1 - te_e1) - floor((tr_e1 - te_e1)/tclk)*tclk)*1e12
 echo "div4_edge_to_tap_ps d0 $&gap_d0 e0 $&gap_e0 e1 $&gap_e1"
