@@ -125,6 +125,7 @@ ERROR_LINE = re.compile(
     r"|iteration limit reached"
     r"|\b(?:nan|inf)\b", re.I)
 
+
 def pattern(text):
     words = text.split()
     if not words:
