@@ -2,13 +2,14 @@
 * sampler_offset.spice  sampler input offset over mismatch samples
 * ============================================================================
 
-* Run in a folder holding a header.spice that sets MC_MM_SWITCH=1. Each sample
+* Run in a folder holding header.spice (benches/header.sh CORNER). Each sample
 * ramps the input from -50 mV to +50 mV, 0.5 mV per clock, and takes the
 * input at the clock edge before q first rises. Seeds 1 to 30 are fixed so
 * the spread repeats. The printed mean holds about +4 mV of the latch's own
 * hysteresis, because the ramp only rises.
 
 .include header.spice
+.param MC_MM_SWITCH=1
 .include ../../spice/sampler.spice
 
 .param tclk=1.33333n vcm=1.5 vspan=0.1 tramp=266.67n
