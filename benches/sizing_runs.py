@@ -262,8 +262,8 @@ def main():
     lines = [f"{'deck':<22} {'result':<6} {'cpu_s':>8} {'wall_s':>8}"]
     lines += [f"{deck:<22} {result:<6} {cpu_s:8.1f} {wall_s:8.1f}" for deck, result, cpu_s, wall_s in rows]
     failed = sum(1 for row in rows if row[1] != "pass")
-    lines.append(f"{options.corner}: {len(rows) - failed} passed, {failed} failed, "
-                 f"{sum(row[2] for row in rows) / 60:.1f} CPU minutes")
+    cost = "logs reread" if options.reread else f"{sum(row[2] for row in rows) / 60:.1f} CPU minutes"
+    lines.append(f"{options.corner}: {len(rows) - failed} passed, {failed} failed, {cost}")
     summary = "\n".join(lines) + "\n"
     if not options.decks and not options.reread:
         (corner_folder / "summary.txt").write_text(summary)
