@@ -18,7 +18,7 @@ APT_PACKAGES := cmake g++ make pkg-config libfftw3-dev catch2 nlohmann-json3-dev
 PYTHON_PACKAGES := gdstk==1.0.2
 
 .PHONY: deps build unit lint logic_test logic_reset logic_bench flow blocks ring monitor bbpd demux \
-        model model-nominal nominal-params lane channel channel-fit plots cost datasheet test clean
+        model model-nominal nominal-params lane channel channel-fit plots cost datasheet sizing test clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -109,6 +109,15 @@ plots: build gds
 	$(PYTHON_EXE) doc/plot_core_layout.py
 	/usr/bin/python3 benches/plot_runs.py $(PLOT_RUNS) dualpath_core_layout.png layout none build/gds/dualpath_core.gds \
 	  "Drawn dual-path core (hysteresis, linear stage and summer) as one cell, all drawn layers"
+
+# ----------------------------------------------------------------------------
+# Sizing decks
+# ----------------------------------------------------------------------------
+# one deck at a time, each in build/sizing/CORNER/DECK; DECKS picks some
+DECKS ?=
+
+sizing:
+	python3 benches/sizing_runs.py --corner $(CORNER) --out $(BUILD)/sizing $(DECKS)
 
 # ----------------------------------------------------------------------------
 # Layout
