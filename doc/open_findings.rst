@@ -5,8 +5,9 @@ DATCOR open findings
 1. Block findings outside the rows
 ==================================
 
-The blocks were sized with the decks in benches/sizing, run by hand in
-separate folders at the corners named below. Those runs are not part of CI,
+The blocks were sized with the decks in benches/sizing, which
+`make sizing CORNER=...` runs one folder a deck at the corner's header. Those
+runs are not part of CI,
 and their figures come from the schematic. The first lane, with its own ring
 codes, compared 127 bits without error at tt, ss and ff in spite of the points
 below, which the block benches and the corner work must still settle. The
@@ -20,9 +21,11 @@ table lists each point with the deck that showed it.
      - Finding
      - Deck and corner
    * - sampler
-     - Clock to q falling is 214 ps at tt and 280 ps at ss, against the
-       200 ps at which the StrongARM itself resolves 10 mV (143 ps at ss).
-       Offset sigma is 9.1 mV over 30 samples, close to the 10 mV budget.
+     - With the NAND latch, clock to q falling was 214 ps at tt and 280 ps
+       at ss, and the offset sigma 9.1 mV over 30 samples. With the present
+       latch and its low-threshold pair, sampler_delay gives 141 ps falling
+       and 186 ps rising at 10 mV at tt, and sampler_offset a sigma of
+       12.9 mV over 30 samples at tt (make sizing at commit 7372a24).
        Behind clock_buffer at ff and -40 C, a lone sampler on a 600 ohm
        source did not resolve +10 mV after a zero, so the bbpd bench drives
        25 mV.
@@ -37,8 +40,9 @@ table lists each point with the deck that showed it.
      - monitor bench, tt, ss and ff (runs outside CI), and a 150-clock run
        at ss
    * - preamp
-     - The offset loop brings the output offset to 1.4 mV rms over 30
-       samples at tt. Before the first stage's current was raised, the
+     - The offset loop brings the output offset to 1.8 mV rms over 30
+       samples at tt (1.9 at ss, 1.8 at ff, make sizing at commit 7372a24;
+       1.4 mV before the first stage's current was raised). Before the first stage's current was raised, the
        gain over those samples spanned 9.3 to 12.8 dB against the 10 dB of
        the plan, because nbias_cml moves with the bias block's own mismatch
        (0.734 to 0.753 V). It now spans 11.8 to 15.0 dB (sigma 0.8 dB) at

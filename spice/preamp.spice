@@ -57,7 +57,8 @@ XR3N  top3  out_n vss sky130_fd_pr__res_high_po w=5.73 l=4.56
 
 * The outputs are filtered, amplified and fed back with negative sign into
 * the stage 1 loads. Loop gain is about 5 at tt, so the output offset falls
-* from 6.9 to 1.4 mV rms over 30 samples (preamp_loop_offset). The aux
+* from 6.9 to 1.8 mV rms over 30 samples (preamp_loop_offset, 1.4 mV before
+* stage 1 went to 1.5 mA). The aux
 * pair's own offset passes 1:1 to the output, so it is long and wide.
 
 * 1.1 Mohm a side on 0.8 pF differential, 1.8 us open loop. The high-pass
