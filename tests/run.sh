@@ -39,6 +39,8 @@ stage bbpd_bench_cases python3 tests/test_bbpd_bench.py
 stage model_reader_cases python3 tests/test_model_readers.py
 stage core_pulse_cases python3 tests/test_core_pulse.py
 stage bias_startup_cases python3 tests/test_bias_startup_deck.py
+stage block_currents_cases python3 tests/test_block_currents_deck.py
+stage sampler_offset_cases python3 tests/test_sampler_offset_deck.py
 stage lint make lint
 stage logic_test make logic_test
 stage channel make channel
