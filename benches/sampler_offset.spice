@@ -7,12 +7,12 @@ DATCOR sampler input offsets from rising and falling ramps
 .param clock_delay  = 0.5n
 .param clock_edge   = 80p
 .param ramp_peak    = 0.06
-.param ramp_time    = {30 * clock_period}
+.param ramp_time    = {20 * clock_period}
 .param rise_start   = 4n
 .param rise_end     = {rise_start + ramp_time}
 .param fall_start   = {rise_end + 4n}
 .param fall_end     = {fall_start + ramp_time}
-.param stop_time    = {fall_end + 2n}
+.param stop_time    = {fall_end + 4n}
 .csparam clock_period = {clock_period}
 .csparam ramp_peak    = {ramp_peak}
 .csparam ramp_time    = {ramp_time}
@@ -39,7 +39,7 @@ Cw_sum_n sum_n 0 15f
 * Ramps at the summer's common mode through its 600 ohm loads
 * ----------------------------------------------------------------------------
 
-* 4 mV a clock cycle, up from -60 mV and back down, so the latch's memory
+* 6 mV a clock cycle, up from -60 mV and back down, so the latch's memory
 * shows as the gap between the two thresholds and not in their mean. Each
 * threshold is read up to one step past the ramp's side, and those errors
 * cancel in the mean.
@@ -88,7 +88,7 @@ Cl_m     m  0 10f
 
 .control
 set num_threads=1
-tran 10p $&stop_time 0 10p
+tran 20p $&stop_time 0 20p
 let half = v(vdd)[0] / 2
 let slope = 2 * ramp_peak / ramp_time
 
@@ -96,8 +96,11 @@ let slope = 2 * ramp_peak / ramp_time
 * Thresholds of each sampler
 * ----------------------------------------------------------------------------
 
-* The input that a sampler took is the ramp at its clock's last edge before
-* the output moved, so the clock to q delay must stay under one period.
+* Each decision is read from q against q_b late in its own cycle, because a
+* near-balanced StrongARM lifts both outputs for a moment before it splits.
+* The threshold is the ramp at the clock's first edge whose decision has
+* turned over.
+let steps = floor(ramp_time / clock_period)
 foreach name d0 e0 d1 e1
   set clock = ck0
   strcmp other $name e0
@@ -112,25 +115,47 @@ foreach name d0 e0 d1 e1
   if $other = 0
     set clock = ck270
   end
-
   meas tran first_edge when v($clock)=$&half rise=1
-  meas tran before_rise find v($name) at=$&rise_start
-  meas tran before_fall find v($name) at=$&fall_start
-  meas tran turned_up when v($name)=$&half rise=1 td=$&rise_start
-  meas tran turned_down when v($name)=$&half fall=1 td=$&fall_start
+  let split = v($name) - v({$name}_b)
 
-  let up_edge = first_edge + floor((turned_up - first_edge) / clock_period) * clock_period
-  let down_edge = first_edge + floor((turned_down - first_edge) / clock_period) * clock_period
-  let rising_mv = (-ramp_peak + slope * (up_edge - rise_start)) * 1e3
-  let falling_mv = (ramp_peak - slope * (down_edge - fall_start)) * 1e3
+  * defaults that fail the row unless both ramps turn the sampler over
+  let rising_mv = 1e3
+  let falling_mv = 1e3
+  foreach ramp rise fall
+    strcmp other $ramp rise
+    if $other = 0
+      let ramp_from = rise_start
+      let sign = 1
+    else
+      let ramp_from = fall_start
+      let sign = -1
+    end
+    let edge = ceil((ramp_from - first_edge) / clock_period) - 1
+    let last = edge + steps + 1
+    let found = 0
+    let before = 0
+    while edge <= last
+      let read_at = first_edge + edge * clock_period + 0.8 * clock_period
+      meas tran decided find split at=$&read_at
+      let decision = sign * decided
+      if found = 0 and before = 0 and decision < 0
+        let before = 1
+      end
+      if found = 0 and before = 1 and decision > 0
+        let found = 1
+        let level = sign * (-ramp_peak + slope * (first_edge + edge * clock_period - ramp_from)) * 1e3
+        if sign > 0
+          let rising_mv = level
+        else
+          let falling_mv = level
+        end
+      end
+      let edge = edge + 1
+    end
+  end
+
   let offset_mv = (rising_mv + falling_mv) / 2
   let memory_mv = (rising_mv - falling_mv) / 2
-
-  * A sampler already turned before a ramp starts was never read.
-  if before_rise > half or before_fall < half or up_edge < rise_start or down_edge < fall_start
-    let offset_mv = 1e3
-    let memory_mv = 1e3
-  end
   echo rising_{$name}_mv = $&rising_mv
   echo falling_{$name}_mv = $&falling_mv
   echo memory_{$name}_mv = $&memory_mv

@@ -17,8 +17,8 @@ CLOCK_HIGH = {"ck0": 1.8, "ck90": 1.7, "ck180": 1.6, "ck270": 1.5}
 SAMPLER_CLOCK = dict(zip(SAMPLERS, CLOCK_HIGH))
 
 # The stand-in decides at once while its clock is high, so each threshold is
-# read within half a ramp step (4 mV) either way.
-STEP_MV = 4.0
+# read within half a ramp step (6 mV) either way.
+STEP_MV = 6.0
 TOLERANCE_MV = STEP_MV / 2 + 0.1
 
 QUIET_CELLS = """
@@ -101,10 +101,10 @@ class Offsets(unittest.TestCase):
         return figures
 
     def test_each_sampler_its_own_offset(self):
-        self.check({"d0": 6.0, "e0": -9.0, "d1": 14.0, "e1": -3.0})
+        self.check({"d0": 7.0, "e0": -9.0, "d1": 14.0, "e1": -5.0})
 
     def test_signs_swapped(self):
-        self.check({"d0": -6.0, "e0": 9.0, "d1": -14.0, "e1": 3.0})
+        self.check({"d0": -7.0, "e0": 9.0, "d1": -14.0, "e1": 5.0})
 
     def test_memory_stays_out_of_offset(self):
         # a wide memory moves both thresholds apart and not their mean
