@@ -88,7 +88,7 @@ Cl_m     m  0 10f
 
 .control
 set num_threads=1
-tran 20p $&stop_time 0 20p
+tran 10p $&stop_time 0 10p
 let half = v(vdd)[0] / 2
 let slope = 2 * ramp_peak / ramp_time
 

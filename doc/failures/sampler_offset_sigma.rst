@@ -1,0 +1,63 @@
+==========================================
+Sampler offset sigma over the plan's 10 mV
+==========================================
+
+Symptom
+  The sizing deck benches/sizing/sampler_offset.spice gave the sampler an
+  offset sigma of 12.7 mV at tt over 30 mismatch samples, against the plan's
+  10 mV. That deck ramps the input upward only, so half the latch's memory
+  lies in its mean.
+
+Bench
+  The sampler offset bench (benches/sampler_offset.spice) drives D0, E0, D1
+  and E1 behind the clock buffer, with the monitor as a load, from the
+  summer's own common mode through its 600 ohm loads. The input ramps from
+  -60 to +60 mV and back at 6 mV a clock cycle. Each decision is read as q
+  against q_b late in its own cycle, and each sampler's rising and falling
+  thresholds are the ramp at the first edge whose decision has turned over.
+  The offset is their mean and the memory half their gap. The rows
+  sampler_offset_sigma_d0, _e0, _d1 and _e1 hold the sigma of each
+  sampler's offset over the 30 samples at tt against 10 mV.
+
+Time step
+  The samplers' offsets move with the simulator's largest step. Sample 1
+  read as in the table below, so the deck steps at 10 ps, as the sizing deck
+  does. At 10 ps the ramp's 4 and 6 mV a cycle agree within the 3 mV of
+  their own resolution. A step finer than 10 ps has not been tried.
+
+  ==========================  ======  ======  ======  ======
+  Step and ramp               D0      E0      D1      E1
+  ==========================  ======  ======  ======  ======
+  10 ps, 4 mV a cycle         -10.0   0.0     -22.0   2.0
+  10 ps, 6 mV a cycle         -12.0   0.0     -24.0   3.0
+  20 ps, 6 mV a cycle         -15.0   3.0     -9.0    3.0
+  ==========================  ======  ======  ======  ======
+
+Cause
+  The low-threshold input pair that mends the resolution at ss widens the
+  spread (sampler resolution failure note). The same sampler with a
+  standard-threshold pair gave 9.1 mV on the sizing deck.
+
+Attempts
+  Two earlier records tried a standard-threshold input pair, which is the
+  only change on record that narrows the spread.
+
+  ====  ===============================================  ==================
+  No.   Change                                           Result
+  ====  ===============================================  ==================
+  1     NAND latch with a standard-threshold pair        9.1 mV sigma, but
+        (commit a53554a)                                 271.5 ps at ss and
+                                                         105 C against 200
+  2     kept latch with a standard-threshold pair        9.1 mV sigma; the
+        (sizing deck only, resolution not run)           low-threshold pair
+                                                         with a 12 um tail
+                                                         had gained 4.1 ps
+                                                         on the NAND latch
+                                                         at ss and 105 C
+  ====  ===============================================  ==================
+
+  No new design was tried. Each try needs the offset bench at tt (about
+  1 CPU minute a sample on the loaded machine) and the sampler bench at tt,
+  ss and ff at both temperature ends (5 to 10 CPU minutes a run), and the
+  time left after the bench itself had run did not allow one. The sampler
+  is unchanged and the rows stay listed as unmet.
