@@ -61,3 +61,18 @@ Attempts
   ss and ff at both temperature ends (5 to 10 CPU minutes a run), and the
   time left after the bench itself had run did not allow one. The sampler
   is unchanged and the rows stay listed as unmet.
+
+Results
+  The bench at commit 6c69ea9 (schematic samplers, extracted core) was run
+  by signoff sim at tt and stopped after the first 18 of its 30 samples.
+  The table gives each sampler's figures over those 18. Pooled over the four
+  samplers, the offset sigma is 13.6 mV (72 values).
+
+  =======  ========  =========  ==============  ==============
+  Sampler  Mean      Sigma      Offset range    Memory range
+  =======  ========  =========  ==============  ==============
+  D0       -3.0 mV   9.9 mV     -21 to 12 mV    3.2 to 6.3 mV
+  E0       -1.8 mV   15.6 mV    -39 to 33 mV    4.7 to 7.7 mV
+  D1       1.5 mV    14.8 mV    -30 to 30 mV    3.4 to 9.4 mV
+  E1       1.3 mV    13.7 mV    -30 to 30 mV    4.9 to 7.9 mV
+  =======  ========  =========  ==============  ==============
