@@ -43,6 +43,8 @@ stage run_cost_cases python3 tests/test_run_cost.py
 stage datasheet_cases python3 tests/test_datasheet.py
 stage plot_reader_cases /usr/bin/python3 tests/test_plot_readers.py
 stage sizing_runs_cases python3 tests/test_sizing_runs.py
+stage block_currents_cases python3 tests/test_block_currents_deck.py
+stage sampler_offset_cases python3 tests/test_sampler_offset_deck.py
 stage lint make lint
 stage logic_test make logic_test
 stage channel make channel
