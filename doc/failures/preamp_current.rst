@@ -46,9 +46,10 @@ Results
   The tables give the bench's figures from signoff sim on the schematic
   blocks at commit 7ba5634. The run at tt and 27 C was made with an earlier
   draft of the deck, which stepped at 10 ps and read the clocked blocks from
-  the sixth rising edge of ck0, and its operating point is the same. The ss
-  and ff corners are printed against the typical corner's budgets and gate
-  nothing. Currents are in mA.
+  the sixth rising edge of ck0, and its operating point is the same. The runs at
+  the temperature ends and at ss and ff were made while the bench also had
+  rows there, which were then dropped because the plan gives no budget
+  away from the typical corner, and CI runs the bench at tt and 27 C alone. Currents are in mA.
 
   The first table gives the blocks read at the operating point.
 
