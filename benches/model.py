@@ -59,6 +59,20 @@ FALLING_RAMP = (98e-9, 141e-9)
 
 SUMMER_STEP_S = 1e-9
 SUMMER_STOP_S = 6e-9
+SUMMER_FLIP_MARGIN_V = 0.03
+SUMMER_LEAD_S = 0.1e-9
+SUMMER_FIT_S = 1.5e-9
+SUMMER_FIT_DT = 2e-12
+SUMMER_COARSE_TAU_S = 2e-12
+SUMMER_MAX_TAU_S = 100e-12
+SUMMER_MIN_STEP_V = 0.05
+SUMMER_FIT_LIMIT_PCT = 3.0
+
+# preamp output impedance, read at two frequencies with its loop held
+SOURCE_LOW_HZ = 10e6
+SOURCE_HIGH_HZ = 1.5e9
+SOURCE_R_RANGE = (100.0, 3000.0)
+SOURCE_C_RANGE = (1e-15, 300e-15)
 
 CLOCK_DELAY_S = 0.5e-9
 CLOCK_EDGE_S = 80e-12
@@ -445,7 +459,24 @@ def preamp_dc(corner, runner, plate_cm):
     gain = (wave.at(output, 0.01) - wave.at(output, -0.01)) / 0.02
     if sweep[0] > -DC_SPAN_V + 1e-9 or sweep[-1] < DC_SPAN_V - 1e-9:
         raise BenchError("the preamp sweep does not span its range")
-    return {"limit_v": limit, "offset_v": offset, "common_v": common, "gain": gain}
+    source_r, source_c = output_impedance(Wave(folder / "preamp_z"))
+    return {"limit_v": limit, "offset_v": offset, "common_v": common, "gain": gain,
+            "source_r": source_r, "source_c": source_c}
+
+
+def output_impedance(wave):
+    # resistance from the low point, capacitance from the admittance at the high one
+    low, high = wave.scale[0], wave.scale[-1]
+    if not (low < SOURCE_LOW_HZ * 1.01 and high > SOURCE_HIGH_HZ * 0.99) or len(wave.scale) != 3:
+        raise BenchError("the output impedance run does not hold its two frequencies")
+    resistance = wave.column("z_real")[0]
+    real, imag = wave.column("z_real")[-1], wave.column("z_imag")[-1]
+    capacitance = -imag / (real * real + imag * imag) / (2 * math.pi * high)
+    if not SOURCE_R_RANGE[0] < resistance < SOURCE_R_RANGE[1]:
+        raise BenchError(f"the preamp's output resistance reads {resistance:.4g} ohm")
+    if not SOURCE_C_RANGE[0] < capacitance < SOURCE_C_RANGE[1]:
+        raise BenchError(f"the preamp's output capacitance reads {capacitance * 1e15:.4g} fF")
+    return resistance, capacitance
 
 
 def plate_to_preamp(wave, preamp):
@@ -467,6 +498,8 @@ def plate_to_preamp(wave, preamp):
 def stages(corner, runner, preamp):
     setup = corner.includes() + [
         f".param pre_cm = {preamp['common_v']:.6g}",
+        f".param source_r = {preamp['source_r']:.6g}",
+        f".param source_c = {preamp['source_c']:.6g}",
         f".param ramp_peak = {RAMP_PEAK_V}",
         f".param flip_peak = {FLIP_PEAK_V}",
         f".param flip_time = {FLIP_TIME_S}",
@@ -533,25 +566,95 @@ def stages(corner, runner, preamp):
     }
 
 
-def summer(corner, runner, stage):
+def summer(corner, runner, stage, preamp):
     setup = corner.includes() + [
-        f".param hys_low = {stage['low_v']:.6g}",
-        f".param hys_high = {stage['high_v']:.6g}",
-        f".param hys_cm = {stage['hys_cm']:.6g}",
-        f".param lin_cm = {stage['lin_cm']:.6g}",
-        f".param lin_level = {stage['lin_level']:.6g}",
+        f".param pre_cm = {preamp['common_v']:.6g}",
+        f".param source_r = {preamp['source_r']:.6g}",
+        f".param source_c = {preamp['source_c']:.6g}",
+        f".param flip_low = {stage['lower_v'] - SUMMER_FLIP_MARGIN_V:.6g}",
+        f".param flip_high = {stage['upper_v'] + SUMMER_FLIP_MARGIN_V:.6g}",
         f".param step_time = {SUMMER_STEP_S}",
         f".csparam summer_stop = {SUMMER_STOP_S}",
     ]
     folder = runner.ngspice("summer.spice", corner.folder_for("summer"), setup)
     wave = Wave(folder / "summer_wave")
-    total = wave.difference("v(sum_p)", "v(sum_n)")
-    start = wave.at(total, SUMMER_STEP_S - 0.1e-9)
-    settled = wave.at(total, SUMMER_STOP_S)
-    if not settled - start > 0.05:
-        raise BenchError("the summer does not follow the hysteresis step")
+    start = SUMMER_STEP_S - SUMMER_LEAD_S
+    count = int(SUMMER_FIT_S / SUMMER_FIT_DT) + 1
+    traces = []
+    for pos, neg in (("xcore.hys_p", "xcore.hys_n"), ("xcore.lin_p", "xcore.lin_n"), ("sum_p", "sum_n")):
+        values = wave.sampled(wave.difference(f"v({pos})", f"v({neg})"), start, count, SUMMER_FIT_DT)
+        traces.append([value - values[0] for value in values])
+    hys, lin, out = traces
+    drive = [stage["hys_gain"] * a + stage["lin_gain"] * b for a, b in zip(hys, lin)]
+    fit = fit_summer_step(drive, out, SUMMER_FIT_DT)
+    if not fit["error_pct"] <= SUMMER_FIT_LIMIT_PCT:
+        raise BenchError(f"the summer's two-pole fit misses its output by {fit['error_pct']:.3g}% rms")
+    progress("summer step", f"poles {fit['tau_fast_s'] * 1e12:.2f} and {fit['tau_slow_s'] * 1e12:.2f} ps, "
+                            f"scale {fit['scale']:.4g}, {fit['error_pct']:.3g}% rms")
+    stage.update({"summer_" + name: value for name, value in fit.items()})
     count = int((SUMMER_STOP_S - SUMMER_STEP_S) / WAVE_DT)
-    return [(value - start) / (settled - start) for value in wave.sampled(total, SUMMER_STEP_S, count)]
+    return [two_pole_step(fit["tau_fast_s"], fit["tau_slow_s"], index * WAVE_DT) for index in range(count)]
+
+
+def two_pole_step(tau_fast, tau_slow, t):
+    if tau_slow <= 0:
+        return 1 - math.exp(-t / tau_fast)
+    if abs(tau_slow - tau_fast) < 1e-15:
+        return 1 - (1 + t / tau_slow) * math.exp(-t / tau_slow)
+    return 1 - (tau_slow * math.exp(-t / tau_slow) - tau_fast * math.exp(-t / tau_fast)) / (tau_slow - tau_fast)
+
+
+def low_pass(values, tau, dt):
+    if tau <= 0:
+        return values
+    share = 1 - math.exp(-dt / tau)
+    out, state = [], values[0]
+    for value in values:
+        state += share * (value - state)
+        out.append(state)
+    return out
+
+
+def fit_summer_step(drive, out, dt):
+    # drive is the summer's input at its measured gains. Each pair of poles
+    # gives the one common scale by least squares, and the pair with the
+    # smallest residual wins, first on a coarse grid, then finer.
+    if len(drive) != len(out) or len(out) < 20:
+        raise BenchError("the summer fit needs two traces of equal length")
+    final = sum(out[-10:]) / 10
+    if not abs(final) > SUMMER_MIN_STEP_V:
+        raise BenchError(f"the summer output steps by {final * 1e3:.3g} mV only")
+
+    def search(slow_taus, fast_taus):
+        best = None
+        for tau_slow in slow_taus:
+            slow = low_pass(drive, tau_slow, dt)
+            for tau_fast in fast_taus:
+                if tau_fast > tau_slow:
+                    continue
+                x = low_pass(slow, tau_fast, dt)
+                power = sum(a * a for a in x)
+                if power <= 0:
+                    continue
+                scale = sum(a * o for a, o in zip(x, out)) / power
+                residual = sum((o - scale * a) ** 2 for a, o in zip(x, out))
+                if best is None or residual < best[0]:
+                    best = (residual, tau_slow, tau_fast, scale)
+        if best is None:
+            raise BenchError("the summer fit found no pair of poles")
+        return best
+
+    coarse = [index * SUMMER_COARSE_TAU_S for index in range(int(SUMMER_MAX_TAU_S / SUMMER_COARSE_TAU_S) + 1)]
+    best = search(coarse, coarse)
+    if best[1] >= SUMMER_MAX_TAU_S:
+        raise BenchError(f"the summer's slow pole reaches the end of the search ({best[1] * 1e12:.3g} ps)")
+
+    def around(centre):
+        values = [centre + (index - 8) * SUMMER_COARSE_TAU_S / 8 for index in range(17)]
+        return [value for value in values if value >= 0]
+    residual, tau_slow, tau_fast, scale = search(around(best[1]), around(best[2]))
+    return {"tau_slow_s": tau_slow, "tau_fast_s": tau_fast, "scale": scale,
+            "error_pct": 100 * math.sqrt(residual / len(out)) / abs(final)}
 
 
 # ----------------------------------------------------------------------------
@@ -1036,7 +1139,7 @@ def front_end_job(job, corner):
     preamp = job.timed("preamp transfer", "preamp_dc", preamp_dc, corner, runner, plate_cm)
     pulse, plate_peak = plate_to_preamp(pulse_wave, preamp)
     stage_figures = job.timed("hysteresis and linear stages", "stages", stages, corner, runner, preamp)
-    summer_step = job.timed("summer step", "summer", summer, corner, runner, stage_figures)
+    summer_step = job.timed("summer step", "summer", summer, corner, runner, stage_figures, preamp)
     sampler = job.timed("samplers", "samplers", samplers, corner, runner, stage_figures)
     return pulse, plate_peak, preamp, stage_figures, summer_step, sampler
 

@@ -23,6 +23,14 @@ Cw_pre_p  pre_p  0 10f
 Cw_pre_n  pre_n  0 10f
 
 * ----------------------------------------------------------------------------
+* Unloaded preamp for the output impedance
+* ----------------------------------------------------------------------------
+* The stage decks drive the core from this impedance. A differential AC
+* current into the outputs reads it without the core's own input load.
+Xsource  in_p in_n src_p src_n nbias_cml vdd 0               preamp
+Iprobe   src_n src_p dc 0 ac 1
+
+* ----------------------------------------------------------------------------
 * Offset loop held at its operating point
 * ----------------------------------------------------------------------------
 * A plain DC sweep would see the loop take out most of the gain, while a
@@ -36,6 +44,8 @@ Vhold_p hold_p 0 {hold_p}
 Vhold_n hold_n 0 {hold_n}
 Rhold_p hold_p xpreamp.fb_p {hold_r}
 Rhold_n hold_n xpreamp.fb_n {hold_r}
+Rhold_sp hold_p xsource.fb_p {hold_r}
+Rhold_sn hold_n xsource.fb_n {hold_r}
 
 .control
 set num_threads=1
@@ -51,6 +61,12 @@ alterparam hold_r = 1
 reset
 dc Vdiff -0.4 0.4 0.01
 wrdata preamp_dc v(pre_p) v(pre_n) v(xpreamp.fb_p) v(xpreamp.fb_n)
+
+* output impedance per side, loop held
+ac lin 3 10meg 1.5g
+let z_real = real(v(src_p) - v(src_n)) / 2
+let z_imag = imag(v(src_p) - v(src_n)) / 2
+wrdata preamp_z z_real z_imag
 quit
 .endc
 .end

@@ -11,8 +11,10 @@
 Vvdd vdd 0 {vdd}
 
 * ----------------------------------------------------------------------------
-* Input at the preamp's output common mode, 50 ohm a side
+* Input through the preamp's output impedance
 * ----------------------------------------------------------------------------
+* source_r and source_c come from the unloaded preamp in the transfer run, so
+* the latch's kick onto its input is divided as in the lane.
 Vramp ramp 0 pwl(0 0  2n 0  32n {-ramp_peak}  35n {-ramp_peak}  45n 0  50n 0
 +                80n {ramp_peak}  83n {ramp_peak}  93n 0  98n 0
 +                128n {-ramp_peak}  131n {-ramp_peak}  141n 0  146n 0
@@ -20,8 +22,10 @@ Vramp ramp 0 pwl(0 0  2n 0  32n {-ramp_peak}  35n {-ramp_peak}  45n 0  50n 0
 +                {small_time - 10p} 0  {small_time + 10p} {small_step}  {stages_stop} {small_step})
 Bsrc_p src_p 0 v = pre_cm + v(ramp) / 2
 Bsrc_n src_n 0 v = pre_cm - v(ramp) / 2
-Rsrc_p src_p in_p 50
-Rsrc_n src_n in_n 50
+Rsrc_p src_p in_p {source_r}
+Rsrc_n src_n in_n {source_r}
+Csrc_p in_p  0    {source_c}
+Csrc_n in_n  0    {source_c}
 
 * ----------------------------------------------------------------------------
 * Stages with their lane loads
