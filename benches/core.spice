@@ -3,41 +3,55 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Supply and bias
+* Supply, bias and source
 * ----------------------------------------------------------------------------
+
+* The bias and preamp are not drawn, so their schematics are included here
+* as the core's real bias and source.
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/plate_bias.spice
+.include $ROOT/spice/preamp.spice
 
 Vdd     vdd        0          {vdd}
+Xbias   vdd 0 nbias_cml nbias_hys nbias_ring             bias
+Xpre    plate_p plate_n in_p in_n nbias_cml vdd 0        preamp
 
-* 75 uA into each diode, as the bias cell's front-end outputs give at tt
-Ihys    vdd        nbias_hys  75u
-Icml    vdd        nbias_cml  75u
-XNH     nbias_hys  nbias_hys  0 0 sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-XNC     nbias_cml  nbias_cml  0 0 sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+* wire from the preamp to the core
+Cwp     in_p       0          10f
+Cwn     in_n       0          10f
+
+* Plate common mode, read from an unconnected plate bias before the runs
+.param plate_cm = {0.7 * vdd}
+Xplate  cm_p cm_n vdd 0                                  plate_bias
+
+* Offset loop held at its operating point, because the slow ramp would
+* otherwise be taken out by it. The filter nodes are tied to their settled
+* voltages through resistors left open for the operating point.
+.param hold_r = 1e12
+.param hold_p = 0
+.param hold_n = 0
+Vhold_p hold_p     0          {hold_p}
+Vhold_n hold_n     0          {hold_n}
+Rhold_p hold_p     xpre.fb_p  {hold_r}
+Rhold_n hold_n     xpre.fb_n  {hold_r}
 
 * ----------------------------------------------------------------------------
-* Input, slow ramp or plate pulses
+* Input at the plates, slow ramp or plate pulses
 * ----------------------------------------------------------------------------
 
-* The common mode follows the preamp's output, which the model bench's preamp
-* runs put at 1.589, 1.463 and 1.711 V for 1.8, 1.71 and 1.89 V. A line in
-* vdd through those points holds them within 2 mV.
-.param vcm = {vdd - 0.213 + 0.378 * (vdd - 1.8)}
+* slow ramp, -40 to +40 mV and back, beyond the window through the preamp
+Vramp   ramp       0          PWL(0 -0.04  10n -0.04  210n 0.04  220n 0.04  420n -0.04)
 
-* slow ramp, -150 to +150 mV and back
-Vramp   ramp       0          PWL(0 -0.15  10n -0.15  210n 0.15  220n 0.15  420n -0.15)
-
-* Plate pulses as the preamp hands them on. Each driver edge (167 ps ramp,
-* 100 ps from 20 to 80%) passes the plate's high-pass of 0.5 UI and one
-* 2 GHz pole for the preamp's bandwidth, so a unit step peaks at 0.612.
-* The heights below set that peak. The 300 ohm source takes about 2% of it,
-* so the figures use the peak measured at the core's pins. The shape is
-* 448 ps wide at half height. The schematic preamp's output in the model
-* bench's pulse deck is 490, 550 and 440 ps wide at tt, ss and ff.
+* Plate pulses from the driver's edges. Each edge (167 ps ramp, 100 ps
+* from 20 to 80%) passes the plate's high-pass of 0.5 UI, so a unit step
+* peaks at 0.787 on the plate. The heights below are plate peaks, and the
+* preamp sets the shape at the core. The figures use the peak measured at
+* the core's pins.
 .param pulse_on   = 0
-.param rise_peak  = 0.1
-.param fall_peak  = 0.1
-.param set_peak   = 0.2
-.param unit_peak  = 0.612
+.param rise_peak  = 0.05
+.param fall_peak  = 0.05
+.param set_peak   = 0.15
+.param unit_peak  = 0.787
 .param edge_ramp  = 167p
 .param rise_step  = {rise_peak / unit_peak}
 .param fall_step  = {fall_peak / unit_peak}
@@ -48,16 +62,11 @@ Vedge   edge       0          PWL(0 0  0.5n 0  {0.5e-9 + edge_ramp} {-set_step}
 +                                 4.5n {-set_step}  {4.5e-9 + edge_ramp} {rise_step - set_step}
 +                                 8.5n {rise_step - set_step}  {8.5e-9 + edge_ramp} {rise_step}
 +                                12.5n {rise_step}  {12.5e-9 + edge_ramp} {rise_step - fall_step})
-Chigh   edge       plate      1p
-Rhigh   plate      0          333.3
-Epre    pre        0          plate 0 1
-Rpole   pre        pulse      1k
-Cpole   pulse      0          79.58f
+Chigh   edge       pulse      1p
+Rhigh   pulse      0          333.3
 
-Bsp     sp         0          V = vcm + (v(ramp) * (1 - pulse_on) + v(pulse) * pulse_on) / 2
-Bsn     sn         0          V = vcm - (v(ramp) * (1 - pulse_on) + v(pulse) * pulse_on) / 2
-Rsp     sp         in_p       300
-Rsn     sn         in_n       300
+Bsp     plate_p    0          V = plate_cm + (v(ramp) * (1 - pulse_on) + v(pulse) * pulse_on) / 2
+Bsn     plate_n    0          V = plate_cm - (v(ramp) * (1 - pulse_on) + v(pulse) * pulse_on) / 2
 
 * ----------------------------------------------------------------------------
 * Core with the samplers' load
@@ -69,6 +78,24 @@ Con     out_n      0          45f
 
 .control
 set num_threads=1
+
+* Plate common mode, then the loop's hold. The hold is taken with the plates
+* at rest, since the ramp starts 40 mV away and the loop would store that.
+alterparam pulse_on = 1
+reset
+op
+let cm = (v(cm_p) + v(cm_n)) / 2
+alterparam plate_cm = $&cm
+reset
+op
+let hold_p = v(xpre.fb_p)
+let hold_n = v(xpre.fb_n)
+alterparam hold_p = $&hold_p
+alterparam hold_n = $&hold_n
+alterparam hold_r = 1
+alterparam pulse_on = 0
+reset
+
 tran 100p 420n
 
 let vin  = v(in_p) - v(in_n)
@@ -97,15 +124,15 @@ print window_mv centre_mv
 
 * Each run sets the core low, sends a rising pulse of rise_peak, sets it high
 * and sends a falling pulse of fall_peak. Run 1 takes the top of the search
-* (200 mV, the preamp's limit), which must flip, and run 2 no pulse, which
-* must not. Runs 3 to 10 halve each height between a pulse that holds the
+* (100 mV on the plate, which drives the preamp to its limit), which must
+* flip, and run 2 no pulse, which must not. Runs 3 to 10 halve each height between a pulse that holds the
 * state and one that flips it. The figure is the peak
 * measured at the core's input in the last run that flipped, so a search
 * that never flips, or a core that flips at zero, ends far above the limit.
 set rise_low  = 0
-set rise_high = 0.2
+set rise_high = 0.1
 set fall_low  = 0
-set fall_high = 0.2
+set fall_high = 0.1
 set rise_mv   = 1000
 set fall_mv   = 1000
 set rise_ok   = 1
