@@ -67,6 +67,7 @@ SUMMER_COARSE_TAU_S = 2e-12
 SUMMER_MAX_TAU_S = 100e-12
 SUMMER_MIN_STEP_V = 0.05
 SUMMER_FIT_LIMIT_PCT = 3.0
+SUMMER_SCALE_RANGE = (0.8, 1.25)
 
 # preamp output impedance, read at two frequencies with its loop held
 SOURCE_LOW_HZ = 10e6
@@ -589,6 +590,8 @@ def summer(corner, runner, stage, preamp):
     fit = fit_summer_step(drive, out, SUMMER_FIT_DT)
     if not fit["error_pct"] <= SUMMER_FIT_LIMIT_PCT:
         raise BenchError(f"the summer's two-pole fit misses its output by {fit['error_pct']:.3g}% rms")
+    if not SUMMER_SCALE_RANGE[0] <= fit["scale"] <= SUMMER_SCALE_RANGE[1]:
+        raise BenchError(f"the summer's output is {fit['scale']:.3g} times what the stage gains give")
     progress("summer step", f"poles {fit['tau_fast_s'] * 1e12:.2f} and {fit['tau_slow_s'] * 1e12:.2f} ps, "
                             f"scale {fit['scale']:.4g}, {fit['error_pct']:.3g}% rms")
     stage.update({"summer_" + name: value for name, value in fit.items()})
@@ -597,8 +600,8 @@ def summer(corner, runner, stage, preamp):
 
 
 def two_pole_step(tau_fast, tau_slow, t):
-    if tau_slow <= 0:
-        return 1 - math.exp(-t / tau_fast)
+    if tau_fast <= 0:
+        return 1 - math.exp(-t / tau_slow)
     if abs(tau_slow - tau_fast) < 1e-15:
         return 1 - (1 + t / tau_slow) * math.exp(-t / tau_slow)
     return 1 - (tau_slow * math.exp(-t / tau_slow) - tau_fast * math.exp(-t / tau_fast)) / (tau_slow - tau_fast)

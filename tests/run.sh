@@ -38,6 +38,7 @@ stage flow_reader_cases python3 tests/test_flow_reader.py
 stage bbpd_bench_cases python3 tests/test_bbpd_bench.py
 stage model_reader_cases python3 tests/test_model_readers.py
 stage core_pulse_cases python3 tests/test_core_pulse.py
+stage summer_fit_cases python3 tests/test_summer_fit.py
 stage bias_startup_cases python3 tests/test_bias_startup_deck.py
 stage lint make lint
 stage logic_test make logic_test

@@ -7,17 +7,19 @@ import sys
 import unittest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from test_front_decks import QUIET_CELLS, core_cell, core_threshold, figure, run_deck, voided  # noqa: E402
+from test_front_decks import (CORE_PREAMP, QUIET_CELLS, core_cell, core_threshold, figure,  # noqa: E402
+                              run_deck, voided)
 
 PULSE_MAX_MV = 160
 
-# The search halves 200 mV eight times (0.8 mV), and the stand-in core's
-# 10 ps lag adds a little on the pulse's crest.
+# The search halves 100 mV of plate pulse eight times, 0.8 mV at the core
+# through the stand-in preamp's gain of 2, and the stand-in core's 10 ps lag
+# adds a little on the pulse's crest.
 PULSE_TOLERANCE_MV = 1.5
 
 
 def pulse_figures(centre, half, internal=("hys_p", "hys_n")):
-    code, figures, log = run_deck("core.spice", core_cell(centre, half, internal) + QUIET_CELLS)
+    code, figures, log = run_deck("core.spice", core_cell(centre, half, internal) + CORE_PREAMP + QUIET_CELLS)
     return code, figures, log
 
 
@@ -43,7 +45,7 @@ class PulseSearch(unittest.TestCase):
         self.check(0.0, 0.02)
 
     def test_core_that_never_flips(self):
-        # the rising threshold at 300 mV lies beyond the 200 mV top
+        # the rising threshold at 300 mV lies beyond the 200 mV that the top reaches
         code, figures, log = pulse_figures(0.3, 0.04)
         self.assertGreater(figure(figures, "pulse_mv"), PULSE_MAX_MV)
 

@@ -169,9 +169,11 @@ def crossing_db(level_db, low, high, **preamp):
 # ----------------------------------------------------------------------------
 def run_deck(deck, cells):
     # The deck's own title line goes first, then the cells in place of the
-    # signoff header, then the rest of the deck unchanged.
+    # signoff header, then the rest of the deck. Its includes of project
+    # cells are dropped, since the stand-ins replace them.
     lines = (BENCHES / deck).read_text().splitlines(keepends=True)
-    text = lines[0] + "\n.param vdd = 1.8\n" + cells + "\n" + "".join(lines[1:])
+    kept = [line for line in lines[1:] if not line.lower().startswith(".include $root/")]
+    text = lines[0] + "\n.param vdd = 1.8\n" + cells + "\n" + "".join(kept)
     with tempfile.TemporaryDirectory() as scratch:
         path = pathlib.Path(scratch) / deck
         path.write_text(text)
@@ -271,21 +273,24 @@ class HysteresisDeck(WindowCases, unittest.TestCase):
 # ----------------------------------------------------------------------------
 # Core deck
 # ----------------------------------------------------------------------------
+CORE_PREAMP = preamp_cell(gain=2, pole_hz=5e9, loop_gain=5, filter_tau=1.8e-6, offset=0)
+
+
 class CoreDeck(WindowCases, unittest.TestCase):
     deck = "core.spice"
 
     def cells(self, centre, half):
-        return core_cell(centre, half) + QUIET_CELLS
+        return core_cell(centre, half) + CORE_PREAMP + QUIET_CELLS
 
     def test_stage_that_never_flips(self):
-        code, figures, log = run_deck("core.spice", core_cell(0.3, 0.04) + QUIET_CELLS)
+        code, figures, log = run_deck("core.spice", core_cell(0.3, 0.04) + CORE_PREAMP + QUIET_CELLS)
         self.assertTrue(voided(code, log))
         for value in figures.get("window_mv", []):
             self.assertLess(value, WINDOW_MIN_MV)
 
-    def test_missing_device(self):
-        cells = core_cell(0.005, 0.04) + QUIET_CELLS.split(".subckt sky130")[0]
-        code, figures, log = run_deck("core.spice", cells)
+    def test_missing_source(self):
+        # the core's source is the preamp, so a deck without it is void
+        code, figures, log = run_deck("core.spice", core_cell(0.005, 0.04) + QUIET_CELLS)
         self.assertTrue(voided(code, log))
         self.assertNotIn("window_mv", figures)
 
