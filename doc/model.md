@@ -30,6 +30,8 @@ Both paths pass the summer's normalised step response S. The hysteresis path use
 
 The summer output is computed only where a sampler asks for it.
 
+The model bench measures these waves on the extracted dual-path core, biased by the bias block. The stage run and the summer run drive the core through the preamp's output impedance, which the preamp transfer run reads at 10 MHz (resistance) and 1.5 GHz (capacitance) on an unloaded preamp with its offset loop held. The summer has no pins of its own in the drawn core, so S is a two-pole step fitted to a flip of the core: the summer's inputs, weighted by hys_gain and lin_gain, are filtered by both poles and scaled by one common factor to match its output. The bench refuses a fit whose residual exceeds 3% rms of the output step, or whose factor lies outside 0.8 to 1.25.
+
 ## 2. Clocks and samplers
 
 The ring phase is counted in ck0 periods. ck0 rises at whole periods, and ck90, ck180 and ck270 rise at ck90_ui / 2, ck180_ui / 2 and ck270_ui / 2 of a period, so the measured quadrature and duty errors set the sampling instants. The threshold of every sampler and of the monitor moves with its last decision, so each has two thresholds at the summer output. The rising threshold is the one met after a 0 and the falling threshold the one met after a 1. A sampler decides 1 when y(t_clock + aperture_s) lies above the threshold of its last decision, and the monitor does the same with the two thresholds of mon_code. A margin scan therefore opens about half the monitor's memory less on each side than a monitor without it. The scan's margin in volts is read from the mean of the two thresholds at the open codes. The model bench measures each sampler's thresholds on slow ramps of -20 to +20 mV and back in 1 mV steps, and the monitor's at codes 0, 16, 32, 48 and 63, each test after a clear decision of the other sign, and reads the other codes along the ladder.
