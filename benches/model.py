@@ -469,7 +469,7 @@ def output_impedance(wave):
     # resistance from the low point, capacitance from the admittance at the high one
     low, high = wave.scale[0], wave.scale[-1]
     if not (low < SOURCE_LOW_HZ * 1.01 and high > SOURCE_HIGH_HZ * 0.99) or len(wave.scale) != 3:
-        raise BenchError("the output impedance run does not hold its two frequencies")
+        raise BenchError("the output impedance run does not hold its three frequencies")
     resistance = wave.column("z_real")[0]
     real, imag = wave.column("z_real")[-1], wave.column("z_imag")[-1]
     capacitance = -imag / (real * real + imag * imag) / (2 * math.pi * high)
@@ -594,7 +594,6 @@ def summer(corner, runner, stage, preamp):
         raise BenchError(f"the summer's output is {fit['scale']:.3g} times what the stage gains give")
     progress("summer step", f"poles {fit['tau_fast_s'] * 1e12:.2f} and {fit['tau_slow_s'] * 1e12:.2f} ps, "
                             f"scale {fit['scale']:.4g}, {fit['error_pct']:.3g}% rms")
-    stage.update({"summer_" + name: value for name, value in fit.items()})
     count = int((SUMMER_STOP_S - SUMMER_STEP_S) / WAVE_DT)
     return [two_pole_step(fit["tau_fast_s"], fit["tau_slow_s"], index * WAVE_DT) for index in range(count)]
 
