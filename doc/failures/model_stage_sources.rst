@@ -44,6 +44,20 @@ Fix
   ff     67.06, 67.06     0.906, 0.906     413.2, 413.2       505.2, 536.5
   ====== ================ ================ ================== ================
 
+  The lane at ss then compared as follows with the transistors (before,
+  then after): eye width error 7.84 and 5.88%, eye centre error -0.055 and
+  -0.016 UI, with the transistor summer eye at 0.797 UI and 561 mV in both
+  and 0 errors in 127 bits.
+
+  Part of the centre's move is a fault of the new stage run. Its linear
+  step is read against the source's voltage, so it holds the RC of the
+  source and the core's input (about 20 ps) on top of the preamp's
+  response, which the transfer run measures with that load already. With
+  the CI run's linear step put back into the new parameters, the model's
+  eye centre moves back by 15, 21 and 16 ps at tt, ss and ff. The summer
+  and hysteresis waves each account for 5 to 10 ps. The linear step must
+  be read against v(in_p) - v(in_n) before the figures above stand.
+
   The core bench gave the following figures with the real bias and source,
   against the CI run of commit c1a82ff in brackets.
 
@@ -59,4 +73,7 @@ Source
   Model bench at tt (commit 2c47b8c) and at ss and ff (commit 0e83b0a),
   run by signoff sim on the extracted core and the schematics of the other
   blocks, against the CI run of commit c1a82ff. Core bench at tt, ss and ff
-  (commit 2c47b8c, extracted core). LANE_SOURCE
+  (commit 2c47b8c, extracted core). Lane at ss (commit 0e83b0a, one
+  job), schematics with the extracted core, 127 compared bits. Model eyes
+  with parts swapped run by the model's eye mode on the benches' parameter
+  files.
