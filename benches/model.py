@@ -50,6 +50,7 @@ FLIP_PEAK_V = 0.2
 FLIP_TIME_S = 147e-9
 SMALL_STEP_V = 0.01
 SMALL_TIME_S = 165e-9
+SMALL_LAG_LIMIT_S = 100e-12
 STAGES_STOP_S = 171e-9
 STEP_UI = 6
 LOW_HOLD = (47e-9, 50e-9)
@@ -550,9 +551,12 @@ def stages(corner, runner, preamp):
     delta_sum = wave.at(total, end) - wave.at(total, before)
     if not delta_in > 0.5 * SMALL_STEP_V or abs(delta_lin) < 1e-4:
         raise BenchError("the small step does not reach the linear stage")
+    # The core's input follows the source through its own RC, which the
+    # preamp's response already holds, so the step is read that much later.
+    input_lag = input_delay(wave, vin, before, end)
     base = wave.at(lin, before)
-    lin_step = [(value - base) / delta_in
-                for value in wave.sampled(lin, SMALL_TIME_S, int((end - SMALL_TIME_S) / WAVE_DT))]
+    count = int((end - SMALL_TIME_S - input_lag) / WAVE_DT)
+    lin_step = [(value - base) / delta_in for value in wave.sampled(lin, SMALL_TIME_S + input_lag, count)]
     lin_gain = (delta_sum - hys_gain * delta_hys) / delta_lin
 
     return {
@@ -565,6 +569,17 @@ def stages(corner, runner, preamp):
         "sum_cm": wave.mean([(p + n) / 2 for p, n in zip(wave.column("v(sum_p)"), wave.column("v(sum_n)"))],
                             *LOW_HOLD),
     }
+
+
+def input_delay(wave, vin, before, end):
+    # area above the normalised input step after its nominal time
+    start, final = wave.at(vin, before), wave.at(vin, end)
+    times = [SMALL_TIME_S + index * WAVE_DT for index in range(int((end - SMALL_TIME_S) / WAVE_DT))]
+    above = [1 - (wave.at(vin, t) - start) / (final - start) for t in times]
+    area = (sum(above) - (above[0] + above[-1]) / 2) * WAVE_DT
+    if not 0 <= area < SMALL_LAG_LIMIT_S:
+        raise BenchError(f"the core's input lags the small step by {area * 1e12:.3g} ps")
+    return area
 
 
 def summer(corner, runner, stage, preamp):

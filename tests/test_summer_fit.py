@@ -93,6 +93,40 @@ class SummerFit(unittest.TestCase):
             self.assertAlmostEqual(model.two_pole_step(tau_fast, tau_slow, 1e-9), 1.0, places=6)
 
 
+def input_wave(folder, tau):
+    # the core's input after a small step at SMALL_TIME_S through one pole
+    lines = ["time v(in)"]
+    for index in range(1200):
+        t = model.SMALL_TIME_S - 0.2e-9 + index * 5e-12
+        elapsed = t - model.SMALL_TIME_S
+        value = 0.0 if elapsed <= 0 else (1.0 if tau == 0 else 1 - math.exp(-elapsed / tau))
+        lines.append(f"{t:.12g} {0.01 * value:.12g}")
+    path = pathlib.Path(folder) / "input"
+    path.write_text("\n".join(lines) + "\n")
+    return model.Wave(path)
+
+
+class InputDelay(unittest.TestCase):
+    def lag(self, tau):
+        with tempfile.TemporaryDirectory() as folder:
+            wave = input_wave(folder, tau)
+            vin = wave.column("v(in)")
+            return model.input_delay(wave, vin, model.SMALL_TIME_S - 0.1e-9, wave.scale[-1])
+
+    def test_one_pole(self):
+        self.assertAlmostEqual(self.lag(20e-12) * 1e12, 20, delta=1.5)
+
+    def test_double_pole(self):
+        self.assertAlmostEqual(self.lag(40e-12) * 1e12, 40, delta=1.5)
+
+    def test_clean_step(self):
+        self.assertLess(self.lag(0) * 1e12, 3)
+
+    def test_input_that_never_settles(self):
+        with self.assertRaises(BenchError):
+            self.lag(2e-9)
+
+
 class OutputImpedance(unittest.TestCase):
     def test_known_source(self):
         with tempfile.TemporaryDirectory() as folder:
