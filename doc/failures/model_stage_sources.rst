@@ -49,14 +49,17 @@ Fix
   -0.016 UI, with the transistor summer eye at 0.797 UI and 561 mV in both
   and 0 errors in 127 bits.
 
-  Part of the centre's move is a fault of the new stage run. Its linear
-  step is read against the source's voltage, so it holds the RC of the
-  source and the core's input (about 20 ps) on top of the preamp's
-  response, which the transfer run measures with that load already. With
-  the CI run's linear step put back into the new parameters, the model's
-  eye centre moves back by 15, 21 and 16 ps at tt, ss and ff. The summer
-  and hysteresis waves each account for 5 to 10 ps. The linear step must
-  be read against v(in_p) - v(in_n) before the figures above stand.
+  Part of the centre's move came from the new stage run itself. Its linear
+  step was read against the source's voltage, so it held the RC of the
+  source and the core's input on top of the preamp's response, which the
+  transfer run measures with that load already. With the CI run's linear
+  step put back into the new parameters, the model's eye centre moved back
+  by 15, 21 and 16 ps at tt, ss and ff, and the summer and hysteresis waves
+  each accounted for 5 to 10 ps. The linear step is now read later by the
+  input's lag, the area above its normalised step (34.5 ps at tt). The
+  stage run at tt with that change put the model's eye centre at 567.7 ps
+  (562.5 ps before, 588.5 ps without it) at the same width and height. The
+  model bench at ss and ff and the lane at ss have not been run with it.
 
   The core bench gave the following figures with the real bias and source,
   against the CI run of commit c1a82ff in brackets.
@@ -73,7 +76,9 @@ Source
   Model bench at tt (commit 2c47b8c) and at ss and ff (commit 0e83b0a),
   run by signoff sim on the extracted core and the schematics of the other
   blocks, against the CI run of commit c1a82ff. Core bench at tt, ss and ff
-  (commit 2c47b8c, extracted core). Lane at ss (commit 0e83b0a, one
+  (commit 2c47b8c, extracted core). The stage run at tt with the read
+  linear step is a run of the bench's stage function on the tt model run's
+  netlist (commit c7e883a). Lane at ss (commit 0e83b0a, one
   job), schematics with the extracted core, 127 compared bits. Model eyes
   with parts swapped run by the model's eye mode on the benches' parameter
   files.
