@@ -57,9 +57,10 @@ Fix
   by 15, 21 and 16 ps at tt, ss and ff, and the summer and hysteresis waves
   each accounted for 5 to 10 ps. The linear step is now read later by the
   input's lag, the area above its normalised step (34.5 ps at tt). The
-  stage run at tt with that change put the model's eye centre at 567.7 ps
-  (562.5 ps before, 588.5 ps without it) at the same width and height. The
-  model bench at ss and ff and the lane at ss have not been run with it.
+  model bench at tt with that change gave a lock time of 55.92 us and an
+  eye of 0.891 UI and 490.0 mV centred at 572.9 ps (562.5 ps before, 588.5
+  ps without it), with every model row met. The model bench at ss and ff
+  and the lane at ss have not been run with it.
 
   The core bench gave the following figures with the real bias and source,
   against the CI run of commit c1a82ff in brackets.
@@ -76,9 +77,8 @@ Source
   Model bench at tt (commit 2c47b8c) and at ss and ff (commit 0e83b0a),
   run by signoff sim on the extracted core and the schematics of the other
   blocks, against the CI run of commit c1a82ff. Core bench at tt, ss and ff
-  (commit 2c47b8c, extracted core). The stage run at tt with the read
-  linear step is a run of the bench's stage function on the tt model run's
-  netlist (commit c7e883a). Lane at ss (commit 0e83b0a, one
+  (commit 2c47b8c, extracted core). The model bench at tt with the lag
+  correction ran at commit 33af690. Lane at ss (commit 0e83b0a, one
   job), schematics with the extracted core, 127 compared bits. Model eyes
   with parts swapped run by the model's eye mode on the benches' parameter
   files.
