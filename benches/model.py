@@ -761,11 +761,11 @@ def ring_point(band, fine, integ=INTEG_MID, up=0, dn=0):
     return {"band": band, "fine": fine, "integ": integ, "up": up, "dn": dn}
 
 
-def ring_plan():
+def ring_plan(checked=True):
     grid = [ring_point(band, fine) for band in RING_BANDS for fine in RING_FINES]
     probe = [ring_point(*RING_PROBE, integ=code) for code in RING_INTEG]
     probe += [ring_point(*RING_PROBE, up=1), ring_point(*RING_PROBE, dn=1)]
-    checks = [ring_point(*codes) for codes in RING_CHECKS]
+    checks = [ring_point(*codes) for codes in RING_CHECKS] if checked else []
     return grid, probe, checks
 
 
@@ -1045,18 +1045,20 @@ def bbpd_job(job, corner):
     return job.timed("detector latency", "bbpd", bbpd_latency, corner, job.runner)
 
 
-def block_runs(corner, pool):
+def block_runs(corner, pool, monitor):
     figures = {}
 
     # longest first, so the pool ends together
     points, ring_futures = submit_ring_tables(pool, corner)
     front_end = pool.submit(front_end_job, corner)
-    monitor_futures = submit_monitor(pool, corner)
+    monitor_futures = submit_monitor(pool, corner) if monitor else []
     detector = pool.submit(bbpd_job, corner)
 
     pulse, plate_peak, preamp, stage_figures, summer_step, sampler = pool.result(front_end)
     latency = pool.result(detector)
-    monitor_rising, monitor_falling, monitor_measured = monitor_thresholds(pool, corner, monitor_futures)
+    monitor_measured = {}
+    if monitor:
+        monitor_rising, monitor_falling, monitor_measured = monitor_thresholds(pool, corner, monitor_futures)
     ring, nearest, check_error = ring_tables(pool, points, ring_futures)
     clocks = ring_clocks(pool.result(pool.submit(ring_clock_job, corner, nearest)))
 
@@ -1074,11 +1076,12 @@ def block_runs(corner, pool):
         "summer": {"hys_gain": stage_figures["hys_gain"], "lin_gain": stage_figures["lin_gain"],
                    "step": wave_record(summer_step)},
         "samplers": sampler,
-        "monitor": {"rising_v": monitor_rising, "falling_v": monitor_falling},
         "clocks": clocks,
         "ring": ring,
         "bbpd": {"latency_e0_s": latency["e0_s"], "latency_e1_s": latency["e1_s"]},
     }
+    if monitor:
+        params["monitor"] = {"rising_v": monitor_rising, "falling_v": monitor_falling}
     path = corner.folder / "params.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
 
@@ -1540,7 +1543,8 @@ def bench_lane(options, pool):
 def bench_model(options, pool):
     corner = Corner()
     started = time.time()
-    params, params_path, figures = block_runs(corner, pool)
+    # The monitor's codes matter only to the margin scan.
+    params, params_path, figures = block_runs(corner, pool, options.scan is not None)
 
     if options.custom:
         extra = [("seed", options.seed)]

@@ -157,6 +157,7 @@ SummerEye summer_eye(const Params& params, int steps_per_ui, std::size_t bits) {
 // Margin scan
 // ----------------------------------------------------------------------------
 MarginScan margin_scan(Simulation& lane, const Params& params) {
+  require_monitor(params);
   lane.write_register(reg::scan_low, 0);
   lane.write_register(reg::scan_high, 63);
   lane.write_register(reg::scan_control, 0x1);

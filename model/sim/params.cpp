@@ -24,9 +24,20 @@ double SampledWave::at(double t) const {
   return values[index] + weight * (values[index + 1] - values[index]);
 }
 
+bool Params::has_monitor() const {
+  return monitor_rising.size() == 64 && monitor_falling.size() == 64;
+}
+
 double Params::monitor_mean(int code) const {
+  require_monitor(*this);
   const int at = std::clamp(code, 0, 63);
   return (monitor_rising[at] + monitor_falling[at]) / 2;
+}
+
+void require_monitor(const Params& params) {
+  if (!params.has_monitor())
+    throw std::runtime_error("the parameter file holds no monitor thresholds; "
+                             "the model bench writes them only when a margin scan is asked");
 }
 
 namespace {
@@ -167,13 +178,16 @@ Params parse_params(const std::string& content) {
   p.aperture = number(samplers, "aperture_s", "samplers");
   require(std::fabs(p.aperture) < p.ui, "samplers.aperture_s must be below one UI");
 
-  const json& monitor = member(root, "monitor", "root");
-  p.monitor_rising = numbers(member(monitor, "rising_v", "monitor"), "monitor.rising_v");
-  p.monitor_falling = numbers(member(monitor, "falling_v", "monitor"), "monitor.falling_v");
-  require(p.monitor_rising.size() == 64, "monitor.rising_v needs 64 values");
-  require(p.monitor_falling.size() == 64, "monitor.falling_v needs 64 values");
-  for (int code = 0; code < 64; ++code)
-    require_memory(p.monitor_rising[code], p.monitor_falling[code], "monitor code " + std::to_string(code));
+  // The model bench measures the monitor only for a margin scan.
+  if (root.is_object() && root.contains("monitor")) {
+    const json& monitor = member(root, "monitor", "root");
+    p.monitor_rising = numbers(member(monitor, "rising_v", "monitor"), "monitor.rising_v");
+    p.monitor_falling = numbers(member(monitor, "falling_v", "monitor"), "monitor.falling_v");
+    require(p.monitor_rising.size() == 64, "monitor.rising_v needs 64 values");
+    require(p.monitor_falling.size() == 64, "monitor.falling_v needs 64 values");
+    for (int code = 0; code < 64; ++code)
+      require_memory(p.monitor_rising[code], p.monitor_falling[code], "monitor code " + std::to_string(code));
+  }
 
   // clocks
   const json& clocks = member(root, "clocks", "root");

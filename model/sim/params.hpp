@@ -57,6 +57,7 @@ struct Params {
   std::vector<double> monitor_rising;
   std::vector<double> monitor_falling;
 
+  bool has_monitor() const;
   double monitor_mean(int code) const;
 
   double ck90_ui  = 0.0;
@@ -86,6 +87,9 @@ struct Params {
 inline int latch_decision(double input, double rising, double falling, int last) {
   return input > (last ? falling : rising) ? 1 : 0;
 }
+
+// Throws unless the monitor's 64 threshold pairs are present.
+void require_monitor(const Params& params);
 
 // Throws on a missing file, bad JSON, a missing key or an implausible value.
 Params load_params(const std::string& path);

@@ -248,6 +248,9 @@ int Simulation::sample(Sampler sampler, double time) {
   double rising = params_.sampler_rising[sampler];
   double falling = params_.sampler_falling[sampler];
   if (sampler == Sampler::mon) {
+    // Without measured thresholds the monitor bit stays low. Only the
+    // margin scan reads it.
+    if (!params_.has_monitor()) return 0;
     const int code = std::clamp(outputs_.mon_code, 0, 63);
     rising = params_.monitor_rising[code];
     falling = params_.monitor_falling[code];

@@ -66,6 +66,26 @@ TEST_CASE("nominal parameter file loads with its values", "[model][params]") {
   CHECK_THAT(p.dn_ratio, WithinRel(0.9898, 1e-12));
 }
 
+TEST_CASE("a parameter file without the monitor loads and refuses its thresholds", "[model][params]") {
+  nlohmann::json root = nominal_json();
+  root.erase("monitor");
+  const datcor::Params p = datcor::parse_params(root.dump());
+  CHECK_FALSE(p.has_monitor());
+  CHECK(p.monitor_rising.empty());
+  CHECK_THROWS_WITH(datcor::require_monitor(p), ContainsSubstring("no monitor thresholds"));
+  CHECK_THROWS_WITH(p.monitor_mean(32), ContainsSubstring("no monitor thresholds"));
+  CHECK(datcor::load_params(nominal).has_monitor());
+  CHECK_NOTHROW(datcor::require_monitor(datcor::load_params(nominal)));
+
+  // a monitor key that is present must still be whole
+  for (const nlohmann::json& garbled : {nlohmann::json("x"), nlohmann::json::object(),
+                                        nlohmann::json{{"rising_v", 5}}}) {
+    nlohmann::json broken = nominal_json();
+    broken["monitor"] = garbled;
+    CHECK_THROWS(datcor::parse_params(broken.dump()));
+  }
+}
+
 TEST_CASE("each detector vote half takes its own required latency", "[model][params]") {
   const datcor::Params p = datcor::load_params(nominal);
   CHECK_THAT(p.bbpd_latency_e0, WithinRel(0.92e-9, 1e-12));

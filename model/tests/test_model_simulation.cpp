@@ -3,6 +3,7 @@
 // ============================================================================
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cmath>
 #include <fstream>
@@ -260,6 +261,40 @@ TEST_CASE("lane locks from reset around the logic and tracks", "[model][logic]")
   const datcor::LockResult again = datcor::run_to_lock(*lane, 150e-6);
   CHECK(again.locked);
   CHECK(again.time_us < 100);
+}
+
+TEST_CASE("a lane without monitor thresholds locks alike and refuses the margin scan", "[model][logic]") {
+  REQUIRE(datcor::verilated_logic_built());
+  datcor::Params bare = nominal();
+  bare.monitor_rising.clear();
+  bare.monitor_falling.clear();
+  datcor::LaneSetup setup;
+  setup.ppm = 300;
+  setup.rj_ui_rms = 0.02;
+  const datcor::Jitter jitter{0.3, 1e6, 0.02};
+
+  // one lane at a time, with and without the thresholds
+  datcor::LockResult expected;
+  datcor::TrackResult reference;
+  {
+    auto full = datcor::make_lane(nominal(), setup, 1.0);
+    expected = datcor::run_to_lock(*full, 150e-6);
+    reference = datcor::track(*full, jitter, 20000);
+  }
+  REQUIRE(expected.locked);
+
+  auto lane = datcor::make_lane(bare, setup, 1.0);
+  const datcor::LockResult lock = datcor::run_to_lock(*lane, 150e-6);
+  CHECK(lock.locked);
+  CHECK(lock.time_us == expected.time_us);
+  CHECK(lock.band == expected.band);
+  CHECK(lock.fine == expected.fine);
+  CHECK(lock.integ == expected.integ);
+  CHECK(lane->decisions()[datcor::mon] == 0);
+  const datcor::TrackResult tracked = datcor::track(*lane, jitter, 20000);
+  CHECK(tracked.errors == reference.errors);
+  CHECK(tracked.tracked_bits == reference.tracked_bits);
+  CHECK_THROWS_WITH(datcor::margin_scan(*lane, bare), Catch::Matchers::ContainsSubstring("no monitor thresholds"));
 }
 
 TEST_CASE("logic starts with fine and FINE_HOLD at the hold code", "[model][logic]") {

@@ -216,6 +216,7 @@ int main(int argc, char** argv) {
     }
     if (args.has("scan")) {
       if (args.text("scan") != "margin") throw std::runtime_error("--scan takes only margin");
+      datcor::require_monitor(params);
       scan = true;
     }
     if (args.has("trace")) settings.setup.trace_path = args.text("trace");
