@@ -10,6 +10,7 @@ import math
 import multiprocessing
 import os
 import pathlib
+import re
 import resource
 import shlex
 import subprocess
@@ -92,6 +93,11 @@ RING_SLOW_BANDS = 8
 RING_SLOW_STOP_S = 15e-9
 RING_CHECKS = [(5, 212), (21, 42)]
 RING_SESSION_POINTS = 9
+# The lane's model makes one lock, so its table holds only the codes that
+# the lock asks for: the band search's path at fine's hold code (the logic's
+# FINE_HOLD reset value) and the band found over the grid's fine codes.
+FINE_HOLD = 100
+LANE_RING_REQUESTS = 16
 # The monitor's DAC is a resistor ladder, so five codes measured through the
 # monitor and a straight line between them give its 64 thresholds. All 64
 # through the monitor cost about ten CPU minutes a corner.
@@ -786,62 +792,108 @@ def ring_sessions(points, default_stop):
     return sessions
 
 
-def ring_job(job, corner, name, points, stop):
-    def run():
-        import ring_runs
-
-        default_stop = ring_runs.STOP_S
-        job.runner.runs += 1
-        ring_runs.STOP_S = stop
-        try:
-            return ring_runs.measure(corner.folder_for(name), corner.header, corner.netlist,
-                                     corner.vdd, points, clocks=False)
-        finally:
-            ring_runs.STOP_S = default_stop
-
-    return job.timed("ring tables", f"{name}, {len(points)} points of {stop * 1e9:g} ns", run)
-
-
-def ring_clock_job(job, corner, codes):
-    # the one point run with the real samplers and monitor on the clocks
-    def run():
-        import ring_runs
-
-        job.runner.runs += 1
-        point = ring_point(*codes)
-        return ring_runs.measure(corner.folder_for("ring_clocks"), corner.header, corner.netlist,
-                                 corner.vdd, [point], clocks=True)[0]
-
-    return job.timed("ring clocks", f"band {codes[0]}, fine {codes[1]}", run)
-
-
-def ring_default_stop():
+def ring_measure(job, corner, name, points, stop):
     import ring_runs
 
-    return ring_runs.STOP_S
+    default_stop = ring_runs.STOP_S
+    job.runner.runs += 1
+    ring_runs.STOP_S = stop
+    try:
+        return ring_runs.measure(corner.folder_for(name), corner.header, corner.netlist,
+                                 corner.vdd, points, clocks=False)
+    finally:
+        ring_runs.STOP_S = default_stop
 
 
-def submit_ring_tables(pool, corner):
-    grid, probe, checks = ring_plan()
-    points = grid + probe + checks
-    sessions = ring_sessions(points, ring_default_stop())
-    futures = [(indices, pool.submit(ring_job, corner, name, [points[index] for index in indices], stop))
-               for name, indices, stop in sessions]
-    return points, futures
+def ring_job(job, corner, name, points, stop):
+    return job.timed("ring tables", f"{name}, {len(points)} points of {stop * 1e9:g} ns",
+                     ring_measure, job, corner, name, points, stop)
+
+
+def missing_ring_point(message):
+    # the codes of the model's "holds no point" stop, or None for any other
+    found = re.search(r"the ring table holds no point at band (\d+) and fine (\d+)", message or "")
+    if not found:
+        return None
+    band, fine = int(found.group(1)), int(found.group(2))
+    if not 0 <= band <= 31 or not 0 <= fine <= 255:
+        raise BenchError(f"the model asked for band {band} and fine {fine}, which are not ring codes")
+    return band, fine
+
+
+def ring_request(measured, grid_bands, asked_bands, band, fine):
+    # The first code asked for in a band is run alone, as the band search
+    # asks for one code a band. A second code in the same band is the
+    # frequency search, which reads the band over the grid's fine codes.
+    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band <= 31 or \
+            isinstance(fine, bool) or not isinstance(fine, int) or not 0 <= fine <= 255:
+        raise BenchError(f"band {band!r} and fine {fine!r} are not ring codes")
+    if band in grid_bands or (band, fine) in measured:
+        raise BenchError(f"the model asked again for band {band} and fine {fine}, which the table holds")
+    if band in asked_bands:
+        return [ring_point(band, code) for code in RING_FINES if (band, code) not in measured], True
+    return [ring_point(band, fine)], False
+
+
+def partial_ring(measured, grid_bands, probes):
+    # Every code run at integ 32 is listed as a point, and the bands read
+    # over fine form the grid. Nothing else is held.
+    bands = sorted(grid_bands)
+    missing = [(band, fine) for band in bands for fine in RING_FINES if (band, fine) not in measured]
+    if missing or not measured:
+        raise BenchError(f"the lane's ring table lacks {missing or 'every point'}")
+    base = measured.get(RING_PROBE)
+    wanted = [("integ", code) for code in RING_INTEG] + [("up", 1), ("dn", 1)]
+    if base is None or any(key not in probes for key in wanted):
+        raise BenchError("the lane's ring table lacks a probe or its base")
+    integ = {code: probes[("integ", code)] / base for code in RING_INTEG}
+    integ[INTEG_MID] = 1.0
+    return {
+        "bands": bands,
+        "band_steps": [],
+        "fines": RING_FINES if bands else [],
+        "freq_hz": [[measured[(band, fine)] for fine in RING_FINES] for band in bands],
+        "points": [{"band": band, "fine": fine, "freq_hz": hz} for (band, fine), hz in sorted(measured.items())],
+        "integ_codes": sorted(integ),
+        "integ_ratio": [integ[code] for code in sorted(integ)],
+        "up_ratio": probes[("up", 1)] / base,
+        "dn_ratio": probes[("dn", 1)] / base,
+    }
+
+
+def lane_probe_points():
+    return [ring_point(*RING_PROBE)] + [ring_point(*RING_PROBE, integ=code) for code in RING_INTEG] + \
+        [ring_point(*RING_PROBE, up=1), ring_point(*RING_PROBE, dn=1)]
+
+
+def probe_results(points, results):
+    measured, probes = {}, {}
+    for point, result in zip(points, results):
+        if point["up"]:
+            probes[("up", 1)] = result["freq_hz"]
+        elif point["dn"]:
+            probes[("dn", 1)] = result["freq_hz"]
+        elif point["integ"] != INTEG_MID:
+            probes[("integ", point["integ"])] = result["freq_hz"]
+        else:
+            measured[(point["band"], point["fine"])] = result["freq_hz"]
+    return measured, probes
+
+
+def ring_stop(points):
+    default = ring_default_stop()
+    return max(default, RING_SLOW_STOP_S) if any(point["band"] < RING_SLOW_BANDS for point in points) else default
+
+
+def lane_ring_job(job, corner, name, points):
+    stop = ring_stop(points)
+    return job.timed("ring tables", f"{name}, {len(points)} points of {stop * 1e9:g} ns",
+                     ring_measure, job, corner, name, points, stop)
 
 
 def ring_tables(pool, points, futures):
     grid, probe, checks = ring_plan()
-    results = [None] * len(points)
-    for indices, future in futures:
-        found = pool.result(future)
-        if len(found) != len(indices):
-            raise BenchError(f"ring runs returned {len(found)} results for {len(indices)} points")
-        for index, result in zip(indices, found):
-            results[index] = result
-    for point, result in zip(points, results):
-        if not isinstance(result, dict) or not result.get("freq_hz", 0) > 0:
-            raise BenchError(f"ring run at {point} gave no frequency")
+    results = gather_ring(pool, points, futures)
 
     table = {}
     for point, result in zip(grid, results):
@@ -1011,6 +1063,13 @@ def table_frequency(ring, band, fine):
     missing = [key for key in ("bands", "band_steps", "fines", "freq_hz") if key not in ring]
     if missing:
         raise BenchError(f"the ring table has no {', '.join(missing)}")
+    for point in ring.get("points", []):
+        if not isinstance(point, dict) or not {"band", "fine", "freq_hz"} <= set(point):
+            raise BenchError(f"ring point {point!r} needs a band, a fine code and a frequency")
+        if (point["band"], point["fine"]) == (band, fine):
+            return point["freq_hz"]
+    if "points" in ring and band not in ring["bands"]:
+        raise BenchError(f"the partial ring table holds no band {band} and fine {fine}")
     bands, fines, steps = ring["bands"], ring["fines"], ring["band_steps"]
     if len(ring["freq_hz"]) != len(bands):
         raise BenchError("the ring table needs one row a band")
@@ -1045,11 +1104,16 @@ def bbpd_job(job, corner):
     return job.timed("detector latency", "bbpd", bbpd_latency, corner, job.runner)
 
 
-def block_runs(corner, pool, monitor):
+def block_runs(corner, pool, monitor, path=False):
     figures = {}
 
     # longest first, so the pool ends together
-    points, ring_futures = submit_ring_tables(pool, corner)
+    if path:
+        probe_points = lane_probe_points()
+        probe_future = pool.submit(lane_ring_job, corner, "ring_probe", probe_points)
+        clock_future = pool.submit(ring_clock_job, corner, RING_PROBE)
+    else:
+        points, ring_futures = submit_ring_tables(pool, corner)
     front_end = pool.submit(front_end_job, corner)
     monitor_futures = submit_monitor(pool, corner) if monitor else []
     detector = pool.submit(bbpd_job, corner)
@@ -1059,8 +1123,18 @@ def block_runs(corner, pool, monitor):
     monitor_measured = {}
     if monitor:
         monitor_rising, monitor_falling, monitor_measured = monitor_thresholds(pool, corner, monitor_futures)
-    ring, nearest, check_error = ring_tables(pool, points, ring_futures)
-    clocks = ring_clocks(pool.result(pool.submit(ring_clock_job, corner, nearest)))
+    ring_state = None
+    if path:
+        results = gather_ring(pool, probe_points, [(list(range(len(probe_points))), probe_future)])
+        ring_state = probe_results(probe_points, results)
+        ring = partial_ring(ring_state[0], set(), ring_state[1])
+        clocks = ring_clocks(pool.result(clock_future))
+        figures["ring_table_points"] = len(probe_points)
+    else:
+        ring, nearest, check_error = ring_tables(pool, points, ring_futures)
+        clocks = ring_clocks(pool.result(pool.submit(ring_clock_job, corner, nearest)))
+        figures["ring_table_points"] = len(points)
+        figures["ring_table_check_pct"] = check_error
 
     params = {
         "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
@@ -1082,8 +1156,8 @@ def block_runs(corner, pool, monitor):
     }
     if monitor:
         params["monitor"] = {"rising_v": monitor_rising, "falling_v": monitor_falling}
-    path = corner.folder / "params.json"
-    path.write_text(json.dumps(params, indent=1) + "\n")
+    params_path = corner.folder / "params.json"
+    params_path.write_text(json.dumps(params, indent=1) + "\n")
 
     figures.update({
         "block_plate_pulse_mvppd": 2 * plate_peak * 1e3,
@@ -1103,12 +1177,11 @@ def block_runs(corner, pool, monitor):
         "sampler_aperture_ps": sampler["aperture_s"] * 1e12,
         "bbpd_latency_e0_ps": latency["e0_s"] * 1e12,
         "bbpd_latency_e1_ps": latency["e1_s"] * 1e12,
-        "ring_table_check_pct": check_error,
         "ring_up_pct": (ring["up_ratio"] - 1) * 100,
         "ring_dn_pct": (ring["dn_ratio"] - 1) * 100,
     })
     figures.update(threshold_figures(sampler, monitor_measured))
-    return params, path, figures
+    return params, params_path, figures, ring_state
 
 
 # ----------------------------------------------------------------------------
@@ -1438,16 +1511,45 @@ def lane_job(job, corner, codes, vppd, initial):
     return job.timed("lane run", f"{LANE_BITS} bits", run)
 
 
+def lane_codes(pool, corner, params, params_path, ring_state, seed):
+    # Each run of the model that stops at a code the table lacks has that
+    # code run and tries again.
+    measured, probes = ring_state
+    grid_bands, asked_bands = set(), set()
+    run_points = 0
+    for _ in range(LANE_RING_REQUESTS):
+        predicted, status, message = pool.result(
+            pool.submit(model_job, "eye", params_path, "eye", [("seed", seed)]))
+        asked = missing_ring_point(message) if status != 0 else None
+        if asked is None:
+            return predicted, status, message, run_points
+        points, grid = ring_request(measured, grid_bands, asked_bands, *asked)
+        asked_bands.add(asked[0])
+        results = gather_ring(pool, points, [(list(range(len(points))), pool.submit(
+            lane_ring_job, corner, f"ring_{asked[0]}_{asked[1]}", points))])
+        for point, result in zip(points, results):
+            measured[(point["band"], point["fine"])] = result["freq_hz"]
+        if grid:
+            grid_bands.add(asked[0])
+        run_points += len(points)
+        progress("ring tables", f"band {asked[0]}, fine {asked[1]} asked for, {len(points)} points run")
+        params["ring"] = partial_ring(measured, grid_bands, probes)
+        params_path.write_text(json.dumps(params, indent=1) + "\n")
+    raise BenchError(f"the model still asked for ring codes after {LANE_RING_REQUESTS} runs")
+
+
 def bench_lane(options, pool):
     corner = Corner()
     started = time.time()
 
-    # The block figures are the model bench's, so only params.json keeps them.
-    params, params_path, _ = block_runs(corner, pool)
+    # The block figures are the model bench's, so only params.json and the
+    # table's size are kept. No lane row reads the monitor or the table's
+    # off-grid checks.
+    params, params_path, block_figures, ring_state = block_runs(corner, pool, False, path=True)
 
-    # codes and eye centre from the model
-    predicted, status, message = pool.result(
-        pool.submit(model_job, "eye", params_path, "eye", [("seed", options.seed)]))
+    # codes and eye centre from the model, the ring run as the lock asks
+    predicted, status, message, ring_points = lane_codes(pool, corner, params, params_path, ring_state,
+                                                         options.seed)
     require(predicted, ["eye_width_ui", "eye_height_mv", "eye_centre_s", "band", "fine", "integ", "locked"],
             "eye")
     if predicted["locked"] != 1 or status != 0:
@@ -1522,6 +1624,7 @@ def bench_lane(options, pool):
         "ring_table_mhz": table_hz / 1e6,
         "ring_check_mhz": ring_hz / 1e6,
         "ring_lane_mhz": free_hz / 1e6,
+        "ring_table_points": block_figures["ring_table_points"] + ring_points,
         "band": codes[0],
         "fine": codes[1],
         "integ": codes[2],
@@ -1544,7 +1647,7 @@ def bench_model(options, pool):
     corner = Corner()
     started = time.time()
     # The monitor's codes matter only to the margin scan.
-    params, params_path, figures = block_runs(corner, pool, options.scan is not None)
+    params, params_path, figures, _ = block_runs(corner, pool, options.scan is not None)
 
     if options.custom:
         extra = [("seed", options.seed)]
@@ -1664,6 +1767,8 @@ def self_test():
             failures.append(f"codes {band}, {fine} outside the grid were read")
         except BenchError:
             pass
+    failures += ring_path_self_test()
+
     # detector latency, each half its own, up and dn apart by 20 ps
     def vote_times(e0_s, e1_s, skew=10e-12):
         clock = [clock_source_edge(cycle) + 25e-12 for cycle in range(VOTE_CYCLES + 1)]
@@ -1770,6 +1875,87 @@ def self_test():
     for failure in failures:
         print(f"model self-test: {failure}")
     return not failures
+
+
+def ring_path_self_test():
+    failures = []
+
+    # the model's stop at a missing code, and nothing else
+    message = "datcor_model: the ring table holds no point at band 17 and fine 100"
+    if missing_ring_point(message) != (17, 100) or missing_ring_point("margin scan did not finish") is not None or \
+            missing_ring_point("") is not None or missing_ring_point(None) is not None:
+        failures.append("missing_ring_point misreads the model's stop")
+    try:
+        missing_ring_point("the ring table holds no point at band 40 and fine 100")
+        failures.append("missing_ring_point passes band 40")
+    except BenchError:
+        pass
+
+    # one code a band alone, a second code in the band over the grid's fines
+    measured = {(0, 0): 5.0e8, RING_PROBE: 7.6e8}
+    if ring_request(measured, set(), {0}, 15, FINE_HOLD) != ([ring_point(15, FINE_HOLD)], False):
+        failures.append("ring_request does not run the first code of a band alone")
+    if ring_request(measured, set(), {0}, RING_PROBE[0], FINE_HOLD) != ([ring_point(RING_PROBE[0], FINE_HOLD)], False):
+        failures.append("ring_request takes the probe base for a code that the model asked for")
+    measured[(15, FINE_HOLD)] = 7.48e8
+    points, grid = ring_request(measured, set(), {0, 15}, 15, 128)
+    if not grid or points != [ring_point(15, fine) for fine in RING_FINES]:
+        failures.append(f"ring_request reads {points} for a second code in band 15")
+    points, grid = ring_request(measured, set(), {16}, 16, 64)
+    if not grid or points != [ring_point(16, fine) for fine in RING_FINES if (16, fine) != RING_PROBE]:
+        failures.append("ring_request runs the probe base again in its own band")
+    for band, fine, grid_bands in ((15, FINE_HOLD, set()), (15, 3, {15}), (32, 0, set()), (3, 256, set()),
+                                   (3.0, 0, set()), (True, 0, set()), (3, "0", set())):
+        try:
+            ring_request(measured, grid_bands, {15}, band, fine)
+            failures.append(f"ring_request passes band {band!r} and fine {fine!r} with grid {grid_bands}")
+        except BenchError:
+            pass
+
+    # the table that the model reads, and its reader
+    probes = {("integ", 63): 7.6e8 * 1.006, ("up", 1): 7.6e8 * 1.01, ("dn", 1): 7.6e8 * 0.99}
+    for fine, hz in zip(RING_FINES, (7.30e8, 7.51e8, 7.72e8)):
+        measured[(15, fine)] = hz
+    ring = partial_ring(measured, {15}, probes)
+    if ring["bands"] != [15] or ring["freq_hz"] != [[7.30e8, 7.51e8, 7.72e8]] or len(ring["points"]) != 6 or \
+            abs(ring["up_ratio"] - 1.01) > 1e-12 or abs(ring["dn_ratio"] - 0.99) > 1e-12 or \
+            ring["integ_codes"] != [INTEG_MID, 63] or abs(ring["integ_ratio"][-1] - 1.006) > 1e-12:
+        failures.append(f"partial_ring builds {ring}")
+    if table_frequency(ring, 15, FINE_HOLD) != 7.48e8 or table_frequency(ring, 0, 0) != 5.0e8 or \
+            abs(table_frequency(ring, 15, 128) - 7.51e8) > 1e-3 or not 7.30e8 < table_frequency(ring, 15, 64) < 7.51e8:
+        failures.append("table_frequency does not read the partial table's points and band")
+    for codes in ((16, 100), (14, 128), (0, 1)):
+        try:
+            table_frequency(ring, *codes)
+            failures.append(f"table_frequency reads {codes} from the partial table")
+        except BenchError:
+            pass
+    start = partial_ring({(0, 0): 5.0e8, RING_PROBE: 7.6e8}, set(), probes)
+    if start["bands"] != [] or start["freq_hz"] != [] or len(start["points"]) != 2:
+        failures.append("partial_ring does not start from the points alone")
+    for broken_measured, broken_bands, broken_probes, text in (
+            ({(0, 0): 5.0e8}, set(), probes, "no probe base"),
+            (measured, {15, 16}, probes, "a grid band not run"),
+            ({}, set(), probes, "no points"),
+            (measured, {15}, {key: value for key, value in probes.items() if key != ("up", 1)}, "no up probe")):
+        try:
+            partial_ring(broken_measured, broken_bands, broken_probes)
+            failures.append(f"partial_ring passes {text}")
+        except BenchError:
+            pass
+    try:
+        table_frequency(dict(ring, points=[{"band": 14, "freq_hz": 1e9}]), 14, FINE_HOLD)
+        failures.append("table_frequency passes a ring point without its fine code")
+    except BenchError:
+        pass
+
+    # the probes sorted out of their runs
+    points = lane_probe_points()
+    measured, found = probe_results(points, [{"freq_hz": 7.6e8 + index} for index in range(len(points))])
+    if measured != {RING_PROBE: 7.6e8} or found != {("integ", 63): 7.6e8 + 1, ("up", 1): 7.6e8 + 2,
+                                                    ("dn", 1): 7.6e8 + 3}:
+        failures.append(f"probe_results sorts the probes as {measured} and {found}")
+    return failures
 
 
 def threshold_self_test():

@@ -201,13 +201,20 @@ Params parse_params(const std::string& content) {
 
   // ring
   const json& ring = member(root, "ring", "root");
-  p.bands = codes(member(ring, "bands", "ring"), "ring.bands");
-  p.fines = codes(member(ring, "fines", "ring"), "ring.fines");
+
+  // A partial table may hold its points alone, with no grid band yet.
+  const json& band_list = member(ring, "bands", "ring");
+  const bool no_grid = ring.contains("points") && band_list.is_array() && band_list.empty();
+  if (!no_grid) {
+    p.bands = codes(band_list, "ring.bands");
+    p.fines = codes(member(ring, "fines", "ring"), "ring.fines");
+  }
 
   // An empty band_steps reads the whole grid as one segment.
   const json& steps = member(ring, "band_steps", "ring");
   require(steps.is_array(), "ring.band_steps must be a list of codes");
   if (!steps.empty()) {
+    require(!no_grid, "ring.band_steps needs grid bands");
     p.band_steps = codes(steps, "ring.band_steps");
     require(p.band_steps.front() > p.bands.front() && p.band_steps.back() <= p.bands.back(),
             "ring.band_steps must lie within the grid's bands");
@@ -224,6 +231,25 @@ Params parse_params(const std::string& content) {
     p.freq_hz.push_back(numbers(row, "ring.freq_hz row"));
     require(p.freq_hz.back().size() == p.fines.size(), "ring.freq_hz rows need one value per fine code");
     for (double f : p.freq_hz.back()) require(f > 0, "ring.freq_hz values must be positive");
+  }
+  if (ring.contains("points")) {
+    const json& points = member(ring, "points", "ring");
+    require(points.is_array() && !points.empty(), "ring.points must be a list of points");
+    for (const auto& item : points) {
+      Params::RingPoint point;
+      const double band = number(item, "band", "ring.points");
+      const double fine = number(item, "fine", "ring.points");
+      point.freq_hz = number(item, "freq_hz", "ring.points");
+      require(band == std::floor(band) && band >= 0 && band <= 31 && fine == std::floor(fine) && fine >= 0 &&
+                  fine <= 255,
+              "ring.points codes must be a band of 0 to 31 and a fine code of 0 to 255");
+      require(point.freq_hz > 0, "ring.points values must be positive");
+      point.band = static_cast<int>(band);
+      point.fine = static_cast<int>(fine);
+      for (const auto& other : p.ring_points)
+        require(other.band != point.band || other.fine != point.fine, "ring.points holds a code twice");
+      p.ring_points.push_back(point);
+    }
   }
   p.integ_codes = codes(member(ring, "integ_codes", "ring"), "ring.integ_codes");
   p.integ_ratio = numbers(member(ring, "integ_ratio", "ring"), "ring.integ_ratio");

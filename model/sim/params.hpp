@@ -72,6 +72,15 @@ struct Params {
   std::vector<int> band_steps;
   std::vector<int> fines;
   std::vector<std::vector<double>> freq_hz;
+  // Points read on their own, outside the grid. A table that holds any is
+  // partial: a code neither on one of the grid's bands nor listed has no
+  // frequency.
+  struct RingPoint {
+    int band = 0;
+    int fine = 0;
+    double freq_hz = 0.0;
+  };
+  std::vector<RingPoint> ring_points;
   std::vector<int> integ_codes;
   std::vector<double> integ_ratio;
   double up_ratio = 0.0;

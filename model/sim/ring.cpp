@@ -4,7 +4,10 @@
 #include "ring.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <stdexcept>
+#include <sstream>
+#include <string>
 
 namespace datcor {
 
@@ -40,15 +43,35 @@ double interpolate_bend(const std::vector<int>& codes, const std::vector<double>
 // ----------------------------------------------------------------------------
 // Table
 // ----------------------------------------------------------------------------
+namespace {
+
+std::runtime_error missing_point(double band, double fine) {
+  std::ostringstream text;
+  text << "the ring table holds no point at band " << band << " and fine " << fine;
+  return std::runtime_error(text.str());
+}
+
+}  // namespace
+
 RingTable::RingTable(const Params& params) : params_(params) {
   band_fine_.resize(32 * 256);
   for (int band = 0; band < 32; ++band)
-    for (int fine = 0; fine < 256; ++fine) band_fine_[band * 256 + fine] = frequency(band, fine);
+    for (int fine = 0; fine < 256; ++fine)
+      band_fine_[band * 256 + fine] = held(band) ? frequency(band, fine) : std::nan("");
+  for (const auto& point : params_.ring_points) band_fine_[point.band * 256 + point.fine] = point.freq_hz;
   integ_.resize(64);
   for (int integ = 0; integ < 64; ++integ) integ_[integ] = integ_ratio(integ);
 }
 
+bool RingTable::held(double band) const {
+  return params_.ring_points.empty() ||
+         std::find(params_.bands.begin(), params_.bands.end(), band) != params_.bands.end();
+}
+
 double RingTable::frequency(double band, double fine) const {
+  for (const auto& point : params_.ring_points)
+    if (point.band == band && point.fine == fine) return point.freq_hz;
+  if (!held(band)) throw missing_point(band, fine);
   const auto segment = [&](double code) {
     return std::upper_bound(params_.band_steps.begin(), params_.band_steps.end(), code) -
            params_.band_steps.begin();
@@ -72,7 +95,10 @@ double RingTable::lookup(int band, int fine, int integ) const {
   band = std::clamp(band, 0, 31);
   fine = std::clamp(fine, 0, 255);
   integ = std::clamp(integ, 0, 63);
-  return band_fine_[band * 256 + fine] * integ_[integ];
+  const double hz = band_fine_[band * 256 + fine];
+  if (std::isnan(hz))
+    throw missing_point(band, fine);
+  return hz * integ_[integ];
 }
 
 // ----------------------------------------------------------------------------

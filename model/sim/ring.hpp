@@ -23,14 +23,17 @@ class RingTable {
   explicit RingTable(const Params& params);
 
   // ck0 frequency at integ 32 with up and dn low, read over fine and then
-  // over the grid bands of the band's own segment
+  // over the grid bands of the band's own segment, or a listed point
   double frequency(double band, double fine) const;
   double integ_ratio(double integ) const;
 
   // Every code of 5-bit band, 8-bit fine and 6-bit integ, precomputed.
+  // Throws on a code that a partial table does not hold.
   double lookup(int band, int fine, int integ) const;
 
  private:
+  bool held(double band) const;
+
   const Params& params_;
   std::vector<double> band_fine_;
   std::vector<double> integ_;

@@ -86,6 +86,50 @@ TEST_CASE("a parameter file without the monitor loads and refuses its thresholds
   }
 }
 
+TEST_CASE("ring points load and a garbled point is refused", "[model][params]") {
+  nlohmann::json root = nominal_json();
+  root["ring"]["points"] = {{{"band", 16}, {"fine", 100}, {"freq_hz", 781e6}},
+                            {{"band", 8}, {"fine", 100}, {"freq_hz", 702e6}}};
+  const datcor::Params p = datcor::parse_params(root.dump());
+  REQUIRE(p.ring_points.size() == 2);
+  CHECK(p.ring_points[1].band == 8);
+  CHECK(p.ring_points[1].fine == 100);
+  CHECK_THAT(p.ring_points[0].freq_hz, WithinRel(781e6, 1e-12));
+  CHECK(datcor::load_params(nominal).ring_points.empty());
+
+  // points alone, before any grid band is measured
+  root["ring"]["bands"] = nlohmann::json::array();
+  root["ring"]["freq_hz"] = nlohmann::json::array();
+  root["ring"]["band_steps"] = nlohmann::json::array();
+  const datcor::Params alone = datcor::parse_params(root.dump());
+  CHECK(alone.bands.empty());
+  CHECK(alone.ring_points.size() == 2);
+  root["ring"]["band_steps"] = {8};
+  CHECK_THROWS_WITH(datcor::parse_params(root.dump()), ContainsSubstring("needs grid bands"));
+  root["ring"]["band_steps"] = nlohmann::json::array();
+  root["ring"].erase("points");
+  CHECK_THROWS_WITH(datcor::parse_params(root.dump()), ContainsSubstring("ring.bands"));
+
+  const auto garbled = [&](const nlohmann::json& points) {
+    nlohmann::json broken = nominal_json();
+    broken["ring"]["points"] = points;
+    return broken.dump();
+  };
+  CHECK_THROWS_WITH(datcor::parse_params(garbled(nlohmann::json::array())), ContainsSubstring("ring.points"));
+  CHECK_THROWS_WITH(datcor::parse_params(garbled("x")), ContainsSubstring("ring.points"));
+  CHECK_THROWS_WITH(datcor::parse_params(garbled({{{"band", 16}, {"freq_hz", 781e6}}})),
+                    ContainsSubstring("missing key ring.points.fine"));
+  CHECK_THROWS_WITH(datcor::parse_params(garbled({{{"band", 32}, {"fine", 100}, {"freq_hz", 781e6}}})),
+                    ContainsSubstring("band of 0 to 31"));
+  CHECK_THROWS_WITH(datcor::parse_params(garbled({{{"band", 16}, {"fine", 100.5}, {"freq_hz", 781e6}}})),
+                    ContainsSubstring("fine code"));
+  CHECK_THROWS_WITH(datcor::parse_params(garbled({{{"band", 16}, {"fine", 100}, {"freq_hz", -1.0}}})),
+                    ContainsSubstring("positive"));
+  CHECK_THROWS_WITH(datcor::parse_params(garbled({{{"band", 16}, {"fine", 100}, {"freq_hz", 781e6}},
+                                                  {{"band", 16}, {"fine", 100}, {"freq_hz", 782e6}}})),
+                    ContainsSubstring("twice"));
+}
+
 TEST_CASE("each detector vote half takes its own required latency", "[model][params]") {
   const datcor::Params p = datcor::load_params(nominal);
   CHECK_THAT(p.bbpd_latency_e0, WithinRel(0.92e-9, 1e-12));

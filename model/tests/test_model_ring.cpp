@@ -3,6 +3,7 @@
 // ============================================================================
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cmath>
 #include <vector>
@@ -99,6 +100,41 @@ TEST_CASE("ring table never reads across a band step", "[model][ring]") {
   p.band_steps.clear();
   const datcor::RingTable joined(p);
   CHECK(std::fabs(joined.frequency(6, 0) / lower(6) - 1) > 0.01);
+}
+
+TEST_CASE("a partial ring table reads its points and refuses other bands", "[model][ring]") {
+  // one grid band, as the lane bench writes it, and the band search's path
+  datcor::Params p = table_params();
+  p.bands = {13};
+  p.fines = {0, 128, 255};
+  p.freq_hz = {{730e6, 750e6, 772e6}};
+  p.ring_points = {{16, 100, 781e6}, {8, 100, 702e6}, {12, 100, 736e6}, {14, 100, 759e6}, {13, 100, 747e6}};
+  const datcor::RingTable table(p);
+
+  CHECK_THAT(table.lookup(16, 100, 32), WithinRel(781e6, 1e-12));
+  CHECK_THAT(table.lookup(8, 100, 32), WithinRel(702e6, 1e-12));
+  CHECK_THAT(table.lookup(13, 100, 32), WithinRel(747e6, 1e-12));
+  CHECK_THAT(table.lookup(13, 128, 32), WithinRel(750e6, 1e-12));
+  CHECK_THAT(table.lookup(13, 255, 63), WithinRel(772e6 * 1.02, 1e-12));
+  CHECK_THAT(table.frequency(13, 64), WithinRel(datcor::interpolate_bend(p.fines, p.freq_hz[0], 64), 1e-12));
+
+  // a band off the grid and off the path has no frequency
+  CHECK_THROWS_WITH(table.lookup(16, 101, 32), Catch::Matchers::ContainsSubstring("band 16 and fine 101"));
+  CHECK_THROWS_WITH(table.lookup(12, 128, 32), Catch::Matchers::ContainsSubstring("band 12 and fine 128"));
+  CHECK_THROWS(table.frequency(31, 0));
+
+  // a band between two grid bands is not held either
+  p.bands = {13, 15};
+  p.freq_hz = {{730e6, 750e6, 772e6}, {750e6, 770e6, 792e6}};
+  const datcor::RingTable apart(p);
+  CHECK_THAT(apart.lookup(15, 128, 32), WithinRel(770e6, 1e-12));
+  CHECK_THAT(apart.lookup(13, 128, 32), WithinRel(750e6, 1e-12));
+  CHECK_THROWS(apart.lookup(14, 128, 32));
+
+  // without points the same grid reads every band
+  p.ring_points.clear();
+  const datcor::RingTable whole(p);
+  CHECK_THAT(whole.lookup(14, 128, 32), WithinRel(760e6, 1e-12));
 }
 
 TEST_CASE("integ ratio interpolates and scales the lookup", "[model][ring]") {

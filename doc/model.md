@@ -32,7 +32,7 @@ The summer output is computed only where a sampler asks for it.
 
 ## 2. Clocks and samplers
 
-The ring phase is counted in ck0 periods. ck0 rises at whole periods, and ck90, ck180 and ck270 rise at ck90_ui / 2, ck180_ui / 2 and ck270_ui / 2 of a period, so the measured quadrature and duty errors set the sampling instants. The threshold of every sampler and of the monitor moves with its last decision, so each has two thresholds at the summer output. The rising threshold is the one met after a 0 and the falling threshold the one met after a 1. A sampler decides 1 when y(t_clock + aperture_s) lies above the threshold of its last decision, and the monitor does the same with the two thresholds of mon_code. A margin scan therefore opens about half the monitor's memory less on each side than a monitor without it. The scan's margin in volts is read from the mean of the two thresholds at the open codes. The model bench measures each sampler's thresholds on slow ramps of -20 to +20 mV and back in 1 mV steps, and the monitor's at codes 0, 16, 32, 48 and 63, each test after a clear decision of the other sign, and reads the other codes along the ladder.
+The ring phase is counted in ck0 periods. ck0 rises at whole periods, and ck90, ck180 and ck270 rise at ck90_ui / 2, ck180_ui / 2 and ck270_ui / 2 of a period, so the measured quadrature and duty errors set the sampling instants. The threshold of every sampler and of the monitor moves with its last decision, so each has two thresholds at the summer output. The rising threshold is the one met after a 0 and the falling threshold the one met after a 1. A sampler decides 1 when y(t_clock + aperture_s) lies above the threshold of its last decision, and the monitor does the same with the two thresholds of mon_code. A margin scan therefore opens about half the monitor's memory less on each side than a monitor without it. The scan's margin in volts is read from the mean of the two thresholds at the open codes. The model bench measures each sampler's thresholds on slow ramps of -20 to +20 mV and back in 1 mV steps, and the monitor's at codes 0, 16, 32, 48 and 63, each test after a clear decision of the other sign, and reads the other codes along the ladder. The monitor is measured only when a margin scan is asked (make model SCAN=margin), because its bits reach nothing in the logic but the margin counter. Without its thresholds the monitor bit stays at 0, and the lock, track, tolerance and eye runs give the same figures.
 
 ## 3. Ring
 
@@ -41,6 +41,8 @@ The ck0 frequency is
     f = F(band, fine) * G(integ) * P * scale
 
 F is read along its bend: in each grid band as a polynomial through the table's fine codes (a parabola through three, a cubic through four), then the same way over the grid bands of the band's own segment, where a segment ends at each code of ring.band_steps and is never read across, G is integ_ratio interpolated in integ, and scale is the table factor that the testbench sets or ramps. P is up_ratio while up is driven, dn_ratio while dn is driven, and 1 otherwise or while pd_en is low. The phase integrates f exactly between events, because f is constant between them.
+
+A table may also list single points (ring.points), which are read as they stand. Such a table is partial: a code that is neither on a listed point nor on a band between the grid's first and last has no frequency, and a run that reaches one stops with an error. The lane bench writes a partial table that holds the band search's path at fine 100 and the band found over fine 0, 128 and 255.
 
 ## 4. Phase detector
 
@@ -107,7 +109,7 @@ Once the logic asserts lock, each rx_word (bit 0 earliest) is compared with the 
 
 ## 8. Runs
 
-datcor_model takes the parameter file and a mode and prints "name = value" lines. It exits with 2 on a missing or garbled parameter file or argument and with 1 when a run cannot give its figures (track, eye or all without a lock at scale 1, or an error during a run). The table lists the modes. Every lane run sends PRBS7 at --ppm with the random jitter of --rj. Lock runs stop at lock, at the time-out flag or 121 us after the release of rst_n. That is the sequencer's own time-out, the start time and the time-outs of band, frequency, phase and check added up (1, 20, 70, 20 and 10 us).
+datcor_model takes the parameter file and a mode and prints "name = value" lines. It exits with 2 on a missing or garbled parameter file or argument, or on --scan margin with a file that holds no monitor thresholds, and with 1 when a run cannot give its figures (track, eye or all without a lock at scale 1, or an error during a run). The table lists the modes. Every lane run sends PRBS7 at --ppm with the random jitter of --rj. Lock runs stop at lock, at the time-out flag or 121 us after the release of rst_n. That is the sequencer's own time-out, the start time and the time-outs of band, frequency, phase and check added up (1, 20, 70, 20 and 10 us).
 
 | Mode | Runs | Prints |
 |---|---|---|
@@ -143,9 +145,9 @@ The file is one JSON object. Times are in seconds, voltages differential in volt
 | linear | step, wave for a 1 V step at the input |
 | summer | hys_gain, lin_gain, step (wave settling to 1, checked within 5%) |
 | samplers | rising_v and falling_v, each with d0, e0, d1 and e1, aperture_s |
-| monitor | rising_v and falling_v, 64 values each for mon_code 0 to 63 (a falling threshold more than 5 mV above its rising one, or 100 mV below it, is refused) |
+| monitor | optional, needed by --scan margin: rising_v and falling_v, 64 values each for mon_code 0 to 63 (a falling threshold more than 5 mV above its rising one, or 100 mV below it, is refused) |
 | clocks | ck90_ui, ck180_ui, ck270_ui (rising edges after ck0's, in order within 2 UI), quadrature_error_ui, duty_pct |
-| ring | bands, fines (strictly increasing), band_steps (codes where fine's weight steps, empty for one segment), freq_hz[band][fine], integ_codes, integ_ratio, up_ratio (above 1), dn_ratio (below 1) |
+| ring | bands, fines (strictly increasing), band_steps (codes where fine's weight steps, empty for one segment), freq_hz[band][fine], integ_codes, integ_ratio, up_ratio (above 1), dn_ratio (below 1), and optionally points, each {band, fine, freq_hz}, which make the table partial |
 | bbpd | latency_e0_s, latency_e1_s, from the ck0 edge that takes the next D0 to the ring, for the e0 and e1 halves |
 
 ## 10. Nominal parameter file
