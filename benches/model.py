@@ -810,6 +810,34 @@ def ring_job(job, corner, name, points, stop):
                      ring_measure, job, corner, name, points, stop)
 
 
+def ring_clock_job(job, corner, codes):
+    # the one point run with the real samplers and monitor on the clocks
+    def run():
+        import ring_runs
+
+        job.runner.runs += 1
+        point = ring_point(*codes)
+        return ring_runs.measure(corner.folder_for("ring_clocks"), corner.header, corner.netlist,
+                                 corner.vdd, [point], clocks=True)[0]
+
+    return job.timed("ring clocks", f"band {codes[0]}, fine {codes[1]}", run)
+
+
+def ring_default_stop():
+    import ring_runs
+
+    return ring_runs.STOP_S
+
+
+def submit_ring_tables(pool, corner):
+    grid, probe, checks = ring_plan()
+    points = grid + probe + checks
+    sessions = ring_sessions(points, ring_default_stop())
+    futures = [(indices, pool.submit(ring_job, corner, name, [points[index] for index in indices], stop))
+               for name, indices, stop in sessions]
+    return points, futures
+
+
 def missing_ring_point(message):
     # the codes of the model's "holds no point" stop, or None for any other
     found = re.search(r"the ring table holds no point at band (\d+) and fine (\d+)", message or "")
