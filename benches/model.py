@@ -919,6 +919,20 @@ def lane_ring_job(job, corner, name, points):
                      ring_measure, job, corner, name, points, stop)
 
 
+def gather_ring(pool, points, futures):
+    results = [None] * len(points)
+    for indices, future in futures:
+        found = pool.result(future)
+        if len(found) != len(indices):
+            raise BenchError(f"ring runs returned {len(found)} results for {len(indices)} points")
+        for index, result in zip(indices, found):
+            results[index] = result
+    for point, result in zip(points, results):
+        if not isinstance(result, dict) or not result.get("freq_hz", 0) > 0:
+            raise BenchError(f"ring run at {point} gave no frequency")
+    return results
+
+
 def ring_tables(pool, points, futures):
     grid, probe, checks = ring_plan()
     results = gather_ring(pool, points, futures)
