@@ -1165,11 +1165,11 @@ def block_runs(corner, pool, monitor, path=False):
     monitor_measured = {}
     if monitor:
         monitor_rising, monitor_falling, monitor_measured = monitor_thresholds(pool, corner, monitor_futures)
-    ring_state = None
+    probe_state = None
     if path:
         results = gather_ring(pool, probe_points, [(list(range(len(probe_points))), probe_future)])
-        ring_state = probe_results(probe_points, results)
-        ring = partial_ring(ring_state[0], set(), ring_state[1])
+        probe_state = probe_results(probe_points, results)
+        ring = partial_ring(probe_state[0], set(), probe_state[1])
         clocks = ring_clocks(pool.result(clock_future))
         figures["ring_table_points"] = len(probe_points)
     else:
@@ -1223,7 +1223,7 @@ def block_runs(corner, pool, monitor, path=False):
         "ring_dn_pct": (ring["dn_ratio"] - 1) * 100,
     })
     figures.update(threshold_figures(sampler, monitor_measured))
-    return params, params_path, figures, ring_state
+    return params, params_path, figures, probe_state
 
 
 # ----------------------------------------------------------------------------
@@ -1553,10 +1553,10 @@ def lane_job(job, corner, codes, vppd, initial):
     return job.timed("lane run", f"{LANE_BITS} bits", run)
 
 
-def lane_codes(pool, corner, params, params_path, ring_state, seed):
+def lane_codes(pool, corner, params, params_path, probe_state, seed):
     # Each run of the model that stops at a code the table lacks has that
     # code run and tries again.
-    measured, probes = ring_state
+    measured, probes = probe_state
     grid_bands, asked_bands = set(), set()
     run_points = 0
     for _ in range(LANE_RING_REQUESTS):
@@ -1587,10 +1587,10 @@ def bench_lane(options, pool):
     # The block figures are the model bench's, so only params.json and the
     # table's size are kept. No lane row reads the monitor or the table's
     # off-grid checks.
-    params, params_path, block_figures, ring_state = block_runs(corner, pool, False, path=True)
+    params, params_path, block_figures, probe_state = block_runs(corner, pool, False, path=True)
 
     # codes and eye centre from the model, the ring run as the lock asks
-    predicted, status, message, ring_points = lane_codes(pool, corner, params, params_path, ring_state,
+    predicted, status, message, ring_points = lane_codes(pool, corner, params, params_path, probe_state,
                                                          options.seed)
     require(predicted, ["eye_width_ui", "eye_height_mv", "eye_centre_s", "band", "fine", "integ", "locked"],
             "eye")
