@@ -135,6 +135,52 @@ Fix
   the cost of a point and were kept as the note on ring runs read before
   the bias rails settle gives them.
 
+  Three cuts that share nothing between benches followed. The ring fault
+  now aims at model_lock_typical, the model's lock time held at the
+  typical corner alone, so it reruns one model bench instead of three. The
+  monitor's five codes are measured only when a margin scan is asked,
+  because its bits reach nothing in the logic but the margin counter.
+  Without them the model holds the monitor bit at 0, and a unit test gives
+  the same lock and tracking with and without the thresholds. The lane
+  bench runs neither the monitor nor the table's two off-grid checks, and
+  its ring table holds only the codes that its one lock asks for. The model
+  runs in eye mode on a partial table and stops at the first code that the
+  table lacks. That code is run alone, except that a second code in a band
+  (the frequency search's first) has the band run at fine 0, 128 and 255.
+  The lane's ring clock run moved to the probe codes (band 16, fine 128),
+  because the model needs the clocks before it picks its codes.
+
+  The model bench at tt on one job (commit 443bd0d) gave every figure of
+  the CI run's tt column, with lock_time_us 55.92, codes 15, 139 and 31
+  and jitter_tolerance_uipp 4.6125. It made 13 ngspice runs instead of 18
+  and took 589 CPU s, against 1018 s in the CI run, of which the monitor
+  took 219 s. The rest of the difference is the CI machine's load, since
+  the samplers alone took 154 s there and 119 s here.
+
+  The lane bench ran once at tt on one job (commit 4a4cf74), in its
+  150 mVppd case, and was stopped before its plain case began. The model
+  asked for band 0 and fine 0 (the codes before the logic's first clock),
+  bands 16, 8, 12, 14 and 15 at fine 100 and then band 15 over the fine
+  codes, and locked at band 15, fine 139 and integ 31 as on the full table.
+  Every lane figure came out as in the CI run's tt column of the same case,
+  among them 0 errors in 127 bits, ring_error_pct 0.00942, start_offset_ui
+  0.1125, votes_toward_centre 8 and eye_width_error_pct 1.79. The
+  following table gives the CPU time of the stages that changed.
+
+  ========================== ================= =================
+  Stage                      CI run (c1a82ff)  4a4cf74
+  ========================== ================= =================
+  Ring points                41                13
+  Ring table CPU (s)         387               114
+  Monitor CPU (s)            251               0
+  Ring clocks CPU (s)        28                20
+  ngspice runs               22                19
+  Bench CPU (s)              2233              1538
+  ========================== ================= =================
+
+  The table's points now run one after another between the block runs and
+  the check run, seven sessions of 7 to 25 CPU s, so a lane run on many
+  cores takes about 90 s more wall time than before.
 Source
   Schematic runs outside CI through signoff sim, bench model, on three
   jobs, in /work/runs/ci on a machine shared with other jobs: model_tt,
@@ -145,3 +191,7 @@ Source
   (sweep_tt, sweep_ss and sweep_ff). The fault's older table is the
   parameter file of an earlier ring fault run at tt in /work/runs/fault/tt,
   read by datcor_model with ring.band_steps added (fault_reader).
+  The cuts above were run in /work/runs/modelcut on one job: the model
+  bench at tt (model_tt_443bd0d), the lane bench's 150 mVppd case at tt
+  (lane_tt150_command.log) and the ring fault at tt (fault_tt.log), whose
+  patched copy of the tree is fault_tree.
