@@ -181,6 +181,10 @@ Fix
   The table's points now run one after another between the block runs and
   the check run, seven sessions of 7 to 25 CPU s, so a lane run on many
   cores takes about 90 s more wall time than before.
+
+  The ring fault, run through the model bench at tt on a patched copy of
+  commit 4a4cf74, missed model_lock_typical with three of 34 lock runs
+  unlocked and lock_time_us at the 121 us time-out, in 619 CPU s.
 Source
   Schematic runs outside CI through signoff sim, bench model, on three
   jobs, in /work/runs/ci on a machine shared with other jobs: model_tt,
