@@ -57,6 +57,7 @@ struct Params {
   std::vector<double> monitor_rising;
   std::vector<double> monitor_falling;
 
+  bool has_monitor() const;
   double monitor_mean(int code) const;
 
   double ck90_ui  = 0.0;
@@ -71,6 +72,15 @@ struct Params {
   std::vector<int> band_steps;
   std::vector<int> fines;
   std::vector<std::vector<double>> freq_hz;
+  // Points read on their own, outside the grid. A table that holds any is
+  // partial: a code neither on one of the grid's bands nor listed has no
+  // frequency.
+  struct RingPoint {
+    int band = 0;
+    int fine = 0;
+    double freq_hz = 0.0;
+  };
+  std::vector<RingPoint> ring_points;
   std::vector<int> integ_codes;
   std::vector<double> integ_ratio;
   double up_ratio = 0.0;
@@ -86,6 +96,9 @@ struct Params {
 inline int latch_decision(double input, double rising, double falling, int last) {
   return input > (last ? falling : rising) ? 1 : 0;
 }
+
+// Throws unless the monitor's 64 threshold pairs are present.
+void require_monitor(const Params& params);
 
 // Throws on a missing file, bad JSON, a missing key or an implausible value.
 Params load_params(const std::string& path);
