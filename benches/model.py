@@ -1255,6 +1255,9 @@ def lane_run(corner, runner, name, codes, pd_en, bits, vppd, initial):
         f".csparam lane_stop = {stop:.6g}",
         f"Vpd_en pd_en 0 {pd_en * corner.vdd:.4f}",
     ] + code_sources(corner, *codes) + initial
+    run = {"bits": bits, "pd_en": pd_en, "first_bit_s": figures["first_bit_s"], "stop_s": stop,
+           "vdd": corner.vdd}
+    (folder / "lane_run.json").write_text(json.dumps(run, indent=1) + "\n")
     progress("lane", f"{name}: {bits} bits, {stop * 1e9:.0f} ns simulated")
     runner.ngspice("lane.spice", folder, setup)
     return folder, sent, figures["first_bit_s"], stop

@@ -61,6 +61,7 @@ wrdata lane_wave v(plate_p) v(plate_n) v(xlane.sum_p) v(xlane.sum_n)
 + v(xlane.up) v(xlane.dn) i(vvdd)
 wrdata lane_state v(xlane.ph0) v(xlane.ph1) v(xlane.ph2) v(xlane.ph3)
 + v(xlane.ph4) v(xlane.ph5) v(xlane.ph6) v(xlane.ph7)
+rusage all
 quit
 .endc
 .end
