@@ -1344,26 +1344,38 @@ def ring_check_job(job, corner, codes):
     return job.timed("ring check", f"band {codes[0]}, fine {codes[1]}, integ {codes[2]}", run)
 
 
+def check_figures(folder, sent, first_bit, stop, vdd):
+    half = vdd / 2
+    wave_path = folder / "lane_wave"
+    free = measure("ring_freq", wave=wave_path, name="v(xlane.ck0)", vth=half,
+                   **{"from": CHECK_SETTLE_S})
+    edges = measure("clocks", wave=wave_path,
+                    names="v(xlane.ck0),v(xlane.ck90),v(xlane.ck180),v(xlane.ck270)",
+                    vth=half, **{"from": CHECK_SETTLE_S, "to": stop - UI})
+    eye = measure("eye", wave=wave_path, pos="v(xlane.sum_p)", neg="v(xlane.sum_n)", ui=UI, bits=sent,
+                  first_bit=first_bit, **{"from": first_bit + EYE_SKIP_BITS * UI, "to": stop - UI})
+    plate = measure("swing", wave=wave_path, pos="v(plate_p)", neg="v(plate_n)",
+                    **{"from": first_bit + EYE_SKIP_BITS * UI, "to": stop - UI})
+    return {"folder": folder, "first_bit": first_bit, "free_hz": free["frequency_mhz"] * 1e6,
+            "edges": edges, "eye": eye, "plate": plate}
+
+
 def check_job(job, corner, codes):
     # ring free, pd_en low
     def run():
-        half = corner.vdd / 2
         folder, sent, first_bit, stop = lane_run(corner, job.runner, "check", codes, 0, CHECK_BITS,
                                                  DRIVER_VPPD, ring_start_lines())
-        wave_path = folder / "lane_wave"
-        free = measure("ring_freq", wave=wave_path, name="v(xlane.ck0)", vth=half,
-                       **{"from": CHECK_SETTLE_S})
-        edges = measure("clocks", wave=wave_path,
-                        names="v(xlane.ck0),v(xlane.ck90),v(xlane.ck180),v(xlane.ck270)",
-                        vth=half, **{"from": CHECK_SETTLE_S, "to": stop - UI})
-        eye = measure("eye", wave=wave_path, pos="v(xlane.sum_p)", neg="v(xlane.sum_n)", ui=UI, bits=sent,
-                      first_bit=first_bit, **{"from": first_bit + EYE_SKIP_BITS * UI, "to": stop - UI})
-        plate = measure("swing", wave=wave_path, pos="v(plate_p)", neg="v(plate_n)",
-                        **{"from": first_bit + EYE_SKIP_BITS * UI, "to": stop - UI})
-        return {"folder": folder, "first_bit": first_bit, "free_hz": free["frequency_mhz"] * 1e6,
-                "edges": edges, "eye": eye, "plate": plate}
+        return check_figures(folder, sent, first_bit, stop, corner.vdd)
 
     return job.timed("check run", f"{CHECK_BITS} bits", run)
+
+
+def pilot_error(folder, first_bit, stop, centre, vdd):
+    at = first_bit + centre + START_BIT * UI
+    if at > stop - UI:
+        raise BenchError("the pilot run stops before the start bit's eye centre")
+    return measure("phase_error", wave=folder / "lane_wave", clocks="v(xlane.ck0),v(xlane.ck180)",
+                   vth=vdd / 2, centre=at, ui=UI)["phase_error_ui"]
 
 
 def pilot_job(job, corner, codes, vppd, initial, centre):
@@ -1371,11 +1383,7 @@ def pilot_job(job, corner, codes, vppd, initial, centre):
     def run():
         bits = START_BIT + PILOT_EXTRA_BITS
         folder, _, first_bit, stop = lane_run(corner, job.runner, "pilot", codes, 1, bits, vppd, initial)
-        at = first_bit + centre + START_BIT * UI
-        if at > stop - UI:
-            raise BenchError("the pilot run stops before the start bit's eye centre")
-        return measure("phase_error", wave=folder / "lane_wave", clocks="v(xlane.ck0),v(xlane.ck180)",
-                       vth=corner.vdd / 2, centre=at, ui=UI)["phase_error_ui"]
+        return pilot_error(folder, first_bit, stop, centre, corner.vdd)
 
     return job.timed("pilot run", f"{START_BIT + PILOT_EXTRA_BITS} bits", run)
 
@@ -1392,48 +1400,52 @@ def ring_state(corner, check, capture, name):
     return state.read_text().splitlines()
 
 
+def lane_figures(folder, sent, first_bit, stop, vdd, plate_pulse_mvppd=None):
+    half = vdd / 2
+    wave_path = folder / "lane_wave"
+    probe = measure("eye", wave=wave_path, pos="v(xlane.sum_p)", neg="v(xlane.sum_n)", ui=UI, bits=sent,
+                    first_bit=first_bit, **{"from": first_bit + EYE_SKIP_BITS * UI, "to": stop - UI})
+    latency = probe["latency_ui"]
+    window_start = first_bit + (SETTLE_BITS + latency - 0.5) * UI
+    window_end = first_bit + (SETTLE_BITS + COMPARED_BITS + latency + 0.5) * UI
+    if window_end > stop:
+        raise BenchError("the compared window runs past the end of the lane run")
+    eye = measure("eye", wave=wave_path, pos="v(xlane.sum_p)", neg="v(xlane.sum_n)", ui=UI, bits=sent,
+                  first_bit=first_bit, **{"from": window_start, "to": window_end})
+    streams = {}
+    for stream in ("d0", "d1"):
+        streams[stream] = folder / f"{stream}_bits"
+        measure("sample_bits", wave=wave_path, clock="v(div4)", vth=half, delay=2 * UI,
+                signals=",".join(f"v({stream}q{index})" for index in range(4)),
+                out=streams[stream], **{"from": 0})
+    result = measure("compare", d0=streams["d0"], d1=streams["d1"], sent=sent,
+                     skip=SETTLE_BITS, count=COMPARED_BITS)
+    energy = measure("energy", wave=wave_path, current="i(vvdd)", vdd=vdd, bits=COMPARED_BITS,
+                     **{"from": window_start + 0.5 * UI, "to": window_end - 0.5 * UI})
+    clocks = measure("clocks", wave=wave_path,
+                     names="v(xlane.ck0),v(xlane.ck90),v(xlane.ck180),v(xlane.ck270)",
+                     vth=half, **{"from": window_start, "to": window_end})
+    phase = measure("phase_error", wave=wave_path, clocks="v(xlane.ck0),v(xlane.ck180)", vth=half,
+                    centre=first_bit + (SETTLE_BITS + eye["latency_ui"]) * UI, ui=UI)
+    start_phase = measure("phase_error", wave=wave_path, clocks="v(xlane.ck0),v(xlane.ck180)", vth=half,
+                          centre=first_bit + (START_BIT + eye["latency_ui"]) * UI, ui=UI)
+    plate = measure("swing", wave=wave_path, pos="v(plate_p)", neg="v(plate_n)",
+                    **{"from": window_start, "to": window_end})
+    if plate_pulse_mvppd is not None and \
+            abs(plate["swing_mvppd"] / plate_pulse_mvppd - 1) > PLATE_TOLERANCE:
+        raise BenchError(f"plate pulses of {plate['swing_mvppd']:.1f} mVppd miss the "
+                         f"{plate_pulse_mvppd:g} mVppd asked for")
+    votes, periods = vote_counts(Wave(wave_path), half, first_bit + START_BIT * UI,
+                                 first_bit + (SETTLE_BITS + latency) * UI)
+    return {"result": result, "eye": eye, "energy": energy, "clocks": clocks, "phase": phase,
+            "start_phase": start_phase, "plate": plate, "votes": votes, "periods": periods}
+
+
 def lane_job(job, corner, codes, vppd, initial):
     def run():
-        half = corner.vdd / 2
         folder, sent, first_bit, stop = lane_run(corner, job.runner, "lane", codes, 1, LANE_BITS, vppd,
                                                  initial)
-        wave_path = folder / "lane_wave"
-        probe = measure("eye", wave=wave_path, pos="v(xlane.sum_p)", neg="v(xlane.sum_n)", ui=UI, bits=sent,
-                        first_bit=first_bit, **{"from": first_bit + EYE_SKIP_BITS * UI, "to": stop - UI})
-        latency = probe["latency_ui"]
-        window_start = first_bit + (SETTLE_BITS + latency - 0.5) * UI
-        window_end = first_bit + (SETTLE_BITS + COMPARED_BITS + latency + 0.5) * UI
-        if window_end > stop:
-            raise BenchError("the compared window runs past the end of the lane run")
-        eye = measure("eye", wave=wave_path, pos="v(xlane.sum_p)", neg="v(xlane.sum_n)", ui=UI, bits=sent,
-                      first_bit=first_bit, **{"from": window_start, "to": window_end})
-        streams = {}
-        for stream in ("d0", "d1"):
-            streams[stream] = folder / f"{stream}_bits"
-            measure("sample_bits", wave=wave_path, clock="v(div4)", vth=half, delay=2 * UI,
-                    signals=",".join(f"v({stream}q{index})" for index in range(4)),
-                    out=streams[stream], **{"from": 0})
-        result = measure("compare", d0=streams["d0"], d1=streams["d1"], sent=sent,
-                         skip=SETTLE_BITS, count=COMPARED_BITS)
-        energy = measure("energy", wave=wave_path, current="i(vvdd)", vdd=corner.vdd, bits=COMPARED_BITS,
-                         **{"from": window_start + 0.5 * UI, "to": window_end - 0.5 * UI})
-        clocks = measure("clocks", wave=wave_path,
-                         names="v(xlane.ck0),v(xlane.ck90),v(xlane.ck180),v(xlane.ck270)",
-                         vth=half, **{"from": window_start, "to": window_end})
-        phase = measure("phase_error", wave=wave_path, clocks="v(xlane.ck0),v(xlane.ck180)", vth=half,
-                        centre=first_bit + (SETTLE_BITS + eye["latency_ui"]) * UI, ui=UI)
-        start_phase = measure("phase_error", wave=wave_path, clocks="v(xlane.ck0),v(xlane.ck180)", vth=half,
-                              centre=first_bit + (START_BIT + eye["latency_ui"]) * UI, ui=UI)
-        plate = measure("swing", wave=wave_path, pos="v(plate_p)", neg="v(plate_n)",
-                        **{"from": window_start, "to": window_end})
-        if corner.plate_pulse_mvppd is not None and \
-                abs(plate["swing_mvppd"] / corner.plate_pulse_mvppd - 1) > PLATE_TOLERANCE:
-            raise BenchError(f"plate pulses of {plate['swing_mvppd']:.1f} mVppd miss the "
-                             f"{corner.plate_pulse_mvppd:g} mVppd asked for")
-        votes, periods = vote_counts(Wave(wave_path), half, first_bit + START_BIT * UI,
-                                     first_bit + (SETTLE_BITS + latency) * UI)
-        return {"result": result, "eye": eye, "energy": energy, "clocks": clocks, "phase": phase,
-                "start_phase": start_phase, "plate": plate, "votes": votes, "periods": periods}
+        return lane_figures(folder, sent, first_bit, stop, corner.vdd, corner.plate_pulse_mvppd)
 
     return job.timed("lane run", f"{LANE_BITS} bits", run)
 
