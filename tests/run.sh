@@ -37,6 +37,7 @@ stage front_deck_cases python3 tests/test_front_decks.py
 stage flow_reader_cases python3 tests/test_flow_reader.py
 stage bbpd_bench_cases python3 tests/test_bbpd_bench.py
 stage model_reader_cases python3 tests/test_model_readers.py
+stage lane_step_cases python3 tests/test_lane_step.py
 stage core_pulse_cases python3 tests/test_core_pulse.py
 stage bias_startup_cases python3 tests/test_bias_startup_deck.py
 stage lint make lint
