@@ -6,6 +6,7 @@
 import argparse
 import json
 import math
+import os
 import pathlib
 import re
 import shutil
@@ -81,6 +82,19 @@ def read_run(folder):
     return run
 
 
+def find_init(source, given=None):
+    # signoff's start-up file sets ngbehavior=hsa among others, and without it
+    # the lane's operating point differs, so a rerun never goes ahead alone.
+    if given:
+        folders = [pathlib.Path(given)]
+    else:
+        folders = [folder / "spice" for folder in pathlib.Path(source).resolve().parents]
+    for folder in folders:
+        if (folder / ".spiceinit").is_file():
+            return folder
+    raise BenchError(f"no signoff start-up file (.spiceinit) in {' or '.join(str(f) for f in folders[:3])}")
+
+
 def step_deck(text, step):
     found = TRAN_LINE.findall(text)
     if len(found) != 1:
@@ -92,8 +106,9 @@ def step_deck(text, step):
 # ----------------------------------------------------------------------------
 # Rerun
 # ----------------------------------------------------------------------------
-def rerun(source, step, target):
+def rerun(source, step, target, init=None):
     run = read_run(source)
+    init_folder = find_init(source, init)
     for name in ("setup.spice", "lane.spice", "sent_bits"):
         if not (source / name).exists():
             raise BenchError(f"{source / name} was not written")
@@ -105,8 +120,9 @@ def rerun(source, step, target):
     log = target / "lane.log"
     before = child_cpu_s()
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", "lane.spice"], cwd=target,
-                                stdout=stream, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", "lane.spice"], cwd=target, stdout=stream,
+                                stderr=subprocess.STDOUT,
+                                env=dict(os.environ, SPICE_USERINIT_DIR=str(init_folder)))
     cpu_s = child_cpu_s() - before
     text = log.read_text(errors="replace")
     if result.returncode != 0:
@@ -160,6 +176,7 @@ def main():
     parser.add_argument("target", type=pathlib.Path, help="new folder for the rerun")
     parser.add_argument("--kind", choices=KINDS, help="figures to read (default: the source folder's name)")
     parser.add_argument("--centre-ui", type=float, help="check run's eye centre, for a pilot run")
+    parser.add_argument("--init", help="folder of signoff's .spiceinit (default: spice/ above the source)")
     options = parser.parse_args()
 
     source, target = options.source.resolve(), options.target.resolve()
@@ -169,7 +186,8 @@ def main():
             raise BenchError(f"folder {source.name} is none of {', '.join(KINDS)}; give --kind")
         if target == source:
             raise BenchError("the rerun must not overwrite its source folder")
-        run, statistics = rerun(source, options.step, target)
+        print(f"lane_step: start-up file from {find_init(source, options.init)}", file=sys.stderr)
+        run, statistics = rerun(source, options.step, target, options.init)
         figures = figures_of(kind, target, run, options.centre_ui)
     except BenchError as error:
         print(f"lane_step: {error}", file=sys.stderr)

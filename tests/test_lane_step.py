@@ -91,6 +91,32 @@ class Step(unittest.TestCase):
 
 
 # ----------------------------------------------------------------------------
+# Start-up file
+# ----------------------------------------------------------------------------
+class StartUp(unittest.TestCase):
+    def test_found_above_run_folder(self):
+        with tempfile.TemporaryDirectory() as folder:
+            top = pathlib.Path(folder).resolve()
+            (top / "spice").mkdir()
+            (top / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\n")
+            run = top / "spec" / "lane" / "ss" / "lane"
+            run.mkdir(parents=True)
+            self.assertEqual(lane_step.find_init(run), top / "spice")
+
+    def test_given_folder(self):
+        with tempfile.TemporaryDirectory() as folder:
+            (pathlib.Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\n")
+            self.assertEqual(lane_step.find_init("/nonexistent", folder), pathlib.Path(folder))
+
+    def test_missing_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run = pathlib.Path(folder) / "lane"
+            run.mkdir()
+            with self.assertRaises(BenchError):
+                lane_step.find_init(run, folder)
+
+
+# ----------------------------------------------------------------------------
 # Run record
 # ----------------------------------------------------------------------------
 class RunRecord(unittest.TestCase):
