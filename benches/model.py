@@ -108,9 +108,10 @@ START_BIT = 2
 SETTLE_BITS = 64
 COMPARED_BITS = 127
 LANE_BITS = SETTLE_BITS + COMPARED_BITS + 28
-# The check run needs 32 compared bits for its eye after the first 10 and
-# ten ck0 periods after its settling time.
-CHECK_BITS = 44
+# The eye tool needs 32 slots at every bin of the opening, after the first
+# 10 bits, so 42 bits is the shortest check run that still gives its centre.
+# The free ring then runs about 15 ck0 periods after its settling time.
+CHECK_BITS = 42
 CHECK_SETTLE_S = 10e-9
 EYE_SKIP_BITS = 10
 START_OFFSET_UI = 0.15
