@@ -160,9 +160,15 @@ class RunRecord(unittest.TestCase):
 
     def test_rerun_of_folder_without_deck_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            self.write(folder, json.dumps(RUN))
-            with self.assertRaises(BenchError):
-                lane_step.rerun(pathlib.Path(folder), "20p", pathlib.Path(folder) / "rerun")
+            top = pathlib.Path(folder)
+            (top / "spice").mkdir()
+            (top / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\n")
+            run = top / "lane"
+            run.mkdir()
+            self.write(run, json.dumps(RUN))
+            (run / "setup.spice").write_text("* setup\n")
+            with self.assertRaisesRegex(BenchError, "lane.spice was not written"):
+                lane_step.rerun(run, "20p", top / "rerun")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,145 @@
+==================================
+Lane deck time step and check run
+==================================
+
+The lane bench simulates the whole transistor lane with one deck,
+benches/model/lane.spice, three times at each corner. The check run keeps
+pd_en low and measures the summer eye's centre and the free ring. The pilot
+run of 10 bits shows where the ring's start lands, and the lane run of 219
+bits gives the lane's figures. All three share the deck's largest time step
+(the first argument of its tran line), so a step is chosen only if the
+figures of all three hold. Every figure below comes from the schematic lane
+of the lane bench at ss (1.71 V, 105 C), band 31, fine 116 and integ 34,
+with KLU.
+
+1. Check run length
+===================
+
+The check run gives the summer eye's centre (latency_ui), the free ring's
+frequency, quadrature error and duty, the plate swing that scales the driver
+for the 150 mVppd case, and the ring's state at the capture instant, which
+lies between 10 ns and 10.67 ns. The eye tool opens a bin only where it
+holds at least 32 slots, and the first 10 bits are skipped, so the eye sets
+the run's length. The other figures were taken long before its end.
+
+The fewest bits were found from the 44-bit check run of the lane run at ss
+of commit f254f73. Its wave and sent bits were cut at the stop time of each
+shorter run, and the bench's own check figures were read from the cut
+files. The table gives the result.
+
+====== ========= ============ =========== ============ ======== ==========
+Bits   Stop (ns) Eye centre   Free ring   Quadrature   Duty (%) Plate
+                 (UI)         (MHz)       (UI)                  (mVppd)
+====== ========= ============ =========== ============ ======== ==========
+44     32.67     0.9609       749.054     0.018469     50.762   261.41
+43     32.00     0.9609       749.059     0.018475     50.761   261.41
+42     31.33     0.9609       749.059     0.018472     50.761   261.41
+41     30.67     1.1797       749.064     0.018476     50.761   261.41
+40     30.00     no eye       749.064     0.018479     50.760   261.41
+====== ========= ============ =========== ============ ======== ==========
+
+At 41 bits the opening's bins near its early edge hold too few slots, so
+the eye reads 0.375 UI wide and its centre moves by 0.22 UI. Skipping fewer
+bits does not help, because the first bits after the idle line are not
+settled: with 32 slots after 6, 4 or 2 skipped bits the centre reads 0.773,
+0.711 and 0.711 UI. The ring's first ck0 rise (11.132 ns) is the same in
+every case. The check run therefore stops after 42 bits (CHECK_BITS).
+
+2. Time step study
+==================
+
+The lane run folder of the same ss run was simulated again at a largest
+step of 20 ps and 40 ps with benches/lane_step.py (commit c8cac37), from
+its own setup.spice, that is with the same codes, the same driver and the
+same captured ring state. The 10 ps figures are those of the lane run
+itself, read by the same script. The following table gives the figures
+with the margin of each row at 10 ps.
+
+============================== ========== ========== ========== ===============
+Figure                         10 ps      20 ps      40 ps      Row margin
+============================== ========== ========== ========== ===============
+Errors in compared bits        0          0          0          0 allowed
+Compared bits                  127        127        127        127 needed
+Summer eye width (UI)          0.7969     0.7969     0.7969     0.247
+Summer eye height (mVppd)      561.1      540.8      551.9      411
+Phase error, first compared    0.0044     0.0399     0.0366     0.096
+bit (UI)
+Start phase error (UI)         0.1478     0.1512     0.1568     0.028
+Energy (pJ/bit)                10.462     10.467     10.474     29.5
+Quadrature error (UI)          0.01843    0.01871    0.01794    0.0016
+Duty (%)                       50.765     50.708     50.697     1.24
+Up, down votes                 15, 5      15, 5      16, 4
+Votes toward the centre        10         10         12         2
+Plate swing (mVppd)            261.5      262.2      264.1
+============================== ========== ========== ========== ===============
+
+The next table gives ngspice's statistics of each run (rusage all). The
+10 ps CPU time is the bench's own figure for the lane run, which also holds
+its few seconds of measurements.
+
+============================== ========== ========== ==========
+Statistic                      10 ps      20 ps      40 ps
+============================== ========== ========== ==========
+Time points                    15631      12387      11376
+Rejected time points           0          1839       2882
+Iterations                     62977      51341      49959
+Netlist expansion and parsing  65.3 s     74.2 s     72.7 s
+Matrix load                    631.1 s    564.3 s    556.2 s
+Matrix factor                  74.0 s     65.0 s     63.9 s
+Matrix solve                   23.3 s     20.6 s     20.3 s
+Transient analysis             856.4 s    755.0 s    734.1 s
+CPU of the run                 811.8 s    676.3 s    662.0 s
+============================== ========== ========== ==========
+
+The machine was shared with other runs, so the times are good to about 10%.
+The analysis times exceed the CPU time of the whole run, so they are
+elapsed times.
+
+3. Chosen step
+==============
+
+A step is accepted when it moves none of the lane's figures by more than
+half of its row's margin at 10 ps. At 10 ps nearly every point lay on the
+cap, and from 20 ps on the error control sets most steps itself, as the
+rejected points show. 20 ps meets the rule and saves about 17% of the lane
+deck's CPU. 40 ps saves only about 2% more, and it moves the votes toward
+the centre by 2 (a margin of 2) and the start phase error by 0.009 UI. The
+deck's step is therefore 20 ps.
+
+The phase error at the first compared bit moves from 0.004 to 0.040 UI,
+which is within its rule. The loop dithers about the centre, and each vote
+moves ck0 by 0.02 UI, so the phase read at one instant moves by one or two
+votes with a small change in the edges while the vote counts stay the same.
+
+The check and pilot runs share the step. The table gives their figures at
+10 ps, from the ss run above, and at 20 ps, from the lane run of section 4.
+
+============================== =============== ===============
+Figure                         10 ps, 44 bits  20 ps, 42 bits
+============================== =============== ===============
+Check eye centre (UI)          0.9609
+Free ring (MHz)                749.054
+Free quadrature error (UI)     0.01847
+Free duty (%)                  50.762
+Plate swing (mVppd)            261.41
+Pilot start error (UI)         0.0928
+============================== =============== ===============
+
+4. Lane run with both cuts
+==========================
+
+5. Rerun
+========
+
+The script reruns one run folder of the lane bench (lane, check or pilot)
+at a given step into a new folder and prints its figures and statistics::
+
+    python3 benches/lane_step.py RUN_FOLDER 20p NEW_FOLDER [--centre-ui 0.9609]
+
+A pilot folder needs the check run's eye centre (--centre-ui). The run
+folder must hold lane_run.json, which the lane bench writes from commit
+f254f73 on. ngspice must read signoff's start-up file of the same run
+(spice/.spiceinit above the run folder, or --init), because it sets
+ngbehavior=hsa and the lane's operating point differs without it. The
+pilot run of the CI run of commit c1a82ff read 0.071 UI instead of its
+0.093 UI without that file, so the script stops if it is missing.
