@@ -62,8 +62,7 @@ Errors in compared bits        0          0          0          0 allowed
 Compared bits                  127        127        127        127 needed
 Summer eye width (UI)          0.7969     0.7969     0.7969     0.247
 Summer eye height (mVppd)      561.1      540.8      551.9      411
-Phase error, first compared    0.0044     0.0399     0.0366     0.096
-bit (UI)
+Phase error at bit 64 (UI)     0.0044     0.0399     0.0366     0.096
 Start phase error (UI)         0.1478     0.1512     0.1568     0.028
 Energy (pJ/bit)                10.462     10.467     10.474     29.5
 Quadrature error (UI)          0.01843    0.01871    0.01794    0.0016
@@ -113,20 +112,64 @@ votes with a small change in the edges while the vote counts stay the same.
 
 The check and pilot runs share the step. The table gives their figures at
 10 ps, from the ss run above, and at 20 ps, from the lane run of section 4.
+The driver swing is the one that the check run's plate swing gives for the
+150 mVppd case of the same runs.
 
 ============================== =============== ===============
 Figure                         10 ps, 44 bits  20 ps, 42 bits
 ============================== =============== ===============
-Check eye centre (UI)          0.9609
-Free ring (MHz)                749.054
-Free quadrature error (UI)     0.01847
-Free duty (%)                  50.762
-Plate swing (mVppd)            261.41
-Pilot start error (UI)         0.0928
+Check eye centre (UI)          0.9609          0.9609
+Free ring (MHz)                749.054         748.565
+Free quadrature error (UI)     0.01847         0.01876
+Free duty (%)                  50.762          50.729
+Driver for 150 mVppd (Vppd)    0.45904         0.45910
+Pilot start error (UI)         0.0928          0.0949
 ============================== =============== ===============
+
+The free ring reads 0.065% slower at 20 ps, while cutting the bits moves it
+by under 0.001% (section 1). No row reads this figure. The bench uses it
+for the side toward which the free ring drifts, and the shift is away from
+750 MHz at ss, so the side is unchanged there. In the CI run of commit
+c1a82ff the free ring read 749.745 MHz at tt and 749.883 MHz at ff, also
+below 750 MHz, so a slower reading keeps the side at those corners too.
+The free drift over the settling window, which the bench prints and no row
+reads, grows from 0.081 to 0.122 UI at ss.
 
 4. Lane run with both cuts
 ==========================
+
+The lane bench at ss was run with the check run of 42 bits and the 20 ps
+step (commit f8d7656), and its figures are compared with the 10 ps run of
+commit f254f73 and the CI run of commit c1a82ff. Each run also made the
+150 mVppd case, which ended with no errors in 127 bits every time. The
+table gives the figures and the CPU time of the three transistor decks.
+
+============================== ========== ========== ==========
+Figure                         c1a82ff    f254f73    f8d7656
+============================== ========== ========== ==========
+Errors, compared bits          0, 127     0, 127     0, 127
+Summer eye width (UI)          0.7969     0.7969     0.7969
+Summer eye height (mVppd)      561.1      561.1      542.7
+Phase error (UI)               0.0044     0.0044     0.0361
+Start offset (UI)              0.1478     0.1478     0.1480
+Votes toward the centre        10         10         10
+Eye centre error (UI)          -0.0547    -0.0547    -0.0547
+Energy (pJ/bit)                10.462     10.462     10.467
+Quadrature error (UI)          0.01843    0.01843    0.01873
+Duty (%)                       50.765     50.765     50.705
+Check run CPU (s)              238.5      196.4      198.6
+Pilot run CPU (s)              125.0      98.3       130.4
+Lane deck CPU (s)              865.7      811.8      668.5
+Whole lane run CPU (s)         2244.4     1814.4     1767.0
+Check, pilot, lane iterations  -          80697      65552
+============================== ========== ========== ==========
+
+Other runs loaded the machine more during the run of commit f8d7656, so its
+check and pilot runs cost as much CPU time as before or more, although they
+took 19% and 15% fewer iterations. The deck's load and expansion (about
+65 s a run) does not depend on the step. The iterations of the three decks
+fell by 19%, and the lane deck alone saved 135 CPU seconds in the step study
+of section 2, where both runs shared similar load.
 
 5. Rerun
 ========
