@@ -35,11 +35,12 @@ Bits   Stop (ns) Eye centre   Free ring   Quadrature   Duty (%) Plate
 43     32.00     0.9609       749.059     0.018475     50.761   261.41
 42     31.33     0.9609       749.059     0.018472     50.761   261.41
 41     30.67     1.1797       749.064     0.018476     50.761   261.41
-40     30.00     no eye       749.064     0.018479     50.760   261.41
+40     30.00     none         749.064     0.018479     50.760   261.41
 ====== ========= ============ =========== ============ ======== ==========
 
-At 41 bits the opening's bins near its early edge hold too few slots, so
-the eye reads 0.375 UI wide and its centre moves by 0.22 UI. Skipping fewer
+At 41 bits the bins less than 1 UI after launch hold only 31 slots, so the
+eye opens only above 1 UI, reads 0.375 UI wide, and its centre moves by
+0.22 UI. At 40 bits no bin is open. Skipping fewer
 bits does not help, because the first bits after the idle line are not
 settled: with 32 slots after 6, 4 or 2 skipped bits the centre reads 0.773,
 0.711 and 0.711 UI. The ring's first ck0 rise (11.132 ns) is the same in
