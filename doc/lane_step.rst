@@ -136,6 +136,29 @@ below 750 MHz, so a slower reading keeps the side at those corners too.
 The free drift over the settling window, which the bench prints and no row
 reads, grows from 0.081 to 0.122 UI at ss.
 
+The check run of the same ss run was also simulated again with its 44 bits
+at 15 ps and 20 ps, which separates the step from the cut in bits. The
+table gives the result.
+
+============================== ========== ========== ==========
+Figure                         10 ps      15 ps      20 ps
+============================== ========== ========== ==========
+Check eye centre (UI)          0.9609     0.9609     0.9609
+Free ring (MHz)                749.054    748.747    748.562
+Free quadrature error (UI)     0.01847    0.01887    0.01872
+Free duty (%)                  50.762     50.732     50.733
+Plate swing (mVppd)            261.41     261.47     261.38
+First ck0 rise (ns)            11.1321    11.1374    11.1408
+Time points                    3390       2423       2857
+Rejected time points           0          86         469
+Iterations                     13641      10316      11599
+CPU of the run (s)             196.4      175.0      181.4
+============================== ========== ========== ==========
+
+The free ring's reading falls by 0.041% at 15 ps and 0.066% at 20 ps, so
+the 10 ps reading has not settled either. At 15 ps the error control rejects
+far fewer points, and the check run needs fewer iterations than at 20 ps.
+
 4. Lane run with both cuts
 ==========================
 
