@@ -158,6 +158,9 @@ CPU of the run (s)             196.4      175.0      181.4
 The free ring's reading falls by 0.041% at 15 ps and 0.066% at 20 ps, so
 the 10 ps reading has not settled either. At 15 ps the error control rejects
 far fewer points, and the check run needs fewer iterations than at 20 ps.
+The pilot run of the same ss run, simulated again at the same eye centre,
+reads a start error of 0.0959 UI at 15 ps and 0.0963 UI at 20 ps against
+0.0928 UI at 10 ps, in 3021 and 3696 iterations against 4079.
 
 4. Lane run with both cuts
 ==========================
