@@ -103,8 +103,18 @@ half of its row's margin at 10 ps. At 10 ps nearly every point lay on the
 cap, and from 20 ps on the error control sets most steps itself, as the
 rejected points show. 20 ps meets the rule and saves about 17% of the lane
 deck's CPU. 40 ps saves only about 2% more, and it moves the votes toward
-the centre by 2 (a margin of 2) and the start phase error by 0.009 UI. The
-deck's step is therefore 20 ps.
+the centre by 2 (a margin of 2) and the start phase error by 0.009 UI.
+
+The lane deck was then simulated again at 15 ps from the same folder. It
+gave no errors in 127 bits, an eye of 0.7969 UI and 561.3 mVppd, a phase
+error of 0.0118 UI at bit 64, a start phase error of 0.1523 UI, 16 up and
+5 down votes (11 toward the centre), 10.465 pJ/bit, a quadrature error of
+0.01873 UI and a duty of 50.735%. It took 11202 time points with 365
+rejected, 47480 iterations and 599.6 CPU seconds, fewer than at 20 ps,
+because far fewer points are rejected. Every figure lies nearer the 10 ps
+run than at 20 ps, so the deck's step is 15 ps. The lane bench run of
+section 4 was made at 20 ps, before the 15 ps runs, and has not been
+repeated at 15 ps.
 
 The phase error at the first compared bit moves from 0.004 to 0.040 UI,
 which is within its rule. The loop dithers about the centre, and each vote
@@ -112,7 +122,8 @@ moves ck0 by 0.02 UI, so the phase read at one instant moves by one or two
 votes with a small change in the edges while the vote counts stay the same.
 
 The check and pilot runs share the step. The table gives their figures at
-10 ps, from the ss run above, and at 20 ps, from the lane run of section 4.
+10 ps, from the ss run above, and at 20 ps, from the lane bench run of
+section 4.
 The driver swing is the one that the check run's plate swing gives for the
 150 mVppd case of the same runs.
 

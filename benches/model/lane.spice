@@ -54,8 +54,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-* A 20 ps cap moves no lane figure by half its row's margin from 10 ps.
-tran 20p $&lane_stop
+* A 15 ps cap moves no lane figure by half its row's margin from 10 ps, and
+* it rejects fewer points than 20 ps, so it also costs less.
+tran 15p $&lane_stop
 wrdata lane_wave v(plate_p) v(plate_n) v(xlane.sum_p) v(xlane.sum_n)
 + v(xlane.ck0) v(xlane.ck90) v(xlane.ck180) v(xlane.ck270) v(div4)
 + v(d0q0) v(d0q1) v(d0q2) v(d0q3) v(d1q0) v(d1q1) v(d1q2) v(d1q3)
