@@ -523,7 +523,12 @@ exists.
      - medium
      - Every bench drives a block through its real previous stage or that
        stage's measured impedance, with the real bias.
-     - Model agreement printed at every corner (*later*, real sources).
+     - Model agreement printed at every corner by the lane bench (*present*
+       in part). The model's stage and summer runs drive the extracted core
+       from the preamp's measured output impedance on the real bias, and the
+       core bench takes the bias block and the preamp. The monitor bench and
+       the model's monitor runs still drive the summer's schematic, because
+       the summer's inputs lie inside the drawn core (pending real_sources).
    * - V14
      - The drawn core needs 82 to 93 mV pulses against 62 mV for its
        schematic, and no row sees pulses.
@@ -540,7 +545,12 @@ exists.
        monitor's codes are measured only for a scan, the lane drops what no
        lane row reads, and the lane deck's step comes from a convergence
        study.
-     - CI's CPU and wall time by bench in the README (*later*, ci_time).
+     - CI's CPU and wall time by bench from signoff's run folders
+       (`make cost`), in the README and the datasheet (*present*). The ring
+       fault aims at model_lock_typical, the monitor is measured only for a
+       margin scan, the lane drops its monitor and table checks, and the
+       lane deck's 15 ps step comes from the study in doc/lane_step.rst.
+       The aim is still missed (pending ci_time).
    * - W1
      - Sending every time-out of a re-acquisition to the wait would loop for
        ever on a real fault, such as a ring outside every band or a far end
@@ -556,7 +566,11 @@ exists.
      - high
      - The lane's ring table covers the band search's path and a local grid
        only, and its check run stops once its figures are taken.
-     - CI's time by bench in the README (*later*, ci_time).
+     - The lane reads 13 ring points where the full table had 41, chosen by
+       the codes that the model's lock asks for, and its check run is cut to
+       the 42 bits that its eye needs (*present*). CI's time by bench is in
+       the README and the datasheet, and the aim is still missed (pending
+       ci_time).
    * - W3
      - Compensating the band DAC at band 24 raises fine's step there to about
        0.103 to 0.106%.
