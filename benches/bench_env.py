@@ -28,6 +28,17 @@ def progress(stage, text=""):
     print(f"[{stamp}] {stage}{': ' + text if text else ''}", file=sys.stderr, flush=True)
 
 
+def ngspice_failure(text):
+    # ngspice can exit 0 after a stopped transient or a missing vector, so
+    # the log decides as well.
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "timestep too small" in lowered \
+                or "simulation(s) aborted" in lowered or "no such vector" in lowered:
+            return line.strip()
+    return None
+
+
 def child_cpu_s():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime

@@ -15,7 +15,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import model  # noqa: E402
-from bench_env import BenchError, child_cpu_s  # noqa: E402
+from bench_env import BenchError, child_cpu_s, ngspice_failure  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # ngspice statistics (rusage all)
@@ -127,11 +127,9 @@ def rerun(source, step, target, init=None):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode}; see {log}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "timestep too small" in lowered \
-                or "simulation(s) aborted" in lowered or "no such vector" in lowered:
-            raise BenchError(f"ngspice: {line.strip()}; see {log}")
+    failure = ngspice_failure(text)
+    if failure:
+        raise BenchError(f"ngspice: {failure}; see {log}")
 
     statistics = read_statistics(text)
     statistics["cpu_s"] = cpu_s

@@ -22,7 +22,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 BIN = pathlib.Path(os.environ.get("DATCOR_BIN", ROOT / "build" / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
-from bench_env import BenchError, child_cpu_s, environment, progress  # noqa: E402
+from bench_env import BenchError, child_cpu_s, environment, ngspice_failure, progress  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Link
@@ -269,11 +269,9 @@ class Runner:
         text = log.read_text(errors="replace")
         if result.returncode != 0:
             raise BenchError(f"ngspice exited {result.returncode} on {deck}; see {log}")
-        for line in text.splitlines():
-            lowered = line.lower()
-            if lowered.startswith("error") or "timestep too small" in lowered \
-                    or "simulation(s) aborted" in lowered or "no such vector" in lowered:
-                raise BenchError(f"ngspice on {deck}: {line.strip()}; see {log}")
+        failure = ngspice_failure(text)
+        if failure:
+            raise BenchError(f"ngspice on {deck}: {failure}; see {log}")
         return folder
 
 

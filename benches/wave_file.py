@@ -5,7 +5,7 @@
 import math
 import subprocess
 
-from bench_env import BenchError
+from bench_env import BenchError, ngspice_failure
 
 
 def run_deck(folder, source, log_name):
@@ -19,11 +19,9 @@ def run_deck(folder, source, log_name):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode}; see {log}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "timestep too small" in lowered \
-                or "simulation(s) aborted" in lowered:
-            raise BenchError(f"ngspice: {line.strip()}; see {log}")
+    failure = ngspice_failure(text)
+    if failure:
+        raise BenchError(f"ngspice: {failure}; see {log}")
     return read_waves(folder / "waves")
 
 

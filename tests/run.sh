@@ -41,6 +41,7 @@ stage lane_step_cases python3 tests/test_lane_step.py
 stage core_pulse_cases python3 tests/test_core_pulse.py
 stage summer_fit_cases python3 tests/test_summer_fit.py
 stage bias_startup_cases python3 tests/test_bias_startup_deck.py
+stage bench_env_cases python3 tests/test_bench_env.py
 stage run_cost_cases python3 tests/test_run_cost.py
 stage datasheet_cases python3 tests/test_datasheet.py
 stage plot_reader_cases /usr/bin/python3 tests/test_plot_readers.py
