@@ -63,16 +63,23 @@ Attempts
   is unchanged and the rows stay listed as unmet.
 
 Results
-  The bench at commit 6c69ea9 (schematic samplers, extracted core) was run
-  by signoff sim at tt and stopped after the first 18 of its 30 samples.
-  The table gives each sampler's figures over those 18. Pooled over the four
-  samplers, the offset sigma is 13.6 mV (72 values).
+  The bench at commit 6c69ea9 (schematic samplers, extracted core) was first
+  run by signoff sim at tt and stopped after 18 of its 30 samples. It was
+  then run over all 30 samples at commit fd44184, with the same deck, in
+  52 CPU minutes on two jobs. The table gives each sampler's figures over
+  the 30 samples.
 
-  =======  ========  =========  ==============  ==============
-  Sampler  Mean      Sigma      Offset range    Memory range
-  =======  ========  =========  ==============  ==============
-  D0       -3.0 mV   9.9 mV     -21 to 12 mV    3.2 to 6.3 mV
-  E0       -1.8 mV   15.6 mV    -39 to 33 mV    4.7 to 7.7 mV
-  D1       1.5 mV    14.8 mV    -30 to 30 mV    3.4 to 9.4 mV
-  E1       1.3 mV    13.7 mV    -30 to 30 mV    4.9 to 7.9 mV
-  =======  ========  =========  ==============  ==============
+  =======  =========  ==============  ==============
+  Sampler  Sigma      Offset range    Memory range
+  =======  =========  ==============  ==============
+  D0       9.92 mV    -27 to 12 mV    3.2 to 6.3 mV
+  E0       14.10 mV   -39 to 33 mV    4.7 to 7.7 mV
+  D1       15.65 mV   -30 to 51 mV    3.4 to 9.4 mV
+  E1       14.04 mV   -30 to 30 mV    4.8 to 7.9 mV
+  =======  =========  ==============  ==============
+
+  D0 meets its row, so only E0, D1 and E1 stay listed. One sample of D1
+  turned over on the rising ramp at +60.4 mV, at the ramp's end, so a
+  sample with a larger offset would not turn over and its run would fail.
+  The ramps' 6 mV a cycle give each threshold in steps of 6 mV and each
+  offset in steps of 3 mV.
