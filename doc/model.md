@@ -120,6 +120,9 @@ datcor_model takes the parameter file and a mode and prints "name = value" lines
 | tolerance | sinusoid doubled from --sj's amplitude until a step fails (at most 6 steps, 8 UIpp at most), then 6 halvings; each step is a lock and --step-bits tracked bits with --rj | jitter_tolerance_uipp, tolerance_fail_uipp, tolerance_steps, step_bits |
 | eye | lock at scale 1, then the summer eye of 4000 PRBS7 bits with no jitter on a grid of 1/64 UI | eye_width_ui, eye_height_mv, eye_centre_s, band, fine, integ, locked |
 | all | lock, track and, with --scan margin, the logic's margin scan of mon_code 0 to 63 against D0 | the above, margin_found, margin_open_low_code, margin_open_high_code, margin_mv |
+| bathtub | for each offset from -0.5 to +0.5 UI in steps of --offset-step (1/32 UI by default), a fresh lock, then d0 and d1 moved by the offset from the locked position (the edge samplers and the monitor stay) and --step-bits bits counted with --sj and --rj; with --scan margin also the logic's count at each mon_code | bathtub_step lines (offset, errors, bits, locked), bathtub_open_low_ui, bathtub_open_high_ui, bathtub_steps, and monitor_step lines (code, count) with the scan |
+
+In the bathtub mode the offset data samples still vote in the detector, so past the eye's edges the loop can slip and the error ratio can exceed 0.5. `make plots` draws the bathtub, the margin scan, the training trace (--trace) and the jitter tolerance against frequency from these modes.
 
 A lane that does not lock is a result of the lock mode, not an error, so the mode prints every figure and exits 0 when runs fail. A run that has not reached locked when it stops is a failure, and its lock time is taken as the sequencer's time-out, so a single failed run puts lock_time_us above 100 us. The table gives the lock figures.
 
