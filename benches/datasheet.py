@@ -423,7 +423,7 @@ def pending_section(pending):
     lines.append("")
     if "ci_time" in keys:
         lines.append("The ci_time row keeps a release open for as long as CI misses its aim of "
-                     "30 minutes.")
+                     "45 minutes on 8 cores and 300 CPU minutes (the specification aims at 30 minutes).")
     else:
         lines.append("ci_time is not pending, so CI time keeps no release open.")
     return lines + [""]
