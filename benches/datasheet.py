@@ -337,12 +337,16 @@ def corner_words(corners):
     # their processes, parameter values and sample count.
     processes, parameters, samples, count = [], {}, set(), len(corners)
     for corner in corners:
-        words = corner.split()
+        words = corner.replace(",", " ").split()
         if words and words[0] not in processes:
             processes.append(words[0])
         rest = words[1:]
         if len(rest) == 2 and rest[0] == "sample":
             samples.add(rest[1])
+            continue
+        statistic = re.fullmatch(r"(\w+) of (\d+) samples", " ".join(rest))
+        if statistic:
+            samples.update(f"{statistic.group(1)} {index}" for index in range(int(statistic.group(2))))
             continue
         for word in rest:
             key, _, value = word.partition("=")

@@ -185,6 +185,17 @@ Fix
   The ring fault, run through the model bench at tt on a patched copy of
   commit 4a4cf74, missed model_lock_typical with three of 34 lock runs
   unlocked and lock_time_us at the 121 us time-out, in 619 CPU s.
+  The whole CI run of commit 984cb34, with every cut above and the lane
+  deck's 15 ps step, passed in a fresh clone in 66.6 minutes on 8 cores
+  and 446.4 CPU minutes, against 115 minutes and 559 CPU minutes for
+  commit c1a82ff. `make cost` on its folders gives the lane runs 22.2 to
+  26.4 CPU minutes each, the model benches 11.4 to 11.6, the fault reruns
+  20.4 in all (the ring fault's one model bench 10.2), the ring benches
+  18.8 to 19.6 and the monitor bench 16.0. The sampler offset bench, new
+  in that run, costs 55.2 CPU minutes over its 30 samples, and the logic's
+  flow 26.9. The aim of 45 minutes and 300 CPU minutes is still missed,
+  and ci_time stays pending.
+
 Source
   Schematic runs outside CI through signoff sim, bench model, on three
   jobs, in /work/runs/ci on a machine shared with other jobs: model_tt,

@@ -70,7 +70,7 @@ The project needs these tools on the PATH: ngspice, Verilator, Icarus Verilog, M
 
 CI (`.ci/run`) installs the packages, prints signoff/pending and runs `make test`. The model and lane benches run their block runs in a pool of DATCOR_JOBS ngspice processes (2 under `make test`, 3 by default), because signoff already runs several benches side by side.
 
-The last whole CI run recorded here is that of commit c1a82ff in a fresh clone, which took 115 minutes on 8 cores and 559 CPU minutes, against the aim of 45 minutes and 300 CPU minutes. Its cost by bench is in the datasheet, and ci_time stands in signoff/pending until the aim is met.
+The whole CI run of commit 984cb34 in a fresh clone passed (31 stages) in 66.6 minutes on 8 cores and 446.4 CPU minutes (user and system time), against the aim of 45 minutes and 300 CPU minutes; a `make plots` run at the lowest priority shared its second half. The run of commit c1a82ff had taken 115 minutes and 559 CPU minutes. Its six lane runs cost 22 to 26 CPU minutes each (37 to 43 before), its three model benches 11.4 to 11.6 (17 to 19), and its fault reruns 20 CPU minutes (46 and more before), while the new sampler offset bench adds 55 (30 samples). Datasheet section 6 gives the cost of every bench at every corner (`make cost`), and ci_time stands in signoff/pending until the aim is met.
 
 ## 4. Files
 
