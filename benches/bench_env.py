@@ -5,6 +5,7 @@
 import os
 import pathlib
 import resource
+import subprocess
 import sys
 import time
 
@@ -37,6 +38,20 @@ def ngspice_failure(text):
                 or "simulation(s) aborted" in lowered or "no such vector" in lowered:
             return line.strip()
     return None
+
+
+def run_ngspice(folder, deck_name, log, env=None):
+    """Runs one deck in batch mode and returns its log, stopping on any failure."""
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT, env=env)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {deck_name}; see {log}")
+    failure = ngspice_failure(text)
+    if failure:
+        raise BenchError(f"ngspice on {deck_name}: {failure}; see {log}")
+    return text
 
 
 def child_cpu_s():

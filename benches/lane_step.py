@@ -10,12 +10,11 @@ import os
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import model  # noqa: E402
-from bench_env import BenchError, child_cpu_s, ngspice_failure  # noqa: E402
+from bench_env import BenchError, child_cpu_s, run_ngspice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # ngspice statistics (rusage all)
@@ -119,17 +118,8 @@ def rerun(source, step, target, init=None):
 
     log = target / "lane.log"
     before = child_cpu_s()
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", "lane.spice"], cwd=target, stdout=stream,
-                                stderr=subprocess.STDOUT,
-                                env=dict(os.environ, SPICE_USERINIT_DIR=str(init_folder)))
+    text = run_ngspice(target, "lane.spice", log, env=dict(os.environ, SPICE_USERINIT_DIR=str(init_folder)))
     cpu_s = child_cpu_s() - before
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode}; see {log}")
-    failure = ngspice_failure(text)
-    if failure:
-        raise BenchError(f"ngspice: {failure}; see {log}")
 
     statistics = read_statistics(text)
     statistics["cpu_s"] = cpu_s

@@ -22,7 +22,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 BIN = pathlib.Path(os.environ.get("DATCOR_BIN", ROOT / "build" / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
-from bench_env import BenchError, child_cpu_s, environment, ngspice_failure, progress  # noqa: E402
+from bench_env import BenchError, child_cpu_s, environment, progress, run_ngspice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Link
@@ -263,15 +263,7 @@ class Runner:
         target.write_text((DECKS / deck).read_text())
         log = folder / (target.stem + ".log")
         self.runs += 1
-        with open(log, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", target.name], cwd=folder,
-                                    stdout=stream, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited {result.returncode} on {deck}; see {log}")
-        failure = ngspice_failure(text)
-        if failure:
-            raise BenchError(f"ngspice on {deck}: {failure}; see {log}")
+        run_ngspice(folder, target.name, log)
         return folder
 
 

@@ -3,25 +3,15 @@
 # ============================================================================
 
 import math
-import subprocess
 
-from bench_env import BenchError, ngspice_failure
+from bench_env import BenchError, run_ngspice
 
 
 def run_deck(folder, source, log_name):
     """Runs a copy of the deck in folder and reads the waves that it writes."""
     deck = folder / source.name
     deck.write_text(source.read_text())
-    log = folder / log_name
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode}; see {log}")
-    failure = ngspice_failure(text)
-    if failure:
-        raise BenchError(f"ngspice: {failure}; see {log}")
+    run_ngspice(folder, deck.name, folder / log_name)
     return read_waves(folder / "waves")
 
 
